@@ -1,0 +1,3 @@
+dict create device sg13_hv_pmos unit {w 3 l 7} \
+    groups {A 2 B 2} pattern ABBA dummies 1 \
+    nets {A {d bias g bias s vdd} B {d out g bias s vdd}} ring vdd

@@ -1,0 +1,1 @@
+pmos mirror, four units in ABBA {

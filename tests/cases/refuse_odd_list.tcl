@@ -1,0 +1,1 @@
+list device sg13_hv_pmos unit

@@ -1,0 +1,10 @@
+# Accepted structure sizes
+#
+# Every test runs on every entry, so the table holds what the reference
+# and its users need and no more.
+
+set accepted {
+    {device sg13_hv_pmos unit {w 4 l 20} groups {A 2 B 2} pattern ABBA dummies 1}
+    {device sg13_hv_nmos unit {w 4 l 20} groups {A 2 B 4} pattern interdigitated dummies 1}
+    {device sg13_hv_pmos unit {w 16 l 4} groups {A 2 B 2} pattern ABBA dummies 1}
+}

@@ -1,0 +1,255 @@
+# Structure dicts: reading, checking and placement
+#
+# Plain Tcl, so that tclsh can refuse a dict before Magic starts.
+
+set tiler_dir [file dirname [file normalize [info script]]]
+source [file join $tiler_dir accepted.tcl]
+
+proc refuse {message} {
+    return -code error -errorcode {FERNTILE REFUSED} "tiler: $message"
+}
+
+proc join_values {values} {
+    return [join $values ", "]
+}
+
+# Read a dict from a file, in a safe interpreter
+proc read_structure {path} {
+    if {![file exists $path]} {
+        refuse "no structure file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set sandbox [interp create -safe]
+    set failed [catch {$sandbox eval $text} value]
+    interp delete $sandbox
+    if {$failed} {
+        refuse "$path is not a structure dict: $value"
+    }
+    if {[catch {dict size $value} size] || $size == 0} {
+        refuse "$path is not a structure dict"
+    }
+    return $value
+}
+
+# Leaf catalogue: every unit drawn in leaf/
+proc leaf_units {leaf_dir device} {
+    set prefix [dict get {sg13_hv_nmos hvnmos sg13_hv_pmos hvpmos} $device]
+    set units {}
+    foreach path [lsort [glob -nocomplain -directory $leaf_dir ${prefix}_w*_l*.mag]] {
+        set name [file rootname [file tail $path]]
+        if {[regexp "^${prefix}_w(\[0-9.\]+)_l(\[0-9.\]+)\$" $name -> w l]} {
+            lappend units [list w $w l $l]
+        }
+    }
+    return $units
+}
+
+proc leaf_name {device unit} {
+    set prefix [dict get {sg13_hv_nmos hvnmos sg13_hv_pmos hvpmos} $device]
+    return [format "%s_w%g_l%g" $prefix [dict get $unit w] [dict get $unit l]]
+}
+
+proc same_unit {a b} {
+    return [expr {[dict get $a w] == [dict get $b w] && [dict get $a l] == [dict get $b l]}]
+}
+
+proc same_groups {a b} {
+    if {[dict size $a] != [dict size $b]} {
+        return 0
+    }
+    dict for {group count} $a {
+        if {![dict exists $b $group] || [dict get $b $group] != $count} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Check a dict against the catalogue and the accepted table
+proc check_structure {structure leaf_dir} {
+    global accepted
+
+    foreach key {device unit groups pattern dummies nets ring} {
+        if {![dict exists $structure $key]} {
+            refuse "key $key is missing; accepted keys: device, unit, groups, pattern, dummies, nets, ring"
+        }
+    }
+
+    # device and pattern
+    set devices [lsort -unique [lmap entry $accepted {dict get $entry device}]]
+    set device [dict get $structure device]
+    if {$device ni $devices} {
+        refuse "key device: $device is not accepted; accepted values: [join_values $devices]"
+    }
+    set patterns {ABBA interdigitated}
+    set pattern [dict get $structure pattern]
+    if {$pattern ni $patterns} {
+        refuse "key pattern: $pattern is not accepted; accepted values: [join_values $patterns]"
+    }
+
+    # dummies
+    set dummies [dict get $structure dummies]
+    if {![string is integer -strict $dummies] || $dummies < 0} {
+        refuse "key dummies: $dummies is not a count; accepted values: 0 or more"
+    }
+
+    # groups
+    set groups [dict get $structure groups]
+    if {[catch {dict size $groups}] || [dict size $groups] < 2} {
+        refuse "key groups: $groups is not a dict of two or more groups with their unit counts"
+    }
+    dict for {group count} $groups {
+        if {![string is integer -strict $count] || $count < 1} {
+            refuse "key groups: group $group has count $count; accepted values: 1 or more"
+        }
+        if {$pattern eq "ABBA" && $count % 2 != 0} {
+            refuse "key groups: group $group has an odd count $count under ABBA; accepted values: even counts"
+        }
+    }
+
+    # unit against the leaf catalogue
+    set unit [dict get $structure unit]
+    if {[catch {dict get $unit w} w] || [catch {dict get $unit l} l] \
+            || ![string is double -strict $w] || ![string is double -strict $l]} {
+        refuse "key unit: $unit is not {w W l L}"
+    }
+    set units [leaf_units $leaf_dir $device]
+    set found 0
+    foreach candidate $units {
+        if {[same_unit $candidate $unit]} {
+            set found 1
+        }
+    }
+    if {!$found} {
+        refuse "key unit: $unit has no leaf for $device; accepted values: [join_values $units]"
+    }
+
+    # accepted table, key by key
+    set matches [lmap entry $accepted {
+        expr {[dict get $entry device] eq $device ? $entry : [continue]}
+    }]
+    set matches [lmap entry $matches {
+        expr {[same_unit [dict get $entry unit] $unit] ? $entry : [continue]}
+    }]
+    if {[llength $matches] == 0} {
+        set values [lmap entry $accepted {
+            expr {[dict get $entry device] eq $device ? [dict get $entry unit] : [continue]}
+        }]
+        refuse "key unit: $unit is not accepted for $device; accepted values: [join_values [lsort -unique $values]]"
+    }
+    set step [lmap entry $matches {
+        expr {[same_groups [dict get $entry groups] $groups] ? $entry : [continue]}
+    }]
+    if {[llength $step] == 0} {
+        refuse "key groups: $groups is not accepted; accepted values: [join_values [lsort -unique [lmap entry $matches {dict get $entry groups}]]]"
+    }
+    set matches $step
+    set step [lmap entry $matches {
+        expr {[dict get $entry pattern] eq $pattern ? $entry : [continue]}
+    }]
+    if {[llength $step] == 0} {
+        refuse "key pattern: $pattern is not accepted here; accepted values: [join_values [lsort -unique [lmap entry $matches {dict get $entry pattern}]]]"
+    }
+    set matches $step
+    set step [lmap entry $matches {
+        expr {[dict get $entry dummies] == $dummies ? $entry : [continue]}
+    }]
+    if {[llength $step] == 0} {
+        refuse "key dummies: $dummies is not accepted here; accepted values: [join_values [lsort -unique [lmap entry $matches {dict get $entry dummies}]]]"
+    }
+
+    # nets: every group has d, g and s, one source net, distinct drains
+    set nets [dict get $structure nets]
+    set sources {}
+    set drains {}
+    dict for {group count} $groups {
+        if {[catch {dict get $nets $group} terminals]} {
+            refuse "key nets: group $group has no nets; accepted values: {d NET g NET s NET} for each group"
+        }
+        foreach terminal {d g s} {
+            if {[catch {dict get $terminals $terminal} net] || ![regexp {^[a-z][a-z0-9_]*$} $net]} {
+                refuse "key nets: group $group has no valid $terminal net; accepted values: lower-case names"
+            }
+        }
+        lappend sources [dict get $terminals s]
+        lappend drains [dict get $terminals d]
+    }
+    if {[llength [lsort -unique $sources]] != 1} {
+        refuse "key nets: groups share source diffusion and need one s net; given [join_values $sources]"
+    }
+    if {[llength [lsort -unique $drains]] != [llength $drains]} {
+        refuse "key nets: each group needs its own d net; given [join_values $drains]"
+    }
+    set ring [dict get $structure ring]
+    if {![regexp {^[a-z][a-z0-9_]*$} $ring]} {
+        refuse "key ring: $ring is not a net name"
+    }
+    return 1
+}
+
+# Spread the units of each group evenly along a half row
+proc spread {counts} {
+    set total 0
+    dict for {group count} $counts {
+        incr total $count
+    }
+    set slots {}
+    for {set index 0} {$index < $total} {incr index} {
+        # pick the group that lags most behind its even share
+        set best ""
+        set best_lag -1e9
+        dict for {group count} $counts {
+            set placed [llength [lsearch -all -exact $slots $group]]
+            if {$placed >= $count} {
+                continue
+            }
+            set lag [expr {double($count) * ($index + 1) / $total - $placed}]
+            if {$lag > $best_lag + 1e-9} {
+                set best $group
+                set best_lag $lag
+            }
+        }
+        lappend slots $best
+    }
+    return $slots
+}
+
+# Unit sequence of one row
+proc row_sequence {structure} {
+    set groups [dict get $structure groups]
+    set pattern [dict get $structure pattern]
+    if {$pattern eq "ABBA"} {
+        # half the units spread evenly, then mirrored
+        set half [dict create]
+        dict for {group count} $groups {
+            dict set half $group [expr {$count / 2}]
+        }
+        set left [spread $half]
+        return [concat $left [lreverse $left]]
+    }
+
+    # interdigitated: symmetric, odd group in the middle
+    set half [dict create]
+    set odd {}
+    dict for {group count} $groups {
+        dict set half $group [expr {$count / 2}]
+        if {$count % 2} {
+            lappend odd $group
+        }
+    }
+    if {[llength $odd] > 1} {
+        refuse "key groups: more than one odd count ([join_values $odd]) cannot be placed symmetrically"
+    }
+    set left [spread $half]
+    return [concat $left $odd [lreverse $left]]
+}
+
+# Full rows with dummies
+proc rows {structure} {
+    set dummies [dict get $structure dummies]
+    set ends [lrepeat $dummies dummy]
+    return [list [concat $ends [row_sequence $structure] $ends]]
+}
