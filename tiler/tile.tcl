@@ -179,9 +179,7 @@ proc tile_structure {structure name build} {
         label $net FreeSans 0.2um 0 0 0 c metal3
         port make
     }
-    if {![dict exists $strap_x $ring_net]} {
-        label_ring $ring_net $bounds
-    }
+    label_ring $ring_net $bounds
 
     # write the views
     select top cell
