@@ -11,7 +11,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 TIMED := scripts/timed
 
-.PHONY: all structures test unit signoff unit-vgs clean
+.PHONY: all structures test unit checks check-centroid check-dummies check-ring check-pitch signoff unit-vgs clean
 
 all: $(VENV)/done structures
 
@@ -26,10 +26,32 @@ build/gds/%.gds: structures/%.tcl $(TILER)
 
 test: all
 	$(MAKE) unit
+	$(MAKE) checks
 	$(MAKE) signoff
 
 unit: $(VENV)/done
 	$(TIMED) unit-tests $(PYTHON) -m pytest -q tests
+
+# own checks, on every accepted size
+QUERY := tclsh tiler/query.tcl
+EACH = status=0; for name in $(STRUCTURES); do
+DONE = || status=1; done; exit $$status
+
+checks: structures $(VENV)/done
+	$(TIMED) checks $(MAKE) --no-print-directory check-centroid check-dummies check-ring check-pitch
+
+check-centroid: structures $(VENV)/done
+	@$(EACH) $(PYTHON) checks/centroid.py build/reports/$$name.centroid $(DONE)
+
+check-dummies: structures $(VENV)/done
+	@$(EACH) $(PYTHON) checks/dummies.py build/ext/$${name}_flat.ext $(DONE)
+
+check-ring: structures $(VENV)/done
+	@$(EACH) device=$$($(QUERY) structures/$$name.tcl device) && net=$$($(QUERY) structures/$$name.tcl ring) && \
+	    $(PYTHON) checks/ring.py build/gds/$$name.gds --cell $$name --net $$net --kind $${device#sg13_hv_} $(DONE)
+
+check-pitch: structures $(VENV)/done
+	@$(EACH) $(PYTHON) checks/pitch.py build/mag/$$name.mag build/gds/$$name.gds $(DONE)
 
 signoff: structures
 	@echo "open rows in signoff/pending:"

@@ -68,6 +68,10 @@ proc same_groups {a b} {
     return 1
 }
 
+proc entry_rows {entry} {
+    return [expr {[dict exists $entry rows] ? [dict get $entry rows] : 1}]
+}
+
 # Check a dict against the catalogue and the accepted table
 proc check_structure {structure leaf_dir} {
     global accepted
@@ -84,7 +88,7 @@ proc check_structure {structure leaf_dir} {
     if {$device ni $devices} {
         refuse "key device: $device is not accepted; accepted values: [join_values $devices]"
     }
-    set patterns {ABBA interdigitated}
+    set patterns {ABBA interdigitated common_centroid}
     set pattern [dict get $structure pattern]
     if {$pattern ni $patterns} {
         refuse "key pattern: $pattern is not accepted; accepted values: [join_values $patterns]"
@@ -94,6 +98,20 @@ proc check_structure {structure leaf_dir} {
     set dummies [dict get $structure dummies]
     if {![string is integer -strict $dummies] || $dummies < 0} {
         refuse "key dummies: $dummies is not a count; accepted values: 0 or more"
+    }
+
+    # rows, for the two-dimensional pattern only
+    set row_count 1
+    if {$pattern eq "common_centroid"} {
+        if {![dict exists $structure rows]} {
+            refuse "key rows is missing; accepted values: 2 or more under common_centroid"
+        }
+        set row_count [dict get $structure rows]
+        if {![string is integer -strict $row_count] || $row_count < 2} {
+            refuse "key rows: $row_count is not accepted; accepted values: 2 or more under common_centroid"
+        }
+    } elseif {[dict exists $structure rows] && [dict get $structure rows] != 1} {
+        refuse "key rows: [dict get $structure rows] is not accepted under $pattern; accepted values: 1"
     }
 
     # groups
@@ -107,6 +125,9 @@ proc check_structure {structure leaf_dir} {
         }
         if {$pattern eq "ABBA" && $count % 2 != 0} {
             refuse "key groups: group $group has an odd count $count under ABBA; accepted values: even counts"
+        }
+        if {$count % $row_count != 0} {
+            refuse "key groups: group $group has $count units, not a multiple of $row_count rows; accepted values: multiples of $row_count"
         }
     }
 
@@ -152,6 +173,13 @@ proc check_structure {structure leaf_dir} {
     }]
     if {[llength $step] == 0} {
         refuse "key pattern: $pattern is not accepted here; accepted values: [join_values [lsort -unique [lmap entry $matches {dict get $entry pattern}]]]"
+    }
+    set matches $step
+    set step [lmap entry $matches {
+        expr {[entry_rows $entry] == $row_count ? $entry : [continue]}
+    }]
+    if {[llength $step] == 0} {
+        refuse "key rows: $row_count is not accepted here; accepted values: [join_values [lsort -unique [lmap entry $matches {entry_rows $entry}]]]"
     }
     set matches $step
     set step [lmap entry $matches {
@@ -218,9 +246,7 @@ proc spread {counts} {
 }
 
 # Unit sequence of one row
-proc row_sequence {structure} {
-    set groups [dict get $structure groups]
-    set pattern [dict get $structure pattern]
+proc row_sequence {groups pattern} {
     if {$pattern eq "ABBA"} {
         # half the units spread evenly, then mirrored
         set half [dict create]
@@ -231,7 +257,7 @@ proc row_sequence {structure} {
         return [concat $left [lreverse $left]]
     }
 
-    # interdigitated: symmetric, odd group in the middle
+    # symmetric about the row centre, odd group in the middle
     set half [dict create]
     set odd {}
     dict for {group count} $groups {
@@ -241,15 +267,44 @@ proc row_sequence {structure} {
         }
     }
     if {[llength $odd] > 1} {
-        refuse "key groups: more than one odd count ([join_values $odd]) cannot be placed symmetrically"
+        refuse "key groups: more than one odd count per row ([join_values $odd]) cannot be placed symmetrically"
     }
     set left [spread $half]
     return [concat $left $odd [lreverse $left]]
 }
 
+# Swap the two groups of a row, where both have as many units
+proc cross {sequence groups} {
+    set names [dict keys $groups]
+    if {[llength $names] != 2 || [dict get $groups [lindex $names 0]] != [dict get $groups [lindex $names 1]]} {
+        return $sequence
+    }
+    lassign $names first second
+    return [lmap slot $sequence {
+        expr {$slot eq $first ? $second : $first}
+    }]
+}
+
 # Full rows with dummies
 proc rows {structure} {
-    set dummies [dict get $structure dummies]
-    set ends [lrepeat $dummies dummy]
-    return [list [concat $ends [row_sequence $structure] $ends]]
+    set groups [dict get $structure groups]
+    set pattern [dict get $structure pattern]
+    set ends [lrepeat [dict get $structure dummies] dummy]
+    if {$pattern ne "common_centroid"} {
+        return [list [concat $ends [row_sequence $groups $pattern] $ends]]
+    }
+
+    # every row symmetric, odd rows cross-coupled
+    set row_count [dict get $structure rows]
+    set per_row [dict create]
+    dict for {group count} $groups {
+        dict set per_row $group [expr {$count / $row_count}]
+    }
+    set sequence [row_sequence $per_row interdigitated]
+    set result {}
+    for {set row 0} {$row < $row_count} {incr row} {
+        set placed [expr {$row % 2 ? [cross $sequence $per_row] : $sequence}]
+        lappend result [concat $ends $placed $ends]
+    }
+    return $result
 }

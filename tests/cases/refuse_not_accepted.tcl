@@ -1,3 +1,3 @@
 dict create device sg13_hv_pmos unit {w 4 l 20} \
-    groups {A 4 B 4} pattern ABBA dummies 1 \
+    groups {A 6 B 6} pattern ABBA dummies 1 \
     nets {A {d bias g bias s vdd} B {d out g bias s vdd}} ring vdd

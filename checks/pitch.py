@@ -1,0 +1,194 @@
+#!/usr/bin/env python3
+# Leaf pitch and shared diffusion check
+
+import argparse
+import pathlib
+import re
+from decimal import Decimal
+from fractions import Fraction
+
+from common import Uncheckable, group_rows, main, read_mag_uses, um
+
+LEAF = re.compile(r"^(hv[np]mos)_w(\d+(?:\.\d+)?)_l(\d+(?:\.\d+)?)(_dummy)?$")
+TOLERANCE = Fraction(1, 1000)
+EDGE = Fraction(38, 100)
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+
+
+def unit_of(use):
+    match = LEAF.match(use.cell)
+    if not match:
+        raise Uncheckable(f"use {use.instance} of cell {use.cell} is not a leaf unit")
+    device, width, length = match.group(1, 2, 3)
+    return f"{device}_w{width}_l{length}", Fraction(Decimal(length))
+
+
+def pitch_of(length):
+    return 2 * length + Fraction(76, 100)
+
+
+def nanometres(value):
+    return f"{float(value * 1000):.1f} nm"
+
+
+def plural(count, word, words=None):
+    return f"{count} {word}" if count == 1 else f"{count} {words or word + 's'}"
+
+
+def place_rows(uses, unit):
+    """Rows of leaves from the bottom, each with its unit, pitch and span in um."""
+    leaves = []
+    for use in uses:
+        a, b, c, d, e, f = use.transform
+        if (a, b, d, e) != (1, 0, 0, 1):
+            raise Uncheckable(f"use {use.instance} is rotated or mirrored (transform {' '.join(map(str, use.transform))})")
+        name, length = unit_of(use)
+        leaves.append({
+            "instance": use.instance, "unit": name, "length": length,
+            "x": c * unit, "y": f * unit,
+            "bottom": (f + use.box[1]) * unit, "top": (f + use.box[3]) * unit,
+        })
+    if not leaves:
+        raise Uncheckable("the layout has no leaf uses")
+
+    rows = []
+    for y, row in group_rows(leaves, lambda leaf: leaf["y"], lambda leaf: leaf["x"]):
+        units = sorted({leaf["unit"] for leaf in row})
+        rows.append({
+            "y": y, "leaves": row, "units": units,
+            "pitch": pitch_of(row[0]["length"]) if len(units) == 1 else None,
+            "bottom": min(leaf["bottom"] for leaf in row), "top": max(leaf["top"] for leaf in row),
+        })
+    return rows
+
+
+def check_placement(rows):
+    problems = []
+    for row in rows:
+        label = f"row y {um(row['y'])} um"
+        leaves = row["leaves"]
+        print(f"  {label}: {plural(len(leaves), 'leaf', 'leaves')}, units {', '.join(row['units'])}, "
+              f"x {um(leaves[0]['x'])} .. {um(leaves[-1]['x'])} um")
+
+        # require one unit size per row
+        if row["pitch"] is None:
+            problems.append(f"{label} mixes unit sizes {', '.join(row['units'])}")
+            continue
+        pitch = row["pitch"]
+        print(f"    pitch {um(pitch, 2)} um")
+
+        # compare each leaf with consecutive multiples of the pitch
+        start = round(leaves[0]["x"] / pitch)
+        misplaced = []
+        for index, leaf in enumerate(leaves):
+            expected = (start + index) * pitch
+            if abs(leaf["x"] - expected) > TOLERANCE:
+                step = leaf["x"] - leaves[index - 1]["x"] if index else None
+                misplaced.append((leaf, expected, step))
+                print(f"    {leaf['instance']} at x {um(leaf['x'])} um, expected {um(expected)} um")
+        if misplaced:
+            leaf, expected, step = misplaced[0]
+            after = f", {um(step)} um after the leaf before it" if step is not None else ""
+            problems.append(f"{label}: {len(misplaced)} of {len(leaves)} leaves off the pitch {um(pitch, 2)} um, "
+                            f"first {leaf['instance']} at x {um(leaf['x'])} um, expected {um(expected)} um "
+                            f"({nanometres(leaf['x'] - expected)} off{after})")
+
+    # keep rows apart
+    for lower, upper in zip(rows, rows[1:]):
+        if upper["bottom"] < lower["top"]:
+            problems.append(f"rows y {um(lower['y'])} and {um(upper['y'])} um overlap "
+                            f"by {um(lower['top'] - upper['bottom'])} um")
+    return problems
+
+
+def read_strips(path):
+    """Merged Activ polygons that touch GatPoly, as boxes in um."""
+    # Import klayout here, so that a missing module still ends in a result line.
+    import klayout.db as db
+
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise Uncheckable(f"no GDS {path}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise Uncheckable(f"cannot read GDS {path}: {error}")
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise Uncheckable(f"GDS {path} has {len(tops)} top cells, not one")
+    top = tops[0]
+
+    def region(layer):
+        index = layout.find_layer(*layer)
+        if index is None:
+            return db.Region()
+        return db.Region(top.begin_shapes_rec(index))
+
+    # take the diffusion under gates
+    strips = region(ACTIV).merged().interacting(region(GATPOLY))
+    dbu = Fraction(repr(layout.dbu))
+    boxes = []
+    for polygon in strips.each():
+        box = polygon.bbox()
+        boxes.append(tuple(value * dbu for value in (box.left, box.bottom, box.right, box.top)))
+    print(f"  {path}: top cell {top.name}, {plural(len(boxes), 'diffusion strip')} under GatPoly")
+    return sorted(boxes, key=lambda box: (box[1], box[0]))
+
+
+def check_diffusion(rows, strips):
+    problems = []
+    placed = set()
+    for row in rows:
+        label = f"row y {um(row['y'])} um"
+        inside = [box for box in strips if box[1] < row["top"] and box[3] > row["bottom"]]
+        placed.update(inside)
+        if len(inside) != 1:
+            spans = "".join(f", x {um(box[0])} .. {um(box[2])} um" for box in inside)
+            print(f"    {label}: {plural(len(inside), 'diffusion strip')}{spans}")
+            problems.append(f"{label} has {plural(len(inside), 'diffusion strip')}, not one")
+            continue
+        if row["pitch"] is None:
+            continue
+
+        # compare the strip with n pitches and two half source columns
+        box = inside[0]
+        width = box[2] - box[0]
+        expected = len(row["leaves"]) * row["pitch"] + EDGE
+        print(f"    {label}: diffusion x {um(box[0])} .. {um(box[2])} um, width {um(width)} um, "
+              f"expected {um(expected)} um")
+        if abs(width - expected) > TOLERANCE:
+            problems.append(f"{label}: diffusion width {um(width)} um, expected {um(expected)} um "
+                            f"for {len(row['leaves'])} leaves")
+
+    # report strips outside every row
+    for box in strips:
+        if box not in placed:
+            problems.append(f"diffusion strip at x {um(box[0])} y {um(box[1])} um lies in no row")
+    return problems
+
+
+def check(mag, gds):
+    print(f"pitch: reading {mag}")
+    uses, unit = read_mag_uses(mag)
+    print(f"  {plural(len(uses), 'use')}, unit {float(unit * 1000):g} nm")
+    rows = place_rows(uses, unit)
+    problems = check_placement(rows)
+
+    print(f"pitch: reading {gds}")
+    strips = read_strips(gds)
+    problems += check_diffusion(rows, strips)
+
+    pitches = sorted({um(row["pitch"], 2) for row in rows if row["pitch"] is not None})
+    counts = ", ".join(str(len(row["leaves"])) for row in rows)
+    facts = f"{plural(len(rows), 'row')}, pitch {', '.join(pitches)} um, leaves {counts}"
+    return problems, facts
+
+
+if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description="Check that leaves abut on their pitch and share one diffusion per row.")
+    parser.add_argument("mag", type=pathlib.Path, help="build/mag/NAME.mag")
+    parser.add_argument("gds", type=pathlib.Path, help="build/gds/NAME.gds")
+    arguments = parser.parse_args()
+    main("pitch", arguments.mag.stem, lambda: check(arguments.mag, arguments.gds))

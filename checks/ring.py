@@ -1,0 +1,271 @@
+#!/usr/bin/env python3
+# Guard ring check
+
+import argparse
+import os
+
+import klayout.db as db
+
+from common import Uncheckable, main
+
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+NSD = (7, 0)
+METAL1 = (8, 0)
+METAL1_LABEL = (8, 25)
+PSD = (14, 0)
+NWELL = (31, 0)
+
+LAYER_NAMES = {
+    ACTIV: "Activ", GATPOLY: "GatPoly", CONT: "Cont", NSD: "nSD",
+    METAL1: "Metal1", METAL1_LABEL: "Metal1 label", PSD: "pSD", NWELL: "NWell",
+}
+
+# Magic spaces ring contacts 0.18 um apart, but where two of its contact
+# tiles meet the seam gap reaches 0.35 um. One missing contact leaves
+# 0.52 um, so the limit sits between the two.
+ALLOWED_GAP = 0.43
+
+GDS_HEADER = b"\x00\x06\x00\x02"
+
+
+def say(message):
+    print(f"ring: {message}")
+
+
+def layer_text(layer):
+    return f"{LAYER_NAMES[layer]} {layer[0]}/{layer[1]}"
+
+
+class FlatCell:
+    def __init__(self, path, cell_name):
+        if not os.path.isfile(path):
+            raise Uncheckable(f"no GDS file {path}")
+        try:
+            with open(path, "rb") as stream:
+                header = stream.read(4)
+        except OSError as error:
+            raise Uncheckable(f"cannot read {path}: {error.strerror}")
+        if header != GDS_HEADER:
+            raise Uncheckable(f"{path} is not a GDSII stream")
+
+        self.layout = db.Layout()
+        try:
+            self.layout.read(path)
+        except RuntimeError as error:
+            raise Uncheckable(f"cannot read {path}: {str(error).splitlines()[0]}")
+
+        self.cell = self.layout.cell(cell_name)
+        if self.cell is None:
+            names = ", ".join(sorted(cell.name for cell in self.layout.top_cells())) or "none"
+            raise Uncheckable(f"no cell {cell_name} in {path} (top cells: {names})")
+        self.dbu = self.layout.dbu
+
+    def index(self, layer):
+        return self.layout.find_layer(layer[0], layer[1])
+
+    def region(self, layer):
+        index = self.index(layer)
+        if index is None:
+            return db.Region()
+        return db.Region(self.cell.begin_shapes_rec(index)).merged()
+
+    def texts(self, layer):
+        index = self.index(layer)
+        if index is None:
+            return db.Texts()
+        return db.Texts(self.cell.begin_shapes_rec(index))
+
+    def um(self, value):
+        return value * self.dbu
+
+    def at(self, point):
+        return f"({self.um(point.x):.3f}, {self.um(point.y):.3f})"
+
+    def where(self, region):
+        polygon = next(iter(region.each()))
+        box = polygon.bbox()
+        return self.at(box.p1 if polygon.holes() else box.center())
+
+
+def interior(polygon):
+    hull = db.Polygon(list(polygon.each_point_hull()))
+    return db.Region(hull) - db.Region(polygon)
+
+
+def narrowest_width(region):
+    low = 1
+    high = max(region.bbox().width(), region.bbox().height()) + 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if region.width_check(middle).is_empty():
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+# Work on a grid of half database units, so that growing two contacts by
+# one step each closes a gap of exactly one database unit.
+class ContactLoop:
+    def __init__(self, contacts, loop, devices):
+        double = db.ICplxTrans(2.0)
+        self.contacts = contacts.transformed(double)
+        self.loop = loop.transformed(double)
+        self.devices = devices.transformed(double)
+
+    def grown(self, gap):
+        return (self.contacts.sized(gap) & self.loop).merged()
+
+    def closes(self, gap):
+        for polygon in self.grown(gap).each():
+            if polygon.holes() and self.devices.not_inside(interior(polygon)).is_empty():
+                return True
+        return False
+
+    def worst_gap(self):
+        if self.closes(0):
+            return 0, None
+        low = 0
+        high = max(self.loop.bbox().width(), self.loop.bbox().height())
+        while high - low > 1:
+            middle = (low + high) // 2
+            if self.closes(middle):
+                high = middle
+            else:
+                low = middle
+
+        # find the gap still open one step below the worst
+        pairs = self.grown(high - 1).space_check(3)
+        if pairs.is_empty():
+            return high, None
+        centre = next(iter(pairs.each())).bbox().center()
+        return high, db.DPoint(centre.x / 2, centre.y / 2)
+
+
+def check(path, cell_name, net, kind):
+    say(f"reading {path}, cell {cell_name}")
+    flat = FlatCell(path, cell_name)
+
+    # gather the layers
+    activ = flat.region(ACTIV)
+    gatpoly = flat.region(GATPOLY)
+    contacts = flat.region(CONT)
+    metal1 = flat.region(METAL1)
+    missing = [layer_text(layer) for layer, region in
+               ((ACTIV, activ), (GATPOLY, gatpoly), (CONT, contacts), (METAL1, metal1)) if region.is_empty()]
+    if missing:
+        raise Uncheckable(f"cell {cell_name} has no shapes on {', '.join(missing)}")
+    devices = gatpoly & activ
+    if devices.is_empty():
+        raise Uncheckable(f"cell {cell_name} has no devices (GatPoly over Activ)")
+    say(f"{devices.count()} devices, GatPoly over Activ")
+
+    # find the diffusion loop
+    loops = [polygon for polygon in activ.each() if polygon.holes()]
+    if not loops:
+        return ["no closed Activ loop, the ring diffusion is open or missing"], ""
+    if len(loops) > 1:
+        return [f"{len(loops)} closed Activ loops, expected one"], ""
+    loop = db.Region(loops[0])
+    outside = devices.not_inside(interior(loops[0]))
+    if not outside.is_empty():
+        return [f"{outside.count()} of {devices.count()} devices outside the ring diffusion,"
+                f" first near {flat.where(outside)}"], ""
+    say(f"diffusion loop {flat.um(loop.bbox().width()):.3f} x {flat.um(loop.bbox().height()):.3f} um"
+        " holds every device")
+
+    failures = []
+    facts = [net]
+
+    # check implant and well
+    psd = flat.region(PSD)
+    nwell = flat.region(NWELL)
+    if kind == "pmos":
+        under_psd = loop & psd
+        if not under_psd.is_empty():
+            failures.append(f"ring diffusion is not n+, pSD over it near {flat.where(under_psd)}")
+        out_of_well = loop - nwell
+        if not out_of_well.is_empty():
+            failures.append(f"ring diffusion leaves NWell near {flat.where(out_of_well)}")
+        nsd = flat.region(NSD)
+        implant = "n+ under nSD" if (loop - nsd).is_empty() else "n+ clear of pSD"
+        facts.append(f"{implant}, in NWell")
+    else:
+        bare = loop - psd
+        if not bare.is_empty():
+            failures.append(f"ring diffusion is not p+, no pSD over it near {flat.where(bare)}")
+        in_well = loop & nwell
+        if not in_well.is_empty():
+            failures.append(f"ring diffusion lies in NWell near {flat.where(in_well)}")
+        facts.append("p+ outside NWell")
+    say(f"implant and well for {kind}: {'ok' if not failures else failures[-1]}")
+
+    # find the metal loop over the centre line
+    width = narrowest_width(loop)
+    centre_line = loop.sized(-(width // 2 - 1)) if width > 2 else loop
+    metal_loop = None
+    for polygon in metal1.interacting(centre_line).each():
+        if polygon.holes() and (centre_line - db.Region(polygon)).is_empty():
+            metal_loop = polygon
+    if metal_loop is None:
+        open_line = centre_line - metal1
+        if open_line.is_empty():
+            failures.append("no closed Metal1 loop over the ring diffusion")
+        else:
+            failures.append(f"Metal1 open over the ring diffusion near {flat.where(open_line)}")
+        say(failures[-1])
+    else:
+        outside = devices.not_inside(interior(metal_loop))
+        if not outside.is_empty():
+            failures.append(f"{outside.count()} devices outside the Metal1 loop, first near"
+                            f" {flat.where(outside)}")
+        say(f"Metal1 loop covers the centre line of the {flat.um(width):.3f} um diffusion")
+
+    # check the contacts along the loop
+    metal_cover = db.Region(metal_loop) if metal_loop is not None else metal1
+    ring_contacts = contacts.inside(loop).inside(metal_cover)
+    if ring_contacts.is_empty():
+        failures.append("no contacts on the ring")
+    else:
+        contact_loop = ContactLoop(ring_contacts, loop, devices)
+        gap, point = contact_loop.worst_gap()
+        allowed = round(ALLOWED_GAP / flat.dbu)
+        where = f" near {flat.at(point)}" if point is not None else ""
+        say(f"{ring_contacts.count()} contacts, worst gap {flat.um(gap):.3f} um{where}")
+        if not contact_loop.closes(allowed):
+            failures.append(f"contacts open, worst gap {flat.um(gap):.3f} um{where}"
+                            f" over the allowed {ALLOWED_GAP:.3f} um")
+        facts.append(f"{ring_contacts.count()} contacts")
+        facts.append(f"worst contact gap {flat.um(gap):.3f} um of {ALLOWED_GAP:.3f}")
+
+    # check the label on the metal loop
+    if metal_loop is not None:
+        labels = flat.texts(METAL1_LABEL) + flat.texts(METAL1)
+        on_loop = labels.interacting(db.Region(metal_loop))
+        names = sorted({text.string for text in on_loop.each()})
+        if not names:
+            elsewhere = [text for text in labels.each() if text.string == net]
+            if elsewhere:
+                failures.append(f"label {net} at {flat.at(elsewhere[0].position())} is off the Metal1 loop")
+            else:
+                failures.append(f"no label on the Metal1 loop, expected {net}")
+        elif net not in names:
+            failures.append(f"Metal1 loop labelled {', '.join(names)}, expected {net}")
+        elif len(names) > 1:
+            others = ", ".join(name for name in names if name != net)
+            failures.append(f"Metal1 loop labelled {others} as well as {net}")
+        say(f"labels on the Metal1 loop: {', '.join(names) or 'none'}")
+
+    return failures, ", ".join(facts)
+
+
+if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description="Check the guard ring of one structure.")
+    parser.add_argument("gds", help="build/gds/NAME.gds")
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--net", required=True, help="net of the ring, as the structure's ring key")
+    parser.add_argument("--kind", required=True, choices=("pmos", "nmos"))
+    arguments = parser.parse_args()
+    main("ring", arguments.cell, lambda: check(arguments.gds, arguments.cell, arguments.net, arguments.kind))

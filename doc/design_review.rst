@@ -1,0 +1,131 @@
+Design review
+=============
+
+This table follows the faults found in the architecture before design work
+started, and the cases of a second reading of the plan. Each row gives the
+failing case, the fix, and the test or run that covers it. A row whose part
+is not built yet names the row of ``signoff/pending`` that holds it open.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A one-unit Q1 gives sigma(VREF) of about 15 mV at 27 C from the npn
+       area factor alone, against 8 mV.
+     - high
+     - Q1 of M units and Q2 of N M units, each its own instance; baseline
+       N = 8, M = 12.
+     - Not built yet: ``parts:npn_leaf``, ``parts:sizing``,
+       ``ferntile:spec:mismatch``.
+   * - 2
+     - A single pmos-input stage cannot reach the MP3 gate near
+       VDD − VSG, so A2 rails and In is several times too large.
+     - high
+     - A2 gets a second gain stage with about a tenth of A1's input gm.
+     - Not built yet: ``parts:vref``, ``benches:op_point``,
+       ``benches:loop_gain``.
+   * - 3
+     - Weights fitted with VBE at a fixed current give 0.715 V and
+       75 ppm/C at tt.
+     - high
+     - Every VBE fit holds Q1 at the PTAT current in the sizing deck.
+     - Not built yet: ``parts:sizing``, ``ferntile:spec:drift``.
+   * - 4
+     - Dummies tied to the rail at the ends of a differential pair short the
+       tail to VDD.
+     - high
+     - A dummy ties drain, gate and source to the net of the diffusion it
+       shares, the tail for a pair.
+     - LVS of ``pmos_pair`` in ``signoff run``;
+       ``tests/test_tiler_build.py::test_pair_dummies_tie_to_the_tail``;
+       the dummies check. The op bench is not built yet
+       (``benches:op_point``).
+   * - 5
+     - A collector stripe shared on the pitch joins Q1, Q2 and the dummies.
+     - high
+     - Each npn unit keeps its own collector; neighbours share only the
+       substrate ring.
+     - Not built yet: ``parts:npn_leaf``.
+   * - 6
+     - A 5 mV sigma target needs about 290 npn units and 0.030 mm².
+     - high
+     - Targets of 7 mV and 0.018 mm², with a per-part area estimate.
+     - Not built yet: ``parts:sizing``, ``ferntile:spec:area``.
+   * - 7
+     - Faults planted through a dict are refused by the tiler or change
+       layout and netlist alike.
+     - medium
+     - Faults are patches to the tiler or build steps on the built layout.
+     - The ``ring_segment`` and ``off_centroid`` faults of
+       ``signoff/ferntile.toml`` patch the ring builder and the tiler's
+       placement. The other four faults are not built yet
+       (``faults:r2_plus_15``, ``faults:n_array_unit``,
+       ``faults:rppd_spacing``, ``faults:startup_disabled``).
+   * - 8
+     - With a low-current split, R2 +15 % leaves VREF inside the band.
+     - medium
+     - r = b In / a Ip near 3.5, and R2 a multiple of 20 units.
+     - Not built yet: ``faults:r2_plus_15``, ``parts:sizing``.
+   * - 9
+     - Removing one unit from a Q2 of 100 or more passes LVS within 1 %.
+     - medium
+     - M = 12 keeps Q2 at 96; a larger Q2 is kept if needed and the fault
+       listed as a miss.
+     - Not built yet: ``faults:n_array_unit``.
+   * - 10
+     - The start-up transient starts from VDD = 0, so a stuck core settles
+       at once near 0 V.
+     - medium
+     - The final value comes from an operating point at 3.3 V; a run ending
+       outside 0.675 to 0.725 V prints 1000 us.
+     - Not built yet: ``ferntile:spec:startup``,
+       ``faults:startup_disabled``.
+   * - 11
+     - VBE curvature and the HBT corners leave about 31 ppm/C, above the
+       30 ppm/C target.
+     - medium
+     - Weights minimise the worst drift over tt and both HBT corners;
+       target 40 ppm/C.
+     - Not built yet: ``parts:sizing``, ``ferntile:spec:drift``.
+
+Second review
+-------------
+
+Both cases hold for the plan as written. Neither was simulated yet, because
+the reference and its start-up bench do not exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - Case
+     - Failing case
+     - Rule
+     - Covered by
+   * - 1
+     - The 10 us supply ramp can couple the mirror gate line low and start
+       the core by itself, so a start-up circuit that never conducts at one
+       corner still passes the startup row. With a slow ramp the core would
+       stay off.
+     - A bench holds the mirror gates at VDD with a static 3.3 V supply,
+       releases them, and requires VREF to settle, at every corner and at
+       −40, 27 and 125 C. The disabled start-up fault runs there too.
+     - Not built yet: ``benches:startup_release``,
+       ``faults:startup_disabled``.
+   * - 2
+     - settle_us takes the last entry into the 1 % band, so a run that
+       enters the band, overshoots and stays 2 % off until the end prints
+       the time of that first entry and passes.
+     - The bench prints 1000 us unless the last sample lies inside the 1 %
+       band as well as inside 0.675 to 0.725 V. Its post script is tested
+       with a waveform that enters, leaves and stays out.
+     - Not built yet: ``benches:startup_band``.

@@ -1,0 +1,18 @@
+magic
+tech ihp-sg13g2
+timestamp 0
+<< checkpaint >>
+rect -1253 -1357 12500 1567
+use hvpmos_w4_l20_dummy  hvpmos_w4_l20_dummy_0
+timestamp 0
+transform 1 0 0 0 1 0
+box -81 -117 4157 280
+use hvpmos_w16_l4  hvpmos_w16_l4_1
+timestamp 0
+transform 1 0 4076 0 1 0
+box -81 -117 4157 280
+use hvpmos_w4_l20_dummy  hvpmos_w4_l20_dummy_2
+timestamp 0
+transform 1 0 4952 0 1 0
+box -81 -117 4157 280
+<< end >>

@@ -1,0 +1,75 @@
+# Dummy check tests
+
+import subprocess
+import sys
+
+import pytest
+
+from conftest import CASES, ROOT
+
+CHECK = ROOT / "checks" / "dummies.py"
+STRUCTURES = sorted(path.stem for path in (ROOT / "structures").glob("*.tcl"))
+
+
+def run_check(ext):
+    result = subprocess.run([sys.executable, str(CHECK), str(ext)], capture_output=True, text=True, timeout=120)
+    print(result.stdout, result.stderr)
+    return result, result.stdout.strip().splitlines()[-1]
+
+
+@pytest.fixture(scope="module")
+def built():
+    result = subprocess.run(["make", "structures"], cwd=ROOT, capture_output=True, text=True, timeout=1800)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    return ROOT / "build" / "ext"
+
+
+def test_two_good_rows_pass():
+    result, line = run_check(CASES / "dummies" / "two_rows_good.ext")
+    assert result.returncode == 0
+    assert line == "dummies two_rows_good: pass (2 rows, devices 6, 6, dummy ends on vdd)"
+    assert "row y 0.000 um: 6 devices" in result.stdout
+    assert "row y 5.800 um: 6 devices" in result.stdout
+
+
+@pytest.mark.parametrize("case,reason", [
+    ("left_dummy_missing", "row y 5.800 um: left end device at x 0.190 um is not a dummy (gate bias, diffusion vdd bias)"),
+    ("right_dummy_missing", "row y 0.000 um: right end device at x 102.090 um is not a dummy (gate bias, diffusion bias vdd)"),
+    ("gate_tied_apart", "row y 5.800 um: left end device at x 0.190 um is not a dummy (gate bias, diffusion vdd vdd)"),
+])
+def test_row_without_end_dummy_fails(case, reason):
+    result, line = run_check(CASES / "dummies" / f"{case}.ext")
+    assert result.returncode == 1
+    assert line == f"dummies {case}: FAIL {reason}"
+
+
+@pytest.mark.parametrize("case,reason", [
+    ("no_devices", "has no device lines"),
+    ("garbled_device", "line 11: terminals are not net, length, attributes"),
+    ("missing", "no extraction"),
+])
+def test_extraction_that_cannot_be_checked_fails(case, reason):
+    result, line = run_check(CASES / "dummies" / f"{case}.ext")
+    assert result.returncode == 2
+    assert line.startswith(f"dummies {case}: FAIL")
+    assert reason in line
+
+
+@pytest.mark.parametrize("name", STRUCTURES)
+def test_built_structure_passes(built, name):
+    result, line = run_check(built / f"{name}_flat.ext")
+    assert result.returncode == 0
+    assert line.startswith(f"dummies {name}: pass (")
+
+
+@pytest.mark.parametrize("name,devices,net", [
+    ("pmos_mirror", 2 * (1 + 2 + 2 + 1), "vdd"),
+    ("nmos_mirror", 2 * (1 + 2 + 4 + 1), "vss"),
+    ("pmos_pair", 2 * (1 + 2 + 2 + 1), "tail"),
+])
+def test_finger_count_and_end_net(built, name, devices, net):
+    # two fingers per unit and per dummy, dummies on the rail or the tail
+    result, line = run_check(built / f"{name}_flat.ext")
+    assert result.returncode == 0
+    assert line == f"dummies {name}: pass (1 row, devices {devices}, dummy ends on {net})"

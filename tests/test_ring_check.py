@@ -1,0 +1,158 @@
+# Guard ring check
+
+import re
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT
+
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+import make_ring_cases as cases  # noqa: E402
+
+CHECK = ROOT / "checks" / "ring.py"
+RING_CASES = ROOT / "tests" / "cases" / "ring"
+BUILT = ("pmos_mirror", "nmos_mirror", "pmos_pair")
+PASS_FACTS = re.compile(r"(\d+) contacts, worst contact gap ([0-9.]+) um of ([0-9.]+)\)$")
+FAIL_GAP = re.compile(r"worst gap ([0-9.]+) um")
+
+
+@pytest.fixture(scope="module", autouse=True)
+def ring_cases():
+    print("writing the ring cases")
+    result = subprocess.run([sys.executable, str(ROOT / "tests" / "cases" / "make_ring_cases.py")],
+                            cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+
+
+def run_check(gds, cell, net, kind):
+    result = subprocess.run(
+        [sys.executable, str(CHECK), str(gds), "--cell", cell, "--net", net, "--kind", kind],
+        cwd=ROOT, capture_output=True, text=True, timeout=300,
+    )
+    print(result.stdout, result.stderr)
+    lines = result.stdout.strip().splitlines()
+    return result.returncode, lines[-1] if lines else ""
+
+
+def run_case(case, net="vdd", kind="pmos", cell=None):
+    return run_check(RING_CASES / f"{case}.gds", cell or case, net, kind)
+
+
+@pytest.mark.parametrize("case, net, kind", [
+    ("pmos_regular", "vdd", "pmos"),
+    ("nmos_regular", "vss", "nmos"),
+    ("gap_at_limit", "vdd", "pmos"),
+])
+def test_good_ring_passes(case, net, kind):
+    status, last = run_case(case, net, kind)
+    assert status == 0, last
+    assert last.startswith(f"ring {case}: pass (")
+
+
+def test_gap_at_limit_reports_the_limit():
+    status, last = run_case("gap_at_limit")
+    assert status == 0, last
+    _, gap, allowed = PASS_FACTS.search(last).groups()
+    assert float(gap) == pytest.approx(0.43, abs=0.0005)
+    assert float(gap) == pytest.approx(float(allowed), abs=0.0005)
+
+
+@pytest.mark.parametrize("case, reason", [
+    ("gap_over_limit", "contacts open, worst gap 0.431 um"),
+    ("missing_contact", "contacts open, worst gap 0.520 um"),
+    ("activ_open", "no closed Activ loop"),
+    ("metal_open", "Metal1 open over the ring diffusion"),
+    ("device_outside", "3 of 6 devices outside the ring diffusion"),
+    ("no_label", "no label on the Metal1 loop, expected vdd"),
+    ("wrong_net", "Metal1 loop labelled vss, expected vdd"),
+])
+def test_broken_ring_fails(case, reason):
+    status, last = run_case(case)
+    assert status == 1, last
+    assert last.startswith(f"ring {case}: FAIL ")
+    assert reason in last
+
+
+@pytest.mark.parametrize("case, net, kind, reason", [
+    ("pmos_regular", "vdd", "nmos", "ring diffusion is not p+"),
+    ("nmos_regular", "vss", "pmos", "ring diffusion is not n+"),
+])
+def test_ring_of_the_other_kind_fails(case, net, kind, reason):
+    status, last = run_case(case, net, kind)
+    assert status == 1, last
+    assert reason in last
+
+
+@pytest.mark.parametrize("case, cell, reason", [
+    ("no_ring_layers", "no_ring_layers", "has no shapes on Activ 1/0, Cont 6/0, Metal1 8/0"),
+    ("garbled", "pmos_regular", "cannot read"),
+    ("absent", "absent", "no GDS file"),
+    ("pmos_regular", "pmos_mirror", "no cell pmos_mirror"),
+])
+def test_uncheckable_input_fails(case, cell, reason):
+    if case == "absent":
+        assert not (RING_CASES / "absent.gds").exists()
+    status, last = run_case(case, cell=cell)
+    assert status == 2, last
+    assert last.startswith(f"ring {cell}: FAIL ")
+    assert reason in last
+
+
+@pytest.mark.parametrize("case", ["gaps_small_first", "gaps_large_first"])
+def test_worst_gap_either_order_on_a_passing_ring(case):
+    status, last = run_case(case)
+    assert status == 0, last
+    assert float(PASS_FACTS.search(last).group(2)) == pytest.approx(0.400, abs=0.0005)
+
+
+@pytest.mark.parametrize("case", ["open_small_first", "open_large_first"])
+def test_worst_gap_either_order_on_a_failing_ring(case):
+    status, last = run_case(case)
+    assert status == 1, last
+    assert float(FAIL_GAP.search(last).group(1)) == pytest.approx(0.860, abs=0.0005)
+
+
+def test_contact_count_and_gap_against_drawn_pitch():
+    # count a contact on each corner, then whole pitches along each side
+    pitch = cases.PITCH / 1000
+    width = (cases.RIGHT - cases.LEFT) / 1000
+    height = (cases.TOP - cases.BOTTOM) / 1000
+    along_width = round(width / pitch) + 1
+    between_corners = round(height / pitch) - 1
+    expected_count = 2 * along_width + 2 * between_corners
+    expected_gap = pitch - cases.CONTACT / 1000
+    assert (along_width, between_corners, expected_count) == (26, 12, 76)
+
+    status, last = run_case("pmos_regular")
+    assert status == 0, last
+    count, gap, _ = PASS_FACTS.search(last).groups()
+    assert int(count) == expected_count
+    assert float(gap) == pytest.approx(expected_gap, abs=0.0005)
+
+
+def query(structure, key):
+    result = subprocess.run(["tclsh", str(ROOT / "tiler" / "query.tcl"), str(structure), key],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    return result.stdout.strip()
+
+
+def test_built_structures_pass():
+    print("making the structures")
+    result = subprocess.run(["make", "structures"], cwd=ROOT, capture_output=True, text=True, timeout=1800)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    # check every structure, the first three at least
+    structures = sorted((ROOT / "structures").glob("*.tcl"))
+    names = [structure.stem for structure in structures]
+    assert set(BUILT) <= set(names)
+    verdicts = {}
+    for structure in structures:
+        kind = {"sg13_hv_pmos": "pmos", "sg13_hv_nmos": "nmos"}[query(structure, "device")]
+        net = query(structure, "ring")
+        gds = ROOT / "build" / "gds" / f"{structure.stem}.gds"
+        verdicts[structure.stem] = run_check(gds, structure.stem, net, kind)
+    failed = {name: last for name, (status, last) in verdicts.items() if status != 0}
+    assert not failed, failed

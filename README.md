@@ -39,7 +39,8 @@ dict create device sg13_hv_pmos unit {w 4 l 20} \
 | `device` | `sg13_hv_pmos` or `sg13_hv_nmos` |
 | `unit` | unit W and L in um; a leaf must exist for it |
 | `groups` | unit count of each group |
-| `pattern` | `ABBA` (two even groups, mirrored halves) or `interdigitated` (each group spread evenly, symmetric about the row centre; at most one odd group, which takes the middle) |
+| `pattern` | `ABBA` (two even groups, mirrored halves), `interdigitated` (each group spread evenly, symmetric about the row centre; at most one odd group, which takes the middle) or `common_centroid` (several rows, each interdigitated, with the two groups swapped on every other row where they have as many units) |
+| `rows` | row count, for `common_centroid` only (2 or more; every group count a multiple of it) |
 | `dummies` | dummies at each end of every row |
 | `nets` | drain, gate and source net of each group; all groups of a row share one source net, and each group has its own drain net |
 | `ring` | net of the guard ring, which is also the body of every device |
@@ -51,6 +52,8 @@ The accepted sizes are the table in `tiler/accepted.tcl`. The tiler refuses any 
 | `pmos_mirror` | pmos | 4 / 20 | A 2, B 2 | ABBA | D A B B A D |
 | `nmos_mirror` | nmos | 4 / 20 | A 2, B 4 | interdigitated | D B A B B A B D |
 | `pmos_pair` | pmos | 16 / 4 | A 2, B 2 | ABBA | D A B B A D, dummies on the tail |
+| `pmos_mirror_cc` | pmos | 4 / 20 | A 4, B 4 | common_centroid, 2 rows | D A B B A D over D B A A B D |
+| `nmos_mirror_cc` | nmos | 4 / 20 | A 4, B 8 | common_centroid, 2 rows | D B A B B A B D, twice |
 
 For each structure the tiler writes these files under `build/`:
 
@@ -62,13 +65,28 @@ For each structure the tiler writes these files under `build/`:
 
 Pmos structures get an n+ well ring in one NWell, and nmos structures a p+ substrate ring. The ring is continuous diffusion under continuous Metal1 with contacts along its whole length. Where the ring net is also a group net (the rail of a mirror), its strap is tied down to the ring.
 
+## Own checks
+
+`make checks` runs four checks of the project's own on every accepted structure. Each prints its progress and one result line per structure, and each fails when its input is missing or cannot be read.
+
+| Check | Reads | Passes when |
+|---|---|---|
+| `checks/centroid.py` | the centroid report | every pair of group centroids lies within 5 nm (the larger of the x and y offsets) |
+| `checks/dummies.py` | Magic's extraction of the flattened layout | the first and last device of every row are dummies (gate and both diffusions on one net) |
+| `checks/ring.py` | the GDS | one closed diffusion loop under one closed Metal1 loop encloses every device, with no contact gap over 0.43 um along it, with the right implant and well, and with a Metal1 label of the ring net |
+| `checks/pitch.py` | the built `.mag` and the GDS | in every row the leaves sit on consecutive multiples of the pitch, and the row's diffusion is one strip of n × pitch + 0.38 um |
+
+The contact gap limit of the ring check sits between the widest gap that Magic leaves where two contact tiles meet (0.35 um) and the gap of one missing contact (0.52 um).
+
+Two faults in `signoff/ferntile.toml` show that the checks can fail. `tests/faults/ring_segment.patch` makes the ring builder leave out one side of every ring, which the ring check must catch. `tests/faults/off_centroid.patch` swaps one A unit of `pmos_mirror` with the B unit beside it in the layout only, which the centroid check must catch while LVS still matches. The design review table, with the test or run that covers each finding, is in `doc/design_review.rst`.
+
 ## Building and testing
 
 On a fresh machine you need only two commands:
 
 ```sh
 make        # every structure, netlist and centroid report under build/
-make test   # the unit tests, then the whole sign-off
+make test   # the unit tests, the own checks, then the whole sign-off
 ```
 
 Both set up what they need, including a Python virtual environment in `build/venv` from `requirements.txt`. `make` logs the wall time of each stage in `build/stage_times.txt`. `.ci/run` installs the Debian packages that the build uses and then runs `make test`.
