@@ -11,7 +11,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 TIMED := scripts/timed
 
-.PHONY: all structures test unit checks check-centroid check-dummies check-ring check-pitch signoff unit-vgs clean
+.PHONY: all structures test unit montecarlo npn-area magic-npn-drc checks check-centroid check-dummies check-ring check-pitch signoff unit-vgs clean
 
 all: $(VENV)/done structures
 
@@ -27,6 +27,8 @@ build/gds/%.gds: structures/%.tcl $(TILER)
 test: all
 	$(MAKE) unit
 	$(MAKE) checks
+	$(MAKE) montecarlo
+	$(MAKE) npn-area
 	$(MAKE) signoff
 
 unit: $(VENV)/done
@@ -48,10 +50,22 @@ check-dummies: structures $(VENV)/done
 
 check-ring: structures $(VENV)/done
 	@$(EACH) device=$$($(QUERY) structures/$$name.tcl device) && net=$$($(QUERY) structures/$$name.tcl ring) && \
-	    $(PYTHON) checks/ring.py build/gds/$$name.gds --cell $$name --net $$net --kind $${device#sg13_hv_} $(DONE)
+	    kind=$${device#sg13_hv_} && $(PYTHON) checks/ring.py build/gds/$$name.gds --cell $$name --net $$net --kind $${kind%13G2} $(DONE)
 
 check-pitch: structures $(VENV)/done
 	@$(EACH) $(PYTHON) checks/pitch.py build/mag/$$name.mag build/gds/$$name.gds $(DONE)
+
+# npn area mismatch on the extracted arrays, N = 8
+montecarlo: build/gds/npn_m1.gds build/gds/npn_m12.gds $(VENV)/done
+	$(TIMED) extract signoff extract signoff/ferntile.toml npn_m1 npn_m12
+	$(TIMED) montecarlo-m1 $(PYTHON) sizing/montecarlo.py build/extracted/npn_m1.spice --cell npn_m1 \
+	    --m 1 --n 8 --samples 40 --run-dir build/montecarlo/npn_m1
+	$(TIMED) montecarlo-m12 $(PYTHON) sizing/montecarlo.py build/extracted/npn_m12.spice --cell npn_m12 \
+	    --m 12 --n 8 --samples 40 --run-dir build/montecarlo/npn_m12
+
+# kit-PCell 1:8 array against the tiled npn_m1
+npn-area: build/gds/npn_m1.gds $(VENV)/done
+	$(TIMED) npn-area $(PYTHON) checks/npn_area.py
 
 signoff: structures
 	@echo "open rows in signoff/pending:"
@@ -62,6 +76,13 @@ unit-vgs:
 	mkdir -p build/benches/unit_vgs
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit benches/unit_vgs.sp build/benches/unit_vgs/
 	cd build/benches/unit_vgs && ngspice -b unit_vgs.sp | grep -E '^(temp|vs|vg)'
+
+# Magic's generated npn against the kit's DRC deck, outside CI
+magic-npn-drc:
+	rm -rf build/probe && mkdir -p build/probe
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc scripts/magic_npn.tcl < /dev/null > build/probe/magic.txt
+	-$(PYTHON_EXE) $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=build/probe/magic_npn.gds \
+	    --topcell=magic_npn --run_dir=build/probe/drc --mp=2 --no_density 2>&1 | grep -E 'Violated rules|Total DRC'
 
 clean:
 	rm -rf build

@@ -7,15 +7,40 @@ import pathlib
 from common import Uncheckable, group_rows, main, read_ext, um
 
 
+NPN_MODELS = ("npn13g2",)
+
+
+def is_npn(device):
+    return device.model in NPN_MODELS
+
+
+def nets(device):
+    return [terminal.net for terminal in device.terminals]
+
+
+# Magic leaves the npn13G2 emitter unconnected under a generated name, so an
+# npn is judged by base and collector alone. Every npn unit is diode-connected,
+# which puts its base and collector on one net too, so a dummy must also have
+# them on the substrate, the ring that its leaf ties them to.
 def is_dummy(device):
-    gate, first, second = (terminal.net for terminal in device.terminals)
+    if is_npn(device):
+        base, _, collector = nets(device)
+        return base == collector == device.substrate
+    gate, first, second = nets(device)
     return gate == first == second
 
 
+def terminal_text(device):
+    if is_npn(device):
+        base, _, collector = nets(device)
+        return f"base {base}, collector {collector}, substrate {device.substrate}"
+    gate, first, second = nets(device)
+    return f"gate {gate}, diffusion {first} {second}"
+
+
 def describe(device, unit):
-    gate, first, second = (terminal.net for terminal in device.terminals)
     kind = "dummy" if is_dummy(device) else "not a dummy"
-    return f"x {um(device.x * unit)} um, gate {gate}, diffusion {first} {second} ({kind})"
+    return f"x {um(device.x * unit)} um, {terminal_text(device)} ({kind})"
 
 
 def end_run(devices):
@@ -31,11 +56,12 @@ def check(path):
     print(f"dummies: reading {path}")
     devices, unit = read_ext(path)
 
-    # require gate and two diffusions
+    # require gate and two diffusions, or base, emitter and collector
     for device in devices:
         if len(device.terminals) != 3:
+            expected = "base, emitter and collector" if is_npn(device) else "gate and two diffusions"
             raise Uncheckable(
-                f"{path} line {device.line}: device has {len(device.terminals)} terminals, not gate and two diffusions")
+                f"{path} line {device.line}: device has {len(device.terminals)} terminals, not {expected}")
 
     # check both ends of every row
     rows = group_rows(devices, lambda device: device.y, lambda device: device.x)
@@ -43,17 +69,19 @@ def check(path):
     end_nets = set()
     for y, row in rows:
         left, right = row[0], row[-1]
-        print(f"  row y {um(y * unit)} um: {len(row)} devices, "
-              f"{end_run(row)} dummy fingers on the left, {end_run(reversed(row))} on the right")
+        if any(is_npn(device) for device in row):
+            ends = f"end dummies {end_run(row)} left, {end_run(reversed(row))} right"
+        else:
+            ends = f"{end_run(row)} dummy fingers on the left, {end_run(reversed(row))} on the right"
+        print(f"  row y {um(y * unit)} um: {len(row)} devices, {ends}")
         print(f"    left end  {describe(left, unit)}")
         print(f"    right end {describe(right, unit)}")
         for side, device in (("left", left), ("right", right)):
             if is_dummy(device):
                 end_nets.add(device.terminals[0].net)
             else:
-                gate, first, second = (terminal.net for terminal in device.terminals)
                 problems.append(f"row y {um(y * unit)} um: {side} end device at x {um(device.x * unit)} um "
-                                f"is not a dummy (gate {gate}, diffusion {first} {second})")
+                                f"is not a dummy ({terminal_text(device)})")
 
     counts = ", ".join(str(len(row)) for _, row in rows)
     facts = f"{len(rows)} {'row' if len(rows) == 1 else 'rows'}, devices {counts}, dummy ends on {', '.join(sorted(end_nets))}"

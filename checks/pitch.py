@@ -10,18 +10,30 @@ from fractions import Fraction
 from common import Uncheckable, group_rows, main, read_mag_uses, um
 
 LEAF = re.compile(r"^(hv[np]mos)_w(\d+(?:\.\d+)?)_l(\d+(?:\.\d+)?)(_dummy)?$")
+NPN_LEAF = re.compile(r"^(npn13g2_nx\d+)(_dummy)?$")
 TOLERANCE = Fraction(1, 1000)
 EDGE = Fraction(38, 100)
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
+PSD = (14, 0)
+TRANS = (26, 0)
+
+# x pitch and row step of each npn leaf, on which neighbours share one
+# 0.5 um substrate ring
+NPN_PITCHES = {"npn13g2_nx1": (Fraction(58, 10), Fraction(621, 100))}
 
 
 def unit_of(use):
+    """Unit name, kind, x pitch and row step of a leaf; MOS rows have no fixed step."""
+    match = NPN_LEAF.match(use.cell)
+    if match and match.group(1) in NPN_PITCHES:
+        pitch, step = NPN_PITCHES[match.group(1)]
+        return match.group(1), "npn", pitch, step
     match = LEAF.match(use.cell)
     if not match:
         raise Uncheckable(f"use {use.instance} of cell {use.cell} is not a leaf unit")
     device, width, length = match.group(1, 2, 3)
-    return f"{device}_w{width}_l{length}", Fraction(Decimal(length))
+    return f"{device}_w{width}_l{length}", "mos", pitch_of(Fraction(Decimal(length))), None
 
 
 def pitch_of(length):
@@ -37,27 +49,31 @@ def plural(count, word, words=None):
 
 
 def place_rows(uses, unit):
-    """Rows of leaves from the bottom, each with its unit, pitch and span in um."""
+    """Rows of leaves from the bottom, each with its unit, pitch, step and span in um."""
     leaves = []
     for use in uses:
         a, b, c, d, e, f = use.transform
         if (a, b, d, e) != (1, 0, 0, 1):
             raise Uncheckable(f"use {use.instance} is rotated or mirrored (transform {' '.join(map(str, use.transform))})")
-        name, length = unit_of(use)
+        name, kind, pitch, step = unit_of(use)
         leaves.append({
-            "instance": use.instance, "unit": name, "length": length,
+            "instance": use.instance, "unit": name, "kind": kind, "pitch": pitch, "step": step,
             "x": c * unit, "y": f * unit,
             "bottom": (f + use.box[1]) * unit, "top": (f + use.box[3]) * unit,
         })
     if not leaves:
         raise Uncheckable("the layout has no leaf uses")
+    kinds = sorted({leaf["kind"] for leaf in leaves})
+    if len(kinds) > 1:
+        raise Uncheckable("the layout mixes MOS and npn leaves")
 
     rows = []
     for y, row in group_rows(leaves, lambda leaf: leaf["y"], lambda leaf: leaf["x"]):
         units = sorted({leaf["unit"] for leaf in row})
         rows.append({
-            "y": y, "leaves": row, "units": units,
-            "pitch": pitch_of(row[0]["length"]) if len(units) == 1 else None,
+            "y": y, "leaves": row, "units": units, "kind": kinds[0],
+            "pitch": row[0]["pitch"] if len(units) == 1 else None,
+            "step": row[0]["step"] if len(units) == 1 else None,
             "bottom": min(leaf["bottom"] for leaf in row), "top": max(leaf["top"] for leaf in row),
         })
     return rows
@@ -94,16 +110,23 @@ def check_placement(rows):
                             f"first {leaf['instance']} at x {um(leaf['x'])} um, expected {um(expected)} um "
                             f"({nanometres(leaf['x'] - expected)} off{after})")
 
-    # keep rows apart
+    # keep MOS rows apart and npn rows one step apart
     for lower, upper in zip(rows, rows[1:]):
-        if upper["bottom"] < lower["top"]:
+        if lower["step"] is not None:
+            distance = upper["y"] - lower["y"]
+            print(f"    rows y {um(lower['y'])} and {um(upper['y'])} um: {um(distance)} um apart, "
+                  f"expected {um(lower['step'])} um")
+            if abs(distance - lower["step"]) > TOLERANCE:
+                problems.append(f"rows y {um(lower['y'])} and {um(upper['y'])} um sit {um(distance)} um apart, "
+                                f"expected {um(lower['step'])} um")
+        elif upper["bottom"] < lower["top"]:
             problems.append(f"rows y {um(lower['y'])} and {um(upper['y'])} um overlap "
                             f"by {um(lower['top'] - upper['bottom'])} um")
     return problems
 
 
-def read_strips(path):
-    """Merged Activ polygons that touch GatPoly, as boxes in um."""
+def read_gds(path):
+    """Top cell of a GDS file, a reader of its layers and its unit in um."""
     # Import klayout here, so that a missing module still ends in a result line.
     import klayout.db as db
 
@@ -126,9 +149,15 @@ def read_strips(path):
             return db.Region()
         return db.Region(top.begin_shapes_rec(index))
 
+    return top, region, Fraction(repr(layout.dbu))
+
+
+def read_strips(path):
+    """Merged Activ polygons that touch GatPoly, as boxes in um."""
+    top, region, dbu = read_gds(path)
+
     # take the diffusion under gates
     strips = region(ACTIV).merged().interacting(region(GATPOLY))
-    dbu = Fraction(repr(layout.dbu))
     boxes = []
     for polygon in strips.each():
         box = polygon.bbox()
@@ -169,6 +198,33 @@ def check_diffusion(rows, strips):
     return problems
 
 
+def read_ring(path):
+    """Merged polygons of p+ diffusion outside the devices, as boxes in um with their hole counts."""
+    top, region, dbu = read_gds(path)
+
+    # take Activ under pSD and clear of TRANS
+    ring = ((region(ACTIV) & region(PSD)) - region(TRANS)).merged()
+    polygons = []
+    for polygon in ring.each():
+        box = polygon.bbox()
+        polygons.append((tuple(value * dbu for value in (box.left, box.bottom, box.right, box.top)), polygon.holes()))
+    print(f"  {path}: top cell {top.name}, {plural(len(polygons), 'polygon')} of p+ ring diffusion")
+    return polygons
+
+
+def check_ring(rows, polygons):
+    # require one mesh with a hole per leaf
+    if len(polygons) != 1:
+        return [f"p+ ring diffusion is {plural(len(polygons), 'polygon')}, not one"]
+    box, holes = polygons[0]
+    leaves = sum(len(row["leaves"]) for row in rows)
+    print(f"    p+ ring diffusion x {um(box[0])} .. {um(box[2])} um, y {um(box[1])} .. {um(box[3])} um, "
+          f"{plural(holes, 'hole')} for {plural(leaves, 'leaf', 'leaves')}")
+    if holes != leaves:
+        return [f"p+ ring diffusion has {plural(holes, 'hole')}, expected one per leaf, {leaves}"]
+    return []
+
+
 def check(mag, gds):
     print(f"pitch: reading {mag}")
     uses, unit = read_mag_uses(mag)
@@ -177,17 +233,22 @@ def check(mag, gds):
     problems = check_placement(rows)
 
     print(f"pitch: reading {gds}")
-    strips = read_strips(gds)
-    problems += check_diffusion(rows, strips)
+    if rows[0]["kind"] == "npn":
+        problems += check_ring(rows, read_ring(gds))
+    else:
+        problems += check_diffusion(rows, read_strips(gds))
 
     pitches = sorted({um(row["pitch"], 2) for row in rows if row["pitch"] is not None})
     counts = ", ".join(str(len(row["leaves"])) for row in rows)
-    facts = f"{plural(len(rows), 'row')}, pitch {', '.join(pitches)} um, leaves {counts}"
+    steps = sorted({um(row["step"], 2) for row in rows if row["step"] is not None})
+    spacing = f", row step {', '.join(steps)} um" if steps and len(rows) > 1 else ""
+    facts = f"{plural(len(rows), 'row')}, pitch {', '.join(pitches)} um{spacing}, leaves {counts}"
     return problems, facts
 
 
 if __name__ == "__main__":
-    parser = argparse.ArgumentParser(description="Check that leaves abut on their pitch and share one diffusion per row.")
+    parser = argparse.ArgumentParser(
+        description="Check that leaves abut on their pitch and share one diffusion per row, or one p+ ring mesh for npn.")
     parser.add_argument("mag", type=pathlib.Path, help="build/mag/NAME.mag")
     parser.add_argument("gds", type=pathlib.Path, help="build/gds/NAME.gds")
     arguments = parser.parse_args()

@@ -15,11 +15,12 @@ NSD = (7, 0)
 METAL1 = (8, 0)
 METAL1_LABEL = (8, 25)
 PSD = (14, 0)
+TRANS = (26, 0)
 NWELL = (31, 0)
 
 LAYER_NAMES = {
     ACTIV: "Activ", GATPOLY: "GatPoly", CONT: "Cont", NSD: "nSD",
-    METAL1: "Metal1", METAL1_LABEL: "Metal1 label", PSD: "pSD", NWELL: "NWell",
+    METAL1: "Metal1", METAL1_LABEL: "Metal1 label", PSD: "pSD", TRANS: "TRANS", NWELL: "NWell",
 }
 
 # Magic spaces ring contacts 0.18 um apart, but where two of its contact
@@ -89,9 +90,16 @@ class FlatCell:
         return self.at(box.p1 if polygon.holes() else box.center())
 
 
+def hull(polygon):
+    return db.Region(db.Polygon(list(polygon.each_point_hull())))
+
+
 def interior(polygon):
-    hull = db.Polygon(list(polygon.each_point_hull()))
-    return db.Region(hull) - db.Region(polygon)
+    return hull(polygon) - db.Region(polygon)
+
+
+def holes(polygon):
+    return [db.Region(db.Polygon(list(polygon.each_point_hole(index)))) for index in range(polygon.holes())]
 
 
 def narrowest_width(region):
@@ -124,11 +132,13 @@ class ContactLoop:
                 return True
         return False
 
+    def bracket(self):
+        return 0, max(self.loop.bbox().width(), self.loop.bbox().height())
+
     def worst_gap(self):
         if self.closes(0):
             return 0, None
-        low = 0
-        high = max(self.loop.bbox().width(), self.loop.bbox().height())
+        low, high = self.bracket()
         while high - low > 1:
             middle = (low + high) // 2
             if self.closes(middle):
@@ -144,39 +154,112 @@ class ContactLoop:
         return high, db.DPoint(centre.x / 2, centre.y / 2)
 
 
-def check(path, cell_name, net, kind):
-    say(f"reading {path}, cell {cell_name}")
-    flat = FlatCell(path, cell_name)
+# Neighbouring npn units share one row of ring contacts, so a contact
+# missing on a shared side opens two units into one. Ask that every
+# device is closed in by contacts around it alone.
+class ContactMesh(ContactLoop):
+    def closes(self, gap):
+        alone = db.Region()
+        for polygon in self.grown(gap).each():
+            for hole in holes(polygon):
+                if self.devices.inside(hole).count() == 1:
+                    alone += hole
+        return self.devices.not_inside(alone).is_empty()
 
-    # gather the layers
-    activ = flat.region(ACTIV)
-    gatpoly = flat.region(GATPOLY)
-    contacts = flat.region(CONT)
-    metal1 = flat.region(METAL1)
-    missing = [layer_text(layer) for layer, region in
-               ((ACTIV, activ), (GATPOLY, gatpoly), (CONT, contacts), (METAL1, metal1)) if region.is_empty()]
-    if missing:
-        raise Uncheckable(f"cell {cell_name} has no shapes on {', '.join(missing)}")
-    devices = gatpoly & activ
-    if devices.is_empty():
-        raise Uncheckable(f"cell {cell_name} has no devices (GatPoly over Activ)")
-    say(f"{devices.count()} devices, GatPoly over Activ")
+    # Double the gap from one step up, because growing thousands of
+    # contacts by half the array's width is slow to merge.
+    def bracket(self):
+        low, limit = ContactLoop.bracket(self)
+        high = 1
+        while high < limit and not self.closes(high):
+            low, high = high, 2 * high
+        return low, min(high, limit)
 
-    # find the diffusion loop
+
+def counted(count, word):
+    return f"{count} {word}" if count == 1 else f"{count} {word}s"
+
+
+def find_loop(flat, activ, devices):
     loops = [polygon for polygon in activ.each() if polygon.holes()]
     if not loops:
-        return ["no closed Activ loop, the ring diffusion is open or missing"], ""
+        return ["no closed Activ loop, the ring diffusion is open or missing"], None
     if len(loops) > 1:
-        return [f"{len(loops)} closed Activ loops, expected one"], ""
-    loop = db.Region(loops[0])
+        return [f"{len(loops)} closed Activ loops, expected one"], None
     outside = devices.not_inside(interior(loops[0]))
     if not outside.is_empty():
         return [f"{outside.count()} of {devices.count()} devices outside the ring diffusion,"
-                f" first near {flat.where(outside)}"], ""
-    say(f"diffusion loop {flat.um(loop.bbox().width()):.3f} x {flat.um(loop.bbox().height()):.3f} um"
-        " holds every device")
+                f" first near {flat.where(outside)}"], None
+    box = loops[0].bbox()
+    say(f"diffusion loop {flat.um(box.width()):.3f} x {flat.um(box.height()):.3f} um holds every device")
+    return [], loops[0]
 
+
+def find_mesh(flat, activ, devices):
+    meshes = [polygon for polygon in activ.each() if polygon.holes()]
+    if not meshes:
+        return ["no closed Activ mesh, the ring diffusion is open or missing"], None
+    if len(meshes) > 1:
+        return [f"{len(meshes)} closed Activ meshes, expected one"], None
+    mesh = meshes[0]
+    outside = devices.not_inside(hull(mesh))
+    if not outside.is_empty():
+        return [f"{outside.count()} of {devices.count()} devices outside the ring diffusion,"
+                f" first near {flat.where(outside)}"], None
+
+    # give every device a hole of its own
     failures = []
+    on_mesh = devices.not_inside(interior(mesh))
+    if not on_mesh.is_empty():
+        failures.append(f"{on_mesh.count()} of {devices.count()} devices lie on the ring diffusion,"
+                        f" first near {flat.where(on_mesh)}")
+    counts = [(hole, devices.inside(hole).count()) for hole in holes(mesh)]
+    shared = [(hole, count) for hole, count in counts if count > 1]
+    if shared:
+        sharing = sum(count for _, count in shared)
+        failures.append(f"{sharing} devices share {counted(len(shared), 'hole')} of the ring diffusion,"
+                        f" first near {flat.where(shared[0][0])}")
+    empty = [hole for hole, count in counts if count == 0]
+    if empty:
+        failures.append(f"{counted(len(empty), 'hole')} of the ring diffusion without a device,"
+                        f" first near {flat.where(empty[0])}")
+    if failures:
+        return failures, None
+    box = mesh.bbox()
+    say(f"diffusion mesh {flat.um(box.width()):.3f} x {flat.um(box.height()):.3f} um,"
+        f" {counted(mesh.holes(), 'hole')} with one device each")
+    return [], mesh
+
+
+def check(path, cell_name, net, kind):
+    say(f"reading {path}, cell {cell_name}")
+    flat = FlatCell(path, cell_name)
+    shape = "mesh" if kind == "npn" else "loop"
+
+    # gather the layers
+    marker = TRANS if kind == "npn" else GATPOLY
+    activ = flat.region(ACTIV)
+    markers = flat.region(marker)
+    contacts = flat.region(CONT)
+    metal1 = flat.region(METAL1)
+    missing = [layer_text(layer) for layer, region in
+               ((ACTIV, activ), (marker, markers), (CONT, contacts), (METAL1, metal1)) if region.is_empty()]
+    if missing:
+        raise Uncheckable(f"cell {cell_name} has no shapes on {', '.join(missing)}")
+    if kind == "npn":
+        devices = markers
+        say(f"{devices.count()} npn13G2 devices, TRANS markers")
+    else:
+        devices = markers & activ
+        if devices.is_empty():
+            raise Uncheckable(f"cell {cell_name} has no devices (GatPoly over Activ)")
+        say(f"{devices.count()} devices, GatPoly over Activ")
+
+    # find the diffusion loop or mesh
+    failures, ring = (find_mesh if kind == "npn" else find_loop)(flat, activ, devices)
+    if failures:
+        return failures, ""
+    loop = db.Region(ring)
     facts = [net]
 
     # check implant and well
@@ -196,9 +279,14 @@ def check(path, cell_name, net, kind):
         bare = loop - psd
         if not bare.is_empty():
             failures.append(f"ring diffusion is not p+, no pSD over it near {flat.where(bare)}")
-        in_well = loop & nwell
-        if not in_well.is_empty():
-            failures.append(f"ring diffusion lies in NWell near {flat.where(in_well)}")
+        if kind == "nmos":
+            in_well = loop & nwell
+            if not in_well.is_empty():
+                failures.append(f"ring diffusion lies in NWell near {flat.where(in_well)}")
+        else:
+            touching = nwell.interacting(loop)
+            if not touching.is_empty():
+                failures.append(f"NWell touches the ring diffusion near {flat.where(touching)}")
         facts.append("p+ outside NWell")
     say(f"implant and well for {kind}: {'ok' if not failures else failures[-1]}")
 
@@ -212,16 +300,19 @@ def check(path, cell_name, net, kind):
     if metal_loop is None:
         open_line = centre_line - metal1
         if open_line.is_empty():
-            failures.append("no closed Metal1 loop over the ring diffusion")
+            failures.append(f"no closed Metal1 {shape} over the ring diffusion")
         else:
             failures.append(f"Metal1 open over the ring diffusion near {flat.where(open_line)}")
         say(failures[-1])
     else:
-        outside = devices.not_inside(interior(metal_loop))
+        # Dummy ties reach from the npn mesh over the device, so an npn
+        # device need only lie within the outer edge of the Metal1 mesh.
+        enclosure = hull(metal_loop) if kind == "npn" else interior(metal_loop)
+        outside = devices.not_inside(enclosure)
         if not outside.is_empty():
-            failures.append(f"{outside.count()} devices outside the Metal1 loop, first near"
+            failures.append(f"{outside.count()} devices outside the Metal1 {shape}, first near"
                             f" {flat.where(outside)}")
-        say(f"Metal1 loop covers the centre line of the {flat.um(width):.3f} um diffusion")
+        say(f"Metal1 {shape} covers the centre line of the {flat.um(width):.3f} um diffusion")
 
     # check the contacts along the loop
     metal_cover = db.Region(metal_loop) if metal_loop is not None else metal1
@@ -229,7 +320,7 @@ def check(path, cell_name, net, kind):
     if ring_contacts.is_empty():
         failures.append("no contacts on the ring")
     else:
-        contact_loop = ContactLoop(ring_contacts, loop, devices)
+        contact_loop = (ContactMesh if kind == "npn" else ContactLoop)(ring_contacts, loop, devices)
         gap, point = contact_loop.worst_gap()
         allowed = round(ALLOWED_GAP / flat.dbu)
         where = f" near {flat.at(point)}" if point is not None else ""
@@ -248,15 +339,15 @@ def check(path, cell_name, net, kind):
         if not names:
             elsewhere = [text for text in labels.each() if text.string == net]
             if elsewhere:
-                failures.append(f"label {net} at {flat.at(elsewhere[0].position())} is off the Metal1 loop")
+                failures.append(f"label {net} at {flat.at(elsewhere[0].position())} is off the Metal1 {shape}")
             else:
-                failures.append(f"no label on the Metal1 loop, expected {net}")
+                failures.append(f"no label on the Metal1 {shape}, expected {net}")
         elif net not in names:
-            failures.append(f"Metal1 loop labelled {', '.join(names)}, expected {net}")
+            failures.append(f"Metal1 {shape} labelled {', '.join(names)}, expected {net}")
         elif len(names) > 1:
             others = ", ".join(name for name in names if name != net)
-            failures.append(f"Metal1 loop labelled {others} as well as {net}")
-        say(f"labels on the Metal1 loop: {', '.join(names) or 'none'}")
+            failures.append(f"Metal1 {shape} labelled {others} as well as {net}")
+        say(f"labels on the Metal1 {shape}: {', '.join(names) or 'none'}")
 
     return failures, ", ".join(facts)
 
@@ -266,6 +357,7 @@ if __name__ == "__main__":
     parser.add_argument("gds", help="build/gds/NAME.gds")
     parser.add_argument("--cell", required=True)
     parser.add_argument("--net", required=True, help="net of the ring, as the structure's ring key")
-    parser.add_argument("--kind", required=True, choices=("pmos", "nmos"))
+    parser.add_argument("--kind", required=True, choices=("pmos", "nmos", "npn"),
+                        help="pmos or nmos for a MOS row, npn for an npn13G2 array")
     arguments = parser.parse_args()
     main("ring", arguments.cell, lambda: check(arguments.gds, arguments.cell, arguments.net, arguments.kind))

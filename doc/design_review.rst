@@ -24,8 +24,10 @@ First review
      - high
      - Q1 of M units and Q2 of N M units, each its own instance; baseline
        N = 8, M = 12.
-     - Not built yet: ``parts:npn_leaf``, ``parts:sizing``,
-       ``ferntile:spec:mismatch``.
+     - The arrays ``npn_m1`` and ``npn_m12`` hold every unit as its own
+       instance, and ``make montecarlo`` shows each unit drawing its own
+       area factor on the extracted netlists. Not built yet:
+       ``parts:sizing``, ``ferntile:spec:mismatch``.
    * - 2
      - A single pmos-input stage cannot reach the MP3 gate near
        VDD − VSG, so A2 rails and In is several times too large.
@@ -54,7 +56,8 @@ First review
      - high
      - Each npn unit keeps its own collector; neighbours share only the
        substrate ring.
-     - Not built yet: ``parts:npn_leaf``.
+     - LVS of ``npn_m1`` and ``npn_m12`` in ``signoff run``, where Q1, Q2
+       and the dummies stay apart; the dummies check on both arrays.
    * - 6
      - A 5 mV sigma target needs about 290 npn units and 0.030 mm².
      - high
@@ -67,9 +70,10 @@ First review
      - Faults are patches to the tiler or build steps on the built layout.
      - The ``ring_segment`` and ``off_centroid`` faults of
        ``signoff/ferntile.toml`` patch the ring builder and the tiler's
-       placement. The other four faults are not built yet
-       (``faults:r2_plus_15``, ``faults:n_array_unit``,
-       ``faults:rppd_spacing``, ``faults:startup_disabled``).
+       placement, and ``n_array_unit`` damages the built ``npn_m12``
+       layout. The other three faults are not built yet
+       (``faults:r2_plus_15``, ``faults:rppd_spacing``,
+       ``faults:startup_disabled``).
    * - 8
      - With a low-current split, R2 +15 % leaves VREF inside the band.
      - medium
@@ -80,7 +84,9 @@ First review
      - medium
      - M = 12 keeps Q2 at 96; a larger Q2 is kept if needed and the fault
        listed as a miss.
-     - Not built yet: ``faults:n_array_unit``.
+     - The ``n_array_unit`` fault of ``signoff/ferntile.toml`` deletes one
+       Q2 unit from the built ``npn_m12`` layout, and LVS reports 95
+       emitters in the layout against 96 in the schematic.
    * - 10
      - The start-up transient starts from VDD = 0, so a stuck core settles
        at once near 0 V.

@@ -44,6 +44,27 @@ def test_row_without_end_dummy_fails(case, reason):
     assert line == f"dummies {case}: FAIL {reason}"
 
 
+def test_two_good_npn_rows_pass():
+    result, line = run_check(CASES / "dummies" / "npn_two_rows_good.ext")
+    assert result.returncode == 0
+    assert line == "dummies npn_two_rows_good: pass (2 rows, devices 5, 5, dummy ends on vss)"
+    assert "row y -2.470 um: 5 devices, end dummies 1 left, 1 right" in result.stdout
+    assert "row y 4.140 um: 5 devices, end dummies 1 left, 1 right" in result.stdout
+
+
+# a unit is diode-connected, so its base and collector share a net too
+@pytest.mark.parametrize("case,reason", [
+    ("npn_last_unit", "row y -2.470 um: right end device at x 23.785 um is not a dummy "
+                      "(base q2, collector q2, substrate vss)"),
+    ("npn_collector_untied", "row y 4.140 um: left end device at x -1.015 um is not a dummy "
+                             "(base vss, collector a_0_1594#, substrate vss)"),
+])
+def test_npn_row_without_end_dummy_fails(case, reason):
+    result, line = run_check(CASES / "dummies" / f"{case}.ext")
+    assert result.returncode == 1
+    assert line == f"dummies {case}: FAIL {reason}"
+
+
 @pytest.mark.parametrize("case,reason", [
     ("no_devices", "has no device lines"),
     ("garbled_device", "line 11: terminals are not net, length, attributes"),
@@ -73,3 +94,15 @@ def test_finger_count_and_end_net(built, name, devices, net):
     result, line = run_check(built / f"{name}_flat.ext")
     assert result.returncode == 0
     assert line == f"dummies {name}: pass (1 row, devices {devices}, dummy ends on {net})"
+
+
+@pytest.mark.parametrize("name,rows,devices", [
+    ("npn_m1", 3, 1 + 3 + 1),
+    ("npn_m12", 9, 1 + 12 + 1),
+])
+def test_npn_rows_and_end_net(built, name, rows, devices):
+    # one device per unit and per dummy, dummies tied to the ring
+    result, line = run_check(built / f"{name}_flat.ext")
+    assert result.returncode == 0
+    counts = ", ".join([str(devices)] * rows)
+    assert line == f"dummies {name}: pass ({rows} rows, devices {counts}, dummy ends on vss)"

@@ -72,10 +72,51 @@ def test_row_without_diffusion_fails(gds):
     assert line == "pitch two_rows: FAIL row y 5.800 um has 0 diffusion strips, not one"
 
 
+@pytest.mark.parametrize("case,layout,facts", [
+    ("npn_row", "npn_row", "1 row, pitch 5.80 um, leaves 5"),
+    ("npn_two_rows", "npn_two_rows", "2 rows, pitch 5.80 um, row step 6.21 um, leaves 5, 5"),
+])
+def test_good_npn_rows_pass(gds, case, layout, facts):
+    result, line = run_check(PITCH_CASES / f"{case}.mag", gds / f"{layout}.gds")
+    assert result.returncode == 0
+    assert line == f"pitch {case}: pass ({facts})"
+    assert "1 polygon of p+ ring diffusion" in result.stdout
+
+
+@pytest.mark.parametrize("case,layout,reason", [
+    ("npn_shifted", "npn_row", "row y 0.000 um: 1 of 5 leaves off the pitch 5.80 um, first npn13g2_nx1_1 "
+                               "at x 11.610 um, expected 11.600 um (10.0 nm off"),
+    ("npn_gap", "npn_gap", "row y 0.000 um: 2 of 4 leaves off the pitch 5.80 um, first npn13g2_nx1_1 "
+                           "at x 17.400 um, expected 11.600 um"),
+    ("npn_rows_apart", "npn_two_rows", "rows y 0.000 and 6.220 um sit 6.220 um apart, expected 6.210 um"),
+])
+def test_misplaced_npn_leaves_fail(gds, case, layout, reason):
+    result, line = run_check(PITCH_CASES / f"{case}.mag", gds / f"{layout}.gds")
+    assert result.returncode == 1
+    assert line.startswith(f"pitch {case}: FAIL {reason}")
+
+
+def test_npn_gap_splits_the_ring_diffusion(gds):
+    result, line = run_check(PITCH_CASES / "npn_gap.mag", gds / "npn_gap.gds")
+    assert result.returncode == 1
+    assert line.endswith("; p+ ring diffusion is 2 polygons, not one")
+
+
+@pytest.mark.parametrize("case,layout,reason", [
+    ("npn_row", "npn_split", "p+ ring diffusion is 5 polygons, not one"),
+    ("npn_two_rows", "npn_row", "p+ ring diffusion has 5 holes, expected one per leaf, 10"),
+])
+def test_npn_ring_diffusion_not_one_mesh_fails(gds, case, layout, reason):
+    result, line = run_check(PITCH_CASES / f"{case}.mag", gds / f"{layout}.gds")
+    assert result.returncode == 1
+    assert line == f"pitch {case}: FAIL {reason}"
+
+
 @pytest.mark.parametrize("case,reason", [
     ("missing", "no layout"),
     ("garbled_transform", "line 12: expected 6 integers"),
     ("truncated", "has no '<< end >>' line"),
+    ("mixed_kinds", "the layout mixes MOS and npn leaves"),
 ])
 def test_layout_that_cannot_be_checked_fails(gds, case, reason):
     result, line = run_check(PITCH_CASES / f"{case}.mag", gds / "good_row.gds")
@@ -108,3 +149,16 @@ def test_pitch_and_diffusion_width(built, name, pitch, width):
     assert result.returncode == 0
     assert line == f"pitch {name}: pass (1 row, pitch {pitch} um, leaves 6)"
     assert f"width {width} um, expected {width} um" in result.stdout
+
+
+# 0.1 um of ring overlap makes the mesh n pitches plus 0.1 um each way
+@pytest.mark.parametrize("name,rows,leaves,extent", [
+    ("npn_m1", 3, 5, "x -3.150 .. 26.350 um, y -3.130 .. 16.000 um, 15 holes for 15 leaves"),
+    ("npn_m12", 9, 14, "x -3.150 .. 78.550 um, y -3.130 .. 53.260 um, 126 holes for 126 leaves"),
+])
+def test_npn_pitch_and_ring_mesh(built, name, rows, leaves, extent):
+    result, line = run_check(built / "mag" / f"{name}.mag", built / "gds" / f"{name}.gds")
+    assert result.returncode == 0
+    counts = ", ".join([str(leaves)] * rows)
+    assert line == f"pitch {name}: pass ({rows} rows, pitch 5.80 um, row step 6.21 um, leaves {counts})"
+    assert f"p+ ring diffusion {extent}" in result.stdout

@@ -14,6 +14,7 @@ import make_ring_cases as cases  # noqa: E402
 CHECK = ROOT / "checks" / "ring.py"
 RING_CASES = ROOT / "tests" / "cases" / "ring"
 BUILT = ("pmos_mirror", "nmos_mirror", "pmos_pair")
+KINDS = {"sg13_hv_pmos": "pmos", "sg13_hv_nmos": "nmos", "npn13G2": "npn"}
 PASS_FACTS = re.compile(r"(\d+) contacts, worst contact gap ([0-9.]+) um of ([0-9.]+)\)$")
 FAIL_GAP = re.compile(r"worst gap ([0-9.]+) um")
 
@@ -132,6 +133,43 @@ def test_contact_count_and_gap_against_drawn_pitch():
     assert float(gap) == pytest.approx(expected_gap, abs=0.0005)
 
 
+def test_good_npn_mesh_passes():
+    # count nine corners, then 16 contacts along each unit's width and 17
+    # along its height, on three lines each way, a shared side once
+    status, last = run_case("npn_mesh", "vss", "npn")
+    assert status == 0, last
+    assert last.startswith("ring npn_mesh: pass (vss, p+ outside NWell, ")
+    count, gap, _ = PASS_FACTS.search(last).groups()
+    assert int(count) == 3 * 3 + 3 * 2 * 16 + 3 * 2 * 17
+    assert float(gap) == pytest.approx(0.270, abs=0.0005)
+
+
+@pytest.mark.parametrize("case, reason", [
+    ("npn_inner_open", "2 devices share 1 hole of the ring diffusion"),
+    ("npn_contact_missing", "contacts open, worst gap 0.520 um near (-1.200, -2.880)"),
+    ("npn_device_outside", "1 of 5 devices outside the ring diffusion"),
+    ("npn_no_label", "no label on the Metal1 mesh, expected vss"),
+    ("npn_metal_open", "Metal1 open over the ring diffusion near (2.900, 0.350)"),
+    ("npn_nwell_touching", "NWell touches the ring diffusion"),
+    ("npn_inner_contact_missing", "contacts open, worst gap 0.520 um near (2.900, -0.500)"),
+])
+def test_broken_npn_mesh_fails(case, reason):
+    status, last = run_case(case, "vss", "npn")
+    assert status == 1, last
+    assert last.startswith(f"ring {case}: FAIL ")
+    assert reason in last
+
+
+@pytest.mark.parametrize("case, kind, reason", [
+    ("npn_mesh", "nmos", "has no shapes on GatPoly 5/0"),
+    ("nmos_regular", "npn", "has no shapes on TRANS 26/0"),
+])
+def test_ring_checked_as_the_other_device_cannot_be_checked(case, kind, reason):
+    status, last = run_case(case, "vss", kind)
+    assert status == 2, last
+    assert reason in last
+
+
 def query(structure, key):
     result = subprocess.run(["tclsh", str(ROOT / "tiler" / "query.tcl"), str(structure), key],
                             cwd=ROOT, capture_output=True, text=True, timeout=60)
@@ -150,7 +188,7 @@ def test_built_structures_pass():
     assert set(BUILT) <= set(names)
     verdicts = {}
     for structure in structures:
-        kind = {"sg13_hv_pmos": "pmos", "sg13_hv_nmos": "nmos"}[query(structure, "device")]
+        kind = KINDS[query(structure, "device")]
         net = query(structure, "ring")
         gds = ROOT / "build" / "gds" / f"{structure.stem}.gds"
         verdicts[structure.stem] = run_check(gds, structure.stem, net, kind)

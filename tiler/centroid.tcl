@@ -15,17 +15,14 @@ proc write_centroid {structure name path ext_dir} {
     load $name
 
     set lines [list "# $name: group centroids in um, from Magic's extraction of the built layout"]
+    set npn [expr {[dict get $structure device] eq "npn13G2"}]
     dict for {group terminals} [dict get $structure nets] {
-        set drain [dict get $terminals d]
-        set gate [dict get $terminals g]
         set sum_x 0.0
         set sum_y 0.0
         set count 0
-        set source [dict get $terminals s]
         foreach device $devices {
             lassign $device x y terminal_nets
-            lassign $terminal_nets - device_gate first second
-            if {$device_gate ne $gate || [lsort [list $first $second]] ne [lsort [list $drain $source]]} {
+            if {![device_in_group $npn $terminal_nets $terminals]} {
                 continue
             }
             set sum_x [expr {$sum_x + $x}]
@@ -33,7 +30,7 @@ proc write_centroid {structure name path ext_dir} {
             incr count
         }
         if {$count == 0} {
-            error "centroid: no extracted device of group $group (d $drain, g $gate)"
+            error "centroid: no extracted device of group $group ($terminals)"
         }
         lappend lines [format "group %s devices %d x %.4f y %.4f" $group $count \
             [expr {$sum_x / $count}] [expr {$sum_y / $count}]]
@@ -41,6 +38,17 @@ proc write_centroid {structure name path ext_dir} {
     set channel [open $path w]
     puts $channel [join $lines "\n"]
     close $channel
+}
+
+# Match on the gate and both diffusions, or on the npn's base and collector,
+# because Magic leaves the npn13G2 emitter unconnected
+proc device_in_group {npn terminal_nets terminals} {
+    lassign $terminal_nets - control first second
+    if {$npn} {
+        return [expr {$control eq [dict get $terminals b] && $second eq [dict get $terminals c]}]
+    }
+    set diffusions [lsort [list [dict get $terminals d] [dict get $terminals s]]]
+    return [expr {$control eq [dict get $terminals g] && [lsort [list $first $second]] eq $diffusions}]
 }
 
 # Each device's gate centre in um and its substrate, gate and diffusion nets
@@ -58,10 +66,16 @@ proc read_ext_devices {path} {
         }
         set fields [regexp -all -inline {"[^"]*"|\S+} $line]
         lassign $fields - kind model x1 y1 x2 y2
-        set length [lindex [regexp -inline {\ml=([0-9.]+)} $line] 1]
-        set width [lindex [regexp -inline {\mw=([0-9.]+)} $line] 1]
-        if {$length eq "" || $width eq ""} {
-            error "centroid: no l or w in $path: $line"
+        if {$model eq "npn13g2"} {
+            # the npn's lower-left base corner, alike in every unit
+            set length 0
+            set width 0
+        } else {
+            set length [lindex [regexp -inline {\ml=([0-9.]+)} $line] 1]
+            set width [lindex [regexp -inline {\mw=([0-9.]+)} $line] 1]
+            if {$length eq "" || $width eq ""} {
+                error "centroid: no l or w in $path: $line"
+            }
         }
         set quoted [lmap field $fields {
             expr {[string index $field 0] eq "\"" ? [string trim $field \"] : [continue]}

@@ -34,26 +34,68 @@ proc read_structure {path} {
     return $value
 }
 
+# Leaf prefixes and unit keys of each device
+set leaf_kinds {
+    sg13_hv_nmos {prefix hvnmos keys {w l}}
+    sg13_hv_pmos {prefix hvpmos keys {w l}}
+    npn13G2 {prefix npn13g2 keys {nx}}
+}
+
+proc device_keys {device} {
+    global leaf_kinds
+    return [dict get $leaf_kinds $device keys]
+}
+
+proc device_terminals {device} {
+    return [expr {$device eq "npn13G2" ? {c b e} : {d g s}}]
+}
+
 # Leaf catalogue: every unit drawn in leaf/
 proc leaf_units {leaf_dir device} {
-    set prefix [dict get {sg13_hv_nmos hvnmos sg13_hv_pmos hvpmos} $device]
+    global leaf_kinds
+    set prefix [dict get $leaf_kinds $device prefix]
+    set keys [device_keys $device]
     set units {}
-    foreach path [lsort [glob -nocomplain -directory $leaf_dir ${prefix}_w*_l*.mag]] {
-        set name [file rootname [file tail $path]]
-        if {[regexp "^${prefix}_w(\[0-9.\]+)_l(\[0-9.\]+)\$" $name -> w l]} {
-            lappend units [list w $w l $l]
+    foreach path [lsort [glob -nocomplain -directory $leaf_dir ${prefix}_*.mag]] {
+        set fields [split [file rootname [file tail $path]] _]
+        if {[lindex $fields end] eq "dummy" || [llength $fields] != [llength $keys] + 1} {
+            continue
+        }
+        set unit {}
+        foreach key $keys field [lrange $fields 1 end] {
+            if {![regexp "^${key}(\[0-9.\]+)\$" $field -> value]} {
+                set unit {}
+                break
+            }
+            lappend unit $key $value
+        }
+        if {$unit ne {}} {
+            lappend units $unit
         }
     }
     return $units
 }
 
 proc leaf_name {device unit} {
-    set prefix [dict get {sg13_hv_nmos hvnmos sg13_hv_pmos hvpmos} $device]
-    return [format "%s_w%g_l%g" $prefix [dict get $unit w] [dict get $unit l]]
+    global leaf_kinds
+    set name [dict get $leaf_kinds $device prefix]
+    foreach key [device_keys $device] {
+        append name [format "_%s%g" $key [dict get $unit $key]]
+    }
+    return $name
 }
 
 proc same_unit {a b} {
-    return [expr {[dict get $a w] == [dict get $b w] && [dict get $a l] == [dict get $b l]}]
+    if {[dict size $a] != [dict size $b]} {
+        return 0
+    }
+    dict for {key value} $a {
+        if {![dict exists $b $key] || ![string is double -strict [dict get $b $key]] \
+                || $value != [dict get $b $key]} {
+            return 0
+        }
+    }
+    return 1
 }
 
 proc same_groups {a b} {
@@ -126,16 +168,18 @@ proc check_structure {structure leaf_dir} {
         if {$pattern eq "ABBA" && $count % 2 != 0} {
             refuse "key groups: group $group has an odd count $count under ABBA; accepted values: even counts"
         }
-        if {$count % $row_count != 0} {
+        if {$device ne "npn13G2" && $count % $row_count != 0} {
             refuse "key groups: group $group has $count units, not a multiple of $row_count rows; accepted values: multiples of $row_count"
         }
     }
 
     # unit against the leaf catalogue
     set unit [dict get $structure unit]
-    if {[catch {dict get $unit w} w] || [catch {dict get $unit l} l] \
-            || ![string is double -strict $w] || ![string is double -strict $l]} {
-        refuse "key unit: $unit is not {w W l L}"
+    set keys [device_keys $device]
+    foreach key $keys {
+        if {[catch {dict size $unit}] || [catch {dict get $unit $key} value] || ![string is double -strict $value]} {
+            refuse "key unit: $unit is not a unit of $device; accepted keys: [join_values $keys]"
+        }
     }
     set units [leaf_units $leaf_dir $device]
     set found 0
@@ -189,27 +233,29 @@ proc check_structure {structure leaf_dir} {
         refuse "key dummies: $dummies is not accepted here; accepted values: [join_values [lsort -unique [lmap entry $matches {dict get $entry dummies}]]]"
     }
 
-    # nets: every group has d, g and s, one source net, distinct drains
+    # nets: every terminal named, distinct outputs, one shared MOS source
+    set terminals_of [device_terminals $device]
+    lassign $terminals_of output - shared
     set nets [dict get $structure nets]
     set sources {}
-    set drains {}
+    set outputs {}
     dict for {group count} $groups {
         if {[catch {dict get $nets $group} terminals]} {
-            refuse "key nets: group $group has no nets; accepted values: {d NET g NET s NET} for each group"
+            refuse "key nets: group $group has no nets; accepted values: {[join [lmap terminal $terminals_of {list $terminal NET}]]} for each group"
         }
-        foreach terminal {d g s} {
+        foreach terminal $terminals_of {
             if {[catch {dict get $terminals $terminal} net] || ![regexp {^[a-z][a-z0-9_]*$} $net]} {
                 refuse "key nets: group $group has no valid $terminal net; accepted values: lower-case names"
             }
         }
-        lappend sources [dict get $terminals s]
-        lappend drains [dict get $terminals d]
+        lappend sources [dict get $terminals $shared]
+        lappend outputs [dict get $terminals $output]
     }
-    if {[llength [lsort -unique $sources]] != 1} {
+    if {$device ne "npn13G2" && [llength [lsort -unique $sources]] != 1} {
         refuse "key nets: groups share source diffusion and need one s net; given [join_values $sources]"
     }
-    if {[llength [lsort -unique $drains]] != [llength $drains]} {
-        refuse "key nets: each group needs its own d net; given [join_values $drains]"
+    if {[llength [lsort -unique $outputs]] != [llength $outputs]} {
+        refuse "key nets: each group needs its own $output net; given [join_values $outputs]"
     }
     set ring [dict get $structure ring]
     if {![regexp {^[a-z][a-z0-9_]*$} $ring]} {
@@ -285,6 +331,45 @@ proc cross {sequence groups} {
     }]
 }
 
+# Grid of a 1:N array, the smaller group in point-symmetric pairs
+proc point_symmetric_grid {groups row_count} {
+    if {[dict size $groups] != 2} {
+        refuse "key groups: an npn array takes two groups; given [dict keys $groups]"
+    }
+    lassign [lsort -integer -stride 2 -index 1 $groups] minor minor_count major major_count
+    set total [expr {$minor_count + $major_count}]
+    if {$total % $row_count != 0} {
+        refuse "key rows: $total units do not fill $row_count rows; accepted values: divisors of $total"
+    }
+    set columns [expr {$total / $row_count}]
+    set grid [lrepeat $total $major]
+
+    # an odd group takes the centre cell
+    set pairs [expr {$minor_count / 2}]
+    set half [expr {$total / 2}]
+    if {$minor_count % 2} {
+        if {$row_count % 2 == 0 || $columns % 2 == 0} {
+            refuse "key rows: group $minor has an odd count on a grid of $row_count by $columns with no centre cell"
+        }
+        lset grid $half $minor
+    }
+
+    # spread the pairs over the first half and mirror them
+    for {set pair 0} {$pair < $pairs} {incr pair} {
+        set index [expr {int(($pair + 0.5) * $half / $pairs)}]
+        if {$index == $half} {
+            incr index -1
+        }
+        lset grid $index $minor
+        lset grid [expr {$total - 1 - $index}] $minor
+    }
+    set rows {}
+    for {set row 0} {$row < $row_count} {incr row} {
+        lappend rows [lrange $grid [expr {$row * $columns}] [expr {($row + 1) * $columns - 1}]]
+    }
+    return $rows
+}
+
 # Full rows with dummies
 proc rows {structure} {
     set groups [dict get $structure groups]
@@ -294,8 +379,12 @@ proc rows {structure} {
         return [list [concat $ends [row_sequence $groups $pattern] $ends]]
     }
 
-    # every row symmetric, odd rows cross-coupled
     set row_count [dict get $structure rows]
+    if {[dict get $structure device] eq "npn13G2"} {
+        return [lmap row [point_symmetric_grid $groups $row_count] {concat $ends $row $ends}]
+    }
+
+    # every row symmetric, odd rows cross-coupled
     set per_row [dict create]
     dict for {group count} $groups {
         dict set per_row $group [expr {$count / $row_count}]

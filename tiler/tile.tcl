@@ -125,37 +125,15 @@ proc tile_structure {structure name build} {
         # record the spans for the straps
         foreach net $top_nets {
             set track [track_top $row_y $finger [lsearch -exact $top_nets $net]]
-            dict lappend track_spans $net $track
+            dict lappend track_spans $net [concat -0.15 $track]
         }
         foreach net $bottom_nets {
             set track [track_bottom $row_y [lsearch -exact $bottom_nets $net]]
-            dict lappend track_spans $net $track
+            dict lappend track_spans $net [concat -0.15 $track]
         }
         set previous_top [lindex [track_top $row_y $finger [expr {[llength $top_nets] - 1}]] 1]
     }
-
-    # one metal3 strap per net, right of the rows
-    set strap_nets [lsort [dict keys $track_spans]]
-    set strap_x [dict create]
-    set index 0
-    foreach net $strap_nets {
-        dict set strap_x $net [expr {$row_width + 1.0 + 0.6 * $index}]
-        incr index
-    }
-    foreach net $strap_nets {
-        set left [dict get $strap_x $net]
-        set low 1e9
-        set high -1e9
-        foreach track [dict get $track_spans $net] {
-            lassign $track bottom top
-            rect metal2 -0.15 $bottom [expr {$left + 0.3}] $top
-            via via2 [expr {$left + 0.15}] [expr {$bottom + 0.15}]
-            set low [expr {min($low, $bottom)}]
-            set high [expr {max($high, $top)}]
-        }
-        # at least 0.6 um long, for the Metal3 minimum area
-        rect metal3 $left $low [expr {$left + 0.3}] [expr {max($high, $low + 0.6)}]
-    }
+    set strap_x [draw_straps $track_spans [expr {$row_width + 1.0}]]
 
     # guard ring, tied to its net's strap where there is one
     set bounds [ring_bounds]
@@ -165,23 +143,121 @@ proc tile_structure {structure name build} {
         set left [dict get $strap_x $ring_net]
         set x [expr {$left + 0.15}]
         rect metal3 $left [expr {$ring_y - 0.15}] [expr {$left + 0.3}] [expr {$ring_y + 0.15}]
-        rect metal3 $left $ring_y [expr {$left + 0.3}] [expr {[lindex [lindex [dict get $track_spans $ring_net] 0] 0] + 0.15}]
+        rect metal3 $left $ring_y [expr {$left + 0.3}] [expr {[lindex [dict get $track_spans $ring_net] 0 1] + 0.15}]
         rect metal2 [expr {$x - 0.15}] [expr {$ring_y - 0.25}] [expr {$x + 0.15}] [expr {$ring_y + 0.25}]
         via via1 $x $ring_y
         via via2 $x $ring_y
     }
 
-    # port labels on metal
-    foreach net $strap_nets {
-        set left [dict get $strap_x $net]
+    label_ring $ring_net $bounds
+
+    write_views $structure $name $build $rows
+    return $placed
+}
+
+# Straps joining every net's tracks, right of the rows
+proc draw_straps {track_spans left_edge} {
+    set strap_x [dict create]
+    set index 0
+    foreach net [lsort [dict keys $track_spans]] {
+        set left [expr {$left_edge + 0.6 * $index}]
+        dict set strap_x $net $left
+        incr index
+        set low 1e9
+        set high -1e9
+        foreach track [dict get $track_spans $net] {
+            lassign $track start bottom top
+            rect metal2 $start $bottom [expr {$left + 0.3}] $top
+            via via2 [expr {$left + 0.15}] [expr {$bottom + 0.15}]
+            set low [expr {min($low, $bottom)}]
+            set high [expr {max($high, $top)}]
+        }
+
+        # at least 0.6 um long, for the Metal3 minimum area
+        rect metal3 $left $low [expr {$left + 0.3}] [expr {max($high, $low + 0.6)}]
         set track [lindex [dict get $track_spans $net] 0]
-        box [um $left] [um [lindex $track 0]] [um [expr {$left + 0.3}]] [um [lindex $track 1]]
+        box [um $left] [um [lindex $track 1]] [um [expr {$left + 0.3}]] [um [lindex $track 2]]
         label $net FreeSans 0.2um 0 0 0 c metal3
         port make
     }
-    label_ring $ring_net $bounds
+    return $strap_x
+}
 
-    # write the views
+# npn array: units on a 5.8 by 6.21 um pitch, rings merged into one mesh
+proc tile_npn {structure name build} {
+    global root
+    set nets [dict get $structure nets]
+    set leaf [leaf_name npn13G2 [dict get $structure unit]]
+    set pitch_x 5.8
+    set pitch_y 6.21
+    set rows [rows $structure]
+
+    gds readonly true
+    gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+    addpath [file join $root leaf]
+    load $name -silent
+    select top cell
+    erase *
+
+    set track_spans [dict create]
+    set columns 0
+    foreach row $rows {
+        set columns [expr {max($columns, [llength $row])}]
+    }
+    set row_index 0
+    foreach row $rows {
+        set row_y [expr {$row_index * $pitch_y}]
+
+        # tracks of the groups in this row
+        set row_groups {}
+        foreach slot $row {
+            if {$slot ne "dummy" && $slot ni $row_groups} {
+                lappend row_groups $slot
+            }
+        }
+        set row_groups [lsort $row_groups]
+
+        for {set index 0} {$index < [llength $row]} {incr index} {
+            set slot [lindex $row $index]
+            set x [expr {$index * $pitch_x}]
+            set cell [expr {$slot eq "dummy" ? "${leaf}_dummy" : $leaf}]
+            box [um $x] [um $row_y] [um $x] [um $row_y]
+            getcell $cell child 0 0
+            if {$slot eq "dummy"} {
+                continue
+            }
+
+            # collector up and base down to the group's tracks
+            set track [lsearch -exact $row_groups $slot]
+            set above [expr {$row_y + 1.6 + 0.6 * $track}]
+            set below [expr {$row_y - 1.5 - 0.6 * $track}]
+            rect metal1 [expr {$x - 0.13}] [expr {$row_y + 1.2}] [expr {$x + 0.13}] [expr {$above + 0.3}]
+            via via1 $x [expr {$above + 0.15}]
+            rect metal1 [expr {$x - 0.13}] [expr {$below - 0.3}] [expr {$x + 0.13}] [expr {$row_y - 1.2}]
+            via via1 $x [expr {$below - 0.15}]
+        }
+        foreach group $row_groups {
+            set track [lsearch -exact $row_groups $group]
+            set above [expr {$row_y + 1.6 + 0.6 * $track}]
+            set below [expr {$row_y - 1.5 - 0.6 * $track}]
+            dict lappend track_spans [dict get $nets $group c] [list -0.15 $above [expr {$above + 0.3}]]
+            dict lappend track_spans [dict get $nets $group b] [list -0.15 [expr {$below - 0.3}] $below]
+        }
+        incr row_index
+    }
+
+    # straps outside the mesh, ring label on its left edge
+    set right_edge [expr {($columns - 0.5) * $pitch_x}]
+    draw_straps $track_spans [expr {$right_edge + 0.7}]
+    set middle [expr {($row_index - 1) * $pitch_y / 2 + 0.225}]
+    box [um -3.05] [um [expr {$middle - 0.15}]] [um -2.75] [um [expr {$middle + 0.15}]]
+    label [dict get $structure ring] FreeSans 0.2um 0 0 0 c metal1
+    port make
+
+    write_views $structure $name $build $rows
+}
+
+proc write_views {structure name build rows} {
     select top cell
     set here [pwd]
     cd [file join $build mag]
@@ -190,7 +266,6 @@ proc tile_structure {structure name build} {
     gds write [file join $build gds $name.gds]
     write_netlist $structure $rows $name [file join $build spice $name.spice]
     write_centroid $structure $name [file join $build reports $name.centroid] [file join $build ext]
-    return $placed
 }
 
 set structure_path $env(FERNTILE_STRUCTURE)
@@ -202,7 +277,11 @@ if {[catch {
     foreach folder {mag gds spice reports ext} {
         file mkdir [file join $build $folder]
     }
-    tile_structure $structure $name $build
+    if {[dict get $structure device] eq "npn13G2"} {
+        tile_npn $structure $name $build
+    } else {
+        tile_structure $structure $name $build
+    }
     puts "tiler: wrote $name"
 } message]} {
     puts stderr $message

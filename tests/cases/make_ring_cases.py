@@ -22,7 +22,24 @@ METAL1 = (8, 0)
 METAL1_LABEL = (8, 25)
 METAL2 = (10, 0)
 PSD = (14, 0)
+TRANS = (26, 0)
 NWELL = (31, 0)
+EMITTER = (33, 0)
+
+# npn unit around its origin, in nm, on the pitch of npn13g2_nx1, so
+# that neighbours share one side of the ring with its contacts and Metal1
+NPN_PITCH_X = 5800
+NPN_PITCH_Y = 6210
+NPN_RING = db.Box(-3150, -3130, 3150, 3580)
+NPN_RING_WIDTH = 500
+NPN_TRANS = db.Box(-2450, -2430, 2450, 2880)
+NPN_EMITTER = db.Box(-35, -450, 35, 450)
+NPN_INNER_ACTIV = db.Box(-925, 980, 925, 1280)
+NPN_TIE = db.Box(-130, 1250, 130, 3080)
+
+# a contact on the outer bottom side, and one on the side that the first two units share
+NPN_MISSING_OUTER = (-1200, -2880)
+NPN_MISSING_INNER = (2900, -500)
 
 
 def loop_boxes(half, left=LEFT, bottom=BOTTOM, right=RIGHT, top=TOP):
@@ -111,6 +128,75 @@ def write_ring(name, kind="pmos", net=None, bottom_gaps=(), top_gaps=(), activ_c
     save(layout, name)
 
 
+def npn_contacts(x, y):
+    """Ring contacts of one npn unit, a closed run on the centre line of its ring."""
+    half = CONTACT // 2
+    inset = NPN_RING_WIDTH // 2
+    left, right = NPN_RING.left + inset, NPN_RING.right - inset
+    bottom, top = NPN_RING.bottom + inset, NPN_RING.top - inset
+    boxes = [db.Box(cx - half, cy - half, cx + half, cy + half) for cx in (left, right) for cy in (bottom, top)]
+    for cy in (bottom, top):
+        boxes += [db.Box(cx, cy - half, cx + CONTACT, cy + half) for cx in run_positions(left, right, ())]
+    for cx in (left, right):
+        boxes += [db.Box(cx - half, cy, cx + half, cy + CONTACT) for cy in run_positions(bottom, top, ())]
+    return [box.moved(x, y) for box in boxes]
+
+
+def write_mesh(name, columns=2, rows=2, inner_cut=False, metal_cut=None, missing_contact=None, outside_device=False,
+               nwell=None, label=True):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    shapes = lambda layer: cell.shapes(layout.layer(*layer))
+    places = [(column * NPN_PITCH_X, row * NPN_PITCH_Y) for row in range(rows) for column in range(columns)]
+
+    # draw the devices, tying the left column like dummies
+    for x, y in places:
+        shapes(TRANS).insert(NPN_TRANS.moved(x, y))
+        shapes(EMITTER).insert(NPN_EMITTER.moved(x, y))
+        shapes(ACTIV).insert(NPN_INNER_ACTIV.moved(x, y))
+        if x == 0:
+            shapes(METAL1).insert(NPN_TIE.moved(x, y))
+    if outside_device:
+        x, y = columns * NPN_PITCH_X + 2000, 0
+        shapes(TRANS).insert(NPN_TRANS.moved(x, y))
+        shapes(EMITTER).insert(NPN_EMITTER.moved(x, y))
+
+    # draw the shared rings with Metal1 over them, the side between the first two units cut if asked
+    ring = db.Region()
+    for x, y in places:
+        ring += db.Region(NPN_RING.moved(x, y)) - db.Region(NPN_RING.enlarged(-NPN_RING_WIDTH).moved(x, y))
+    metal = ring.dup()
+    if inner_cut:
+        hole = NPN_RING.enlarged(-NPN_RING_WIDTH)
+        ring -= db.Region(db.Box(hole.right, hole.bottom, NPN_PITCH_X + hole.left, hole.top))
+    if metal_cut is not None:
+        metal -= db.Region(metal_cut)
+    shapes(ACTIV).insert(ring.merged())
+    shapes(METAL1).insert(metal.merged())
+    shapes(PSD).insert(ring.merged().sized(200))
+    if nwell is not None:
+        shapes(NWELL).insert(nwell)
+
+    # draw the ring contacts, a shared one once, less one if asked
+    contacts = []
+    for x, y in places:
+        contacts += [box for box in npn_contacts(x, y) if box not in contacts]
+    if missing_contact is not None:
+        kept = [box for box in contacts if not box.contains(db.Point(*missing_contact))]
+        assert len(kept) == len(contacts) - 1, "no single contact at the missing point"
+        contacts = kept
+    for box in contacts:
+        shapes(CONT).insert(box)
+
+    # label the ring at the left edge
+    if label:
+        centre = db.Vector(NPN_RING.left + NPN_RING_WIDTH // 2, (NPN_RING.bottom + NPN_RING.top) // 2)
+        shapes(METAL1_LABEL).insert(db.Text("vss", db.Trans(centre)))
+
+    save(layout, name)
+
+
 def write_without_ring_layers(name):
     layout = db.Layout()
     layout.dbu = 0.001
@@ -162,6 +248,16 @@ def main():
     write_ring("gaps_large_first", bottom_gaps=[SPACE] * 3 + [400] + [SPACE] * 5 + [300])
     write_ring("open_small_first", bottom_gaps=[520], top_gaps=[SPACE] * 4 + [860])
     write_ring("open_large_first", bottom_gaps=[860], top_gaps=[SPACE] * 4 + [520])
+
+    # write npn meshes, one good and seven broken
+    write_mesh("npn_mesh")
+    write_mesh("npn_inner_open", inner_cut=True)
+    write_mesh("npn_contact_missing", missing_contact=NPN_MISSING_OUTER)
+    write_mesh("npn_device_outside", outside_device=True)
+    write_mesh("npn_no_label", label=False)
+    write_mesh("npn_metal_open", metal_cut=db.Box(2500, 270, 3300, 430))
+    write_mesh("npn_nwell_touching", nwell=db.Box(NPN_RING.left - 2000, 0, NPN_RING.left, 1000))
+    write_mesh("npn_inner_contact_missing", missing_contact=NPN_MISSING_INNER)
 
     # write inputs that cannot be checked
     write_without_ring_layers("no_ring_layers")

@@ -24,6 +24,12 @@ The units were sized with `benches/unit_vgs.sp`, which runs each unit diode-conn
 
 The long units run well above threshold, as a mirror at 1 uA should. The wide pair unit runs near weak inversion, where its gm per current is highest.
 
+### npn13G2 unit
+
+The npn leaf (`npn13g2_nx1`, and its dummy form) places the kit's own npn13G2 cell, one device with Nx = 1 and its own base, emitter and collector contacts. The kit's KLayout deck refuses the npn13G2 that Magic's generator writes (`make magic-npn-drc`, run outside CI, found 11 violations of seven rules: NBL.a, NBL.e, NBL.f, nSDB.c, nSDB.e, CntB.g and CntB.h1), so this leaf is the one exception to hand drawing: the kit cell is read at build time from `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds` after `gds readonly true`, which keeps its layers, and the leaf draws around it. Nothing from the kit is copied into the repository. The leaf's own shapes are the contacts and Metal1 on the kit cell's 0.5 um p+ substrate ring and a Metal2 tie from the emitter to that ring on both sides. The dummy also ties collector and base to the ring. `leaf/draw_npn.tcl` painted both leaves.
+
+The units sit on a 5.8 by 6.21 um pitch, so that neighbours share one 0.5 um substrate ring and the rings merge into one mesh on VSS. No collector is shared.
+
 ## Structures
 
 A structure is one Tcl dict in `structures/`:
@@ -45,6 +51,8 @@ dict create device sg13_hv_pmos unit {w 4 l 20} \
 | `nets` | drain, gate and source net of each group; all groups of a row share one source net, and each group has its own drain net |
 | `ring` | net of the guard ring, which is also the body of every device |
 
+An npn structure names its terminals `c`, `b` and `e` instead of `d`, `g` and `s`, and its unit is `{nx 1}`. Its groups fill a grid of `rows` rows, and the smaller group takes point-symmetric pairs of cells spread over the grid (an odd count also takes the centre cell). Both arrays are diode-connected (collector and base of Q1 on `q1`, of Q2 on `q2`, every emitter on `vss`), as the reference core uses them. Every unit is its own instance in the layout and its own device line in the netlist.
+
 The accepted sizes are the table in `tiler/accepted.tcl`. The tiler refuses any dict outside it, or with a unit that has no leaf, with an error that names the key and the accepted values, and it writes nothing for a refused dict.
 
 | Structure | Device | Unit | Groups | Pattern | Row |
@@ -54,6 +62,8 @@ The accepted sizes are the table in `tiler/accepted.tcl`. The tiler refuses any 
 | `pmos_pair` | pmos | 16 / 4 | A 2, B 2 | ABBA | D A B B A D, dummies on the tail |
 | `pmos_mirror_cc` | pmos | 4 / 20 | A 4, B 4 | common_centroid, 2 rows | D A B B A D over D B A A B D |
 | `nmos_mirror_cc` | nmos | 4 / 20 | A 4, B 8 | common_centroid, 2 rows | D B A B B A B D, twice |
+| `npn_m1` | npn13G2 | Nx = 1 | Q1 1, Q2 8 | common_centroid, 3 rows | Q1 in the centre cell of a 3 by 3 grid |
+| `npn_m12` | npn13G2 | Nx = 1 | Q1 12, Q2 96 | common_centroid, 9 rows | Q1 in six point-symmetric pairs on a 9 by 12 grid |
 
 For each structure the tiler writes these files under `build/`:
 
@@ -72,13 +82,35 @@ Pmos structures get an n+ well ring in one NWell, and nmos structures a p+ subst
 | Check | Reads | Passes when |
 |---|---|---|
 | `checks/centroid.py` | the centroid report | every pair of group centroids lies within 5 nm (the larger of the x and y offsets) |
-| `checks/dummies.py` | Magic's extraction of the flattened layout | the first and last device of every row are dummies (gate and both diffusions on one net) |
-| `checks/ring.py` | the GDS | one closed diffusion loop under one closed Metal1 loop encloses every device, with no contact gap over 0.43 um along it, with the right implant and well, and with a Metal1 label of the ring net |
-| `checks/pitch.py` | the built `.mag` and the GDS | in every row the leaves sit on consecutive multiples of the pitch, and the row's diffusion is one strip of n × pitch + 0.38 um |
+| `checks/dummies.py` | Magic's extraction of the flattened layout | the first and last device of every row are dummies (gate and both diffusions on one net; for an npn, base and collector on the ring net, because Magic leaves the npn13G2 emitter unconnected) |
+| `checks/ring.py` | the GDS | one closed diffusion loop under one closed Metal1 loop encloses every device, with no contact gap over 0.43 um along it, with the right implant and well, and with a Metal1 label of the ring net; for an npn array, the merged ring mesh has one hole per unit |
+| `checks/pitch.py` | the built `.mag` and the GDS | in every row the leaves sit on consecutive multiples of the pitch, and the row's diffusion is one strip of n × pitch + 0.38 um; npn rows sit on 5.8 um, 6.21 um apart, and their ring diffusion is one merged polygon |
 
 The contact gap limit of the ring check sits between the widest gap that Magic leaves where two contact tiles meet (0.35 um) and the gap of one missing contact (0.52 um).
 
-Two faults in `signoff/ferntile.toml` show that the checks can fail. `tests/faults/ring_segment.patch` makes the ring builder leave out one side of every ring, which the ring check must catch. `tests/faults/off_centroid.patch` swaps one A unit of `pmos_mirror` with the B unit beside it in the layout only, which the centroid check must catch while LVS still matches. The design review table, with the test or run that covers each finding, is in `doc/design_review.rst`.
+Two faults in `signoff/ferntile.toml` show that the checks can fail. `tests/faults/ring_segment.patch` makes the ring builder leave out one side of every ring, which the ring check must catch. `tests/faults/off_centroid.patch` swaps one A unit of `pmos_mirror` with the B unit beside it in the layout only, which the centroid check must catch while LVS still matches. The `n_array_unit` fault deletes one Q2 unit from the built `npn_m12` layout in a build step (`tests/faults/drop_q2_unit.py`) while the netlist keeps all 96, which LVS must catch. Sign-off's LVS merges parallel npn13G2 units into one device with an emitter count and compares the counts (95 against 96 here), and it accepts other sizes within 1 %, which is why Q2 stays below 100 units. The design review table, with the test or run that covers each finding, is in `doc/design_review.rst`.
+
+## npn mismatch
+
+Every npn13G2 instance draws one emitter-area factor with a sigma of 10 % from the kit's mismatch model, whatever its Nx. A group of M separate units therefore averages to 10 % / sqrt(M), and the VBE difference of Q1 and Q2 at equal current per unit has a sigma of VT × 0.1 × sqrt(1/M + 1/(N M)). `make montecarlo` extracts both arrays with `signoff extract`, runs `sizing/montecarlo.py` on each extracted netlist (40 fixed seeds, tt, 27 C, 1 uA per unit), and compares the simulated sigma with that hand value. The check fails outside a factor of 1.5, which catches a layout whose units share one factor.
+
+| Array | Simulated sigma | Hand value | Ratio |
+|---|---|---|---|
+| `npn_m1` (M = 1, N = 8) | 2.552 mV | 2.743 mV | 0.93 |
+| `npn_m12` (M = 12, N = 8) | 0.852 mV | 0.792 mV | 1.08 |
+
+These figures are from `make montecarlo` on this machine (ngspice-45, kit 0.3.0).
+
+### Area against the kit's PCells
+
+`checks/npn_area.py` builds the same 1:8 pair (M = 1) from the kit's SG13_dev npn13G2 PCells, one device per instance with its own ring, wired like the tiled array (ring contacts and Metal1, emitters to the ring on Metal2, collectors and bases on Metal2 tracks, Metal3 straps over the ring columns). It places them at the tightest pitch where neighbours still share one whole ring, 5.8 by 6.21 um. Below that, each neighbour's pSD cuts into the next TRANS marker and the kit's deck stops checking those transistors, so a tighter pitch that passes the deck is not a legal one. `make npn-area` prints both bounding boxes and their ratio in one run:
+
+| Array | Cells | Bounding box | Area |
+|---|---|---|---|
+| kit PCells, 3 by 3 | 9 | 18.30 × 19.53 um | 357.4 um² |
+| `npn_m1`, tiled | 9 units and 6 dummies | 31.05 × 19.53 um | 606.4 um² |
+
+The tiled array is 1.70 times larger. Its six dummies (one at each end of the three rows) add two columns, and its Metal3 straps stand 1.35 um outside the cells. Cell for cell the two pitches are equal. The kit-PCell area is compared in `tests/test_npn_area.py` with the hand value (2 × pitch x + 6.70 um) × (2 × pitch y + 7.11 um), which follows from the 0.5 um ring and the pSD that reaches 0.2 um beyond it. The kit's DRC found no violation on the wired kit-PCell array at this pitch (`checks/npn_area.py --drc`, run once outside CI).
 
 ## Building and testing
 
