@@ -30,7 +30,9 @@ def write_cell(path, name, box):
     layout = db.Layout()
     cell = layout.create_cell(name)
     cell.shapes(layout.layer(1, 0)).insert(box)
-    layout.write(str(path))
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(str(path), options)
 
 
 @pytest.fixture(scope="module", autouse=True)
