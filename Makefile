@@ -6,12 +6,12 @@ SHELL := /bin/bash
 
 STRUCTURES := $(basename $(notdir $(wildcard structures/*.tcl)))
 GDS := $(STRUCTURES:%=build/gds/%.gds)
-TILER := $(wildcard tiler/*.tcl tiler/*.sh) $(wildcard leaf/*.mag)
+TILER := $(wildcard tiler/*.tcl tiler/*.sh tiler/*.py) $(wildcard leaf/*.mag)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 TIMED := scripts/timed
 
-.PHONY: all structures test unit montecarlo npn-area magic-npn-drc checks check-centroid check-dummies check-ring check-pitch signoff unit-vgs clean
+.PHONY: all structures test unit montecarlo npn-area magic-npn-drc checks check-centroid check-dummies check-ring check-pitch check-kit-rules signoff unit-vgs clean
 
 all: $(VENV)/done structures
 
@@ -21,7 +21,7 @@ $(VENV)/done: requirements.txt
 
 structures: $(GDS)
 
-build/gds/%.gds: structures/%.tcl $(TILER)
+build/gds/%.gds: structures/%.tcl $(TILER) | $(VENV)/done
 	$(TIMED) tile-$* tiler/tile.sh $< build
 
 test: all
@@ -40,7 +40,7 @@ EACH = status=0; for name in $(STRUCTURES); do
 DONE = || status=1; done; exit $$status
 
 checks: structures $(VENV)/done
-	$(TIMED) checks $(MAKE) --no-print-directory check-centroid check-dummies check-ring check-pitch
+	$(TIMED) checks $(MAKE) --no-print-directory check-centroid check-dummies check-ring check-pitch check-kit-rules
 
 check-centroid: structures $(VENV)/done
 	@$(EACH) $(PYTHON) checks/centroid.py build/reports/$$name.centroid $(DONE)
@@ -50,7 +50,12 @@ check-dummies: structures $(VENV)/done
 
 check-ring: structures $(VENV)/done
 	@$(EACH) device=$$($(QUERY) structures/$$name.tcl device) && net=$$($(QUERY) structures/$$name.tcl ring) && \
-	    kind=$${device#sg13_hv_} && $(PYTHON) checks/ring.py build/gds/$$name.gds --cell $$name --net $$net --kind $${kind%13G2} $(DONE)
+	    kind=$${device#sg13_hv_} && kind=$${kind%13G2} && \
+	    case $$kind in rppd|rhigh) kind=res;; cap_cmim) kind=cap;; esac && \
+	    $(PYTHON) checks/ring.py build/gds/$$name.gds --cell $$name --net $$net --kind $$kind $(DONE)
+
+check-kit-rules: structures $(VENV)/done
+	@$(EACH) $(PYTHON) checks/kit_rules.py build/gds/$$name.gds --cell $$name $(DONE)
 
 check-pitch: structures $(VENV)/done
 	@$(EACH) $(PYTHON) checks/pitch.py build/mag/$$name.mag build/gds/$$name.gds $(DONE)

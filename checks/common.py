@@ -1,5 +1,6 @@
 # Shared readers for the own checks
 
+import os
 import pathlib
 import re
 import sys
@@ -216,3 +217,62 @@ def read_mag_uses(path):
         if use.transform is None or use.box is None:
             raise Uncheckable(f"{path} line {use.line}: use {use.instance} has no transform or box")
     return uses, unit
+
+
+GDS_HEADER = b"\x00\x06\x00\x02"
+
+
+class FlatCell:
+    """One cell of a GDS file, read whole, with its layers merged on demand."""
+
+    def __init__(self, path, cell_name):
+        # Import klayout here, so that the text checks run without it.
+        import klayout.db as db
+
+        self.db = db
+        path = str(path)
+        if not os.path.isfile(path):
+            raise Uncheckable(f"no GDS file {path}")
+        try:
+            with open(path, "rb") as stream:
+                header = stream.read(4)
+        except OSError as error:
+            raise Uncheckable(f"cannot read {path}: {error.strerror}")
+        if header != GDS_HEADER:
+            raise Uncheckable(f"{path} is not a GDSII stream")
+
+        self.layout = db.Layout()
+        try:
+            self.layout.read(path)
+        except RuntimeError as error:
+            raise Uncheckable(f"cannot read {path}: {str(error).splitlines()[0]}")
+
+        self.cell = self.layout.cell(cell_name)
+        if self.cell is None:
+            names = ", ".join(sorted(cell.name for cell in self.layout.top_cells())) or "none"
+            raise Uncheckable(f"no cell {cell_name} in {path} (top cells: {names})")
+        if self.cell.bbox().empty():
+            raise Uncheckable(f"cell {cell_name} in {path} has no shapes")
+        self.dbu = self.layout.dbu
+
+    def index(self, layer):
+        return self.layout.find_layer(layer[0], layer[1])
+
+    def region(self, layer):
+        index = self.index(layer)
+        if index is None:
+            return self.db.Region()
+        return self.db.Region(self.cell.begin_shapes_rec(index)).merged()
+
+    def texts(self, layer):
+        index = self.index(layer)
+        if index is None:
+            return self.db.Texts()
+        return self.db.Texts(self.cell.begin_shapes_rec(index))
+
+    def um(self, value):
+        return value * self.dbu
+
+    def dbu_of(self, value):
+        return round(value / self.dbu)
+

@@ -11,12 +11,22 @@ from common import Uncheckable, group_rows, main, read_mag_uses, um
 
 LEAF = re.compile(r"^(hv[np]mos)_w(\d+(?:\.\d+)?)_l(\d+(?:\.\d+)?)(_dummy)?$")
 NPN_LEAF = re.compile(r"^(npn13g2_nx\d+)(_dummy)?$")
+RES_LEAF = re.compile(r"^(rppd|rhigh)_w(\d+(?:\.\d+)?)_l(\d+(?:\.\d+)?)(_dummy)?$")
+CAP_LEAF = re.compile(r"^(cmim)_w(\d+(?:\.\d+)?)_l(\d+(?:\.\d+)?)(_dummy)?$")
 TOLERANCE = Fraction(1, 1000)
 EDGE = Fraction(38, 100)
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 PSD = (14, 0)
 TRANS = (26, 0)
+MIM = (36, 0)
+METAL5 = (67, 0)
+POLYRES = (128, 0)
+
+# strips keep 1.0 um between bodies, plates 1.8 um between MIM edges
+STRIP_SPACE = Fraction(1)
+PLATE_SPACE = Fraction(18, 10)
+KIND_NAMES = {"mos": "MOS", "npn": "npn", "res": "resistor", "cap": "capacitor"}
 
 # x pitch and row step of each npn leaf, on which neighbours share one
 # 0.5 um substrate ring
@@ -24,16 +34,26 @@ NPN_PITCHES = {"npn13g2_nx1": (Fraction(58, 10), Fraction(621, 100))}
 
 
 def unit_of(use):
-    """Unit name, kind, x pitch and row step of a leaf; MOS rows have no fixed step."""
+    """Unit name, kind, x pitch, row step and width of a leaf; MOS and resistor rows have no fixed step."""
     match = NPN_LEAF.match(use.cell)
     if match and match.group(1) in NPN_PITCHES:
         pitch, step = NPN_PITCHES[match.group(1)]
-        return match.group(1), "npn", pitch, step
+        return match.group(1), "npn", pitch, step, None
+    match = RES_LEAF.match(use.cell)
+    if match:
+        device, width, length = match.group(1, 2, 3)
+        width = Fraction(Decimal(width))
+        return f"{device}_w{match.group(2)}_l{length}", "res", width + STRIP_SPACE, None, width
+    match = CAP_LEAF.match(use.cell)
+    if match:
+        width, length = match.group(2, 3)
+        step = Fraction(Decimal(length)) + PLATE_SPACE
+        return f"cmim_w{width}_l{length}", "cap", Fraction(Decimal(width)) + PLATE_SPACE, step, None
     match = LEAF.match(use.cell)
     if not match:
         raise Uncheckable(f"use {use.instance} of cell {use.cell} is not a leaf unit")
     device, width, length = match.group(1, 2, 3)
-    return f"{device}_w{width}_l{length}", "mos", pitch_of(Fraction(Decimal(length))), None
+    return f"{device}_w{width}_l{length}", "mos", pitch_of(Fraction(Decimal(length))), None, None
 
 
 def pitch_of(length):
@@ -55,9 +75,9 @@ def place_rows(uses, unit):
         a, b, c, d, e, f = use.transform
         if (a, b, d, e) != (1, 0, 0, 1):
             raise Uncheckable(f"use {use.instance} is rotated or mirrored (transform {' '.join(map(str, use.transform))})")
-        name, kind, pitch, step = unit_of(use)
+        name, kind, pitch, step, width = unit_of(use)
         leaves.append({
-            "instance": use.instance, "unit": name, "kind": kind, "pitch": pitch, "step": step,
+            "instance": use.instance, "unit": name, "kind": kind, "pitch": pitch, "step": step, "width": width,
             "x": c * unit, "y": f * unit,
             "bottom": (f + use.box[1]) * unit, "top": (f + use.box[3]) * unit,
         })
@@ -65,7 +85,7 @@ def place_rows(uses, unit):
         raise Uncheckable("the layout has no leaf uses")
     kinds = sorted({leaf["kind"] for leaf in leaves})
     if len(kinds) > 1:
-        raise Uncheckable("the layout mixes MOS and npn leaves")
+        raise Uncheckable(f"the layout mixes {' and '.join(KIND_NAMES[kind] for kind in kinds)} leaves")
 
     rows = []
     for y, row in group_rows(leaves, lambda leaf: leaf["y"], lambda leaf: leaf["x"]):
@@ -74,6 +94,7 @@ def place_rows(uses, unit):
             "y": y, "leaves": row, "units": units, "kind": kinds[0],
             "pitch": row[0]["pitch"] if len(units) == 1 else None,
             "step": row[0]["step"] if len(units) == 1 else None,
+            "width": row[0]["width"] if len(units) == 1 else None,
             "bottom": min(leaf["bottom"] for leaf in row), "top": max(leaf["top"] for leaf in row),
         })
     return rows
@@ -110,7 +131,11 @@ def check_placement(rows):
                             f"first {leaf['instance']} at x {um(leaf['x'])} um, expected {um(expected)} um "
                             f"({nanometres(leaf['x'] - expected)} off{after})")
 
-    # keep MOS rows apart and npn rows one step apart
+    # keep resistor strips in one row
+    if rows[0]["kind"] == "res" and len(rows) > 1:
+        problems.append(f"resistor strips lie in {len(rows)} rows, not one")
+
+    # keep MOS rows apart and npn and cap rows one step apart
     for lower, upper in zip(rows, rows[1:]):
         if lower["step"] is not None:
             distance = upper["y"] - lower["y"]
@@ -212,6 +237,113 @@ def read_ring(path):
     return polygons
 
 
+def read_bodies(path):
+    """Resistor bodies, PolyRes polygons as boxes in um."""
+    top, region, dbu = read_gds(path)
+    bodies = region(POLYRES).merged()
+    boxes = []
+    for polygon in bodies.each():
+        box = polygon.bbox()
+        boxes.append(tuple(value * dbu for value in (box.left, box.bottom, box.right, box.top)))
+    print(f"  {path}: top cell {top.name}, {plural(len(boxes), 'strip body', 'strip bodies')} on PolyRes 128/0")
+    return sorted(boxes, key=lambda box: (box[1], box[0]))
+
+
+# Resistor strips share no diffusion, so the part that neighbours have in
+# common is the space between their bodies: pitch less strip width.
+def check_bodies(rows, bodies):
+    problems = []
+    placed = set()
+    print("    strips share no diffusion; checking the space between strip bodies instead")
+    for row in rows:
+        label = f"row y {um(row['y'])} um"
+        inside = sorted((box for box in bodies if box[1] < row["top"] and box[3] > row["bottom"]),
+                        key=lambda box: box[0])
+        placed.update(inside)
+        leaves = len(row["leaves"])
+        if len(inside) != leaves:
+            problems.append(f"{label} has {plural(len(inside), 'strip body', 'strip bodies')}, "
+                            f"expected one per leaf, {leaves}")
+            continue
+        if row["pitch"] is None:
+            continue
+
+        # compare each body with the leaf width
+        width = row["width"]
+        wrong = [box for box in inside if abs(box[2] - box[0] - width) > TOLERANCE]
+        if wrong:
+            box = wrong[0]
+            problems.append(f"{label}: {len(wrong)} of {leaves} strip bodies not {um(width)} um wide, "
+                            f"first at x {um(box[0])} um, {um(box[2] - box[0])} um wide")
+
+        # compare each space with the pitch less the width
+        expected = row["pitch"] - width
+        spaces = [(left, right, right[0] - left[2]) for left, right in zip(inside, inside[1:])]
+        off = [(left, right, space) for left, right, space in spaces if abs(space - expected) > TOLERANCE]
+        if spaces:
+            low = min(space for _, _, space in spaces)
+            high = max(space for _, _, space in spaces)
+            print(f"    {label}: bodies x {um(inside[0][0])} .. {um(inside[-1][2])} um, "
+                  f"spaces {um(low)} .. {um(high)} um, expected {um(expected)} um")
+        if off:
+            left, right, space = off[0]
+            problems.append(f"{label}: {len(off)} of {len(spaces)} strip spaces off {um(expected)} um, "
+                            f"first between x {um(left[2])} and {um(right[0])} um, {um(space)} um "
+                            f"({nanometres(space - expected)} off)")
+
+    # report bodies outside every row
+    for box in bodies:
+        if box not in placed:
+            problems.append(f"strip body at x {um(box[0])} y {um(box[1])} um lies in no row")
+    return problems
+
+
+def read_plates(path):
+    """MIM plates and the merged Metal5 polygons under them, as boxes in um, with the polygon holding each plate."""
+    import klayout.db as db
+
+    top, region, dbu = read_gds(path)
+    plates = list(region(MIM).merged().each())
+    sheets = list(region(METAL5).merged().interacting(region(MIM)).each())
+    print(f"  {path}: top cell {top.name}, {plural(len(plates), 'MIM plate')}, "
+          f"{plural(len(sheets), 'Metal5 polygon')} under them")
+
+    # find the Metal5 polygon that holds each plate whole
+    holders = []
+    for plate in plates:
+        held = [index for index, sheet in enumerate(sheets) if not db.Region(plate).inside(db.Region(sheet)).is_empty()]
+        holders.append(held[0] if held else None)
+
+    def boxes(polygons):
+        return [tuple(value * dbu for value in (box.left, box.bottom, box.right, box.top))
+                for box in (polygon.bbox() for polygon in polygons)]
+
+    return boxes(plates), boxes(sheets), holders
+
+
+def check_sheet(rows, plates, sheets, holders):
+    # require one plate per leaf
+    problems = []
+    leaves = sum(len(row["leaves"]) for row in rows)
+    if len(plates) != leaves:
+        problems.append(f"{plural(len(plates), 'MIM plate')}, expected one per leaf, {leaves}")
+
+    # require one Metal5 sheet under every plate
+    if not sheets:
+        return problems + ["no Metal5 under the MIM plates"]
+    counts = [holders.count(index) for index in range(len(sheets))]
+    main_sheet = counts.index(max(counts))
+    box = sheets[main_sheet]
+    print(f"    Metal5 sheet x {um(box[0])} .. {um(box[2])} um, y {um(box[1])} .. {um(box[3])} um, "
+          f"under {counts[main_sheet]} of {plural(len(plates), 'MIM plate')}")
+    apart = [plate for plate, holder in zip(plates, holders) if holder != main_sheet]
+    if len(sheets) != 1 or apart:
+        first = f", first at x {um(apart[0][0])} y {um(apart[0][1])} um" if apart else ""
+        problems.append(f"Metal5 under the MIM plates is {plural(len(sheets), 'polygon')}, not one; "
+                        f"{len(apart)} of {plural(len(plates), 'plate')} off the shared sheet{first}")
+    return problems
+
+
 def check_ring(rows, polygons):
     # require one mesh with a hole per leaf
     if len(polygons) != 1:
@@ -233,8 +365,13 @@ def check(mag, gds):
     problems = check_placement(rows)
 
     print(f"pitch: reading {gds}")
-    if rows[0]["kind"] == "npn":
+    kind = rows[0]["kind"]
+    if kind == "npn":
         problems += check_ring(rows, read_ring(gds))
+    elif kind == "res":
+        problems += check_bodies(rows, read_bodies(gds))
+    elif kind == "cap":
+        problems += check_sheet(rows, *read_plates(gds))
     else:
         problems += check_diffusion(rows, read_strips(gds))
 
@@ -242,13 +379,17 @@ def check(mag, gds):
     counts = ", ".join(str(len(row["leaves"])) for row in rows)
     steps = sorted({um(row["step"], 2) for row in rows if row["step"] is not None})
     spacing = f", row step {', '.join(steps)} um" if steps and len(rows) > 1 else ""
+    if kind == "res":
+        spaces = sorted({um(row["pitch"] - row["width"], 2) for row in rows if row["pitch"] is not None})
+        spacing += f", strip space {', '.join(spaces)} um"
     facts = f"{plural(len(rows), 'row')}, pitch {', '.join(pitches)} um{spacing}, leaves {counts}"
     return problems, facts
 
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(
-        description="Check that leaves abut on their pitch and share one diffusion per row, or one p+ ring mesh for npn.")
+        description="Check that leaves abut on their pitch and share one diffusion per row, one p+ ring mesh for npn,"
+                    " one Metal5 sheet for MIM plates, or keep the drawn space between resistor strips.")
     parser.add_argument("mag", type=pathlib.Path, help="build/mag/NAME.mag")
     parser.add_argument("gds", type=pathlib.Path, help="build/gds/NAME.gds")
     arguments = parser.parse_args()

@@ -2,11 +2,10 @@
 # Guard ring check
 
 import argparse
-import os
 
 import klayout.db as db
 
-from common import Uncheckable, main
+from common import FlatCell, Uncheckable, main
 
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -17,19 +16,29 @@ METAL1_LABEL = (8, 25)
 PSD = (14, 0)
 TRANS = (26, 0)
 NWELL = (31, 0)
+MIM = (36, 0)
+POLYRES = (128, 0)
 
 LAYER_NAMES = {
     ACTIV: "Activ", GATPOLY: "GatPoly", CONT: "Cont", NSD: "nSD",
     METAL1: "Metal1", METAL1_LABEL: "Metal1 label", PSD: "pSD", TRANS: "TRANS", NWELL: "NWell",
+    MIM: "MIM", POLYRES: "PolyRes",
 }
+
+# device marker of each kind, and what it marks
+MARKERS = {
+    "pmos": (GATPOLY, "devices, GatPoly over Activ"),
+    "nmos": (GATPOLY, "devices, GatPoly over Activ"),
+    "npn": (TRANS, "npn13G2 devices, TRANS markers"),
+    "res": (POLYRES, "resistor bodies, PolyRes"),
+    "cap": (MIM, "MIM plates"),
+}
+PASSIVE = ("res", "cap")
 
 # Magic spaces ring contacts 0.18 um apart, but where two of its contact
 # tiles meet the seam gap reaches 0.35 um. One missing contact leaves
 # 0.52 um, so the limit sits between the two.
 ALLOWED_GAP = 0.43
-
-GDS_HEADER = b"\x00\x06\x00\x02"
-
 
 def say(message):
     print(f"ring: {message}")
@@ -39,48 +48,7 @@ def layer_text(layer):
     return f"{LAYER_NAMES[layer]} {layer[0]}/{layer[1]}"
 
 
-class FlatCell:
-    def __init__(self, path, cell_name):
-        if not os.path.isfile(path):
-            raise Uncheckable(f"no GDS file {path}")
-        try:
-            with open(path, "rb") as stream:
-                header = stream.read(4)
-        except OSError as error:
-            raise Uncheckable(f"cannot read {path}: {error.strerror}")
-        if header != GDS_HEADER:
-            raise Uncheckable(f"{path} is not a GDSII stream")
-
-        self.layout = db.Layout()
-        try:
-            self.layout.read(path)
-        except RuntimeError as error:
-            raise Uncheckable(f"cannot read {path}: {str(error).splitlines()[0]}")
-
-        self.cell = self.layout.cell(cell_name)
-        if self.cell is None:
-            names = ", ".join(sorted(cell.name for cell in self.layout.top_cells())) or "none"
-            raise Uncheckable(f"no cell {cell_name} in {path} (top cells: {names})")
-        self.dbu = self.layout.dbu
-
-    def index(self, layer):
-        return self.layout.find_layer(layer[0], layer[1])
-
-    def region(self, layer):
-        index = self.index(layer)
-        if index is None:
-            return db.Region()
-        return db.Region(self.cell.begin_shapes_rec(index)).merged()
-
-    def texts(self, layer):
-        index = self.index(layer)
-        if index is None:
-            return db.Texts()
-        return db.Texts(self.cell.begin_shapes_rec(index))
-
-    def um(self, value):
-        return value * self.dbu
-
+class RingCell(FlatCell):
     def at(self, point):
         return f"({self.um(point.x):.3f}, {self.um(point.y):.3f})"
 
@@ -233,11 +201,11 @@ def find_mesh(flat, activ, devices):
 
 def check(path, cell_name, net, kind):
     say(f"reading {path}, cell {cell_name}")
-    flat = FlatCell(path, cell_name)
+    flat = RingCell(path, cell_name)
     shape = "mesh" if kind == "npn" else "loop"
 
     # gather the layers
-    marker = TRANS if kind == "npn" else GATPOLY
+    marker, marks = MARKERS[kind]
     activ = flat.region(ACTIV)
     markers = flat.region(marker)
     contacts = flat.region(CONT)
@@ -246,14 +214,13 @@ def check(path, cell_name, net, kind):
                ((ACTIV, activ), (marker, markers), (CONT, contacts), (METAL1, metal1)) if region.is_empty()]
     if missing:
         raise Uncheckable(f"cell {cell_name} has no shapes on {', '.join(missing)}")
-    if kind == "npn":
-        devices = markers
-        say(f"{devices.count()} npn13G2 devices, TRANS markers")
-    else:
+    if kind in ("pmos", "nmos"):
         devices = markers & activ
         if devices.is_empty():
             raise Uncheckable(f"cell {cell_name} has no devices (GatPoly over Activ)")
-        say(f"{devices.count()} devices, GatPoly over Activ")
+    else:
+        devices = markers
+    say(f"{devices.count()} {marks}")
 
     # find the diffusion loop or mesh
     failures, ring = (find_mesh if kind == "npn" else find_loop)(flat, activ, devices)
@@ -279,7 +246,7 @@ def check(path, cell_name, net, kind):
         bare = loop - psd
         if not bare.is_empty():
             failures.append(f"ring diffusion is not p+, no pSD over it near {flat.where(bare)}")
-        if kind == "nmos":
+        if kind != "npn":
             in_well = loop & nwell
             if not in_well.is_empty():
                 failures.append(f"ring diffusion lies in NWell near {flat.where(in_well)}")
@@ -287,7 +254,13 @@ def check(path, cell_name, net, kind):
             touching = nwell.interacting(loop)
             if not touching.is_empty():
                 failures.append(f"NWell touches the ring diffusion near {flat.where(touching)}")
-        facts.append("p+ outside NWell")
+        # The mended rhigh GDS carries nSD over its strips, so a passive
+        # ring must also stay clear of nSD.
+        if kind in PASSIVE:
+            under_nsd = loop & flat.region(NSD)
+            if not under_nsd.is_empty():
+                failures.append(f"ring diffusion is not p+, nSD over it near {flat.where(under_nsd)}")
+        facts.append("p+ clear of nSD, outside NWell" if kind in PASSIVE else "p+ outside NWell")
     say(f"implant and well for {kind}: {'ok' if not failures else failures[-1]}")
 
     # find the metal loop over the centre line
@@ -357,7 +330,8 @@ if __name__ == "__main__":
     parser.add_argument("gds", help="build/gds/NAME.gds")
     parser.add_argument("--cell", required=True)
     parser.add_argument("--net", required=True, help="net of the ring, as the structure's ring key")
-    parser.add_argument("--kind", required=True, choices=("pmos", "nmos", "npn"),
-                        help="pmos or nmos for a MOS row, npn for an npn13G2 array")
+    parser.add_argument("--kind", required=True, choices=("pmos", "nmos", "npn", "res", "cap"),
+                        help="pmos or nmos for a MOS row, npn for an npn13G2 array,"
+                             " res for an rppd or rhigh ladder, cap for a cap_cmim array")
     arguments = parser.parse_args()
     main("ring", arguments.cell, lambda: check(arguments.gds, arguments.cell, arguments.net, arguments.kind))

@@ -70,10 +70,10 @@ First review
      - Faults are patches to the tiler or build steps on the built layout.
      - The ``ring_segment`` and ``off_centroid`` faults of
        ``signoff/ferntile.toml`` patch the ring builder and the tiler's
-       placement, and ``n_array_unit`` damages the built ``npn_m12``
-       layout. The other three faults are not built yet
-       (``faults:r2_plus_15``, ``faults:rppd_spacing``,
-       ``faults:startup_disabled``).
+       placement, ``n_array_unit`` damages the built ``npn_m12``
+       layout, and ``rppd_spacing`` patches the pitch of rppd strips in
+       the ladder tiler alone. The other two faults are not built yet
+       (``faults:r2_plus_15``, ``faults:startup_disabled``).
    * - 8
      - With a low-current split, R2 +15 % leaves VREF inside the band.
      - medium

@@ -65,8 +65,37 @@ def test_npn_row_without_end_dummy_fails(case, reason):
     assert line == f"dummies {case}: FAIL {reason}"
 
 
+def test_good_ladder_passes():
+    result, line = run_check(CASES / "dummies" / "res_ladder_good.ext")
+    assert result.returncode == 0
+    assert line == "dummies res_ladder_good: pass (1 row, devices 10, dummy ends on vss)"
+    assert "row y 0.000 um: 10 devices, end dummies 1 left, 1 right" in result.stdout
+    assert "left end  x -0.500 um, ends vss vss (dummy)" in result.stdout
+
+
+def test_good_cap_rows_pass():
+    result, line = run_check(CASES / "dummies" / "cap_two_rows_good.ext")
+    assert result.returncode == 0
+    assert line == "dummies cap_two_rows_good: pass (2 rows, devices 4, 4, dummy ends on cb)"
+    assert "row y 0.000 um: 4 devices, end dummies 1 left, 1 right" in result.stdout
+    assert "row y 9.800 um: 4 devices, end dummies 1 left, 1 right" in result.stdout
+
+
+# a strip in a series chain has its two ends on two nets, a unit plate its
+# top and bottom
+@pytest.mark.parametrize("case,reason", [
+    ("res_last_unit", "row y 0.000 um: right end device at x 15.500 um is not a dummy (ends a_2300_4000# ra2)"),
+    ("cap_dummy_missing", "row y 9.800 um: left end device at x 9.800 um is not a dummy (top ca, bottom cb)"),
+])
+def test_passive_row_without_end_dummy_fails(case, reason):
+    result, line = run_check(CASES / "dummies" / f"{case}.ext")
+    assert result.returncode == 1
+    assert line == f"dummies {case}: FAIL {reason}"
+
+
 @pytest.mark.parametrize("case,reason", [
     ("no_devices", "has no device lines"),
+    ("cap_three_terminals", "line 14: device has 3 terminals, not top and bottom plate"),
     ("garbled_device", "line 11: terminals are not net, length, attributes"),
     ("missing", "no extraction"),
 ])
@@ -106,3 +135,27 @@ def test_npn_rows_and_end_net(built, name, rows, devices):
     assert result.returncode == 0
     counts = ", ".join([str(devices)] * rows)
     assert line == f"dummies {name}: pass ({rows} rows, devices {counts}, dummy ends on vss)"
+
+
+@pytest.mark.parametrize("name,rows,devices", [
+    ("rppd_1to1", 1, 1 + 8 + 1),
+    ("rppd_1to4", 1, 1 + 10 + 1),
+    ("rhigh_1to1", 1, 1 + 8 + 1),
+])
+def test_ladder_rows_and_end_net(built, name, rows, devices):
+    # one device per strip, dummies tied to the ring
+    result, line = run_check(built / f"{name}_flat.ext")
+    assert result.returncode == 0
+    assert line == f"dummies {name}: pass ({rows} row, devices {devices}, dummy ends on vss)"
+
+
+@pytest.mark.parametrize("name,rows,devices", [
+    ("cmim_2x2", 2, 1 + 2 + 1),
+    ("cmim_4x4", 4, 1 + 4 + 1),
+])
+def test_cap_rows_and_end_net(built, name, rows, devices):
+    # one device per plate, dummy tops tied to the bottom plate
+    result, line = run_check(built / f"{name}_flat.ext")
+    assert result.returncode == 0
+    counts = ", ".join([str(devices)] * rows)
+    assert line == f"dummies {name}: pass ({rows} rows, devices {counts}, dummy ends on cb)"

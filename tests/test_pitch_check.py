@@ -162,3 +162,85 @@ def test_npn_pitch_and_ring_mesh(built, name, rows, leaves, extent):
     counts = ", ".join([str(leaves)] * rows)
     assert line == f"pitch {name}: pass ({rows} rows, pitch 5.80 um, row step 6.21 um, leaves {counts})"
     assert f"p+ ring diffusion {extent}" in result.stdout
+
+
+def test_good_ladder_passes(gds):
+    result, line = run_check(PITCH_CASES / "res_ladder.mag", gds / "res_ladder.gds")
+    assert result.returncode == 0
+    assert line == "pitch res_ladder: pass (1 row, pitch 2.00 um, strip space 1.00 um, leaves 6)"
+    assert "strips share no diffusion; checking the space between strip bodies instead" in result.stdout
+    assert "bodies x -0.500 .. 10.500 um, spaces 1.000 .. 1.000 um, expected 1.000 um" in result.stdout
+
+
+@pytest.mark.parametrize("case,layout,reason", [
+    ("res_shifted", "res_shifted", "row y 0.000 um: 1 of 6 leaves off the pitch 2.00 um, first rppd_w1_l20_2 "
+                                   "at x 4.010 um, expected 4.000 um (10.0 nm off"),
+    ("res_missing", "res_missing", "row y 0.000 um: 2 of 5 leaves off the pitch 2.00 um, first rppd_w1_l20_4 "
+                                   "at x 8.000 um, expected 6.000 um"),
+    ("res_two_rows", "res_ladder", "resistor strips lie in 2 rows, not one"),
+])
+def test_misplaced_strips_fail(gds, case, layout, reason):
+    result, line = run_check(PITCH_CASES / f"{case}.mag", gds / f"{layout}.gds")
+    assert result.returncode == 1
+    assert line.startswith(f"pitch {case}: FAIL {reason}")
+
+
+@pytest.mark.parametrize("case,layout,reason", [
+    ("res_shifted", "res_shifted", "; row y 0.000 um: 2 of 5 strip spaces off 1.000 um, first between "
+                                   "x 2.500 and 3.510 um, 1.010 um (10.0 nm off)"),
+    ("res_missing", "res_missing", "; row y 0.000 um: 1 of 4 strip spaces off 1.000 um, first between "
+                                   "x 4.500 and 7.500 um, 3.000 um (2000.0 nm off)"),
+])
+def test_strip_spaces_follow_the_placement(gds, case, layout, reason):
+    result, line = run_check(PITCH_CASES / f"{case}.mag", gds / f"{layout}.gds")
+    assert result.returncode == 1
+    assert line.endswith(reason)
+
+
+# the bodies are read from the GDS alone, so they catch a strip that the
+# layout's uses place on the pitch
+@pytest.mark.parametrize("layout,reason", [
+    ("res_shifted", "row y 0.000 um: 2 of 5 strip spaces off 1.000 um, first between x 2.500 and 3.510 um, "
+                    "1.010 um (10.0 nm off)"),
+    ("res_missing", "row y 0.000 um has 5 strip bodies, expected one per leaf, 6"),
+])
+def test_strip_bodies_off_a_good_placement_fail(gds, layout, reason):
+    result, line = run_check(PITCH_CASES / "res_ladder.mag", gds / f"{layout}.gds")
+    assert result.returncode == 1
+    assert line == f"pitch res_ladder: FAIL {reason}"
+
+
+def test_good_cap_array_passes(gds):
+    result, line = run_check(PITCH_CASES / "cap_array.mag", gds / "cap_array.gds")
+    assert result.returncode == 0
+    assert line == "pitch cap_array: pass (2 rows, pitch 9.80 um, row step 9.80 um, leaves 4, 4)"
+    assert "8 MIM plates, 1 Metal5 polygon under them" in result.stdout
+    assert "under 8 of 8 MIM plates" in result.stdout
+
+
+def test_plate_off_the_metal5_sheet_fails(gds):
+    result, line = run_check(PITCH_CASES / "cap_array.mag", gds / "cap_split.gds")
+    assert result.returncode == 1
+    assert line == ("pitch cap_array: FAIL Metal5 under the MIM plates is 2 polygons, not one; "
+                    "1 of 8 plates off the shared sheet, first at x 19.600 y 9.800 um")
+
+
+def test_cap_rows_apart_fail(gds):
+    result, line = run_check(PITCH_CASES / "cap_rows_apart.mag", gds / "cap_array.gds")
+    assert result.returncode == 1
+    assert line == "pitch cap_rows_apart: FAIL rows y 0.000 and 9.810 um sit 9.810 um apart, expected 9.800 um"
+
+
+# strips on w + 1.0 um, plates on side + 1.8 um both ways
+@pytest.mark.parametrize("name,facts,extent", [
+    ("rppd_1to1", "1 row, pitch 2.00 um, strip space 1.00 um, leaves 10", "bodies x -0.500 .. 18.500 um"),
+    ("rppd_1to4", "1 row, pitch 2.00 um, strip space 1.00 um, leaves 12", "bodies x -0.500 .. 22.500 um"),
+    ("rhigh_1to1", "1 row, pitch 2.00 um, strip space 1.00 um, leaves 10", "bodies x -0.500 .. 18.500 um"),
+    ("cmim_2x2", "2 rows, pitch 9.80 um, row step 9.80 um, leaves 4, 4", "under 8 of 8 MIM plates"),
+    ("cmim_4x4", "4 rows, pitch 9.80 um, row step 9.80 um, leaves 6, 6, 6, 6", "under 24 of 24 MIM plates"),
+])
+def test_passive_pitch(built, name, facts, extent):
+    result, line = run_check(built / "mag" / f"{name}.mag", built / "gds" / f"{name}.gds")
+    assert result.returncode == 0
+    assert line == f"pitch {name}: pass ({facts})"
+    assert extent in result.stdout

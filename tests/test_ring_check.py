@@ -14,7 +14,8 @@ import make_ring_cases as cases  # noqa: E402
 CHECK = ROOT / "checks" / "ring.py"
 RING_CASES = ROOT / "tests" / "cases" / "ring"
 BUILT = ("pmos_mirror", "nmos_mirror", "pmos_pair")
-KINDS = {"sg13_hv_pmos": "pmos", "sg13_hv_nmos": "nmos", "npn13G2": "npn"}
+KINDS = {"sg13_hv_pmos": "pmos", "sg13_hv_nmos": "nmos", "npn13G2": "npn",
+         "rppd": "res", "rhigh": "res", "cap_cmim": "cap"}
 PASS_FACTS = re.compile(r"(\d+) contacts, worst contact gap ([0-9.]+) um of ([0-9.]+)\)$")
 FAIL_GAP = re.compile(r"worst gap ([0-9.]+) um")
 
@@ -170,6 +171,46 @@ def test_ring_checked_as_the_other_device_cannot_be_checked(case, kind, reason):
     assert reason in last
 
 
+@pytest.mark.parametrize("case, kind", [
+    ("res_strips", "res"),
+    ("res_strips_mended", "res"),
+    ("cap_plates", "cap"),
+])
+def test_good_passive_ring_passes(case, kind):
+    # four strips or three plates inside the same ring as the MOS cases
+    status, last = run_case(case, "vss", kind)
+    assert status == 0, last
+    assert last.startswith(f"ring {case}: pass (vss, p+ clear of nSD, outside NWell, ")
+    count, gap, _ = PASS_FACTS.search(last).groups()
+    assert int(count) == 76
+    assert float(gap) == pytest.approx(0.180, abs=0.0005)
+
+
+@pytest.mark.parametrize("case, kind, reason", [
+    ("res_gap", "res", "contacts open, worst gap 0.520 um"),
+    ("res_strip_outside", "res", "1 of 5 devices outside the ring diffusion, first near (9.000, 1.000)"),
+    ("cap_plate_outside", "cap", "1 of 4 devices outside the ring diffusion, first near (9.800, 0.800)"),
+    ("res_ring_nsd", "res", "ring diffusion is not p+, nSD over it"),
+    ("cap_ring_in_nwell", "cap", "ring diffusion lies in NWell"),
+])
+def test_broken_passive_ring_fails(case, kind, reason):
+    status, last = run_case(case, "vss", kind)
+    assert status == 1, last
+    assert last.startswith(f"ring {case}: FAIL ")
+    assert reason in last
+
+
+@pytest.mark.parametrize("case, kind, reason", [
+    ("res_strips", "cap", "has no shapes on MIM 36/0"),
+    ("cap_plates", "res", "has no shapes on PolyRes 128/0"),
+    ("nmos_regular", "res", "has no shapes on PolyRes 128/0"),
+])
+def test_passive_ring_checked_as_the_other_device_cannot_be_checked(case, kind, reason):
+    status, last = run_case(case, "vss", kind)
+    assert status == 2, last
+    assert reason in last
+
+
 def query(structure, key):
     result = subprocess.run(["tclsh", str(ROOT / "tiler" / "query.tcl"), str(structure), key],
                             cwd=ROOT, capture_output=True, text=True, timeout=60)
@@ -194,3 +235,31 @@ def test_built_structures_pass():
         verdicts[structure.stem] = run_check(gds, structure.stem, net, kind)
     failed = {name: last for name, (status, last) in verdicts.items() if status != 0}
     assert not failed, failed
+
+
+@pytest.fixture(scope="module")
+def built():
+    result = subprocess.run(["make", "structures"], cwd=ROOT, capture_output=True, text=True, timeout=1800)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    return ROOT / "build" / "gds"
+
+
+# one body per strip and one plate per cap, dummies included
+@pytest.mark.parametrize("name, kind, devices", [
+    ("rppd_1to1", "res", "10 resistor bodies, PolyRes"),
+    ("rppd_1to4", "res", "12 resistor bodies, PolyRes"),
+    ("rhigh_1to1", "res", "10 resistor bodies, PolyRes"),
+    ("cmim_2x2", "cap", "8 MIM plates"),
+    ("cmim_4x4", "cap", "24 MIM plates"),
+])
+def test_built_passive_ring_holds_every_device(built, name, kind, devices):
+    gds = built / f"{name}.gds"
+    result = subprocess.run(
+        [sys.executable, str(CHECK), str(gds), "--cell", name, "--net", "vss", "--kind", kind],
+        cwd=ROOT, capture_output=True, text=True, timeout=300,
+    )
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0, result.stdout
+    assert f"ring: {devices}\n" in result.stdout
+    assert f"ring {name}: pass (vss, p+ clear of nSD, outside NWell, " in result.stdout

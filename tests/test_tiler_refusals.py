@@ -5,7 +5,7 @@ from conftest import CASES, run_tiler
 REFUSALS = [
     ("refuse_not_accepted", "key groups", "accepted values: A 2 B 2, A 4 B 4"),
     ("refuse_no_leaf", "key unit", "has no leaf for sg13_hv_pmos; accepted values: w 16 l 4, w 4 l 20"),
-    ("refuse_unknown_device", "key device", "accepted values: npn13G2, sg13_hv_nmos, sg13_hv_pmos"),
+    ("refuse_unknown_device", "key device", "accepted values: cap_cmim, npn13G2, rhigh, rppd, sg13_hv_nmos, sg13_hv_pmos"),
     ("refuse_unknown_pattern", "key pattern", "accepted values: ABBA, interdigitated"),
     ("refuse_odd_abba", "key groups", "odd count 3 under ABBA"),
     ("refuse_negative_dummies", "key dummies", "accepted values: 0 or more"),

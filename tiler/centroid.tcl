@@ -15,16 +15,20 @@ proc write_centroid {structure name path ext_dir} {
     load $name
 
     set lines [list "# $name: group centroids in um, from Magic's extraction of the built layout"]
-    set npn [expr {[dict get $structure device] eq "npn13G2"}]
+    set kind [dict get $structure device]
     dict for {group terminals} [dict get $structure nets] {
         set sum_x 0.0
         set sum_y 0.0
         set count 0
-        foreach device $devices {
+        if {$kind in {rppd rhigh}} {
+            set members [chain_devices $devices [dict get $terminals a] [dict get $terminals b]]
+        } else {
+            set members [lmap device $devices {
+                expr {[device_in_group $kind [lindex $device 2] $terminals] ? $device : [continue]}
+            }]
+        }
+        foreach device $members {
             lassign $device x y terminal_nets
-            if {![device_in_group $npn $terminal_nets $terminals]} {
-                continue
-            }
             set sum_x [expr {$sum_x + $x}]
             set sum_y [expr {$sum_y + $y}]
             incr count
@@ -40,15 +44,48 @@ proc write_centroid {structure name path ext_dir} {
     close $channel
 }
 
-# Match on the gate and both diffusions, or on the npn's base and collector,
-# because Magic leaves the npn13G2 emitter unconnected
-proc device_in_group {npn terminal_nets terminals} {
+# Match a MOS on its gate and both diffusions, an npn on its base and
+# collector (Magic leaves the npn13G2 emitter unconnected), a MIM on its
+# top and bottom plates
+proc device_in_group {kind terminal_nets terminals} {
     lassign $terminal_nets - control first second
-    if {$npn} {
-        return [expr {$control eq [dict get $terminals b] && $second eq [dict get $terminals c]}]
+    switch $kind {
+        npn13G2 {
+            return [expr {$control eq [dict get $terminals b] && $second eq [dict get $terminals c]}]
+        }
+        cap_cmim {
+            return [expr {$control eq [dict get $terminals top] && $first eq [dict get $terminals bottom]}]
+        }
     }
     set diffusions [lsort [list [dict get $terminals d] [dict get $terminals s]]]
     return [expr {$control eq [dict get $terminals g] && [lsort [list $first $second]] eq $diffusions}]
+}
+
+# Walk a series chain of two-terminal devices from one end to the other,
+# because its inner nodes carry the names that Magic makes up
+proc chain_devices {devices first last} {
+    set members {}
+    set net $first
+    set left $devices
+    while {$net ne $last} {
+        set found -1
+        for {set index 0} {$index < [llength $left]} {incr index} {
+            set ends [lrange [lindex $left $index 2] 2 3]
+            if {$net in $ends} {
+                set found $index
+                break
+            }
+        }
+        if {$found < 0} {
+            error "centroid: the chain from $first stops at net $net before $last"
+        }
+        set device [lindex $left $found]
+        set left [lreplace $left $found $found]
+        lappend members $device
+        set ends [lrange [lindex $device 2] 2 3]
+        set net [lindex $ends [expr {[lindex $ends 0] eq $net ? 1 : 0}]]
+    }
+    return $members
 }
 
 # Each device's gate centre in um and its substrate, gate and diffusion nets
@@ -66,8 +103,8 @@ proc read_ext_devices {path} {
         }
         set fields [regexp -all -inline {"[^"]*"|\S+} $line]
         lassign $fields - kind model x1 y1 x2 y2
-        if {$model eq "npn13g2"} {
-            # the npn's lower-left base corner, alike in every unit
+        if {$model in {npn13g2 rppd rhigh cap_cmim}} {
+            # a corner that Magic reports alike in every unit
             set length 0
             set width 0
         } else {

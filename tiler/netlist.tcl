@@ -12,6 +12,12 @@ proc device_size {device unit} {
     if {$device eq "npn13G2"} {
         return [format "Nx=%d le=0.9u we=0.07u" [dict get $unit nx]]
     }
+    if {$device in {rppd rhigh}} {
+        return [format "w=%gu l=%gu b=0" [dict get $unit w] [dict get $unit l]]
+    }
+    if {$device eq "cap_cmim"} {
+        return [format "w=%gu l=%gu" [dict get $unit w] [dict get $unit l]]
+    }
     return [format "w=%gu l=%gu ng=2" [dict get $unit w] [dict get $unit l]]
 }
 
@@ -21,7 +27,10 @@ proc write_netlist {structure rows name path} {
     set nets [dict get $structure nets]
     set body [dict get $structure ring]
     set terminals_of [device_terminals $device]
-    set shared [dict get [lindex [dict values $nets] 0] [lindex $terminals_of 2]]
+    set shared [dict get [lindex [dict values $nets] 0] [lindex $terminals_of end]]
+    if {$device in {rppd rhigh}} {
+        set shared $body
+    }
     set size [device_size $device [dict get $structure unit]]
 
     set lines {}
@@ -29,18 +38,32 @@ proc write_netlist {structure rows name path} {
     lappend lines ".subckt $name [join [structure_ports $structure] { }]"
     set serial [dict create]
     set dummy_serial 0
+    set ladder [expr {$device in {rppd rhigh}}]
+
+    # a MIM has no bulk terminal
+    set bulk [expr {$device eq "cap_cmim" ? {} : $body}]
     foreach row $rows {
+        if {$ladder} {
+            set chains [ladder_chains $structure $row]
+        }
         foreach slot $row {
             if {$slot eq "dummy"} {
                 incr dummy_serial
-                lappend lines "XDUMMY$dummy_serial $shared $shared $shared $body $device $size"
+                set connections [lrepeat [llength $terminals_of] $shared]
+                lappend lines "XDUMMY$dummy_serial [join [concat $connections $bulk] { }] $device $size"
                 continue
             }
             dict incr serial $slot
             set terminals [dict get $nets $slot]
             set connections [lmap terminal $terminals_of {dict get $terminals $terminal}]
-            lappend lines [format "X%s_%d %s %s %s %s" $slot [dict get $serial $slot] \
-                [join $connections " "] $body $device $size]
+            if {$ladder} {
+                # each strip joins two neighbouring nodes of its chain
+                set nodes [lindex [dict get $chains $slot] 1]
+                set index [dict get $serial $slot]
+                set connections [lrange $nodes [expr {$index - 1}] $index]
+            }
+            lappend lines [format "X%s_%d %s %s %s" $slot [dict get $serial $slot] \
+                [join [concat $connections $bulk] " "] $device $size]
         }
     }
     lappend lines ".ends $name"

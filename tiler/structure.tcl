@@ -39,6 +39,9 @@ set leaf_kinds {
     sg13_hv_nmos {prefix hvnmos keys {w l}}
     sg13_hv_pmos {prefix hvpmos keys {w l}}
     npn13G2 {prefix npn13g2 keys {nx}}
+    rppd {prefix rppd keys {w l}}
+    rhigh {prefix rhigh keys {w l}}
+    cap_cmim {prefix cmim keys {w l}}
 }
 
 proc device_keys {device} {
@@ -47,7 +50,14 @@ proc device_keys {device} {
 }
 
 proc device_terminals {device} {
-    return [expr {$device eq "npn13G2" ? {c b e} : {d g s}}]
+    return [dict get {
+        sg13_hv_nmos {d g s} sg13_hv_pmos {d g s} npn13G2 {c b e}
+        rppd {a b} rhigh {a b} cap_cmim {top bottom}
+    } $device]
+}
+
+proc is_mos {device} {
+    return [expr {$device in {sg13_hv_nmos sg13_hv_pmos}}]
 }
 
 # Leaf catalogue: every unit drawn in leaf/
@@ -168,7 +178,7 @@ proc check_structure {structure leaf_dir} {
         if {$pattern eq "ABBA" && $count % 2 != 0} {
             refuse "key groups: group $group has an odd count $count under ABBA; accepted values: even counts"
         }
-        if {$device ne "npn13G2" && $count % $row_count != 0} {
+        if {[is_mos $device] && $count % $row_count != 0} {
             refuse "key groups: group $group has $count units, not a multiple of $row_count rows; accepted values: multiples of $row_count"
         }
     }
@@ -235,7 +245,8 @@ proc check_structure {structure leaf_dir} {
 
     # nets: every terminal named, distinct outputs, one shared MOS source
     set terminals_of [device_terminals $device]
-    lassign $terminals_of output - shared
+    set output [lindex $terminals_of 0]
+    set shared [lindex $terminals_of end]
     set nets [dict get $structure nets]
     set sources {}
     set outputs {}
@@ -251,8 +262,11 @@ proc check_structure {structure leaf_dir} {
         lappend sources [dict get $terminals $shared]
         lappend outputs [dict get $terminals $output]
     }
-    if {$device ne "npn13G2" && [llength [lsort -unique $sources]] != 1} {
+    if {[is_mos $device] && [llength [lsort -unique $sources]] != 1} {
         refuse "key nets: groups share source diffusion and need one s net; given [join_values $sources]"
+    }
+    if {$device eq "cap_cmim" && [llength [lsort -unique $sources]] != 1} {
+        refuse "key nets: groups share one bottom plate and need one bottom net; given [join_values $sources]"
     }
     if {[llength [lsort -unique $outputs]] != [llength $outputs]} {
         refuse "key nets: each group needs its own $output net; given [join_values $outputs]"
@@ -370,6 +384,22 @@ proc point_symmetric_grid {groups row_count} {
     return $rows
 }
 
+# Series chain of each resistor group: its slots in x order and the node
+# names from terminal a through the inner nodes to terminal b
+proc ladder_chains {structure row} {
+    set chains [dict create]
+    dict for {group terminals} [dict get $structure nets] {
+        set slots [lsearch -all -exact $row $group]
+        set nodes [list [dict get $terminals a]]
+        for {set index 1} {$index < [llength $slots]} {incr index} {
+            lappend nodes "[string tolower $group]_$index"
+        }
+        lappend nodes [dict get $terminals b]
+        dict set chains $group [list $slots $nodes]
+    }
+    return $chains
+}
+
 # Full rows with dummies
 proc rows {structure} {
     set groups [dict get $structure groups]
@@ -380,7 +410,7 @@ proc rows {structure} {
     }
 
     set row_count [dict get $structure rows]
-    if {[dict get $structure device] eq "npn13G2"} {
+    if {![is_mos [dict get $structure device]]} {
         return [lmap row [point_symmetric_grid $groups $row_count] {concat $ends $row $ends}]
     }
 

@@ -26,6 +26,12 @@ for output in "$build/mag/$name.mag" "$build/gds/$name.gds" "$build/spice/$name.
     [ -s "$output" ] || status=1
 done
 grep -q "^tiler: wrote $name\$" "$log" || status=1
+
+# add the resistor layers that Magic leaves out
+python=${FERNTILE_PYTHON:-$here/../build/venv/bin/python}
+if [ $status -eq 0 ]; then
+    "$python" "$here/mend_gds.py" "$build/gds/$name.gds" >> "$log" 2>&1 || status=1
+fi
 if [ $status -ne 0 ]; then
     cat "$log" >&2
     remove_outputs

@@ -9,6 +9,8 @@ source [file join $tiler_dir structure.tcl]
 source [file join $tiler_dir ring.tcl]
 source [file join $tiler_dir netlist.tcl]
 source [file join $tiler_dir centroid.tcl]
+source [file join $tiler_dir ladder.tcl]
+source [file join $tiler_dir caps.tcl]
 
 units microns
 
@@ -138,21 +140,25 @@ proc tile_structure {structure name build} {
     # guard ring, tied to its net's strap where there is one
     set bounds [ring_bounds]
     draw_ring $device $bounds
-    set ring_y [expr {[lindex $bounds 1] + 0.25}]
-    if {[dict exists $strap_x $ring_net]} {
-        set left [dict get $strap_x $ring_net]
-        set x [expr {$left + 0.15}]
-        rect metal3 $left [expr {$ring_y - 0.15}] [expr {$left + 0.3}] [expr {$ring_y + 0.15}]
-        rect metal3 $left $ring_y [expr {$left + 0.3}] [expr {[lindex [dict get $track_spans $ring_net] 0 1] + 0.15}]
-        rect metal2 [expr {$x - 0.15}] [expr {$ring_y - 0.25}] [expr {$x + 0.15}] [expr {$ring_y + 0.25}]
-        via via1 $x $ring_y
-        via via2 $x $ring_y
-    }
-
+    tie_ring $strap_x $track_spans $ring_net $bounds
     label_ring $ring_net $bounds
 
     write_views $structure $name $build $rows
     return $placed
+}
+
+# Tie the ring up to its net's strap, where the net has one
+proc tie_ring {strap_x track_spans ring_net bounds} {
+    if {![dict exists $strap_x $ring_net]} {
+        return
+    }
+    set ring_y [expr {[lindex $bounds 1] + 0.25}]
+    set left [dict get $strap_x $ring_net]
+    set x [expr {$left + 0.15}]
+    rect metal3 $left [expr {$ring_y - 0.15}] [expr {$left + 0.3}] [expr {[lindex [dict get $track_spans $ring_net] 0 1] + 0.15}]
+    rect metal2 [expr {$x - 0.15}] [expr {$ring_y - 0.25}] [expr {$x + 0.15}] [expr {$ring_y + 0.25}]
+    via via1 $x $ring_y
+    via via2 $x $ring_y
 }
 
 # Straps joining every net's tracks, right of the rows
@@ -277,8 +283,13 @@ if {[catch {
     foreach folder {mag gds spice reports ext} {
         file mkdir [file join $build $folder]
     }
-    if {[dict get $structure device] eq "npn13G2"} {
+    set device [dict get $structure device]
+    if {$device eq "npn13G2"} {
         tile_npn $structure $name $build
+    } elseif {$device in {rppd rhigh}} {
+        tile_ladder $structure $name $build
+    } elseif {$device eq "cap_cmim"} {
+        tile_caps $structure $name $build
     } else {
         tile_structure $structure $name $build
     }

@@ -1,5 +1,6 @@
 # Ring check cases, written as GDS files into tests/cases/ring
 
+import functools
 import pathlib
 
 import klayout.db as db
@@ -18,13 +19,33 @@ PITCH = CONTACT + SPACE
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
+NSD = (7, 0)
 METAL1 = (8, 0)
 METAL1_LABEL = (8, 25)
 METAL2 = (10, 0)
 PSD = (14, 0)
 TRANS = (26, 0)
+SALBLOCK = (28, 0)
 NWELL = (31, 0)
 EMITTER = (33, 0)
+MIM = (36, 0)
+METAL5 = (67, 0)
+EXTBLOCK = (111, 0)
+TOPMETAL1 = (126, 0)
+POLYRES = (128, 0)
+VMIM = (129, 0)
+
+# resistor strips as Magic writes rppd_w1_l20, shortened to 2 um to fit the
+# ring: a PolyRes body under SalBlock and pSD, GatPoly heads at both ends
+STRIP_PITCH = 2000
+STRIP_WIDTH = 1000
+STRIP_LENGTH = 2000
+STRIPS = 4
+
+# MIM plates, shrunk to 1.6 um to fit the ring, on one Metal5 sheet
+PLATE_PITCH = 2400
+PLATE_SIDE = 1600
+PLATES = 3
 
 # npn unit around its origin, in nm, on the pitch of npn13g2_nx1, so
 # that neighbours share one side of the ring with its contacts and Metal1
@@ -90,17 +111,57 @@ def devices(layout, cell, offset=0):
         shapes(METAL1).insert(db.Box(offset + x - 50, 500, offset + x + 210, 1500))
 
 
+def strips(layout, cell, offset=0, count=STRIPS):
+    """Resistor strips on their pitch, a contact and Metal1 on each head."""
+    shapes = lambda layer: cell.shapes(layout.layer(*layer))
+    half = STRIP_WIDTH // 2
+    for index in range(count):
+        x = offset + index * STRIP_PITCH
+        shapes(POLYRES).insert(db.Box(x - half, 0, x + half, STRIP_LENGTH))
+        shapes(SALBLOCK).insert(db.Box(x - half - 200, 0, x + half + 200, STRIP_LENGTH))
+        shapes(PSD).insert(db.Box(x - half - 180, -610, x + half + 180, STRIP_LENGTH + 610))
+        for bottom in (-430, STRIP_LENGTH):
+            shapes(GATPOLY).insert(db.Box(x - half, bottom, x + half, bottom + 430))
+        for bottom in (-360, STRIP_LENGTH + 200):
+            shapes(CONT).insert(db.Box(x - 80, bottom, x + 80, bottom + CONTACT))
+            shapes(METAL1).insert(db.Box(x - half + 20, bottom - 70, x + half - 20, bottom + 230))
+
+
+def mended(layout, cell):
+    """EXTBlock over the ladder and nSD over each strip, as the mended rhigh GDS has them."""
+    shapes = lambda layer: cell.shapes(layout.layer(*layer))
+    half = STRIP_WIDTH // 2
+    for index in range(STRIPS):
+        x = index * STRIP_PITCH
+        shapes(NSD).insert(db.Box(x - half - 180, -610, x + half + 180, STRIP_LENGTH + 610))
+    shapes(EXTBLOCK).insert(db.Box(-half - 180, -610, (STRIPS - 1) * STRIP_PITCH + half + 180, STRIP_LENGTH + 610))
+
+
+def plates(layout, cell, offset=0, count=PLATES):
+    """MIM plates on one Metal5 sheet, each with its top contact and TopMetal1."""
+    shapes = lambda layer: cell.shapes(layout.layer(*layer))
+    for index in range(count):
+        x = offset + index * PLATE_PITCH
+        shapes(MIM).insert(db.Box(x, 0, x + PLATE_SIDE, PLATE_SIDE))
+        shapes(VMIM).insert(db.Box(x + 200, 200, x + PLATE_SIDE - 200, PLATE_SIDE - 200))
+        shapes(TOPMETAL1).insert(db.Box(x, 0, x + PLATE_SIDE, PLATE_SIDE))
+    shapes(METAL5).insert(db.Box(offset - 400, -400, offset + (count - 1) * PLATE_PITCH + PLATE_SIDE + 400,
+                                 PLATE_SIDE + 400))
+
+
 def write_ring(name, kind="pmos", net=None, bottom_gaps=(), top_gaps=(), activ_cut=None,
-               metal_cut=None, outside_device=False, label=True):
+               metal_cut=None, outside_device=False, label=True, draw=devices, stray=None, extra=None):
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(name)
     shapes = lambda layer: cell.shapes(layout.layer(*layer))
 
     # draw the devices and their implant
-    devices(layout, cell)
+    draw(layout, cell)
     if outside_device:
-        devices(layout, cell, offset=9000)
+        (stray or draw)(layout, cell, offset=9000)
+    if extra is not None:
+        extra(layout, cell)
     if kind == "pmos":
         shapes(PSD).insert(db.Box(-300, -300, 6300, 2300))
         shapes(NWELL).insert(db.Box(LEFT - 870, BOTTOM - 870, RIGHT + 870, TOP + 870))
@@ -248,6 +309,22 @@ def main():
     write_ring("gaps_large_first", bottom_gaps=[SPACE] * 3 + [400] + [SPACE] * 5 + [300])
     write_ring("open_small_first", bottom_gaps=[520], top_gaps=[SPACE] * 4 + [860])
     write_ring("open_large_first", bottom_gaps=[860], top_gaps=[SPACE] * 4 + [520])
+
+    # write rings around resistor strips and MIM plates
+    one_strip = functools.partial(strips, count=1)
+    one_plate = functools.partial(plates, count=1)
+    write_ring("res_strips", kind="res", draw=strips)
+    write_ring("res_strips_mended", kind="res", draw=strips, extra=mended)
+    write_ring("cap_plates", kind="cap", draw=plates)
+    write_ring("res_gap", kind="res", draw=strips, bottom_gaps=[SPACE] * 5 + [SPACE + PITCH])
+    write_ring("res_strip_outside", kind="res", draw=strips, outside_device=True, stray=one_strip)
+    write_ring("cap_plate_outside", kind="cap", draw=plates, outside_device=True, stray=one_plate)
+    write_ring("res_ring_nsd", kind="res", draw=strips,
+               extra=lambda layout, cell: cell.shapes(layout.layer(*NSD)).insert(
+                   db.Box(RIGHT - 400, BOTTOM - 400, RIGHT + 400, TOP + 400)))
+    write_ring("cap_ring_in_nwell", kind="cap", draw=plates,
+               extra=lambda layout, cell: cell.shapes(layout.layer(*NWELL)).insert(
+                   db.Box(LEFT - 870, BOTTOM - 870, RIGHT + 870, TOP + 870)))
 
     # write npn meshes, one good and seven broken
     write_mesh("npn_mesh")

@@ -10,6 +10,10 @@ ACTIV = (1, 0)
 GATPOLY = (5, 0)
 PSD = (14, 0)
 TRANS = (26, 0)
+SALBLOCK = (28, 0)
+MIM = (36, 0)
+METAL5 = (67, 0)
+POLYRES = (128, 0)
 LENGTH = 20.0
 PITCH = 2 * LENGTH + 0.76
 FINGER = 2.0
@@ -22,6 +26,16 @@ NPN_RING = (-3.15, -3.13, 3.15, 3.58)
 NPN_RING_WIDTH = 0.5
 NPN_TRANS = (-2.45, -2.43, 2.45, 2.88)
 NPN_BASE = (-0.925, 0.98, 0.925, 1.28)
+
+# rppd_w1_l20 around its origin, in um, on a pitch of w + 1.0
+STRIP_PITCH = 2.0
+STRIP_WIDTH = 1.0
+STRIP_LENGTH = 20.0
+
+# cmim_w8_l8 from its origin, in um, on a pitch of side + 1.8 both ways
+PLATE_PITCH = 9.8
+PLATE_SIDE = 8.0
+PLATE_METAL5 = 0.6
 
 
 def box(cell, layout, layer, left, bottom, right, top):
@@ -63,9 +77,7 @@ def write(folder, name, count, rows, split_after=None):
     for row in range(rows):
         draw_row(cell, layout, count, row * ROW_STEP, split_after)
     draw_ring(cell, layout, count, rows)
-    path = folder / f"{name}.gds"
-    layout.write(str(path))
-    print(f"make_gds: wrote {path}")
+    save(layout, folder, name)
 
 
 def draw_npn(cell, layout, x, y, narrow):
@@ -92,8 +104,59 @@ def write_npn(folder, name, count, rows, skip=None, narrow=0.0):
         for column in range(count):
             if column != skip:
                 draw_npn(cell, layout, column * NPN_PITCH, row * NPN_STEP, narrow)
+    save(layout, folder, name)
+
+
+def draw_strip(cell, layout, x):
+    # draw the body under SalBlock and pSD, with GatPoly heads
+    half = STRIP_WIDTH / 2
+    box(cell, layout, POLYRES, x - half, 0, x + half, STRIP_LENGTH)
+    box(cell, layout, SALBLOCK, x - half - 0.2, 0, x + half + 0.2, STRIP_LENGTH)
+    box(cell, layout, PSD, x - half - 0.18, -0.61, x + half + 0.18, STRIP_LENGTH + 0.61)
+    box(cell, layout, GATPOLY, x - half, -0.43, x + half, 0)
+    box(cell, layout, GATPOLY, x - half, STRIP_LENGTH, x + half, STRIP_LENGTH + 0.43)
+
+
+def write_ladder(folder, name, count, shift=None, skip=None):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    for index in range(count):
+        if index != skip:
+            draw_strip(cell, layout, index * STRIP_PITCH + (0.01 if index == shift else 0.0))
+    save(layout, folder, name)
+
+
+def write_caps(folder, name, columns, rows, apart=None):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    width, height = columns * PLATE_PITCH, rows * PLATE_PITCH
+
+    # draw the bottom-plate sheet, cut clear around one plate if asked
+    sheet = db.Region(db.DBox(-4.9, -0.9, width + 4.0, height - 0.9).to_itype(layout.dbu))
+    if apart is not None:
+        x, y = apart[0] * PLATE_PITCH, apart[1] * PLATE_PITCH
+        edge = 2 * PLATE_METAL5
+        sheet -= db.Region(db.DBox(x - edge, y - edge, x + PLATE_SIDE + edge, y + PLATE_SIDE + edge).to_itype(layout.dbu))
+    cell.shapes(layout.layer(*METAL5)).insert(sheet)
+
+    # draw each plate on its own Metal5
+    for row in range(rows):
+        for column in range(columns):
+            x, y = column * PLATE_PITCH, row * PLATE_PITCH
+            box(cell, layout, METAL5, x - PLATE_METAL5, y - PLATE_METAL5,
+                x + PLATE_SIDE + PLATE_METAL5, y + PLATE_SIDE + PLATE_METAL5)
+            box(cell, layout, MIM, x, y, x + PLATE_SIDE, y + PLATE_SIDE)
+    save(layout, folder, name)
+
+
+def save(layout, folder, name):
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.gds2_write_timestamps = False
     path = folder / f"{name}.gds"
-    layout.write(str(path))
+    layout.write(str(path), options)
     print(f"make_gds: wrote {path}")
 
 
@@ -107,3 +170,8 @@ if __name__ == "__main__":
     write_npn(folder, "npn_two_rows", 5, 2)
     write_npn(folder, "npn_gap", 5, 1, skip=2)
     write_npn(folder, "npn_split", 5, 1, narrow=0.26)
+    write_ladder(folder, "res_ladder", 6)
+    write_ladder(folder, "res_shifted", 6, shift=2)
+    write_ladder(folder, "res_missing", 6, skip=3)
+    write_caps(folder, "cap_array", 4, 2)
+    write_caps(folder, "cap_split", 4, 2, apart=(2, 1))

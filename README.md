@@ -30,6 +30,18 @@ The npn leaf (`npn13g2_nx1`, and its dummy form) places the kit's own npn13G2 ce
 
 The units sit on a 5.8 by 6.21 um pitch, so that neighbours share one 0.5 um substrate ring and the rings merge into one mesh on VSS. No collector is shared.
 
+### Resistor strips and capacitor plates
+
+| Leaf | Device | Unit | Pitch (um) |
+|---|---|---|---|
+| `rppd_w1_l20` | rppd | one strip, w = 1 um, l = 20 um, bar 0 | 2.0 |
+| `rhigh_w1_l10` | rhigh | one strip, w = 1 um, l = 10 um, bar 0 | 2.0 |
+| `cmim_w8_l8` | cap_cmim | one 8 by 8 um plate | 9.8 in x and y |
+
+A strip has a poly head with a contact row at each end. Its dummy form joins both heads with Metal1 over the strip, so that it fits in the same footprint. A plate sits on a Metal5 bottom plate that reaches 0.9 um beyond it, so that the bottom plates of neighbours merge into one sheet, and its top plate is contacted up to TopMetal1. The 9.8 um pitch keeps the 1.64 um TopMetal1 space between top plates. `leaf/draw_passive.tcl` painted these leaves.
+
+Magic writes rppd and rhigh without the EXTBlock layer (111/0), and rhigh also without nSD (7/0), so the tiler mends every GDS it writes with `tiler/mend_gds.py` before sign-off reads it.
+
 ## Structures
 
 A structure is one Tcl dict in `structures/`:
@@ -51,7 +63,7 @@ dict create device sg13_hv_pmos unit {w 4 l 20} \
 | `nets` | drain, gate and source net of each group; all groups of a row share one source net, and each group has its own drain net |
 | `ring` | net of the guard ring, which is also the body of every device |
 
-An npn structure names its terminals `c`, `b` and `e` instead of `d`, `g` and `s`, and its unit is `{nx 1}`. Its groups fill a grid of `rows` rows, and the smaller group takes point-symmetric pairs of cells spread over the grid (an odd count also takes the centre cell). Both arrays are diode-connected (collector and base of Q1 on `q1`, of Q2 on `q2`, every emitter on `vss`), as the reference core uses them. Every unit is its own instance in the layout and its own device line in the netlist.
+An npn structure names its terminals `c`, `b` and `e` instead of `d`, `g` and `s`, and its unit is `{nx 1}`. A resistor group names its two ends `a` and `b`, and its strips run in series in x order, joined top and bottom in turn by Metal2 tracks. A capacitor group names its `top` plate and the shared `bottom` plate. Capacitor and npn groups fill the grid in point-symmetric pairs. Its groups fill a grid of `rows` rows, and the smaller group takes point-symmetric pairs of cells spread over the grid (an odd count also takes the centre cell). Both arrays are diode-connected (collector and base of Q1 on `q1`, of Q2 on `q2`, every emitter on `vss`), as the reference core uses them. Every unit is its own instance in the layout and its own device line in the netlist.
 
 The accepted sizes are the table in `tiler/accepted.tcl`. The tiler refuses any dict outside it, or with a unit that has no leaf, with an error that names the key and the accepted values, and it writes nothing for a refused dict.
 
@@ -64,6 +76,11 @@ The accepted sizes are the table in `tiler/accepted.tcl`. The tiler refuses any 
 | `nmos_mirror_cc` | nmos | 4 / 20 | A 4, B 8 | common_centroid, 2 rows | D B A B B A B D, twice |
 | `npn_m1` | npn13G2 | Nx = 1 | Q1 1, Q2 8 | common_centroid, 3 rows | Q1 in the centre cell of a 3 by 3 grid |
 | `npn_m12` | npn13G2 | Nx = 1 | Q1 12, Q2 96 | common_centroid, 9 rows | Q1 in six point-symmetric pairs on a 9 by 12 grid |
+| `rppd_1to1` | rppd | 1 / 20 | A 4, B 4 | interdigitated | D A B A B B A B A D, each group in series |
+| `rppd_1to4` | rppd | 1 / 20 | A 2, B 8 | interdigitated | D B B A B B B B A B B D, each group in series |
+| `rhigh_1to1` | rhigh | 1 / 10 | A 4, B 4 | interdigitated | as `rppd_1to1` |
+| `cmim_2x2` | cap_cmim | 8 × 8 | A 2, B 2 | common_centroid, 2 rows | D B A D over D A B D |
+| `cmim_4x4` | cap_cmim | 8 × 8 | A 8, B 8 | common_centroid, 4 rows | point-symmetric on a 4 by 4 grid, one dummy at each row end |
 
 For each structure the tiler writes these files under `build/`:
 
@@ -77,7 +94,7 @@ Pmos structures get an n+ well ring in one NWell, and nmos structures a p+ subst
 
 ## Own checks
 
-`make checks` runs four checks of the project's own on every accepted structure. Each prints its progress and one result line per structure, and each fails when its input is missing or cannot be read.
+`make checks` runs five checks of the project's own on every accepted structure. Each prints its progress and one result line per structure, and each fails when its input is missing or cannot be read.
 
 | Check | Reads | Passes when |
 |---|---|---|
@@ -86,9 +103,25 @@ Pmos structures get an n+ well ring in one NWell, and nmos structures a p+ subst
 | `checks/ring.py` | the GDS | one closed diffusion loop under one closed Metal1 loop encloses every device, with no contact gap over 0.43 um along it, with the right implant and well, and with a Metal1 label of the ring net; for an npn array, the merged ring mesh has one hole per unit |
 | `checks/pitch.py` | the built `.mag` and the GDS | in every row the leaves sit on consecutive multiples of the pitch, and the row's diffusion is one strip of n × pitch + 0.38 um; npn rows sit on 5.8 um, 6.21 um apart, and their ring diffusion is one merged polygon |
 
+| `checks/kit_rules.py` | the GDS | two of the kit's rules, with the worst margin of each: LU.b (every part of an N+ area outside NWell within 20 um of a contacted substrate tie) and wide-metal spacing (Metal1 0.22 um beside a line wider than 0.3 um over a run above 1 um, Metal2 to Metal5 0.24 um beside a line wider than 0.39 um, 0.6 um where width and run both pass 10 um, TopMetal2 5 um beside a line wider than 5 um over a run above 50 um) |
+
+For resistor ladders the ring check takes the PolyRes bodies as the devices and the pitch check measures the space between neighbouring bodies, because strips share no diffusion. For capacitor arrays it takes the MIM plates, and the pitch check requires one merged Metal5 bottom plate under all of them.
+
+The kit rules script measures N+ areas and substrate ties as the kit's deck derives them, but it finds the farthest point of every N+ area, where the deck only flags an area that lies wholly out of reach, and it measures wide-metal spacing between any two parts of the metal, including notches between two wide arms of one shape. `make checks` gave these worst margins on the built structures (`make checks`, this machine):
+
+| Structure | LU.b margin | Wide-metal margin |
+|---|---|---|
+| nmos_mirror | 16.650 um | 0.510 um (Metal1) |
+| nmos_mirror_cc | 15.550 um | 0.510 um (Metal1) |
+| npn_m1, npn_m12 | 17.900 um | 0.475 um (Metal2) |
+| pmos_mirror, pmos_mirror_cc, pmos_pair | no N+ outside NWell | 1.130 um (Metal1) |
+| rppd_1to1, rppd_1to4, rhigh_1to1 | no N+ outside NWell | 0.820 um (Metal1) |
+| cmim_2x2 | no N+ outside NWell | 20.720 um (Metal1) |
+| cmim_4x4 | no N+ outside NWell | 40.320 um (Metal1) |
+
 The contact gap limit of the ring check sits between the widest gap that Magic leaves where two contact tiles meet (0.35 um) and the gap of one missing contact (0.52 um).
 
-Two faults in `signoff/ferntile.toml` show that the checks can fail. `tests/faults/ring_segment.patch` makes the ring builder leave out one side of every ring, which the ring check must catch. `tests/faults/off_centroid.patch` swaps one A unit of `pmos_mirror` with the B unit beside it in the layout only, which the centroid check must catch while LVS still matches. The `n_array_unit` fault deletes one Q2 unit from the built `npn_m12` layout in a build step (`tests/faults/drop_q2_unit.py`) while the netlist keeps all 96, which LVS must catch. Sign-off's LVS merges parallel npn13G2 units into one device with an emitter count and compares the counts (95 against 96 here), and it accepts other sizes within 1 %, which is why Q2 stays below 100 units. The design review table, with the test or run that covers each finding, is in `doc/design_review.rst`.
+Four faults in `signoff/ferntile.toml` show that the checks can fail. `tests/faults/ring_segment.patch` makes the ring builder leave out one side of every ring, which the ring check must catch. `tests/faults/off_centroid.patch` swaps one A unit of `pmos_mirror` with the B unit beside it in the layout only, which the centroid check must catch while LVS still matches. The `rppd_spacing` fault patches the ladder tiler so that rppd strips stand 0.1 um apart, below the kit's GatPoly space of 0.18 um, which the kit's DRC must catch. The `n_array_unit` fault deletes one Q2 unit from the built `npn_m12` layout in a build step (`tests/faults/drop_q2_unit.py`) while the netlist keeps all 96, which LVS must catch. Sign-off's LVS merges parallel npn13G2 units into one device with an emitter count and compares the counts (95 against 96 here), and it accepts other sizes within 1 %, which is why Q2 stays below 100 units. The design review table, with the test or run that covers each finding, is in `doc/design_review.rst`.
 
 ## npn mismatch
 
