@@ -11,7 +11,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 TIMED := scripts/timed
 
-.PHONY: all structures test unit montecarlo npn-area magic-npn-drc checks check-centroid check-dummies check-ring check-pitch check-kit-rules signoff unit-vgs clean
+.PHONY: all structures test unit sizing sizing-check montecarlo npn-area magic-npn-drc checks check-centroid check-dummies check-ring check-pitch check-kit-rules signoff unit-vgs clean
 
 all: $(VENV)/done structures
 
@@ -27,6 +27,7 @@ build/gds/%.gds: structures/%.tcl $(TILER) | $(VENV)/done
 test: all
 	$(MAKE) unit
 	$(MAKE) checks
+	$(MAKE) sizing-check
 	$(MAKE) montecarlo
 	$(MAKE) npn-area
 	$(MAKE) signoff
@@ -59,6 +60,16 @@ check-kit-rules: structures $(VENV)/done
 
 check-pitch: structures $(VENV)/done
 	@$(EACH) $(PYTHON) checks/pitch.py build/mag/$$name.mag build/gds/$$name.gds $(DONE)
+
+# reference sizing; sizing-check reruns it and compares with what is committed
+sizing: $(VENV)/done
+	$(TIMED) sizing $(PYTHON) -m sizing
+
+sizing-check: $(VENV)/done
+	$(TIMED) sizing-check $(PYTHON) -m sizing --run-dir build/sizing_check \
+	    --tcl build/sizing_check/ferntile_sizing.tcl --doc build/sizing_check/sizing.md
+	diff -u sizing/ferntile_sizing.tcl build/sizing_check/ferntile_sizing.tcl
+	diff -u doc/sizing.md build/sizing_check/sizing.md
 
 # npn area mismatch on the extracted arrays, N = 8
 montecarlo: build/gds/npn_m1.gds build/gds/npn_m12.gds $(VENV)/done

@@ -26,8 +26,10 @@ First review
        N = 8, M = 12.
      - The arrays ``npn_m1`` and ``npn_m12`` hold every unit as its own
        instance, and ``make montecarlo`` shows each unit drawing its own
-       area factor on the extracted netlists. Not built yet:
-       ``parts:sizing``, ``ferntile:spec:mismatch``.
+       area factor on the extracted netlists.
+       ``tests/test_sizing.py::test_npn_term_against_hand_formula`` gives
+       about 15 mV for N = 8, M = 1; ``doc/sizing.md`` lists every term at
+       M = 12. Not built yet: ``ferntile:spec:mismatch``.
    * - 2
      - A single pmos-input stage cannot reach the MP3 gate near
        VDD − VSG, so A2 rails and In is several times too large.
@@ -40,7 +42,9 @@ First review
        75 ppm/C at tt.
      - high
      - Every VBE fit holds Q1 at the PTAT current in the sizing deck.
-     - Not built yet: ``parts:sizing``, ``ferntile:spec:drift``.
+     - ``tests/test_sizing.py::test_vbe_slope_tells_the_bias_modes_apart``
+       (−1.34 against −1.42 mV/C within 0.03 mV/C); every sizing fit holds
+       Q1 at the PTAT current. Not built yet: ``ferntile:spec:drift``.
    * - 4
      - Dummies tied to the rail at the ends of a differential pair short the
        tail to VDD.
@@ -62,7 +66,9 @@ First review
      - A 5 mV sigma target needs about 290 npn units and 0.030 mm².
      - high
      - Targets of 7 mV and 0.018 mm², with a per-part area estimate.
-     - Not built yet: ``parts:sizing``, ``ferntile:spec:area``.
+     - The per-part area estimate in ``doc/sizing.md`` (28391 um², over
+       the 18000 um² target and inside the 30000 um² limit). Not built yet:
+       ``ferntile:spec:area``.
    * - 7
      - Faults planted through a dict are refused by the tiler or change
        layout and netlist alike.
@@ -78,7 +84,9 @@ First review
      - With a low-current split, R2 +15 % leaves VREF inside the band.
      - medium
      - r = b In / a Ip near 3.5, and R2 a multiple of 20 units.
-     - Not built yet: ``faults:r2_plus_15``, ``parts:sizing``.
+     - The sizing solver keeps only counts whose faulted VREF peaks above
+       0.727 V at every corner, and ``doc/sizing.md`` prints r, a Ip R2 and
+       the faulted peaks. Not built yet: ``faults:r2_plus_15``.
    * - 9
      - Removing one unit from a Q2 of 100 or more passes LVS within 1 %.
      - medium
@@ -101,7 +109,9 @@ First review
      - medium
      - Weights minimise the worst drift over tt and both HBT corners;
        target 40 ppm/C.
-     - Not built yet: ``parts:sizing``, ``ferntile:spec:drift``.
+     - ``tests/test_sizing.py::test_first_order_drift_near_31_ppm``; the
+       sizing solver balances tt and both HBT corners. Not built yet:
+       ``ferntile:spec:drift``.
 
 Second review
 -------------

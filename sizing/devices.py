@@ -1,0 +1,132 @@
+# npn13G2 and rppd runs over temperature
+
+import pathlib
+from dataclasses import dataclass
+
+import numpy as np
+
+from sizing.ngspice import SimulationError, read_sweep, run
+
+STEP_C = 5
+
+
+@dataclass
+class Resistor:
+    """One rppd strip and its value over temperature."""
+    w: float
+    l: float
+    temperatures: np.ndarray = None
+    ohms: np.ndarray = None
+
+    def value(self, temperature):
+        return float(np.interp(temperature, self.temperatures, self.ohms))
+
+
+@dataclass
+class Core:
+    """Q1, Q2 and R1 of the PTAT core at one corner."""
+    hbt: str
+    res: str
+    temperatures: np.ndarray
+    vbe: np.ndarray
+    delta_vbe: np.ndarray
+    ip: np.ndarray
+    vbe_fixed: np.ndarray
+
+    def at(self, name, temperature):
+        return float(np.interp(temperature, self.temperatures, getattr(self, name)))
+
+
+def sweep_lines(traces, name):
+    """Sweep from 27 C outwards, so that the core stays in its live state."""
+    saved = " ".join(traces)
+    return [
+        "dc temp 27 27 1",
+        f"write {name}_27.raw {saved}",
+        f"dc temp 25 -40 -{STEP_C}",
+        f"write {name}_cold.raw {saved}",
+        f"dc temp 30 125 {STEP_C}",
+        f"write {name}_hot.raw {saved}",
+    ]
+
+
+def temperature_grid():
+    """-40 to 125 C in 5 C steps, and 27 C for the box method."""
+    return np.array(sorted(list(range(-40, 126, STEP_C)) + [27]), dtype=float)
+
+
+def read_both(folder, name, traces):
+    parts = [read_sweep(pathlib.Path(folder) / f"{name}_{part}.raw", "temp-sweep", traces)
+             for part in ("cold", "27", "hot")]
+    axis = np.concatenate([part[0] for part in parts])
+    columns = [np.concatenate([part[1][index] for part in parts]) for index in range(len(traces))]
+    order = np.argsort(axis)
+    axis = axis[order]
+    columns = [column[order] for column in columns]
+    expected = temperature_grid()
+    if len(axis) != len(expected) or np.max(np.abs(axis - expected)) > 1e-6:
+        raise SimulationError(f"sweep of {name} does not cover -40 to 125 C in {STEP_C} C steps and 27 C")
+    return axis, columns
+
+
+def resistor_run(resistor, res_corner, folder):
+    """Strip value from -40 to 125 C at one resistor corner."""
+    name = f"rppd_{res_corner}"
+    deck = [
+        "* rppd strip over temperature",
+        f".lib cornerRES.lib res_{res_corner}",
+        "Vforce top 0 1",
+        f"XR top 0 0 rppd w={resistor.w}u l={resistor.l}u b=0",
+        ".control",
+        "set num_threads=1",
+        *sweep_lines(["i(vforce)"], name),
+        ".endc",
+        ".end",
+    ]
+    run("\n".join(deck) + "\n", folder, name)
+    axis, (current,) = read_both(folder, name, ["i(vforce)"])
+    return Resistor(resistor.w, resistor.l, axis, -1.0 / current)
+
+
+def core_run(n, m, resistor, r1_units, hbt, res, folder):
+    """PTAT core with an ideal amplifier and mirror, and a lone unit at 1 uA."""
+    if n < 2 or m < 1:
+        raise ValueError(f"the core needs N of 2 or more and M of 1 or more, not N {n}, M {m}")
+    name = f"core_n{n}_m{m}_{hbt}_{res}"
+    lines = [
+        "* PTAT core, ideal amplifier and mirror",
+        f".lib cornerHBT.lib hbt_{hbt}",
+        f".lib cornerRES.lib res_{res}",
+        "Eamp control 0 a b 1e6",
+        "Gmirror1 0 a control 0 1e-6",
+        "Gmirror2 0 b control 0 1e-6",
+        "Vip b r1top 0",
+    ]
+
+    # R1 as a chain of strips, each unit of Q1 and Q2 its own instance
+    nodes = ["r1top"] + [f"r1_{index}" for index in range(1, r1_units)] + ["q2"]
+    for index in range(r1_units):
+        lines.append(f"XR1_{index} {nodes[index]} {nodes[index + 1]} 0 rppd w={resistor.w}u l={resistor.l}u b=0")
+    lines += [f"XQ1_{index} a a 0 0 npn13G2 Nx=1" for index in range(m)]
+    lines += [f"XQ2_{index} q2 q2 0 0 npn13G2 Nx=1" for index in range(n * m)]
+    lines += [
+        "Ifixed 0 fixed 1u",
+        "XQfixed fixed fixed 0 0 npn13G2 Nx=1",
+        ".nodeset v(a)=0.66 v(b)=0.66 v(q2)=0.61 v(control)=1",
+        ".control",
+        "set num_threads=1",
+        *sweep_lines(["v(a)", "v(q2)", "i(vip)", "v(fixed)"], name),
+        ".endc",
+        ".end",
+    ]
+    run("\n".join(lines) + "\n", folder, name)
+    axis, (vbe, vq2, ip, fixed) = read_both(folder, name, ["v(a)", "v(q2)", "i(vip)", "v(fixed)"])
+    ip = np.abs(ip)
+    if np.min(ip) < 1e-8:
+        raise SimulationError(f"{name} fell into its zero-current state")
+    return Core(hbt, res, axis, vbe, vbe - vq2, ip, fixed)
+
+
+def slope_mv_per_c(temperatures, values):
+    """Least-squares slope over the sweep, in mV/C."""
+    return float(np.polyfit(temperatures, values, 1)[0] * 1e3)

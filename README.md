@@ -145,6 +145,10 @@ These figures are from `make montecarlo` on this machine (ngspice-45, kit 0.3.0)
 
 The tiled array is 1.70 times larger. Its six dummies (one at each end of the three rows) add two columns, and its Metal3 straps stand 1.35 um outside the cells. Cell for cell the two pitches are equal. The kit-PCell area is compared in `tests/test_npn_area.py` with the hand value (2 × pitch x + 6.70 um) × (2 × pitch y + 7.11 um), which follows from the 0.5 um ring and the pSD that reaches 0.2 um beyond it. The kit's DRC found no violation on the wired kit-PCell array at this pitch (`checks/npn_area.py --drc`, run once outside CI).
 
+## Sizing
+
+The reference is sized by the Python package in `sizing/` (`make sizing`). It runs ngspice operating points of npn13G2 from −40 to 125 C with Q1 (M units) held at the PTAT current Ip = ΔVBE / R1 by an ideal amplifier and mirror in its own deck, and R1 built from simulated rppd strips, at tt and both HBT corners and at every resistor corner of the specification. It then chooses the PTAT and CTAT weights that make the worst box drift over tt and both HBT corners least, sets the level to 0.700 V, finds whole strip counts and mirror weights that meet those weights and catch the R2 +15 % fault at every corner, picks the IREF weights, and prints every budget. Its results are `doc/sizing.md` and `sizing/ferntile_sizing.tcl`, the Tcl dict that the reference's structures will read. Both are generated and committed; `make test` runs the sizing again and fails if either differs. The box method (`sizing/boxmethod.py`) is the drift of the specification: (Vmax − Vmin) / (V27 × 165 C) × 10^6.
+
 ## Building and testing
 
 On a fresh machine you need only two commands:
