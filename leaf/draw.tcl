@@ -4,14 +4,7 @@
 # the abutment edges and are painted whole, so that the next unit's column
 # lands on exactly the same shapes and the two share one diffusion.
 
-proc um {value} {
-    return [format "%.3fum" $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
+source [file join [file dirname [file dirname [file normalize [info script]]]] tiler paint.tcl]
 
 # Draw one unit, or its dummy form
 proc draw_unit {device w l dummy} {

@@ -5,14 +5,7 @@
 # kit's deck. This leaf places that cell and draws the substrate ring
 # contacts, the ring metal and the emitter ties around it.
 
-proc um {value} {
-    return [format "%.3fum" $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
+source [file join [file dirname [file dirname [file normalize [info script]]]] tiler paint.tcl]
 
 gds readonly true
 gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds

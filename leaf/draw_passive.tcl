@@ -1,13 +1,6 @@
 # Resistor strip and capacitor plate leaves
 
-proc um {value} {
-    return [format "%.3fum" $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
+source [file join [file dirname [file dirname [file normalize [info script]]]] tiler paint.tcl]
 
 proc start_leaf {name} {
     load $name -silent

@@ -1,7 +1,7 @@
 # Reference sizing: weights, resistor counts, mirror weights and budgets
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 from scipy.optimize import minimize_scalar

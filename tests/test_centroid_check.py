@@ -1,28 +1,20 @@
 # Centroid check tests
 
-import subprocess
-import sys
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, STRUCTURES, run_script
 
 CHECK = ROOT / "checks" / "centroid.py"
-STRUCTURES = sorted(path.stem for path in (ROOT / "structures").glob("*.tcl"))
 
 
 def run_check(report):
-    result = subprocess.run([sys.executable, str(CHECK), str(report)], capture_output=True, text=True, timeout=120)
-    print(result.stdout, result.stderr)
-    return result, result.stdout.strip().splitlines()[-1]
+    return run_script(CHECK, report)
 
 
 @pytest.fixture(scope="module")
-def built():
-    result = subprocess.run(["make", "structures"], cwd=ROOT, capture_output=True, text=True, timeout=1800)
-    print(result.stdout, result.stderr)
-    assert result.returncode == 0
-    return ROOT / "build" / "reports"
+def built(built_tree):
+    return built_tree / "reports"
 
 
 def test_offset_of_one_grid_step_passes():

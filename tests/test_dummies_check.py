@@ -1,28 +1,20 @@
 # Dummy check tests
 
-import subprocess
-import sys
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, STRUCTURES, run_script
 
 CHECK = ROOT / "checks" / "dummies.py"
-STRUCTURES = sorted(path.stem for path in (ROOT / "structures").glob("*.tcl"))
 
 
 def run_check(ext):
-    result = subprocess.run([sys.executable, str(CHECK), str(ext)], capture_output=True, text=True, timeout=120)
-    print(result.stdout, result.stderr)
-    return result, result.stdout.strip().splitlines()[-1]
+    return run_script(CHECK, ext)
 
 
 @pytest.fixture(scope="module")
-def built():
-    result = subprocess.run(["make", "structures"], cwd=ROOT, capture_output=True, text=True, timeout=1800)
-    print(result.stdout, result.stderr)
-    assert result.returncode == 0
-    return ROOT / "build" / "ext"
+def built(built_tree):
+    return built_tree / "ext"
 
 
 def test_two_good_rows_pass():

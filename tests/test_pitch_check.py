@@ -5,17 +5,14 @@ import sys
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, STRUCTURES, run_script
 
 CHECK = ROOT / "checks" / "pitch.py"
 PITCH_CASES = CASES / "pitch"
-STRUCTURES = sorted(path.stem for path in (ROOT / "structures").glob("*.tcl"))
 
 
 def run_check(mag, gds):
-    result = subprocess.run([sys.executable, str(CHECK), str(mag), str(gds)], capture_output=True, text=True, timeout=120)
-    print(result.stdout, result.stderr)
-    return result, result.stdout.strip().splitlines()[-1]
+    return run_script(CHECK, mag, gds)
 
 
 @pytest.fixture(scope="module")
@@ -29,11 +26,8 @@ def gds(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def built():
-    result = subprocess.run(["make", "structures"], cwd=ROOT, capture_output=True, text=True, timeout=1800)
-    print(result.stdout, result.stderr)
-    assert result.returncode == 0
-    return ROOT / "build"
+def built(built_tree):
+    return built_tree
 
 
 @pytest.mark.parametrize("case,layout,facts", [

@@ -238,11 +238,8 @@ def test_built_structures_pass():
 
 
 @pytest.fixture(scope="module")
-def built():
-    result = subprocess.run(["make", "structures"], cwd=ROOT, capture_output=True, text=True, timeout=1800)
-    print(result.stdout, result.stderr)
-    assert result.returncode == 0
-    return ROOT / "build" / "gds"
+def built(built_tree):
+    return built_tree / "gds"
 
 
 # one body per strip and one plate per cap, dummies included

@@ -5,6 +5,7 @@
 
 set tiler_dir [file dirname [file normalize [info script]]]
 set root [file dirname $tiler_dir]
+source [file join $tiler_dir paint.tcl]
 source [file join $tiler_dir structure.tcl]
 source [file join $tiler_dir ring.tcl]
 source [file join $tiler_dir netlist.tcl]
@@ -13,19 +14,6 @@ source [file join $tiler_dir ladder.tcl]
 source [file join $tiler_dir caps.tcl]
 
 units microns
-
-proc um {value} {
-    return [format "%.3fum" $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc via {layer x y} {
-    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
 
 # Track geometry of one row
 proc track_top {row_y finger index} {

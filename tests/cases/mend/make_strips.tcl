@@ -2,14 +2,7 @@
 
 units microns
 
-proc um {value} {
-    return [format "%.3fum" $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
+source [file join [file dirname [file normalize [info script]]] .. .. .. tiler paint.tcl]
 
 # Draw one strip as the resistor leaves are drawn
 proc draw_unit {name body w l} {
