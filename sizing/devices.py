@@ -130,3 +130,52 @@ def core_run(n, m, resistor, r1_units, hbt, res, folder):
 def slope_mv_per_c(temperatures, values):
     """Least-squares slope over the sweep, in mV/C."""
     return float(np.polyfit(temperatures, values, 1)[0] * 1e3)
+
+
+def strip_chain(prefix, first, last, count, resistor):
+    """A chain of count strips from node first to node last."""
+    nodes = [first] + [f"{prefix}_{index}" for index in range(1, count)] + [last]
+    return [f"X{prefix}_{index} {nodes[index]} {nodes[index + 1]} 0 rppd w={resistor.w}u l={resistor.l}u b=0"
+            for index in range(count)]
+
+
+def reference_run(n, m, resistor, choice, hbt, res, folder):
+    """The whole reference with ideal amplifiers and mirrors: VREF and IREF
+    over temperature, a second simulation of the sizing's figures."""
+    name = f"reference_n{n}_m{m}_{hbt}_{res}"
+    lines = [
+        "* reference with ideal amplifiers and mirrors",
+        f".lib cornerHBT.lib hbt_{hbt}",
+        f".lib cornerRES.lib res_{res}",
+        "Eamp control 0 a b 1e6",
+        "Gmirror1 0 a control 0 1e-6",
+        "Gmirror2 0 b control 0 1e-6",
+        "Vip b r1top 0",
+        *strip_chain("R1", "r1top", "q2", choice.r1, resistor),
+    ]
+    lines += [f"XQ1_{index} a a 0 0 npn13G2 Nx=1" for index in range(m)]
+    lines += [f"XQ2_{index} q2 q2 0 0 npn13G2 Nx=1" for index in range(n * m)]
+    lines += [
+        # VBE of Q1 across Rn, and In measured in Vin
+        "Ecopy rntop 0 a 0 1",
+        "Vin rntop rn0 0",
+        *strip_chain("RN", "rn0", "0", choice.rn, resistor),
+        # a Ip through R2 and R3, b In into their junction
+        f"Gpcopy 0 vref control 0 {choice.a * 1e-6}",
+        f"Fncopy 0 mid Vin {choice.b}",
+        *strip_chain("R2", "vref", "mid", choice.r2, resistor),
+        *strip_chain("R3", "mid", "0", choice.r3, resistor),
+        # IREF into a node held by Viref
+        f"Gpiref 0 iref control 0 {choice.c * 1e-6}",
+        f"Fniref 0 iref Vin {choice.d}",
+        "Viref iref 0 0",
+        ".nodeset v(a)=0.6 v(b)=0.6 v(q2)=0.55 v(control)=1",
+        ".control",
+        "set num_threads=1",
+        *sweep_lines(["v(vref)", "i(viref)", "i(vip)", "i(vin)"], name),
+        ".endc",
+        ".end",
+    ]
+    run("\n".join(lines) + "\n", folder, name)
+    axis, (vref, iref, ip, inn) = read_both(folder, name, ["v(vref)", "i(viref)", "i(vip)", "i(vin)"])
+    return axis, vref, np.abs(iref), np.abs(ip), np.abs(inn)

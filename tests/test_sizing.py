@@ -111,3 +111,29 @@ def test_n_below_two_is_refused(tmp_path):
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode != 0
     assert "N must be 2 or more" in result.stderr
+
+
+# sizing figures against a second simulation of the whole reference
+
+def test_vref_and_iref_against_an_ideal_reference_deck(tmp_path):
+    from sizing.devices import reference_run, resistor_run
+
+    unit = Resistor(0.5, 10)
+    strip = resistor_run(unit, "typ", tmp_path)
+    cores = [core_run(8, 12, unit, 11, hbt, "typ", tmp_path) for hbt in design.HBT_CORNERS]
+    typical = cores[0]
+    weight_p, weight_n, _ = design.solve_weights(cores, 0.7, typical)
+    choice = design.realise(weight_p, weight_n, typical, strip.value(27), 11, [(typical, strip.ohms)], 40.0, 400.0)
+    choice.c_units, choice.d_units = 3, 1
+
+    temperatures, vref, iref, ip, inn = reference_run(8, 12, unit, choice, "typ", "typ", tmp_path)
+    predicted = design.vref_curve(typical, choice.weight_p(), choice.weight_n())
+    predicted_ip, predicted_in = design.branch_currents(choice, typical, strip.ohms)
+    predicted_iref = choice.c * predicted_ip + choice.d * predicted_in
+    for temperature in (-40, 27, 125):
+        index = list(temperatures).index(temperature)
+        print(f"{temperature} C: VREF {vref[index]:.5f} V against {predicted[index]:.5f} V, "
+              f"IREF {iref[index] * 1e6:.4f} uA against {predicted_iref[index] * 1e6:.4f} uA")
+        assert vref[index] == pytest.approx(predicted[index], abs=0.5e-3)
+        assert iref[index] == pytest.approx(predicted_iref[index], rel=0.005)
+        assert inn[index] == pytest.approx(predicted_in[index], rel=0.005)

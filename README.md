@@ -1,6 +1,6 @@
 # ferntile
 
-ferntile is a library of hand-drawn IHP SG13G2 3.3 V leaf cells and a Magic Tcl tiler that places them into matched structures (ABBA and interdigitated rows, with dummies and a guard ring). The structures are the parts of one current-mode reference: VREF = 0.70 V and a temperature-compensated IREF from a 3.3 V supply, signed off after extraction over corners and mismatch. The reference itself, the charge-pump doubler and its level monitor are not built yet, and `signoff/pending` names everything that is still open.
+ferntile is a library of hand-drawn IHP SG13G2 3.3 V leaf cells and a Magic Tcl tiler that places them into matched structures: ABBA, interdigitated and common-centroid MOS rows, 1:N npn arrays, resistor ladders and capacitor arrays, each with dummies and a guard ring. The structures are the parts of one current-mode reference: VREF = 0.70 V and a temperature-compensated IREF from a 3.3 V supply, signed off after extraction over corners and mismatch. The reference itself, the charge-pump doubler and its level monitor are not built yet, and `signoff/pending` names everything that is still open.
 
 ## Leaf cells
 
@@ -54,7 +54,7 @@ dict create device sg13_hv_pmos unit {w 4 l 20} \
 
 | Key | Meaning |
 |---|---|
-| `device` | `sg13_hv_pmos` or `sg13_hv_nmos` |
+| `device` | `sg13_hv_pmos`, `sg13_hv_nmos`, `npn13G2`, `rppd`, `rhigh` or `cap_cmim` |
 | `unit` | unit W and L in um; a leaf must exist for it |
 | `groups` | unit count of each group |
 | `pattern` | `ABBA` (two even groups, mirrored halves), `interdigitated` (each group spread evenly, symmetric about the row centre; at most one odd group, which takes the middle) or `common_centroid` (several rows, each interdigitated, with the two groups swapped on every other row where they have as many units) |
@@ -63,7 +63,7 @@ dict create device sg13_hv_pmos unit {w 4 l 20} \
 | `nets` | drain, gate and source net of each group; all groups of a row share one source net, and each group has its own drain net |
 | `ring` | net of the guard ring, which is also the body of every device |
 
-An npn structure names its terminals `c`, `b` and `e` instead of `d`, `g` and `s`, and its unit is `{nx 1}`. A resistor group names its two ends `a` and `b`, and its strips run in series in x order, joined top and bottom in turn by Metal2 tracks. A capacitor group names its `top` plate and the shared `bottom` plate. Capacitor and npn groups fill the grid in point-symmetric pairs. Its groups fill a grid of `rows` rows, and the smaller group takes point-symmetric pairs of cells spread over the grid (an odd count also takes the centre cell). Both arrays are diode-connected (collector and base of Q1 on `q1`, of Q2 on `q2`, every emitter on `vss`), as the reference core uses them. Every unit is its own instance in the layout and its own device line in the netlist.
+An npn structure names its terminals `c`, `b` and `e` instead of `d`, `g` and `s`, and its unit is `{nx 1}`. Both npn arrays are diode-connected (collector and base of Q1 on `q1`, of Q2 on `q2`, every emitter on `vss`), as the reference core uses them. A resistor group names its two ends `a` and `b`, and its strips run in series in x order, joined top and bottom in turn by Metal2 tracks. A capacitor group names its `top` plate and the shared `bottom` plate. The groups of an npn or capacitor array fill a grid of `rows` rows, and the smaller group takes point-symmetric pairs of cells spread over the grid (an odd count also takes the centre cell). Every unit is its own instance in the layout and its own device line in the netlist.
 
 The accepted sizes are the table in `tiler/accepted.tcl`. The tiler refuses any dict outside it, or with a unit that has no leaf, with an error that names the key and the accepted values, and it writes nothing for a refused dict.
 
@@ -86,11 +86,11 @@ For each structure the tiler writes these files under `build/`:
 
 | Output | Contents |
 |---|---|
-| `mag/NAME.mag`, `gds/NAME.gds` | leaves on their pitch, Metal1 columns from every terminal, one Metal2 track per net above (drains) and below (gates, source) each row, one Metal3 strap per net right of the rows, the guard ring, and a port label on metal for every net |
+| `mag/NAME.mag`, `gds/NAME.gds` | leaves on their pitch, Metal1 columns from every terminal, Metal2 tracks above and below each row (TopMetal2 over capacitor rows), one strap per net right of the rows, the guard ring, and a port label on metal for every net |
 | `spice/NAME.spice` | one subcircuit, one device line per unit and per dummy |
 | `reports/NAME.centroid` | each group's centroid in um, from Magic's extraction of the flattened built layout |
 
-Pmos structures get an n+ well ring in one NWell, and nmos structures a p+ substrate ring. The ring is continuous diffusion under continuous Metal1 with contacts along its whole length. Where the ring net is also a group net (the rail of a mirror), its strap is tied down to the ring.
+Pmos structures get an n+ well ring in one NWell, and nmos, resistor and capacitor structures a p+ substrate ring. An npn array needs no ring of its own, because the merged substrate rings of its units form one mesh around it. The ring is continuous diffusion under continuous Metal1 with contacts along its whole length. Where the ring net is also a group net (the rail of a mirror), its strap is tied down to the ring.
 
 ## Own checks
 
@@ -102,7 +102,6 @@ Pmos structures get an n+ well ring in one NWell, and nmos structures a p+ subst
 | `checks/dummies.py` | Magic's extraction of the flattened layout | the first and last device of every row are dummies (gate and both diffusions on one net; for an npn, base and collector on the ring net, because Magic leaves the npn13G2 emitter unconnected) |
 | `checks/ring.py` | the GDS | one closed diffusion loop under one closed Metal1 loop encloses every device, with no contact gap over 0.43 um along it, with the right implant and well, and with a Metal1 label of the ring net; for an npn array, the merged ring mesh has one hole per unit |
 | `checks/pitch.py` | the built `.mag` and the GDS | in every row the leaves sit on consecutive multiples of the pitch, and the row's diffusion is one strip of n × pitch + 0.38 um; npn rows sit on 5.8 um, 6.21 um apart, and their ring diffusion is one merged polygon |
-
 | `checks/kit_rules.py` | the GDS | two of the kit's rules, with the worst margin of each: LU.b (every part of an N+ area outside NWell within 20 um of a contacted substrate tie) and wide-metal spacing (Metal1 0.22 um beside a line wider than 0.3 um over a run above 1 um, Metal2 to Metal5 0.24 um beside a line wider than 0.39 um, 0.6 um where width and run both pass 10 um, TopMetal2 5 um beside a line wider than 5 um over a run above 50 um) |
 
 For resistor ladders the ring check takes the PolyRes bodies as the devices and the pitch check measures the space between neighbouring bodies, because strips share no diffusion. For capacitor arrays it takes the MIM plates, and the pitch check requires one merged Metal5 bottom plate under all of them.
@@ -129,10 +128,10 @@ Every npn13G2 instance draws one emitter-area factor with a sigma of 10 % from t
 
 | Array | Simulated sigma | Hand value | Ratio |
 |---|---|---|---|
-| `npn_m1` (M = 1, N = 8) | 2.552 mV | 2.743 mV | 0.93 |
-| `npn_m12` (M = 12, N = 8) | 0.852 mV | 0.792 mV | 1.08 |
+| `npn_m1` (M = 1, N = 8) | 3.140 mV | 2.743 mV | 1.14 |
+| `npn_m12` (M = 12, N = 8) | 0.666 mV | 0.792 mV | 0.84 |
 
-These figures are from `make montecarlo` on this machine (ngspice-45, kit 0.3.0).
+These figures are from `make montecarlo` on this machine (ngspice-45, kit 0.3.0). With 40 samples the estimate of a sigma itself spreads by about 11 %, and the random draws follow the order of the instances in the netlist, so a layout change that reorders the extracted netlist moves both figures within that spread.
 
 ### Area against the kit's PCells
 
@@ -147,7 +146,7 @@ The tiled array is 1.70 times larger. Its six dummies (one at each end of the th
 
 ## Sizing
 
-The reference is sized by the Python package in `sizing/` (`make sizing`). It runs ngspice operating points of npn13G2 from −40 to 125 C with Q1 (M units) held at the PTAT current Ip = ΔVBE / R1 by an ideal amplifier and mirror in its own deck, and R1 built from simulated rppd strips, at tt and both HBT corners and at every resistor corner of the specification. It then chooses the PTAT and CTAT weights that make the worst box drift over tt and both HBT corners least, sets the level to 0.700 V, finds whole strip counts and mirror weights that meet those weights and catch the R2 +15 % fault at every corner, picks the IREF weights, and prints every budget. Its results are `doc/sizing.md` and `sizing/ferntile_sizing.tcl`, the Tcl dict that the reference's structures will read. Both are generated and committed; `make test` runs the sizing again and fails if either differs. The box method (`sizing/boxmethod.py`) is the drift of the specification: (Vmax − Vmin) / (V27 × 165 C) × 10^6.
+The reference is sized by the Python package in `sizing/` (`make sizing`). It runs ngspice operating points of npn13G2 from −40 to 125 C with Q1 (M units) held at the PTAT current Ip = ΔVBE / R1 by an ideal amplifier and mirror in its own deck, and R1 built from simulated rppd strips, at tt and both HBT corners and at every resistor corner of the specification. It then chooses the PTAT and CTAT weights that make the worst box drift over tt and both HBT corners least, sets the level to 0.700 V, finds whole strip counts and mirror weights that meet those weights and catch the R2 +15 % fault at every corner, picks the IREF weights, and prints every budget. Its results are `doc/sizing.md` and `sizing/ferntile_sizing.tcl`, the Tcl dict that the reference's structures will read. Both are generated and committed; `make test` runs the sizing again and fails if either differs. The box method (`sizing/boxmethod.py`) is the drift of the specification: (Vmax − Vmin) / (V27 × 165 C) × 10^6. A second simulation checks the sizing's arithmetic: `tests/test_sizing.py` builds the whole reference from ideal amplifiers and mirrors around the kit's npn13G2 and rppd (`sizing/devices.py`, `reference_run`), and its VREF, In and IREF at −40, 27 and 125 C must agree with the sizing's own figures within 0.5 mV and 0.5 %.
 
 ## Building and testing
 
