@@ -88,31 +88,41 @@ def resistor_run(resistor, res_corner, folder):
     return Resistor(resistor.w, resistor.l, axis, -1.0 / current)
 
 
-def core_run(n, m, resistor, r1_units, hbt, res, folder):
-    """PTAT core with an ideal amplifier and mirror, and a lone unit at 1 uA."""
-    if n < 2 or m < 1:
-        raise ValueError(f"the core needs N of 2 or more and M of 1 or more, not N {n}, M {m}")
-    name = f"core_n{n}_m{m}_{hbt}_{res}"
+def strip_chain(prefix, first, last, count, resistor):
+    """A chain of count strips from node first to node last."""
+    nodes = [first] + [f"{prefix}_{index}" for index in range(1, count)] + [last]
+    return [f"X{prefix}_{index} {nodes[index]} {nodes[index + 1]} 0 rppd w={resistor.w}u l={resistor.l}u b=0"
+            for index in range(count)]
+
+
+def core_lines(title, n, m, resistor, r1_units, hbt, res):
+    """Q1, Q2 and R1 held at Ip = dVBE / R1 by an ideal amplifier and mirror,
+    with each unit of Q1 and Q2 its own instance."""
     lines = [
-        "* PTAT core, ideal amplifier and mirror",
+        f"* {title}",
         f".lib cornerHBT.lib hbt_{hbt}",
         f".lib cornerRES.lib res_{res}",
         "Eamp control 0 a b 1e6",
         "Gmirror1 0 a control 0 1e-6",
         "Gmirror2 0 b control 0 1e-6",
         "Vip b r1top 0",
+        *strip_chain("R1", "r1top", "q2", r1_units, resistor),
+        ".nodeset v(a)=0.62 v(b)=0.62 v(q2)=0.57 v(control)=1",
     ]
-
-    # R1 as a chain of strips, each unit of Q1 and Q2 its own instance
-    nodes = ["r1top"] + [f"r1_{index}" for index in range(1, r1_units)] + ["q2"]
-    for index in range(r1_units):
-        lines.append(f"XR1_{index} {nodes[index]} {nodes[index + 1]} 0 rppd w={resistor.w}u l={resistor.l}u b=0")
     lines += [f"XQ1_{index} a a 0 0 npn13G2 Nx=1" for index in range(m)]
     lines += [f"XQ2_{index} q2 q2 0 0 npn13G2 Nx=1" for index in range(n * m)]
+    return lines
+
+
+def core_run(n, m, resistor, r1_units, hbt, res, folder):
+    """PTAT core with an ideal amplifier and mirror, and a lone unit at 1 uA."""
+    if n < 2 or m < 1:
+        raise ValueError(f"the core needs N of 2 or more and M of 1 or more, not N {n}, M {m}")
+    name = f"core_n{n}_m{m}_{hbt}_{res}"
+    lines = core_lines("PTAT core, ideal amplifier and mirror", n, m, resistor, r1_units, hbt, res)
     lines += [
         "Ifixed 0 fixed 1u",
         "XQfixed fixed fixed 0 0 npn13G2 Nx=1",
-        ".nodeset v(a)=0.66 v(b)=0.66 v(q2)=0.61 v(control)=1",
         ".control",
         "set num_threads=1",
         *sweep_lines(["v(a)", "v(q2)", "i(vip)", "v(fixed)"], name),
@@ -132,29 +142,11 @@ def slope_mv_per_c(temperatures, values):
     return float(np.polyfit(temperatures, values, 1)[0] * 1e3)
 
 
-def strip_chain(prefix, first, last, count, resistor):
-    """A chain of count strips from node first to node last."""
-    nodes = [first] + [f"{prefix}_{index}" for index in range(1, count)] + [last]
-    return [f"X{prefix}_{index} {nodes[index]} {nodes[index + 1]} 0 rppd w={resistor.w}u l={resistor.l}u b=0"
-            for index in range(count)]
-
-
 def reference_run(n, m, resistor, choice, hbt, res, folder):
     """The whole reference with ideal amplifiers and mirrors: VREF and IREF
     over temperature, a second simulation of the sizing's figures."""
     name = f"reference_n{n}_m{m}_{hbt}_{res}"
-    lines = [
-        "* reference with ideal amplifiers and mirrors",
-        f".lib cornerHBT.lib hbt_{hbt}",
-        f".lib cornerRES.lib res_{res}",
-        "Eamp control 0 a b 1e6",
-        "Gmirror1 0 a control 0 1e-6",
-        "Gmirror2 0 b control 0 1e-6",
-        "Vip b r1top 0",
-        *strip_chain("R1", "r1top", "q2", choice.r1, resistor),
-    ]
-    lines += [f"XQ1_{index} a a 0 0 npn13G2 Nx=1" for index in range(m)]
-    lines += [f"XQ2_{index} q2 q2 0 0 npn13G2 Nx=1" for index in range(n * m)]
+    lines = core_lines("reference with ideal amplifiers and mirrors", n, m, resistor, choice.r1, hbt, res)
     lines += [
         # VBE of Q1 across Rn, and In measured in Vin
         "Ecopy rntop 0 a 0 1",
@@ -169,7 +161,6 @@ def reference_run(n, m, resistor, choice, hbt, res, folder):
         f"Gpiref 0 iref control 0 {choice.c * 1e-6}",
         f"Fniref 0 iref Vin {choice.d}",
         "Viref iref 0 0",
-        ".nodeset v(a)=0.6 v(b)=0.6 v(q2)=0.55 v(control)=1",
         ".control",
         "set num_threads=1",
         *sweep_lines(["v(vref)", "i(viref)", "i(vip)", "i(vin)"], name),

@@ -1,6 +1,6 @@
 # Guard ring builder
 
-# Outer edge of the ring, 0.6 um clear of everything drawn so far
+# Outer edge of the ring, whose inner edge stands 0.6 um clear of all drawn so far
 proc ring_bounds {} {
     select top cell
     lassign [box values] x1 y1 x2 y2

@@ -39,7 +39,7 @@ The comparison is never a pass mark. As the thesis abstract found for a wrong bi
 | Corner | VREF 27 C V | VREF max V | VREF min V | drift ppm/C | IREF 27 C uA | IREF drift ppm/C |
 |---|---|---|---|---|---|---|
 | tt | 0.7001 | 0.7001 | 0.6993 | 7.4 | 1.708 | 174.5 |
-| ss_hbtwcs_reswcs | 0.7038 | 0.7048 | 0.7024 | 20.5 | 1.565 | 157.8 |
+| ss_hbtwcs_reswcs | 0.7039 | 0.7048 | 0.7024 | 20.5 | 1.565 | 157.8 |
 | ff_hbtbcs_resbcs | 0.6978 | 0.6980 | 0.6963 | 15.0 | 1.886 | 183.7 |
 | sf_hbtwcs_resbcs | 0.7073 | 0.7093 | 0.7051 | 36.0 | 1.912 | 136.3 |
 | fs_hbtbcs_reswcs | 0.6944 | 0.6952 | 0.6918 | 29.3 | 1.543 | 205.7 |
