@@ -4,6 +4,13 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 SHELL := /bin/bash
 
+# every file in structures/ must be NAME.tcl with NAME of a-z, 0-9 and _
+ifneq ($(MAKECMDGOALS),clean)
+ODD_STRUCTURES := $(shell LC_ALL=C find structures -mindepth 1 -maxdepth 1 \( ! -type f -o ! -regex 'structures/[a-z0-9_]*[.]tcl' -o -name .tcl \) -printf '"%f" ')
+ifneq ($(ODD_STRUCTURES),)
+$(error structures/ holds $(ODD_STRUCTURES), not named NAME.tcl with NAME of lower-case letters, digits and underscores)
+endif
+endif
 STRUCTURES := $(basename $(notdir $(wildcard structures/*.tcl)))
 GDS := $(STRUCTURES:%=build/gds/%.gds)
 TILER := $(wildcard tiler/*.tcl tiler/*.sh tiler/*.py) $(wildcard leaf/*.mag)
@@ -21,7 +28,9 @@ $(VENV)/done: requirements.txt
 
 structures: $(GDS)
 
+# a refused dict stops here, before the stage log is written
 build/gds/%.gds: structures/%.tcl $(TILER) | $(VENV)/done
+	@tclsh tiler/check.tcl $<
 	$(TIMED) tile-$* tiler/tile.sh $< build
 
 test: all

@@ -145,3 +145,44 @@ the reference and its start-up bench do not exist.
        band as well as inside 0.675 to 0.725 V. Its post script is tested
        with a waveform that enters, leaves and stays out.
      - Not built yet: ``benches:startup_band``.
+
+Review of the sizing and the revised plan
+-----------------------------------------
+
+The rows below are the findings of this review that the work so far covers.
+The others wait for the parts that they name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - A rule that refuses a resistor end on the ring net refuses R3 and
+       Rn, whose feet are on VSS inside a ring on VSS.
+     - medium
+     - The tiler refuses a ring net only where it is a MOS drain or gate
+       or an npn collector or base. Resistor ends and capacitor plates may
+       sit on it.
+     - ``tests/test_tiler_refusals.py``: the cases
+       ``refuse_ring_on_drain``, ``refuse_ring_on_gate``,
+       ``refuse_ring_on_collector`` and ``refuse_ring_on_base`` are
+       refused, and ``accept_resistor_ends_on_ring``,
+       ``accept_resistor_starts_on_ring`` and ``accept_cap_bottom_on_ring``
+       build and pass every own check
+       (``test_accepted_dict_builds_and_passes_every_check``).
+   * - 20
+     - A sweep from −40 C in 5 C steps holds no point at 27 C, so the box
+       method cannot compute a drift.
+     - high
+     - The box method refuses a sweep without exactly one point at 27 C,
+       without both −40 and 125 C, with a point outside that span, with a
+       repeated temperature or with fewer than the 166 points of a 1 C
+       step. The sizing sweeps in 1 C steps.
+     - ``tests/test_sizing.py::test_sweep_rule_refuses_just_past_its_limit``
+       and ``test_sizing_sweeps_are_the_bench_grid``. The temp bench is
+       not built yet (``ferntile:spec:drift``).

@@ -77,7 +77,7 @@ def first_order_drift(vbe_points, delta_slope, is_factors, vref=0.7):
     slope and the IS factors of the corners, with the balanced weights."""
     (temperatures, voltages) = zip(*vbe_points)
     fit = np.polyfit(temperatures, voltages, 2)
-    grid = np.sort(np.append(np.arange(-40.0, 126.0, 5.0), 27.0))
+    grid = np.arange(-40.0, 126.0, 1.0)
 
     @dataclass
     class Curve:

@@ -7,7 +7,7 @@ import numpy as np
 
 from sizing.ngspice import SimulationError, read_sweep, run
 
-STEP_C = 5
+STEP_C = 1
 
 
 @dataclass
@@ -43,16 +43,16 @@ def sweep_lines(traces, name):
     return [
         "dc temp 27 27 1",
         f"write {name}_27.raw {saved}",
-        f"dc temp 25 -40 -{STEP_C}",
+        f"dc temp {27 - STEP_C} -40 -{STEP_C}",
         f"write {name}_cold.raw {saved}",
-        f"dc temp 30 125 {STEP_C}",
+        f"dc temp {27 + STEP_C} 125 {STEP_C}",
         f"write {name}_hot.raw {saved}",
     ]
 
 
 def temperature_grid():
-    """-40 to 125 C in 5 C steps, and 27 C for the box method."""
-    return np.array(sorted(list(range(-40, 126, STEP_C)) + [27]), dtype=float)
+    """-40 to 125 C in 1 C steps, 27 C among them, as the box method needs."""
+    return np.arange(-40.0, 126.0, STEP_C)
 
 
 def read_both(folder, name, traces):
@@ -65,7 +65,7 @@ def read_both(folder, name, traces):
     columns = [column[order] for column in columns]
     expected = temperature_grid()
     if len(axis) != len(expected) or np.max(np.abs(axis - expected)) > 1e-6:
-        raise SimulationError(f"sweep of {name} does not cover -40 to 125 C in {STEP_C} C steps and 27 C")
+        raise SimulationError(f"sweep of {name} does not cover -40 to 125 C in {STEP_C} C steps")
     return axis, columns
 
 

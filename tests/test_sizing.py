@@ -11,51 +11,182 @@ sys.path.insert(0, str(ROOT))
 
 from sizing import design  # noqa: E402
 from sizing.boxmethod import SweepError, drift_ppm  # noqa: E402
-from sizing.devices import Resistor, core_run, slope_mv_per_c  # noqa: E402
+from sizing.devices import Resistor, core_run, slope_mv_per_c, sweep_lines, temperature_grid  # noqa: E402
 
 
-# box method
+# box method sweeps
+
+BENCH = [float(temperature) for temperature in range(-40, 126)]
+
+
+def bowl(temperatures):
+    """0.7 V at 27 C, falling by 0.2 uV/C2 either side."""
+    return [0.7 - 2e-7 * (temperature - 27) ** 2 for temperature in temperatures]
+
+
+def bench_with(drop=(), add=(), replace=None):
+    temperatures = [temperature for temperature in BENCH if temperature not in drop] + list(add)
+    if replace:
+        temperatures = [replace.get(temperature, temperature) for temperature in temperatures]
+    return temperatures, bowl(temperatures)
+
+
+def with_value(temperature, value):
+    values = bowl(BENCH)
+    values[BENCH.index(temperature)] = value
+    return BENCH, values
+
+
+def with_temperature(index, temperature):
+    temperatures = list(BENCH)
+    temperatures[index] = temperature
+    return temperatures, bowl(BENCH)
+
+
+def garbled(index, entry):
+    values = bowl(BENCH)
+    values[index] = entry
+    return BENCH, values
+
 
 def test_box_method_against_hand_value():
-    # (0.701 - 0.699) / (0.701 x 165) x 1e6
-    assert drift_ppm([-40, 27, 125], [0.700, 0.701, 0.699]) == pytest.approx(17.2913, abs=1e-3)
+    # max 0.7 V at 27 C, min at 125 C: 0.7 - 2e-7 x 98^2 = 0.7 - 1.9208e-3
+    # (1.9208e-3) / (0.7 x 165) x 1e6 = 1.9208e-3 / 115.5 x 1e6 = 16.6303 ppm/C
+    drift = drift_ppm(*bench_with())
+    print(f"bowl over the bench grid: {drift:.4f} ppm/C")
+    assert len(BENCH) == 166
+    assert drift == pytest.approx(16.6303, abs=1e-4)
 
 
-@pytest.mark.parametrize("temperatures,values", [
-    ([-40, 27, 90, 125], [0.710, 0.700, 0.702, 0.695]),
-    ([-40, 27, 90, 125], [0.695, 0.700, 0.702, 0.710]),
-    ([125, 90, 27, -40], [0.710, 0.702, 0.700, 0.695]),
-    ([125, 90, 27, -40], [0.695, 0.702, 0.700, 0.710]),
-])
-def test_greatest_and_least_first_or_last(temperatures, values):
-    assert drift_ppm(temperatures, values) == pytest.approx(0.015 / (0.700 * 165) * 1e6)
+# each rule just past its limit, then its accepted neighbour
+RULES = {
+    "165 points": (bench_with(drop=[50.0]), bench_with(), "165 points, fewer than the 166"),
+    "ends at 124 C": (bench_with(drop=[125.0], add=[26.5]), bench_with(), "does not reach 125 C"),
+    "ends 2e-6 C short of 125 C": (bench_with(replace={125.0: 125 - 2e-6}),
+                                   bench_with(replace={125.0: 125 - 0.5e-6}), "does not reach 125 C"),
+    "starts at -39 C": (bench_with(drop=[-40.0], add=[26.5]), bench_with(), "does not reach -40 C"),
+    "point at 126 C": (bench_with(add=[126.0]), bench_with(), "point at 126 C, outside -40 C to 125 C"),
+    "point at -41 C": (bench_with(add=[-41.0]), bench_with(), "point at -41 C, outside"),
+    "point 2e-6 C past 125 C": (bench_with(replace={125.0: 125 + 2e-6}),
+                                bench_with(replace={125.0: 125 + 0.5e-6}), "point at 125.000002 C, outside"),
+    "60 C repeated": (bench_with(add=[60.0]), bench_with(), "repeats 60 C"),
+    "60 C repeated within 1e-6 C": (bench_with(add=[60 + 0.5e-6]), bench_with(add=[60 + 2e-6]), "repeats 60 C"),
+    "27 C repeated": (bench_with(add=[27.0]), bench_with(), "repeats 27 C"),
+    "27 C missing": (bench_with(drop=[27.0], add=[26.5]), bench_with(), "0 points at 27 C, not exactly one"),
+    "27 C off by 2e-6 C": (bench_with(replace={27.0: 27 + 2e-6}), bench_with(replace={27.0: 27 + 0.5e-6}),
+                           "0 points at 27 C"),
+    "values one shorter": ((BENCH, bowl(BENCH)[:-1]), bench_with(), "166 temperatures and 165 values"),
+    "values one longer": ((BENCH, bowl(BENCH) + [0.7]), bench_with(), "166 temperatures and 167 values"),
+    "empty": (([], []), bench_with(), "sweep is empty"),
+    "NaN value": (with_value(90.0, math.nan), bench_with(), "value 130 is nan, not a finite number"),
+    "inf value": (with_value(-40.0, math.inf), bench_with(), "value 0 is inf, not a finite number"),
+    "-inf value": (with_value(125.0, -math.inf), bench_with(), "value 165 is -inf, not a finite number"),
+    "NaN temperature": (with_temperature(10, math.nan), bench_with(), "temperature 10 is nan"),
+    "inf temperature": (with_temperature(165, math.inf), bench_with(), "temperature 165 is inf"),
+    "None value": (garbled(5, None), bench_with(), "garbled sweep: values entry 5 is None"),
+    "word value": (garbled(5, "high"), garbled(5, "0.7"), "garbled sweep: values entry 5 is 'high'"),
+    "nested value": (garbled(5, [0.7]), garbled(5, np.float64(0.7)), r"garbled sweep: values entry 5 is \[0.7\]"),
+    "bool value": (garbled(5, True), garbled(5, 1), "garbled sweep: values entry 5 is True"),
+    "complex value": (garbled(5, 0.7 + 0j), garbled(5, 0.7), "garbled sweep: values entry 5"),
+    "word temperature": ((["cold"] + BENCH[1:], bowl(BENCH)), bench_with(), "temperatures entry 0 is 'cold'"),
+    "2-D values": ((np.array(BENCH), np.array(bowl(BENCH)).reshape(-1, 1)), bench_with(), "2-D array"),
+    "values as one string": ((BENCH, "0.7"), bench_with(), "values are a str"),
+    "zero at 27 C": (with_value(27.0, 0.0), with_value(27.0, 1e-9), "value at 27 C is zero"),
+}
 
 
-@pytest.mark.parametrize("temperatures,values,message", [
-    ([-40, 25, 125], [0.70, 0.70, 0.70], "points at 27 C"),
-    ([], [], "0 temperatures"),
-    ([-40, 27], [0.7], "2 temperatures and 1 values"),
-    ([-40, 27, 125], ["0.70", "high", "0.70"], "garbled"),
-    ([-40, 27, 125], [0.70, float("nan"), 0.70], "not a number"),
-    ([-40, 27, 27], [0.70, 0.70, 0.70], "points at 27 C"),
-])
-def test_bad_sweeps_fail(temperatures, values, message):
-    with pytest.raises(SweepError, match=message):
-        drift_ppm(temperatures, values)
+@pytest.mark.parametrize("refused,accepted,message", RULES.values(), ids=RULES.keys())
+def test_sweep_rule_refuses_just_past_its_limit(refused, accepted, message):
+    with pytest.raises(SweepError, match=message) as caught:
+        drift_ppm(*refused)
+    print(f"refused: {caught.value}")
+    drift = drift_ppm(*accepted)
+    print(f"neighbour accepted: {drift:.4f} ppm/C")
+    assert math.isfinite(drift)
+
+
+def test_sweep_error_is_a_value_error():
+    assert issubclass(SweepError, ValueError)
+
+
+def test_lists_tuples_and_arrays_agree():
+    temperatures, values = bench_with()
+    expected = drift_ppm(temperatures, values)
+    kinds = {"tuple": tuple, "float array": np.array, "object array": lambda column: np.array(column, dtype=object)}
+    for name, kind in kinds.items():
+        print(f"as {name}")
+        assert drift_ppm(kind(temperatures), kind(values)) == pytest.approx(expected, rel=1e-12)
+
+    # float32 holds 0.7 V to about 0.03 uV, so compare to 1e-4
+    print("as float32 array, integer temperatures")
+    single = drift_ppm(np.arange(-40, 126), np.array(values, dtype=np.float32))
+    assert single == pytest.approx(expected, rel=1e-4)
+
+
+def test_bool_array_is_refused():
+    with pytest.raises(SweepError, match="garbled sweep: values entry 0 is"):
+        drift_ppm(np.array(BENCH), np.ones(166, dtype=bool))
+
+
+# extremes at the ends of the sweep in every order
+
+def unequal(greatest_at, least_at):
+    temperatures = list(BENCH)
+    values = [0.7 + 0.5e-3 * math.sin(temperature / 7) for temperature in temperatures]
+    values[temperatures.index(greatest_at)] = 0.702
+    values[temperatures.index(least_at)] = 0.695
+    values[temperatures.index(27.0)] = 0.700
+    return temperatures, values
+
+
+def orders(temperatures, values, first, last):
+    """Ascending, descending and shuffled, with first and last at the ends."""
+    pairs = sorted(zip(temperatures, values))
+    ends = [pair for pair in pairs if pair[0] in (first, last)]
+    middle = [pair for pair in pairs if pair[0] not in (first, last)]
+    np.random.default_rng(165).shuffle(middle)
+    shuffled = [pair for pair in ends if pair[0] == first] + middle + [pair for pair in ends if pair[0] == last]
+    return {"ascending": pairs, "descending": pairs[::-1], "shuffled": shuffled}
+
+
+@pytest.mark.parametrize("greatest_at,least_at", [(-40.0, 125.0), (125.0, -40.0)])
+def test_order_does_not_change_the_drift(greatest_at, least_at):
+    # (0.702 - 0.695) / (0.700 x 165) x 1e6 = 60.606 ppm/C
+    temperatures, values = unequal(greatest_at, least_at)
+    for name, pairs in orders(temperatures, values, greatest_at, least_at).items():
+        ordered_temperatures, ordered_values = zip(*pairs)
+        assert {ordered_values[0], ordered_values[-1]} == {0.702, 0.695}
+        drift = drift_ppm(list(ordered_temperatures), list(ordered_values))
+        print(f"{name}, greatest at {greatest_at:g} C: {drift:.4f} ppm/C")
+        assert drift == pytest.approx(0.007 / (0.700 * 165) * 1e6, rel=1e-12)
+
+
+# the sizing's own sweeps
+
+def test_sizing_sweeps_are_the_bench_grid():
+    grid = temperature_grid()
+    print(f"grid of {len(grid)} points from {grid[0]:g} to {grid[-1]:g} C")
+    assert list(grid) == BENCH
+    assert drift_ppm(grid, np.full(len(grid), 0.7)) == 0.0
+    lines = sweep_lines(["v(a)"], "probe")
+    assert [line for line in lines if line.startswith("dc temp")] == [
+        "dc temp 27 27 1", "dc temp 26 -40 -1", "dc temp 28 125 1"]
 
 
 # worst drift over cores, in both orders
 
 class FakeCore:
     def __init__(self, slope):
-        self.temperatures = np.array([-40.0, 27.0, 125.0])
+        self.temperatures = np.array(BENCH)
         self.vbe = 0.6 + slope * (self.temperatures - 27)
-        self.delta_vbe = np.zeros(3)
+        self.delta_vbe = np.zeros(len(BENCH))
 
 
 def test_worst_drift_is_the_larger_either_way():
     flat, steep = FakeCore(-1e-5), FakeCore(-1e-4)
     expected = drift_ppm(steep.temperatures, steep.vbe)
+    # 1e-4 x 165 / (0.6 x 165) x 1e6
+    assert expected == pytest.approx(166.667, abs=1e-3)
     assert design.worst_drift([flat, steep], 0.0) == pytest.approx(expected)
     assert design.worst_drift([steep, flat], 0.0) == pytest.approx(expected)
 

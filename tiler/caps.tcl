@@ -90,10 +90,46 @@ proc tile_caps {structure name build} {
     label $bottom_net FreeSans 0.5um 0 0 0 c metal6
     port make
 
-    # substrate ring
+    # plates on the ring net get a via stack below the array
+    set ring_net [dict get $structure ring]
+    set stacks {}
+    if {$bottom_net eq $ring_net} {
+        rect metal5 -4.9 -3.2 -4.3 -0.9
+        lappend stacks [via_stack_down -4.6 -2.8]
+    }
+    set index 0
+    foreach net [lsort [dict keys $track_spans]] {
+        set left [expr {$right_column + 4.0 + 4.0 * $index}]
+        incr index
+        if {$net ne $ring_net} {
+            continue
+        }
+        # TopMetal1 strap down past the sheet, onto its own Metal5 pad
+        rect metal6 $left -3.2 [expr {$left + 2.0}] 0.5
+        rect metal5 $left -3.2 [expr {$left + 2.0}] -1.2
+        rect via5 [expr {$left + 0.69}] -2.1 [expr {$left + 1.31}] -1.48
+        lappend stacks [via_stack_down [expr {$left + 1.0}] -2.8]
+    }
+
+    # substrate ring, and the stacks down to it
     set bounds [ring_bounds]
     draw_ring cap_cmim $bounds
-    label_ring [dict get $structure ring] $bounds
+    set ring_y [expr {[lindex $bounds 1] + 0.25}]
+    foreach x $stacks {
+        rect metal1 [expr {$x - 0.18}] $ring_y [expr {$x + 0.18}] -2.5
+    }
+    label_ring $ring_net $bounds
 
     write_views $structure $name $build $rows
+}
+
+# Vias from Metal5 down to Metal1 at x, y, with a pad on every metal between
+proc via_stack_down {x y} {
+    foreach layer {metal4 metal3 metal2 metal1} {
+        rect $layer [expr {$x - 0.2}] [expr {$y - 0.3}] [expr {$x + 0.2}] [expr {$y + 0.3}]
+    }
+    foreach layer {via4 via3 via2 via1} {
+        via $layer $x $y
+    }
+    return $x
 }

@@ -16,12 +16,14 @@ proc write_centroid {structure name path ext_dir} {
 
     set lines [list "# $name: group centroids in um, from Magic's extraction of the built layout"]
     set kind [dict get $structure device]
+    set named [structure_ports $structure]
     dict for {group terminals} [dict get $structure nets] {
         set sum_x 0.0
         set sum_y 0.0
         set count 0
         if {$kind in {rppd rhigh}} {
-            set members [chain_devices $devices [dict get $terminals a] [dict get $terminals b]]
+            set members [chain_devices $devices [dict get $terminals a] [dict get $terminals b] \
+                $named [dict get $structure groups $group]]
         } else {
             set members [lmap device $devices {
                 expr {[device_in_group $kind [lindex $device 2] $terminals] ? $device : [continue]}
@@ -61,31 +63,40 @@ proc device_in_group {kind terminal_nets terminals} {
     return [expr {$control eq [dict get $terminals g] && [lsort [list $first $second]] eq $diffusions}]
 }
 
-# Walk a series chain of two-terminal devices from one end to the other,
-# because its inner nodes carry the names that Magic makes up
-proc chain_devices {devices first last} {
-    set members {}
-    set net $first
-    set left $devices
-    while {$net ne $last} {
-        set found -1
-        for {set index 0} {$index < [llength $left]} {incr index} {
-            set ends [lrange [lindex $left $index 2] 2 3]
-            if {$net in $ends} {
-                set found $index
+# Walk a series chain of two-terminal devices from one end to the other.
+# Its inner nodes carry names that Magic makes up, so the walk passes only
+# through nets that the dict does not name, and a strip with both ends on
+# one net (a dummy) is never taken.
+proc chain_devices {devices first last named count} {
+    for {set start 0} {$start < [llength $devices]} {incr start} {
+        set ends [lrange [lindex $devices $start 2] 2 3]
+        if {$first ni $ends || [lindex $ends 0] eq [lindex $ends 1]} {
+            continue
+        }
+        set members [list [lindex $devices $start]]
+        set used [list $start]
+        set net [lindex $ends [expr {[lindex $ends 0] eq $first ? 1 : 0}]]
+        while {$net ne $last && $net ni $named && [llength $members] < $count} {
+            set found -1
+            for {set index 0} {$index < [llength $devices]} {incr index} {
+                set ends [lrange [lindex $devices $index 2] 2 3]
+                if {$index ni $used && $net in $ends && [lindex $ends 0] ne [lindex $ends 1]} {
+                    set found $index
+                    break
+                }
+            }
+            if {$found < 0} {
                 break
             }
+            lappend members [lindex $devices $found]
+            lappend used $found
+            set net [lindex $ends [expr {[lindex $ends 0] eq $net ? 1 : 0}]]
         }
-        if {$found < 0} {
-            error "centroid: the chain from $first stops at net $net before $last"
+        if {$net eq $last && [llength $members] == $count} {
+            return $members
         }
-        set device [lindex $left $found]
-        set left [lreplace $left $found $found]
-        lappend members $device
-        set ends [lrange [lindex $device 2] 2 3]
-        set net [lindex $ends [expr {[lindex $ends 0] eq $net ? 1 : 0}]]
     }
-    return $members
+    error "centroid: no chain of $count strips from net $first to $last"
 }
 
 # Each device's gate centre in um and its substrate, gate and diffusion nets

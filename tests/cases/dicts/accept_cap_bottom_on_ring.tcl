@@ -1,0 +1,4 @@
+# the bottom plate on the ring net
+dict create device cap_cmim unit {w 8 l 8} \
+    groups {A 2 B 2} pattern common_centroid rows 2 dummies 1 \
+    nets {A {top ca bottom vss} B {top cc bottom vss}} ring vss

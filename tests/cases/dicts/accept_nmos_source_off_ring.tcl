@@ -1,0 +1,4 @@
+# an nmos row on a tail net, ring on vss
+dict create device sg13_hv_nmos unit {w 4 l 20} \
+    groups {A 2 B 4} pattern interdigitated dummies 1 \
+    nets {A {d bias g bias s tail} B {d out g bias s tail}} ring vss

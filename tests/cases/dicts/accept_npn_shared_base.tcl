@@ -1,0 +1,4 @@
+# both npn groups on one base net
+dict create device npn13G2 unit {nx 1} \
+    groups {Q1 1 Q2 8} pattern common_centroid rows 3 dummies 1 \
+    nets {Q1 {c q1 b vb e vss} Q2 {c q2 b vb e vss}} ring vss

@@ -1,0 +1,5 @@
+# a plain list and set
+set nets {A {d bias g bias s vdd} B {d out g bias s vdd}}
+list device sg13_hv_pmos unit {w 4 l 20} \
+    groups {A 2 B 2} pattern ABBA dummies 1 \
+    nets $nets ring vdd

@@ -1,0 +1,4 @@
+# a capacitor group with both plates on one net
+dict create device cap_cmim unit {w 8 l 8} \
+    groups {A 2 B 2} pattern common_centroid rows 2 dummies 1 \
+    nets {A {top cb bottom cb} B {top cc bottom cb}} ring vss

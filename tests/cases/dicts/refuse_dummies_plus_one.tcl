@@ -1,0 +1,4 @@
+# dummies one past the accepted 1
+dict create device sg13_hv_pmos unit {w 4 l 20} \
+    groups {A 2 B 2} pattern ABBA dummies 2 \
+    nets {A {d bias g bias s vdd} B {d out g bias s vdd}} ring vdd

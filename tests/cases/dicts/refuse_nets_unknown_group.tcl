@@ -1,0 +1,4 @@
+# nets for a group C that is not in groups
+dict create device sg13_hv_pmos unit {w 4 l 20} \
+    groups {A 2 B 2} pattern ABBA dummies 1 \
+    nets {A {d bias g bias s vdd} B {d out g bias s vdd} C {d x g bias s vdd}} ring vdd

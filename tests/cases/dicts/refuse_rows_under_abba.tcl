@@ -1,0 +1,4 @@
+# rows 1 under ABBA, which takes no rows key
+dict create device sg13_hv_pmos unit {w 4 l 20} \
+    groups {A 2 B 2} pattern ABBA rows 1 dummies 1 \
+    nets {A {d bias g bias s vdd} B {d out g bias s vdd}} ring vdd

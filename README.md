@@ -65,7 +65,22 @@ dict create device sg13_hv_pmos unit {w 4 l 20} \
 
 An npn structure names its terminals `c`, `b` and `e` instead of `d`, `g` and `s`, and its unit is `{nx 1}`. Both npn arrays are diode-connected (collector and base of Q1 on `q1`, of Q2 on `q2`, every emitter on `vss`), as the reference core uses them. A resistor group names its two ends `a` and `b`, and its strips run in series in x order, joined top and bottom in turn by Metal2 tracks. A capacitor group names its `top` plate and the shared `bottom` plate. The groups of an npn or capacitor array fill a grid of `rows` rows, and the smaller group takes point-symmetric pairs of cells spread over the grid (an odd count also takes the centre cell). Every unit is its own instance in the layout and its own device line in the netlist.
 
-The accepted sizes are the table in `tiler/accepted.tcl`. The tiler refuses any dict outside it, or with a unit that has no leaf, with an error that names the key and the accepted values, and it writes nothing for a refused dict.
+The accepted sizes are the table in `tiler/accepted.tcl`. The tiler refuses any dict outside it, or with a unit that has no leaf, with an error that names the structure file, the key and the accepted values.
+
+### What the tiler refuses
+
+A structure file is data. It is read in a safe Tcl interpreter that offers only `dict create`, `list`, `set` and `concat`, with a limit of 100 commands, so a file that loops, defines a procedure or opens a file is refused at once instead of hanging the build. A loop with an empty body (`while 1 {}`) runs no command that the limit could count, which is why the loop commands are removed and not merely limited. These rules apply:
+
+| Rule | Refused |
+|---|---|
+| file name | anything but `NAME.tcl` with NAME of lower-case letters, digits and underscores, and the name of a leaf cell; `make` stops on any other file in `structures/` and names it |
+| keys | an unknown key, a key given twice (at any level: structure, `unit`, `groups`, `nets` and each group's terminals), a missing key, `rows` outside `common_centroid` |
+| spelling | a device, pattern, unit, count, `rows` or `dummies` spelled otherwise than in the accepted table (`4.0` for `4`, `02`, `0x2`, `abba`, `W`), and a zero, negative, fractional or oversized count |
+| groups and nets | a group without nets, nets for a group that does not exist, a terminal that the device does not have or a missing one, a name that is not plain (groups `A`, `Q1`; nets `bias`, `q1`, `vss`) |
+| connections | two groups on one drain, collector, `a` end or top plate, two source nets in one MOS row, two bottom nets on one capacitor sheet, a device with both ends on one net, an npn emitter off the ring (the leaf ties it there), a ladder net named like an inner node (`a_2`), two resistor groups between the same two nets |
+| ring | a MOS drain or gate or an npn collector or base on the ring, because the ring is the body of every device; a substrate ring (nmos, npn, resistor, capacitor) on any net but `vss`; a pmos well ring on `vss` |
+
+Resistor ends and capacitor plates may sit on the ring net, because R3 and Rn end on VSS. A refused dict writes nothing and removes nothing: `tiler/tile.sh` checks the dict with `tiler/check.tcl` before Magic starts, and it builds every accepted dict in a folder of its own and moves the outputs into `build/` only when the whole build has succeeded, so a failed or refused build leaves the last good one byte for byte. Every accepted dict must build and pass every own check. `tests/test_tiler_refusals.py` holds one case for each rule, just past its limit, with the accepted neighbours in `tests/cases/dicts/`.
 
 | Structure | Device | Unit | Groups | Pattern | Row |
 |---|---|---|---|---|---|
@@ -146,7 +161,7 @@ The tiled array is 1.70 times larger. Its six dummies (one at each end of the th
 
 ## Sizing
 
-The reference is sized by the Python package in `sizing/` (`make sizing`). It runs ngspice operating points of npn13G2 from −40 to 125 C with Q1 (M units) held at the PTAT current Ip = ΔVBE / R1 by an ideal amplifier and mirror in its own deck, and R1 built from simulated rppd strips, at tt and both HBT corners and at every resistor corner of the specification. It then chooses the PTAT and CTAT weights that make the worst box drift over tt and both HBT corners least, sets the level to 0.700 V, finds whole strip counts and mirror weights that meet those weights and catch the R2 +15 % fault at every corner, picks the IREF weights, and prints every budget. Its results are `doc/sizing.md` and `sizing/ferntile_sizing.tcl`, the Tcl dict that the reference's structures will read. Both are generated and committed; `make test` runs the sizing again and fails if either differs. The box method (`sizing/boxmethod.py`) is the drift of the specification: (Vmax − Vmin) / (V27 × 165 C) × 10^6. A second simulation checks the sizing's arithmetic: `tests/test_sizing.py` builds the whole reference from ideal amplifiers and mirrors around the kit's npn13G2 and rppd (`sizing/devices.py`, `reference_run`), and its VREF, In and IREF at −40, 27 and 125 C must agree with the sizing's own figures within 0.5 mV and 0.5 %.
+The reference is sized by the Python package in `sizing/` (`make sizing`). It runs ngspice operating points of npn13G2 from −40 to 125 C with Q1 (M units) held at the PTAT current Ip = ΔVBE / R1 by an ideal amplifier and mirror in its own deck, and R1 built from simulated rppd strips, at tt and both HBT corners and at every resistor corner of the specification. It then chooses the PTAT and CTAT weights that make the worst box drift over tt and both HBT corners least, sets the level to 0.700 V, finds whole strip counts and mirror weights that meet those weights and catch the R2 +15 % fault at every corner, picks the IREF weights, and prints every budget. Its results are `doc/sizing.md` and `sizing/ferntile_sizing.tcl`, the Tcl dict that the reference's structures will read. Both are generated and committed; `make test` runs the sizing again and fails if either differs. The box method (`sizing/boxmethod.py`) is the drift of the specification: (Vmax − Vmin) / (V27 × 165 C) × 10^6. It refuses a sweep that does not reach both −40 and 125 C, runs past either, lacks exactly one point at 27 C, repeats a temperature, has fewer than the 166 points of a 1 C step, gives other than one finite number for each temperature or has zero at 27 C. The order of the points does not change the result. The sizing sweeps every run in 1 C steps for this reason. A second simulation checks the sizing's arithmetic: `tests/test_sizing.py` builds the whole reference from ideal amplifiers and mirrors around the kit's npn13G2 and rppd (`sizing/devices.py`, `reference_run`), and its VREF, In and IREF at −40, 27 and 125 C must agree with the sizing's own figures within 0.5 mV and 0.5 %.
 
 ## Building and testing
 
