@@ -83,9 +83,9 @@ sizing-check: $(VENV)/done
 # npn area mismatch on the extracted arrays, N = 8
 montecarlo: build/gds/npn_m1.gds build/gds/npn_m12.gds $(VENV)/done
 	$(TIMED) extract signoff extract signoff/ferntile.toml npn_m1 npn_m12
-	$(TIMED) montecarlo-m1 $(PYTHON) sizing/montecarlo.py build/extracted/npn_m1.spice --cell npn_m1 \
+	$(TIMED) montecarlo-m1 $(PYTHON) checks/montecarlo.py build/extracted/npn_m1.spice --cell npn_m1 \
 	    --m 1 --n 8 --samples 40 --run-dir build/montecarlo/npn_m1
-	$(TIMED) montecarlo-m12 $(PYTHON) sizing/montecarlo.py build/extracted/npn_m12.spice --cell npn_m12 \
+	$(TIMED) montecarlo-m12 $(PYTHON) checks/montecarlo.py build/extracted/npn_m12.spice --cell npn_m12 \
 	    --m 12 --n 8 --samples 40 --run-dir build/montecarlo/npn_m12
 
 # kit-PCell 1:8 array against the tiled npn_m1

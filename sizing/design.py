@@ -7,6 +7,7 @@ import numpy as np
 from scipy.optimize import minimize_scalar
 
 from sizing.boxmethod import drift_ppm
+from sizing.limits import bound, read_limits
 
 BOLTZMANN_OVER_Q = 8.617333262e-5
 KELVIN = 273.15
@@ -35,7 +36,7 @@ HBT_CORNERS = ("typ", "bcs", "wcs")
 AMPLIFIER_WEIGHTS = {"A1 tail": 1.0, "A1 second stage": 1.0, "A2 tail": 0.5, "A2 second stage": 1.0}
 STARTUP_LEAK_UA = 0.01
 
-VREF_MAX = 0.725
+VREF_MAX = bound(read_limits(), "vref_max", "max")
 
 # Mirror bases: core and In mirrors have two units per side, and the IREF
 # copies four small units, for finer weights

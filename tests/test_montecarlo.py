@@ -9,10 +9,10 @@ import pytest
 
 from conftest import CASES, ROOT
 
-sys.path.insert(0, str(ROOT / "sizing"))
+sys.path.insert(0, str(ROOT / "checks"))
 import montecarlo  # noqa: E402
 
-SCRIPT = ROOT / "sizing" / "montecarlo.py"
+SCRIPT = ROOT / "checks" / "montecarlo.py"
 MONTECARLO = CASES / "montecarlo"
 
 
