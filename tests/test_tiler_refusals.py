@@ -42,7 +42,7 @@ REFUSALS = [
     ("refuse_net_upper", 'key nets: group B has d net "Out"', "accepted values: a lower-case letter"),
     ("refuse_net_digit_first", 'key nets: group B has d net "1out"', "accepted values: a lower-case letter"),
     ("refuse_net_list", 'key nets: group B has d net "out put"', "accepted values: a lower-case letter"),
-    ("refuse_ring_name", "key ring: vdd vss is not a net name", ""),
+    ("refuse_ring_name", 'key ring: "vdd vss" is not a net name', "accepted values: a lower-case letter"),
     ("refuse_group_lower", "key groups: a is not a group name", "accepted values: an upper-case letter"),
     ("refuse_shared_drain", "key nets: each group needs its own d net", "given out, out"),
     ("refuse_two_sources", "key nets: groups share source diffusion", "given vdd, vdd2"),
@@ -50,7 +50,7 @@ REFUSALS = [
     ("refuse_resistor_shorted", "key nets: group A has a and b on one net", "ra1"),
     ("refuse_ladder_inner_name", "key nets: group A has net a_2", "inner node"),
     ("refuse_ladder_same_ends", "key nets: two groups join the same nets", "ra1, ra2"),
-    ("refuse_npn_emitter_off_ring", "key nets: group Q2 has emitter net ve", "ring, vss"),
+    ("refuse_npn_emitter_off_ring", "key nets: group Q2 has emitter net ve", "accepted values: e vss"),
     ("refuse_cap_two_bottoms", "key nets: groups share one bottom plate", "given cb, cd"),
     ("refuse_cap_shorted", "key nets: group A has top and bottom on one net", "cb"),
     # spelling of counts, units and names
@@ -129,6 +129,7 @@ def test_refused_dict_leaves_the_last_build(case, key, values, good_build, tmp_p
     assert str(structure) in result.stderr
     assert key in result.stderr
     assert values in result.stderr
+    assert "accepted values:" in result.stderr or "accepted keys:" in result.stderr
     assert snapshot(build) == before
 
 

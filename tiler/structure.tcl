@@ -63,12 +63,12 @@ proc structure_sandbox {} {
 proc check_structure_name {path leaf_dir} {
     set file [file tail $path]
     if {![regexp {^[a-z0-9_]+\.tcl$} $file]} {
-        refuse "structure file \"$path\" is not named NAME.tcl with NAME of lower-case letters, digits and underscores"
+        refuse "structure file \"$path\" is not accepted; accepted values: NAME.tcl with NAME of lower-case letters, digits and underscores"
     }
     set name [file rootname $file]
     set leaves [lmap leaf [glob -nocomplain -directory $leaf_dir *.mag] {file rootname [file tail $leaf]}]
     if {$name in $leaves} {
-        refuse "structure file $path has the name of the leaf cell $name"
+        refuse "structure file $path has the name of the leaf cell $name; accepted values: a name that no leaf cell has"
     }
 }
 
@@ -76,7 +76,7 @@ proc check_structure_name {path leaf_dir} {
 proc read_structure {path} {
     global command_limit
     if {![file isfile $path] || ![file readable $path]} {
-        refuse "no structure file $path"
+        refuse "no structure file $path; accepted values: a readable file"
     }
     set channel [open $path r]
     set text [read $channel]
@@ -87,15 +87,15 @@ proc read_structure {path} {
     interp delete $sandbox
     if {$failed} {
         if {[lrange [dict get $options -errorcode] 0 2] eq {TCL LIMIT COMMANDS}} {
-            refuse "$path is not a structure dict: it runs more than $command_limit commands"
+            refuse "$path is not a structure dict: it runs more than $command_limit commands; accepted values: at most $command_limit commands"
         }
         if {[lrange [dict get $options -errorcode] 0 2] eq {TCL LOOKUP COMMAND}} {
-            refuse "$path is not a structure dict: $value; a structure file may use only dict create, list, set and concat"
+            refuse "$path is not a structure dict: $value; accepted values: dict create, list, set and concat, the only commands that a structure file may use"
         }
-        refuse "$path is not a structure dict: $value"
+        refuse "$path is not a structure dict: $value; accepted values: one Tcl dict of the structure keys"
     }
     if {[catch {llength $value} size] || $size == 0 || $size % 2} {
-        refuse "$path is not a structure dict"
+        refuse "$path is not a structure dict; accepted values: one Tcl dict of the structure keys"
     }
     check_keys $value $path "$path: key KEY is given twice"
     return $value
@@ -105,12 +105,12 @@ proc read_structure {path} {
 # message names a repeated key where the template says KEY
 proc check_keys {value what repeated} {
     if {[catch {llength $value} size] || $size % 2} {
-        refuse "$what: $value is not a list of names and values"
+        refuse "$what: $value is not a list of names and values; accepted values: NAME VALUE pairs"
     }
     set seen {}
     foreach {name -} $value {
         if {$name in $seen} {
-            refuse [string map [list KEY $name] $repeated]
+            refuse "[string map [list KEY $name] $repeated]; accepted values: each key once"
         }
         lappend seen $name
     }
@@ -281,7 +281,7 @@ proc check_groups {structure device pattern row_count} {
     set groups [dict get $structure groups]
     check_keys $groups "key groups" "key groups: group KEY is given twice"
     if {[dict size $groups] < 2} {
-        refuse "key groups: $groups is not a dict of two or more groups with their unit counts"
+        refuse "key groups: $groups is not accepted; accepted values: two or more groups, each with its unit count"
     }
     dict for {group count} $groups {
         if {![regexp $group_pattern $group]} {
@@ -414,22 +414,22 @@ proc check_connections {structure device groups nets} {
     # each group drives its own output
     set outputs [group_nets $groups $nets $output]
     if {[llength [lsort -unique $outputs]] != [llength $outputs]} {
-        refuse "key nets: each group needs its own $output net; given [join_values $outputs]"
+        refuse "key nets: each group needs its own $output net; given [join_values $outputs]; accepted values: a $output net of its own for each group"
     }
 
     # one shared source diffusion, one bottom plate
     set sources [group_nets $groups $nets $shared]
     if {[is_mos $device] && [llength [lsort -unique $sources]] != 1} {
-        refuse "key nets: groups share source diffusion and need one s net; given [join_values $sources]"
+        refuse "key nets: groups share source diffusion and need one s net; given [join_values $sources]; accepted values: one s net for every group"
     }
     if {$device eq "cap_cmim" && [llength [lsort -unique $sources]] != 1} {
-        refuse "key nets: groups share one bottom plate and need one bottom net; given [join_values $sources]"
+        refuse "key nets: groups share one bottom plate and need one bottom net; given [join_values $sources]; accepted values: one bottom net for every group"
     }
 
     # a device with both ends on one net is shorted out
     dict for {group count} $groups {
         if {[dict get $nets $group $output] eq [dict get $nets $group $shared]} {
-            refuse "key nets: group $group has $output and $shared on one net, [dict get $nets $group $output]"
+            refuse "key nets: group $group has $output and $shared on one net, [dict get $nets $group $output]; accepted values: two different nets"
         }
     }
 
@@ -452,7 +452,7 @@ proc check_ladder_nets {groups nets} {
         set ends [list [dict get $nets $group a] [dict get $nets $group b]]
         foreach net $ends {
             if {$net in $inner} {
-                refuse "key nets: group $group has net $net, which the ladder uses for an inner node"
+                refuse "key nets: group $group has net $net, which the ladder uses for an inner node; accepted values: names other than [join_values $inner]"
             }
         }
         set pair [lsort $ends]
@@ -469,20 +469,20 @@ proc check_ring {structure device} {
     global net_pattern
     set ring [dict get $structure ring]
     if {![regexp $net_pattern $ring]} {
-        refuse "key ring: $ring is not a net name"
+        refuse "key ring: \"$ring\" is not a net name; accepted values: a lower-case letter, then lower-case letters, digits and underscores"
     }
     set nets [dict get $structure nets]
     set forbidden [expr {[is_mos $device] ? {d g} : ($device eq "npn13G2" ? {c b} : {})}]
     dict for {group terminals} $nets {
         foreach terminal $forbidden {
             if {[dict get $terminals $terminal] eq $ring} {
-                refuse "key ring: $ring is the $terminal net of group $group; the ring is the body of every device and cannot be a [join $forbidden { or }] net"
+                refuse "key ring: $ring is the $terminal net of group $group; the ring is the body of every device and cannot be a [join $forbidden { or }] net; accepted values: a net that is no [join $forbidden { or }] net"
             }
         }
     }
     if {$device eq "sg13_hv_pmos"} {
         if {$ring eq "vss"} {
-            refuse "key ring: a pmos well ring cannot be on vss, the substrate net"
+            refuse "key ring: a pmos well ring cannot be on vss, the substrate net; accepted values: any net but vss and the d and g nets"
         }
         return
     }
@@ -494,7 +494,7 @@ proc check_ring {structure device} {
     if {$device eq "npn13G2"} {
         dict for {group terminals} $nets {
             if {[dict get $terminals e] ne $ring} {
-                refuse "key nets: group $group has emitter net [dict get $terminals e]; the npn leaf ties every emitter to the ring, $ring"
+                refuse "key nets: group $group has emitter net [dict get $terminals e]; the npn leaf ties every emitter to the ring; accepted values: e $ring"
             }
         }
     }
@@ -549,7 +549,7 @@ proc row_sequence {groups pattern} {
         }
     }
     if {[llength $odd] > 1} {
-        refuse "key groups: more than one odd count per row ([join_values $odd]) cannot be placed symmetrically"
+        refuse "key groups: more than one odd count per row ([join_values $odd]) cannot be placed symmetrically; accepted values: at most one odd count"
     }
     set left [spread $half]
     return [concat $left $odd [lreverse $left]]
@@ -570,7 +570,7 @@ proc cross {sequence groups} {
 # Grid of a 1:N array, the smaller group in point-symmetric pairs
 proc point_symmetric_grid {groups row_count} {
     if {[dict size $groups] != 2} {
-        refuse "key groups: an npn array takes two groups; given [dict keys $groups]"
+        refuse "key groups: an npn array takes two groups; given [dict keys $groups]; accepted values: two groups"
     }
     lassign [lsort -integer -stride 2 -index 1 $groups] minor minor_count major major_count
     set total [expr {$minor_count + $major_count}]
@@ -585,7 +585,7 @@ proc point_symmetric_grid {groups row_count} {
     set half [expr {$total / 2}]
     if {$minor_count % 2} {
         if {$row_count % 2 == 0 || $columns % 2 == 0} {
-            refuse "key rows: group $minor has an odd count on a grid of $row_count by $columns with no centre cell"
+            refuse "key rows: group $minor has an odd count on a grid of $row_count by $columns with no centre cell; accepted values: an even count, or an odd grid"
         }
         lset grid $half $minor
     }
