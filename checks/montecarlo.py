@@ -12,6 +12,8 @@ import subprocess
 import sys
 from dataclasses import dataclass
 
+from common import Uncheckable, read_text
+
 PASS = 0
 FAIL = 1
 UNUSABLE = 2
@@ -40,10 +42,6 @@ DECK = "montecarlo.sp"
 LOG_FAILURE = re.compile(r"^\s*error|source stepping failed|transient op|timestep too small", re.IGNORECASE)
 
 
-class Unusable(Exception):
-    pass
-
-
 @dataclass
 class Sample:
     number: int
@@ -56,19 +54,6 @@ class Sample:
 class Array:
     ports: list
     units: dict
-
-
-def read_text(path, what):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise Unusable(f"no {what} {path}")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise Unusable(f"cannot read {what} {path}: {error}")
-    if not text.strip():
-        raise Unusable(f"{what} {path} is empty")
-    return text
 
 
 def spice_lines(text):
@@ -92,7 +77,7 @@ def unit_parameter(tokens, key, name, path, number):
             try:
                 return float(value)
             except ValueError:
-                raise Unusable(f"{path} line {number}: {name} has {token}, not a number")
+                raise Uncheckable(f"{path} line {number}: {name} has {token}, not a number")
     return 1.0
 
 
@@ -107,7 +92,7 @@ def classify_unit(tokens, path, number):
     for key in ("nx", "m"):
         value = unit_parameter(tokens[index + 1:], key, name, path, number)
         if value != 1:
-            raise Unusable(f"{path} line {number}: {name} has {key}={value:g}; "
+            raise Uncheckable(f"{path} line {number}: {name} has {key}={value:g}; "
                            f"the check needs one npn13G2 instance of Nx=1 per unit")
 
     # sort by the nets it touches
@@ -116,7 +101,7 @@ def classify_unit(tokens, path, number):
         return "dummy"
     if others in ({"q1"}, {"q2"}) and "vss" in nets:
         return others.pop()
-    raise Unusable(f"{path} line {number}: {name} connects {' '.join(sorted(nets))}, "
+    raise Uncheckable(f"{path} line {number}: {name} connects {' '.join(sorted(nets))}, "
                    f"not a diode on q1 or q2 or a dummy on vss")
 
 
@@ -133,11 +118,11 @@ def read_netlist(path, cell):
             start = position
             break
     if start is None:
-        raise Unusable(f"{path} has no subcircuit {cell}")
+        raise Uncheckable(f"{path} has no subcircuit {cell}")
     header = lines[start][1].split()
     ports = [token.lower() for token in header[2:] if "=" not in token and token.lower() != "params:"]
     if sorted(ports) != sorted(PORTS):
-        raise Unusable(f"{path}: subcircuit {cell} has ports {' '.join(ports) or 'none'}, "
+        raise Uncheckable(f"{path}: subcircuit {cell} has ports {' '.join(ports) or 'none'}, "
                        f"expected {', '.join(PORTS)} in any order")
 
     # count the units of each group
@@ -148,11 +133,11 @@ def read_netlist(path, cell):
         if keyword.startswith(".ends"):
             break
         if keyword.startswith(".subckt"):
-            raise Unusable(f"{path} line {number}: subcircuit inside {cell}")
+            raise Uncheckable(f"{path} line {number}: subcircuit inside {cell}")
         if keyword.startswith("x") and DEVICE in (token.lower() for token in tokens):
             units[classify_unit(tokens, path, number)] += 1
     else:
-        raise Unusable(f"{path}: subcircuit {cell} has no .ends")
+        raise Uncheckable(f"{path}: subcircuit {cell} has no .ends")
     return Array(ports, units)
 
 
@@ -160,7 +145,7 @@ def write_deck(run_dir, netlist, cell, array, m, n, samples):
     run_dir.mkdir(parents=True, exist_ok=True)
     spiceinit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
     if not spiceinit.is_file():
-        raise Unusable(f"no kit .spiceinit {spiceinit}")
+        raise Uncheckable(f"no kit .spiceinit {spiceinit}")
     shutil.copy(spiceinit, run_dir / ".spiceinit")
 
     # drop results of an earlier run
@@ -210,15 +195,15 @@ def run_ngspice(deck):
             result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, env=environment,
                                     stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
     except OSError as error:
-        raise Unusable(f"cannot start ngspice: {error}")
+        raise Uncheckable(f"cannot start ngspice: {error}")
 
     # report the first complaint of the log
     complaints = [line.strip() for line in log.read_text(errors="replace").splitlines() if LOG_FAILURE.search(line)]
     if result.returncode != 0:
         first = f": {complaints[0]}" if complaints else ""
-        raise Unusable(f"ngspice exited {result.returncode}{first} (log {log})")
+        raise Uncheckable(f"ngspice exited {result.returncode}{first} (log {log})")
     if complaints:
-        raise Unusable(f"ngspice reported {complaints[0]} (log {log})")
+        raise Uncheckable(f"ngspice reported {complaints[0]} (log {log})")
 
 
 def parse_number(field):
@@ -244,25 +229,25 @@ def read_results(path, samples):
                 raise ValueError(stripped)
             sample = Sample(int(fields[0]), *(parse_number(field) for field in fields[1:]))
         except ValueError:
-            raise Unusable(f"{path} line {number} does not parse: {stripped}")
+            raise Uncheckable(f"{path} line {number} does not parse: {stripped}")
 
         # check order and arithmetic
         if sample.number != len(found) + 1:
-            raise Unusable(f"{path} line {number}: sample {sample.number} where sample {len(found) + 1} was due")
+            raise Uncheckable(f"{path} line {number}: sample {sample.number} where sample {len(found) + 1} was due")
         if abs(sample.q1 - sample.q2 - sample.difference) > DIFFERENCE_TOLERANCE:
-            raise Unusable(f"{path} line {number}: difference {sample.difference:g} V is not "
+            raise Uncheckable(f"{path} line {number}: difference {sample.difference:g} V is not "
                            f"v(q1) - v(q2) = {sample.q1 - sample.q2:g} V")
         found.append(sample)
 
     if len(found) != samples:
-        raise Unusable(f"{path} holds {len(found)} samples, {samples} were asked for")
+        raise Uncheckable(f"{path} holds {len(found)} samples, {samples} were asked for")
     return found
 
 
 def spread(values):
     """Mean and sample standard deviation (n - 1)."""
     if len(values) < 2:
-        raise Unusable(f"a spread needs two or more values, got {len(values)}")
+        raise Uncheckable(f"a spread needs two or more values, got {len(values)}")
     return statistics.fmean(values), statistics.stdev(values)
 
 
@@ -281,16 +266,16 @@ def check(arguments):
 
     # refuse unusable settings
     if samples != SAMPLES:
-        raise Unusable(f"the check runs {SAMPLES} samples, not {samples}")
+        raise Uncheckable(f"the check runs {SAMPLES} samples, not {samples}")
     if m < 1 or n < 1:
-        raise Unusable(f"M and N must be 1 or more, got M {m} and N {n}")
+        raise Uncheckable(f"M and N must be 1 or more, got M {m} and N {n}")
 
     # read the array
     array = read_netlist(netlist, cell)
     print(f"  ports {' '.join(array.ports)}; units q1 {array.units['q1']}, q2 {array.units['q2']}, "
           f"dummies {array.units['dummy']}")
     if array.units["q1"] != m or array.units["q2"] != n * m:
-        raise Unusable(f"{cell} has {array.units['q1']} units on q1 and {array.units['q2']} on q2, "
+        raise Uncheckable(f"{cell} has {array.units['q1']} units on q1 and {array.units['q2']} on q2, "
                        f"expected {m} and {n * m} for M {m}, N {n}")
 
     # run every sample in one ngspice
@@ -307,7 +292,7 @@ def check(arguments):
               f"v(q1) - v(q2) {sample.difference * 1e3:+.4f} mV")
         for node, value in (("q1", sample.q1), ("q2", sample.q2)):
             if not low <= value <= high:
-                raise Unusable(f"sample {sample.number}: v({node}) = {value:g} V lies outside "
+                raise Uncheckable(f"sample {sample.number}: v({node}) = {value:g} V lies outside "
                                f"{low:g} to {high:g} V, so ngspice found no diode operating point")
 
     # compare with the hand value
@@ -333,7 +318,7 @@ def run(arguments):
     name = arguments.cell
     try:
         problems, facts = check(arguments)
-    except Unusable as error:
+    except Uncheckable as error:
         print(f"montecarlo {name}: FAIL {error}")
         return UNUSABLE
     except Exception as error:

@@ -47,12 +47,12 @@ def test_good_result_file_reads_forty_samples():
 ])
 def test_result_file_that_cannot_be_read_fails(case, reason):
     path = MONTECARLO / f"{case}.txt"
-    with pytest.raises(montecarlo.Unusable, match=reason):
+    with pytest.raises(montecarlo.Uncheckable, match=reason):
         montecarlo.read_results(path, 40)
 
 
 def test_result_file_with_fewer_samples_than_asked_fails():
-    with pytest.raises(montecarlo.Unusable, match="holds 40 samples, 41 were asked for"):
+    with pytest.raises(montecarlo.Uncheckable, match="holds 40 samples, 41 were asked for"):
         montecarlo.read_results(MONTECARLO / "good.txt", 41)
 
 
@@ -66,7 +66,7 @@ def test_spread_of_hand_made_values():
 
 
 def test_spread_of_one_value_is_refused():
-    with pytest.raises(montecarlo.Unusable):
+    with pytest.raises(montecarlo.Uncheckable):
         montecarlo.spread([0.001])
 
 
