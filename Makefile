@@ -90,7 +90,7 @@ montecarlo: build/gds/npn_m1.gds build/gds/npn_m12.gds $(VENV)/done
 
 # kit-PCell 1:8 array against the tiled npn_m1
 npn-area: build/gds/npn_m1.gds $(VENV)/done
-	$(TIMED) npn-area $(PYTHON) checks/npn_area.py
+	$(TIMED) npn-area $(PYTHON) studies/npn_area.py
 
 signoff: structures
 	@echo "open rows in signoff/pending:"

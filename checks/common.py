@@ -1,6 +1,5 @@
 # Shared readers for the own checks
 
-import os
 import pathlib
 import re
 import sys
@@ -219,60 +218,42 @@ def read_mag_uses(path):
     return uses, unit
 
 
-GDS_HEADER = b"\x00\x06\x00\x02"
+# GDS
+
+def read_layout(path):
+    """Layout of a GDS file and its top cell, or Uncheckable."""
+    # Import klayout here, so that the text checks run without it.
+    from ferntile.layout import LayoutError, read_gds
+
+    try:
+        return read_gds(path)
+    except LayoutError as error:
+        raise Uncheckable(str(error)) from None
 
 
 class FlatCell:
     """One cell of a GDS file, read whole, with its layers merged on demand."""
 
     def __init__(self, path, cell_name):
-        # Import klayout here, so that the text checks run without it.
-        import klayout.db as db
+        from ferntile import layout as gds
 
-        self.db = db
-        path = str(path)
-        if not os.path.isfile(path):
-            raise Uncheckable(f"no GDS file {path}")
-        try:
-            with open(path, "rb") as stream:
-                header = stream.read(4)
-        except OSError as error:
-            raise Uncheckable(f"cannot read {path}: {error.strerror}")
-        if header != GDS_HEADER:
-            raise Uncheckable(f"{path} is not a GDSII stream")
-
-        self.layout = db.Layout()
-        try:
-            self.layout.read(path)
-        except RuntimeError as error:
-            raise Uncheckable(f"cannot read {path}: {str(error).splitlines()[0]}")
-
+        self.gds = gds
+        self.layout, top = read_layout(path)
         self.cell = self.layout.cell(cell_name)
         if self.cell is None:
-            names = ", ".join(sorted(cell.name for cell in self.layout.top_cells())) or "none"
-            raise Uncheckable(f"no cell {cell_name} in {path} (top cells: {names})")
+            raise Uncheckable(f"no cell {cell_name} in {path} (top cells: {top.name})")
         if self.cell.bbox().empty():
             raise Uncheckable(f"cell {cell_name} in {path} has no shapes")
         self.dbu = self.layout.dbu
 
-    def index(self, layer):
-        return self.layout.find_layer(layer[0], layer[1])
+    def region(self, name):
+        return self.gds.region(self.layout, self.cell, name)
 
-    def region(self, layer):
-        index = self.index(layer)
-        if index is None:
-            return self.db.Region()
-        return self.db.Region(self.cell.begin_shapes_rec(index)).merged()
-
-    def texts(self, layer):
-        index = self.index(layer)
-        if index is None:
-            return self.db.Texts()
-        return self.db.Texts(self.cell.begin_shapes_rec(index))
+    def texts(self, name):
+        return self.gds.texts(self.layout, self.cell, name)
 
     def um(self, value):
         return value * self.dbu
 
     def dbu_of(self, value):
         return round(value / self.dbu)
-

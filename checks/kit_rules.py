@@ -5,27 +5,14 @@ import argparse
 import heapq
 import itertools
 import math
+import pathlib
+import sys
 from dataclasses import dataclass
 
 import klayout.db as db
 
-from common import FlatCell, Uncheckable, main
-
-ACTIV = (1, 0)
-CONT = (6, 0)
-NSD_BLOCK = (7, 21)
-PSD = (14, 0)
-IND = (27, 0)
-NWELL = (31, 0)
-PWELL_BLOCK = (46, 21)
-DIGISUB = (60, 0)
-
-METAL1 = (8, 0)
-METAL2 = (10, 0)
-METAL3 = (30, 0)
-METAL4 = (50, 0)
-METAL5 = (67, 0)
-TOPMETAL2 = (134, 0)
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from common import FlatCell, Uncheckable, main  # noqa: E402
 
 
 # kit value LU_b from sg13g2_tech_default.json
@@ -35,7 +22,7 @@ LU_B_DISTANCE = 20.0
 @dataclass
 class WideRule:
     name: str
-    layer: tuple
+    layer: str
     space: float
     width: float
     run: float
@@ -46,15 +33,14 @@ class WideRule:
 
 
 # kit values from sg13g2_tech_default.json: M1_e, M1_f, Mn_e, Mn_f, TM2_bR
-WIDE_RULES = [WideRule("M1.e", METAL1, 0.22, 0.3, 1.0),
-              WideRule("M1.f", METAL1, 0.6, 10.0, 10.0)]
-for number, layer in ((2, METAL2), (3, METAL3), (4, METAL4), (5, METAL5)):
-    WIDE_RULES.append(WideRule(f"M{number}.e", layer, 0.24, 0.39, 1.0))
-    WIDE_RULES.append(WideRule(f"M{number}.f", layer, 0.6, 10.0, 10.0))
-WIDE_RULES.append(WideRule("TM2.bR", TOPMETAL2, 5.0, 5.0, 50.0))
+WIDE_RULES = [WideRule("M1.e", "Metal1", 0.22, 0.3, 1.0),
+              WideRule("M1.f", "Metal1", 0.6, 10.0, 10.0)]
+for number in range(2, 6):
+    WIDE_RULES.append(WideRule(f"M{number}.e", f"Metal{number}", 0.24, 0.39, 1.0))
+    WIDE_RULES.append(WideRule(f"M{number}.f", f"Metal{number}", 0.6, 10.0, 10.0))
+WIDE_RULES.append(WideRule("TM2.bR", "TopMetal2", 5.0, 5.0, 50.0))
 
-WIDE_LAYERS = [("Metal1", METAL1), ("Metal2", METAL2), ("Metal3", METAL3), ("Metal4", METAL4),
-               ("Metal5", METAL5), ("TopMetal2", TOPMETAL2)]
+WIDE_LAYERS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal2"]
 
 # Stop refining the LU.b search once the farthest point is known to
 # within a tenth of a database unit, well below the printed 1 nm.
@@ -79,21 +65,21 @@ class RuleCell(FlatCell):
 
 def lu_b_layers(flat):
     """N+ outside NWell and the contacted substrate ties, as the kit's deck forms them."""
-    activ = flat.region(ACTIV)
-    psd = flat.region(PSD)
-    nwell = flat.region(NWELL)
+    activ = flat.region("Activ")
+    psd = flat.region("pSD")
+    nwell = flat.region("NWell")
 
     # form pwell as ihp-sg13g2.drc does
     chip = db.Region(flat.cell.bbox())
-    digisub = flat.region(DIGISUB)
+    digisub = flat.region("DigiSub")
     digisub_gap = digisub - digisub.sized(-1)
-    pwell = chip - flat.region(PWELL_BLOCK) - nwell - digisub_gap
+    pwell = chip - flat.region("PWell.block") - nwell - digisub_gap
 
     # form nact_fet and ptap, then keep the ties with a contact
-    nactiv = activ - (psd + flat.region(NSD_BLOCK))
+    nactiv = activ - (psd + flat.region("nSD.block"))
     nplus = (nactiv & pwell).merged()
     ptap = (activ & psd & pwell).merged()
-    ties = ptap.interacting(flat.region(CONT) & ptap)
+    ties = ptap.interacting(flat.region("Cont") & ptap)
     return nplus, ptap, ties
 
 
@@ -314,13 +300,13 @@ def measure_wide_rule(flat, metal, wide_source, rule):
 
 def check_wide_metal(flat, problems, facts):
     worst_by_layer = {}
-    for layer_name, layer in WIDE_LAYERS:
-        metal = flat.region(layer)
+    for layer_name in WIDE_LAYERS:
+        metal = flat.region(layer_name)
         if metal.is_empty():
             say(f"{layer_name}: no shapes")
             continue
-        wide_source = metal - flat.region(IND) if layer == TOPMETAL2 else metal
-        for rule in (rule for rule in WIDE_RULES if rule.layer == layer):
+        wide_source = metal - flat.region("IND") if layer_name == "TopMetal2" else metal
+        for rule in (rule for rule in WIDE_RULES if rule.layer == layer_name):
             found, missing = measure_wide_rule(flat, metal, wide_source, rule)
             if found is None:
                 say(f"{layer_name} {rule.name} ({rule.text()}): {missing}")

@@ -4,10 +4,12 @@
 import argparse
 import pathlib
 import re
+import sys
 from decimal import Decimal
 from fractions import Fraction
 
-from common import Uncheckable, group_rows, main, read_mag_uses, um
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from common import Uncheckable, group_rows, main, read_layout, read_mag_uses, um  # noqa: E402
 
 LEAF = re.compile(r"^(hv[np]mos)_w(\d+(?:\.\d+)?)_l(\d+(?:\.\d+)?)(_dummy)?$")
 NPN_LEAF = re.compile(r"^(npn13g2_nx\d+)(_dummy)?$")
@@ -15,13 +17,6 @@ RES_LEAF = re.compile(r"^(rppd|rhigh)_w(\d+(?:\.\d+)?)_l(\d+(?:\.\d+)?)(_dummy)?
 CAP_LEAF = re.compile(r"^(cmim)_w(\d+(?:\.\d+)?)_l(\d+(?:\.\d+)?)(_dummy)?$")
 TOLERANCE = Fraction(1, 1000)
 EDGE = Fraction(38, 100)
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-PSD = (14, 0)
-TRANS = (26, 0)
-MIM = (36, 0)
-METAL5 = (67, 0)
-POLYRES = (128, 0)
 
 # strips keep 1.0 um between bodies, plates 1.8 um between MIM edges
 STRIP_SPACE = Fraction(1)
@@ -151,30 +146,17 @@ def check_placement(rows):
 
 
 def read_gds(path):
-    """Top cell of a GDS file, a reader of its layers and its unit in um."""
+    """Top cell of a GDS file, a reader of its merged layers and its unit in um."""
     # Import klayout here, so that a missing module still ends in a result line.
-    import klayout.db as db
+    from ferntile.layout import region
 
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise Uncheckable(f"no GDS {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise Uncheckable(f"cannot read GDS {path}: {error}")
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise Uncheckable(f"GDS {path} has {len(tops)} top cells, not one")
-    top = tops[0]
+    layout, top = read_layout(path)
+    return top, lambda name: region(layout, top, name), Fraction(repr(layout.dbu))
 
-    def region(layer):
-        index = layout.find_layer(*layer)
-        if index is None:
-            return db.Region()
-        return db.Region(top.begin_shapes_rec(index))
 
-    return top, region, Fraction(repr(layout.dbu))
+def boxes_um(polygons, dbu):
+    return [tuple(value * dbu for value in (box.left, box.bottom, box.right, box.top))
+            for box in (polygon.bbox() for polygon in polygons)]
 
 
 def read_strips(path):
@@ -182,11 +164,8 @@ def read_strips(path):
     top, region, dbu = read_gds(path)
 
     # take the diffusion under gates
-    strips = region(ACTIV).merged().interacting(region(GATPOLY))
-    boxes = []
-    for polygon in strips.each():
-        box = polygon.bbox()
-        boxes.append(tuple(value * dbu for value in (box.left, box.bottom, box.right, box.top)))
+    strips = region("Activ").interacting(region("GatPoly"))
+    boxes = boxes_um(strips.each(), dbu)
     print(f"  {path}: top cell {top.name}, {plural(len(boxes), 'diffusion strip')} under GatPoly")
     return sorted(boxes, key=lambda box: (box[1], box[0]))
 
@@ -228,24 +207,19 @@ def read_ring(path):
     top, region, dbu = read_gds(path)
 
     # take Activ under pSD and clear of TRANS
-    ring = ((region(ACTIV) & region(PSD)) - region(TRANS)).merged()
-    polygons = []
-    for polygon in ring.each():
-        box = polygon.bbox()
-        polygons.append((tuple(value * dbu for value in (box.left, box.bottom, box.right, box.top)), polygon.holes()))
+    ring = list(((region("Activ") & region("pSD")) - region("TRANS")).merged().each())
+    polygons = list(zip(boxes_um(ring, dbu), (polygon.holes() for polygon in ring)))
     print(f"  {path}: top cell {top.name}, {plural(len(polygons), 'polygon')} of p+ ring diffusion")
     return polygons
 
 
 def read_bodies(path):
     """Resistor bodies, PolyRes polygons as boxes in um."""
+    from ferntile.layout import layer_text
+
     top, region, dbu = read_gds(path)
-    bodies = region(POLYRES).merged()
-    boxes = []
-    for polygon in bodies.each():
-        box = polygon.bbox()
-        boxes.append(tuple(value * dbu for value in (box.left, box.bottom, box.right, box.top)))
-    print(f"  {path}: top cell {top.name}, {plural(len(boxes), 'strip body', 'strip bodies')} on PolyRes 128/0")
+    boxes = boxes_um(region("PolyRes").each(), dbu)
+    print(f"  {path}: top cell {top.name}, {plural(len(boxes), 'strip body', 'strip bodies')} on {layer_text('PolyRes')}")
     return sorted(boxes, key=lambda box: (box[1], box[0]))
 
 
@@ -303,8 +277,8 @@ def read_plates(path):
     import klayout.db as db
 
     top, region, dbu = read_gds(path)
-    plates = list(region(MIM).merged().each())
-    sheets = list(region(METAL5).merged().interacting(region(MIM)).each())
+    plates = list(region("MIM").each())
+    sheets = list(region("Metal5").interacting(region("MIM")).each())
     print(f"  {path}: top cell {top.name}, {plural(len(plates), 'MIM plate')}, "
           f"{plural(len(sheets), 'Metal5 polygon')} under them")
 
@@ -313,12 +287,7 @@ def read_plates(path):
     for plate in plates:
         held = [index for index, sheet in enumerate(sheets) if not db.Region(plate).inside(db.Region(sheet)).is_empty()]
         holders.append(held[0] if held else None)
-
-    def boxes(polygons):
-        return [tuple(value * dbu for value in (box.left, box.bottom, box.right, box.top))
-                for box in (polygon.bbox() for polygon in polygons)]
-
-    return boxes(plates), boxes(sheets), holders
+    return boxes_um(plates, dbu), boxes_um(sheets, dbu), holders
 
 
 def check_sheet(rows, plates, sheets, holders):

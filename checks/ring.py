@@ -2,36 +2,22 @@
 # Guard ring check
 
 import argparse
+import pathlib
+import sys
 
 import klayout.db as db
 
-from common import FlatCell, Uncheckable, main
-
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-NSD = (7, 0)
-METAL1 = (8, 0)
-METAL1_LABEL = (8, 25)
-PSD = (14, 0)
-TRANS = (26, 0)
-NWELL = (31, 0)
-MIM = (36, 0)
-POLYRES = (128, 0)
-
-LAYER_NAMES = {
-    ACTIV: "Activ", GATPOLY: "GatPoly", CONT: "Cont", NSD: "nSD",
-    METAL1: "Metal1", METAL1_LABEL: "Metal1 label", PSD: "pSD", TRANS: "TRANS", NWELL: "NWell",
-    MIM: "MIM", POLYRES: "PolyRes",
-}
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from common import FlatCell, Uncheckable, main  # noqa: E402
+from ferntile.layout import layer_text  # noqa: E402
 
 # device marker of each kind, and what it marks
 MARKERS = {
-    "pmos": (GATPOLY, "devices, GatPoly over Activ"),
-    "nmos": (GATPOLY, "devices, GatPoly over Activ"),
-    "npn": (TRANS, "npn13G2 devices, TRANS markers"),
-    "res": (POLYRES, "resistor bodies, PolyRes"),
-    "cap": (MIM, "MIM plates"),
+    "pmos": ("GatPoly", "devices, GatPoly over Activ"),
+    "nmos": ("GatPoly", "devices, GatPoly over Activ"),
+    "npn": ("TRANS", "npn13G2 devices, TRANS markers"),
+    "res": ("PolyRes", "resistor bodies, PolyRes"),
+    "cap": ("MIM", "MIM plates"),
 }
 PASSIVE = ("res", "cap")
 
@@ -42,10 +28,6 @@ ALLOWED_GAP = 0.43
 
 def say(message):
     print(f"ring: {message}")
-
-
-def layer_text(layer):
-    return f"{LAYER_NAMES[layer]} {layer[0]}/{layer[1]}"
 
 
 class RingCell(FlatCell):
@@ -199,19 +181,15 @@ def find_mesh(flat, activ, devices):
     return [], mesh
 
 
-def check(path, cell_name, net, kind):
-    say(f"reading {path}, cell {cell_name}")
-    flat = RingCell(path, cell_name)
-    shape = "mesh" if kind == "npn" else "loop"
-
-    # gather the layers
+def gather_devices(flat, cell_name, kind):
+    """Ring diffusion, devices, contacts and Metal1 of the cell."""
     marker, marks = MARKERS[kind]
-    activ = flat.region(ACTIV)
+    activ = flat.region("Activ")
     markers = flat.region(marker)
-    contacts = flat.region(CONT)
-    metal1 = flat.region(METAL1)
+    contacts = flat.region("Cont")
+    metal1 = flat.region("Metal1")
     missing = [layer_text(layer) for layer, region in
-               ((ACTIV, activ), (marker, markers), (CONT, contacts), (METAL1, metal1)) if region.is_empty()]
+               (("Activ", activ), (marker, markers), ("Cont", contacts), ("Metal1", metal1)) if region.is_empty()]
     if missing:
         raise Uncheckable(f"cell {cell_name} has no shapes on {', '.join(missing)}")
     if kind in ("pmos", "nmos"):
@@ -221,49 +199,45 @@ def check(path, cell_name, net, kind):
     else:
         devices = markers
     say(f"{devices.count()} {marks}")
+    return activ, devices, contacts, metal1
 
-    # find the diffusion loop or mesh
-    failures, ring = (find_mesh if kind == "npn" else find_loop)(flat, activ, devices)
-    if failures:
-        return failures, ""
-    loop = db.Region(ring)
-    facts = [net]
 
-    # check implant and well
-    psd = flat.region(PSD)
-    nwell = flat.region(NWELL)
-    if kind == "pmos":
-        under_psd = loop & psd
-        if not under_psd.is_empty():
-            failures.append(f"ring diffusion is not n+, pSD over it near {flat.where(under_psd)}")
-        out_of_well = loop - nwell
-        if not out_of_well.is_empty():
-            failures.append(f"ring diffusion leaves NWell near {flat.where(out_of_well)}")
-        nsd = flat.region(NSD)
-        implant = "n+ under nSD" if (loop - nsd).is_empty() else "n+ clear of pSD"
-        facts.append(f"{implant}, in NWell")
+def check_pmos_implant(flat, loop, failures, facts):
+    under_psd = loop & flat.region("pSD")
+    if not under_psd.is_empty():
+        failures.append(f"ring diffusion is not n+, pSD over it near {flat.where(under_psd)}")
+    out_of_well = loop - flat.region("NWell")
+    if not out_of_well.is_empty():
+        failures.append(f"ring diffusion leaves NWell near {flat.where(out_of_well)}")
+    implant = "n+ under nSD" if (loop - flat.region("nSD")).is_empty() else "n+ clear of pSD"
+    facts.append(f"{implant}, in NWell")
+
+
+def check_substrate_implant(flat, kind, loop, failures, facts):
+    bare = loop - flat.region("pSD")
+    if not bare.is_empty():
+        failures.append(f"ring diffusion is not p+, no pSD over it near {flat.where(bare)}")
+    nwell = flat.region("NWell")
+    if kind != "npn":
+        in_well = loop & nwell
+        if not in_well.is_empty():
+            failures.append(f"ring diffusion lies in NWell near {flat.where(in_well)}")
     else:
-        bare = loop - psd
-        if not bare.is_empty():
-            failures.append(f"ring diffusion is not p+, no pSD over it near {flat.where(bare)}")
-        if kind != "npn":
-            in_well = loop & nwell
-            if not in_well.is_empty():
-                failures.append(f"ring diffusion lies in NWell near {flat.where(in_well)}")
-        else:
-            touching = nwell.interacting(loop)
-            if not touching.is_empty():
-                failures.append(f"NWell touches the ring diffusion near {flat.where(touching)}")
-        # The mended rhigh GDS carries nSD over its strips, so a passive
-        # ring must also stay clear of nSD.
-        if kind in PASSIVE:
-            under_nsd = loop & flat.region(NSD)
-            if not under_nsd.is_empty():
-                failures.append(f"ring diffusion is not p+, nSD over it near {flat.where(under_nsd)}")
-        facts.append("p+ clear of nSD, outside NWell" if kind in PASSIVE else "p+ outside NWell")
-    say(f"implant and well for {kind}: {'ok' if not failures else failures[-1]}")
+        touching = nwell.interacting(loop)
+        if not touching.is_empty():
+            failures.append(f"NWell touches the ring diffusion near {flat.where(touching)}")
 
-    # find the metal loop over the centre line
+    # The mended rhigh GDS carries nSD over its strips, so a passive
+    # ring must also stay clear of nSD.
+    if kind in PASSIVE:
+        under_nsd = loop & flat.region("nSD")
+        if not under_nsd.is_empty():
+            failures.append(f"ring diffusion is not p+, nSD over it near {flat.where(under_nsd)}")
+    facts.append("p+ clear of nSD, outside NWell" if kind in PASSIVE else "p+ outside NWell")
+
+
+def find_metal_loop(flat, kind, shape, loop, metal1, devices, failures):
+    """Metal1 loop or mesh over the centre line of the ring diffusion, or None."""
     width = narrowest_width(loop)
     centre_line = loop.sized(-(width // 2 - 1)) if width > 2 else loop
     metal_loop = None
@@ -277,51 +251,80 @@ def check(path, cell_name, net, kind):
         else:
             failures.append(f"Metal1 open over the ring diffusion near {flat.where(open_line)}")
         say(failures[-1])
-    else:
-        # Dummy ties reach from the npn mesh over the device, so an npn
-        # device need only lie within the outer edge of the Metal1 mesh.
-        enclosure = hull(metal_loop) if kind == "npn" else interior(metal_loop)
-        outside = devices.not_inside(enclosure)
-        if not outside.is_empty():
-            failures.append(f"{outside.count()} devices outside the Metal1 {shape}, first near"
-                            f" {flat.where(outside)}")
-        say(f"Metal1 {shape} covers the centre line of the {flat.um(width):.3f} um diffusion")
+        return None
 
-    # check the contacts along the loop
-    metal_cover = db.Region(metal_loop) if metal_loop is not None else metal1
+    # Dummy ties reach from the npn mesh over the device, so an npn
+    # device need only lie within the outer edge of the Metal1 mesh.
+    enclosure = hull(metal_loop) if kind == "npn" else interior(metal_loop)
+    outside = devices.not_inside(enclosure)
+    if not outside.is_empty():
+        failures.append(f"{outside.count()} devices outside the Metal1 {shape}, first near"
+                        f" {flat.where(outside)}")
+    say(f"Metal1 {shape} covers the centre line of the {flat.um(width):.3f} um diffusion")
+    return metal_loop
+
+
+def check_contacts(flat, kind, loop, metal_cover, contacts, devices, failures, facts):
     ring_contacts = contacts.inside(loop).inside(metal_cover)
     if ring_contacts.is_empty():
         failures.append("no contacts on the ring")
+        return
+    contact_loop = (ContactMesh if kind == "npn" else ContactLoop)(ring_contacts, loop, devices)
+    gap, point = contact_loop.worst_gap()
+    allowed = round(ALLOWED_GAP / flat.dbu)
+    where = f" near {flat.at(point)}" if point is not None else ""
+    say(f"{ring_contacts.count()} contacts, worst gap {flat.um(gap):.3f} um{where}")
+    if not contact_loop.closes(allowed):
+        failures.append(f"contacts open, worst gap {flat.um(gap):.3f} um{where}"
+                        f" over the allowed {ALLOWED_GAP:.3f} um")
+    facts.append(f"{ring_contacts.count()} contacts")
+    facts.append(f"worst contact gap {flat.um(gap):.3f} um of {ALLOWED_GAP:.3f}")
+
+
+def check_label(flat, net, shape, metal_loop, failures):
+    labels = flat.texts("Metal1.text") + flat.texts("Metal1")
+    on_loop = labels.interacting(db.Region(metal_loop))
+    names = sorted({text.string for text in on_loop.each()})
+    if not names:
+        elsewhere = [text for text in labels.each() if text.string == net]
+        if elsewhere:
+            failures.append(f"label {net} at {flat.at(elsewhere[0].position())} is off the Metal1 {shape}")
+        else:
+            failures.append(f"no label on the Metal1 {shape}, expected {net}")
+    elif net not in names:
+        failures.append(f"Metal1 {shape} labelled {', '.join(names)}, expected {net}")
+    elif len(names) > 1:
+        others = ", ".join(name for name in names if name != net)
+        failures.append(f"Metal1 {shape} labelled {others} as well as {net}")
+    say(f"labels on the Metal1 {shape}: {', '.join(names) or 'none'}")
+
+
+def check(path, cell_name, net, kind):
+    say(f"reading {path}, cell {cell_name}")
+    flat = RingCell(path, cell_name)
+    shape = "mesh" if kind == "npn" else "loop"
+    activ, devices, contacts, metal1 = gather_devices(flat, cell_name, kind)
+
+    # find the diffusion loop or mesh
+    failures, ring = (find_mesh if kind == "npn" else find_loop)(flat, activ, devices)
+    if failures:
+        return failures, ""
+    loop = db.Region(ring)
+    facts = [net]
+
+    # check implant and well
+    if kind == "pmos":
+        check_pmos_implant(flat, loop, failures, facts)
     else:
-        contact_loop = (ContactMesh if kind == "npn" else ContactLoop)(ring_contacts, loop, devices)
-        gap, point = contact_loop.worst_gap()
-        allowed = round(ALLOWED_GAP / flat.dbu)
-        where = f" near {flat.at(point)}" if point is not None else ""
-        say(f"{ring_contacts.count()} contacts, worst gap {flat.um(gap):.3f} um{where}")
-        if not contact_loop.closes(allowed):
-            failures.append(f"contacts open, worst gap {flat.um(gap):.3f} um{where}"
-                            f" over the allowed {ALLOWED_GAP:.3f} um")
-        facts.append(f"{ring_contacts.count()} contacts")
-        facts.append(f"worst contact gap {flat.um(gap):.3f} um of {ALLOWED_GAP:.3f}")
+        check_substrate_implant(flat, kind, loop, failures, facts)
+    say(f"implant and well for {kind}: {'ok' if not failures else failures[-1]}")
 
-    # check the label on the metal loop
+    # check the metal, the contacts along the loop and the label
+    metal_loop = find_metal_loop(flat, kind, shape, loop, metal1, devices, failures)
+    metal_cover = db.Region(metal_loop) if metal_loop is not None else metal1
+    check_contacts(flat, kind, loop, metal_cover, contacts, devices, failures, facts)
     if metal_loop is not None:
-        labels = flat.texts(METAL1_LABEL) + flat.texts(METAL1)
-        on_loop = labels.interacting(db.Region(metal_loop))
-        names = sorted({text.string for text in on_loop.each()})
-        if not names:
-            elsewhere = [text for text in labels.each() if text.string == net]
-            if elsewhere:
-                failures.append(f"label {net} at {flat.at(elsewhere[0].position())} is off the Metal1 {shape}")
-            else:
-                failures.append(f"no label on the Metal1 {shape}, expected {net}")
-        elif net not in names:
-            failures.append(f"Metal1 {shape} labelled {', '.join(names)}, expected {net}")
-        elif len(names) > 1:
-            others = ", ".join(name for name in names if name != net)
-            failures.append(f"Metal1 {shape} labelled {others} as well as {net}")
-        say(f"labels on the Metal1 {shape}: {', '.join(names) or 'none'}")
-
+        check_label(flat, net, shape, metal_loop, failures)
     return failures, ", ".join(facts)
 
 

@@ -7,14 +7,15 @@ import sys
 
 import klayout.db as db
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from ferntile.layout import LayoutError, layer_text, read_gds  # noqa: E402
 
-def read_gds(path):
-    layout = db.Layout()
-    layout.read(str(path))
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise SystemExit(f"compare: {path} has {len(tops)} top cells, not one")
-    return layout, tops[0]
+
+def read_layout(path):
+    try:
+        return read_gds(path)
+    except LayoutError as error:
+        raise SystemExit(f"compare: {error}") from None
 
 
 def shapes_by_layer(layout, top):
@@ -33,8 +34,8 @@ def shapes_by_layer(layout, top):
 
 def compare_gds(before, after):
     """Differences between two GDS files, one line each."""
-    layout_before, top_before = read_gds(before)
-    layout_after, top_after = read_gds(after)
+    layout_before, top_before = read_layout(before)
+    layout_after, top_after = read_layout(after)
     lines = []
     if top_before.name != top_after.name:
         lines.append(f"top cell {top_before.name} against {top_after.name}")
@@ -47,9 +48,9 @@ def compare_gds(before, after):
         region_new, texts_new = new.get(layer, (db.Region(), []))
         xor = region_old ^ region_new
         if not xor.is_empty():
-            lines.append(f"layer {layer[0]}/{layer[1]}: XOR of {xor.count()} polygons, area {xor.area()} nm2")
+            lines.append(f"layer {layer_text(layer)}: XOR of {xor.count()} polygons, area {xor.area()} nm2")
         if texts_old != texts_new:
-            lines.append(f"layer {layer[0]}/{layer[1]}: labels differ")
+            lines.append(f"layer {layer_text(layer)}: labels differ")
     return lines
 
 
@@ -57,7 +58,9 @@ def compare_structure(name, before, after):
     lines = []
     for kind, suffix in (("spice", ".spice"), ("reports", ".centroid")):
         old, new = before / kind / f"{name}{suffix}", after / kind / f"{name}{suffix}"
-        if not new.is_file():
+        if not old.is_file():
+            lines.append(f"{kind}: {old} is missing")
+        elif not new.is_file():
             lines.append(f"{kind}: {new} is missing")
         elif old.read_bytes() != new.read_bytes():
             lines.append(f"{kind}: {old.name} differs")

@@ -6,6 +6,7 @@ import sys
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 CASES = ROOT / "tests" / "cases"
 STRUCTURES = sorted(path.stem for path in (ROOT / "structures").glob("*.tcl"))
 

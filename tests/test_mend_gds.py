@@ -11,17 +11,12 @@ import klayout.db as db
 import pytest
 
 from conftest import CASES, ROOT
+from ferntile.layout import LAYERS, read_gds, region, write_gds
 
 MEND = ROOT / "tiler" / "mend_gds.py"
 GENERATOR = CASES / "mend" / "make_strips.tcl"
 RCFILE = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
-
-GATPOLY = (5, 0)
-NSD = (7, 0)
-PSD = (14, 0)
-SALBLOCK = (28, 0)
-EXTBLOCK = (111, 0)
-POLYRES = (128, 0)
+COUNTED = ("PolyRes", "SalBlock", "pSD", "EXTBlock", "nSD")
 
 # strips of make_strips.tcl: unit w and l in um, three units on a 2 um pitch
 STRIPS = {"rppd": (1.0, 20.0), "rhigh": (1.0, 10.0)}
@@ -76,34 +71,28 @@ def run_mend(path):
 
 
 def read(path):
-    layout = db.Layout()
-    layout.read(str(path))
+    layout, _ = read_gds(path)
     return layout
 
 
-def count(layout, layer):
-    index = layout.find_layer(*layer)
+def count(layout, name):
+    index = layout.find_layer(*LAYERS[name])
     if index is None:
         return 0
     return sum(cell.shapes(index).size() for cell in layout.each_cell())
 
 
 def shapes_by_cell(layout, skip=()):
+    skipped = {LAYERS[name] for name in skip}
     listed = {}
     for cell in layout.each_cell():
         for index in layout.layer_indexes():
             info = layout.get_info(index)
             layer = (info.layer, info.datatype)
-            if layer in skip:
+            if layer in skipped:
                 continue
             listed[(cell.name, layer)] = sorted(str(shape) for shape in cell.shapes(index).each())
     return {key: value for key, value in listed.items() if value}
-
-
-def region(layout, cell, layer, flat=False):
-    index = layout.layer(*layer)
-    shapes = cell.begin_shapes_rec(index) if flat else cell.shapes(index)
-    return db.Region(shapes).merged()
 
 
 def database_units(layout, value):
@@ -112,9 +101,9 @@ def database_units(layout, value):
 
 def assert_kit_rules(layout, top):
     # EXTB.a, EXTB.b and the 0.18 um enclosure of Rppd.d and Rhi.e
-    extblock = region(layout, top, EXTBLOCK, flat=True)
-    poly = (region(layout, top, GATPOLY, flat=True) + region(layout, top, POLYRES, flat=True)).merged()
-    resistor_poly = poly.interacting(region(layout, top, POLYRES, flat=True))
+    extblock = region(layout, top, "EXTBlock")
+    poly = (region(layout, top, "GatPoly") + region(layout, top, "PolyRes")).merged()
+    resistor_poly = poly.interacting(region(layout, top, "PolyRes"))
     assert extblock.width_check(database_units(layout, EXTBLOCK_WIDTH)).is_empty()
     assert extblock.space_check(database_units(layout, EXTBLOCK_SPACE)).is_empty()
     assert (resistor_poly.sized(database_units(layout, POLY_MARGIN)) - extblock).is_empty()
@@ -123,9 +112,7 @@ def assert_kit_rules(layout, top):
 def rename_cell(path, old, new):
     layout = read(path)
     layout.cell(old).name = new
-    options = db.SaveLayoutOptions()
-    options.gds2_write_timestamps = False
-    layout.write(str(path), options)
+    write_gds(layout, path)
 
 
 def box(layout, left, bottom, right, top):
@@ -153,12 +140,12 @@ def test_strip_before_and_after(strips, tmp_path, kind):
 
     # count Magic's layers: the body on PolyRes under SalBlock and pSD, no EXTBlock or nSD
     before = read(path)
-    print(f"{kind} strip before:", {layer: count(before, layer) for layer in (POLYRES, SALBLOCK, PSD, EXTBLOCK, NSD)})
-    assert count(before, POLYRES) == 1
-    assert count(before, SALBLOCK) == 1
-    assert count(before, PSD) == 1
-    assert count(before, EXTBLOCK) == 0
-    assert count(before, NSD) == 0
+    print(f"{kind} strip before:", {name: count(before, name) for name in COUNTED})
+    assert count(before, "PolyRes") == 1
+    assert count(before, "SalBlock") == 1
+    assert count(before, "pSD") == 1
+    assert count(before, "EXTBlock") == 0
+    assert count(before, "nSD") == 0
 
     result, added = run_mend(path)
     assert result.returncode == 0, result.stderr
@@ -168,25 +155,25 @@ def test_strip_before_and_after(strips, tmp_path, kind):
 
     # check one shape per layer in the unit cell and none in the top cell
     after = read(path)
-    print(f"{kind} strip after:", {layer: count(after, layer) for layer in (POLYRES, SALBLOCK, PSD, EXTBLOCK, NSD)})
-    assert count(after, EXTBLOCK) == 1
-    assert count(after, NSD) == expected_nsd
+    print(f"{kind} strip after:", {name: count(after, name) for name in COUNTED})
+    assert count(after, "EXTBlock") == 1
+    assert count(after, "nSD") == expected_nsd
     unit = after.cell(unit_name)
     top = after.cell(f"{kind}_strip")
-    assert region(after, unit, EXTBLOCK).count() == 1
-    assert region(after, top, EXTBLOCK).is_empty()
+    assert region(after, unit, "EXTBlock", flat=False).count() == 1
+    assert region(after, top, "EXTBlock", flat=False).is_empty()
 
     # compare the extent with the kit's cell
-    assert (region(after, unit, EXTBLOCK) ^ kit_extblock(after, w, l)).is_empty()
+    assert (region(after, unit, "EXTBlock", flat=False) ^ kit_extblock(after, w, l)).is_empty()
     if kind == "rhigh":
-        assert (region(after, unit, NSD) ^ kit_nsd(after, w, l)).is_empty()
-        assert (region(after, unit, NSD) ^ region(after, unit, PSD)).is_empty()
+        assert (region(after, unit, "nSD", flat=False) ^ kit_nsd(after, w, l)).is_empty()
+        assert (region(after, unit, "nSD", flat=False) ^ region(after, unit, "pSD", flat=False)).is_empty()
     else:
-        assert region(after, unit, NSD).is_empty()
+        assert region(after, unit, "nSD", flat=False).is_empty()
 
     # check every unit of the flattened strip
-    assert region(after, top, POLYRES, flat=True).count() == UNITS
-    flat_extblock = region(after, top, EXTBLOCK, flat=True)
+    assert region(after, top, "PolyRes").count() == UNITS
+    flat_extblock = region(after, top, "EXTBlock")
     assert flat_extblock.count() == UNITS
     for index in range(UNITS):
         placed = kit_extblock(after, w, l).moved(database_units(after, index * PITCH), 0)
@@ -194,14 +181,14 @@ def test_strip_before_and_after(strips, tmp_path, kind):
 
     # check the kit's EXTBlock rules and that nothing else changed
     assert_kit_rules(after, top)
-    assert shapes_by_cell(after, skip=(EXTBLOCK, NSD)) == shapes_by_cell(before, skip=(EXTBLOCK, NSD))
+    assert shapes_by_cell(after, skip=("EXTBlock", "nSD")) == shapes_by_cell(before, skip=("EXTBlock", "nSD"))
 
 
 def test_close_bodies_share_one_extblock(strips, tmp_path):
     path = strip_copy(strips, tmp_path, "rppd", "pair")
     before = read(path)
-    assert count(before, POLYRES) == 2
-    assert count(before, EXTBLOCK) == 0
+    assert count(before, "PolyRes") == 2
+    assert count(before, "EXTBlock") == 0
 
     # join the two kit shapes over the 0.08 um gap they would leave
     result, added = run_mend(path)
@@ -211,10 +198,10 @@ def test_close_bodies_share_one_extblock(strips, tmp_path):
 
     after = read(path)
     top = after.cell("rppd_pair")
-    assert region(after, top, EXTBLOCK).is_empty()
-    assert region(after, top, EXTBLOCK, flat=True).count() == 1
+    assert region(after, top, "EXTBlock", flat=False).is_empty()
+    assert region(after, top, "EXTBlock").count() == 1
     assert_kit_rules(after, top)
-    assert shapes_by_cell(after, skip=(EXTBLOCK,)) == shapes_by_cell(before, skip=(EXTBLOCK,))
+    assert shapes_by_cell(after, skip=("EXTBlock",)) == shapes_by_cell(before, skip=("EXTBlock",))
 
     second, added = run_mend(path)
     assert second.returncode == 0, second.stderr
@@ -239,7 +226,7 @@ def test_no_resistor_left_unchanged(strips, tmp_path):
     path = strip_copy(strips, tmp_path, "poly")
     original = path.read_bytes()
     before = read(path)
-    assert count(before, GATPOLY) > 0 and count(before, POLYRES) == 0
+    assert count(before, "GatPoly") > 0 and count(before, "PolyRes") == 0
 
     result, added = run_mend(path)
     assert result.returncode == 0, result.stderr
@@ -290,7 +277,7 @@ def test_garbled_gds_fails(tmp_path):
     original = path.read_bytes()
     result, _ = run_mend(path)
     assert result.returncode != 0
-    assert "is not a GDS file" in result.stderr
+    assert "is not a GDSII stream" in result.stderr
     assert path.read_bytes() == original
 
 

@@ -8,8 +8,9 @@ import klayout.db as db
 import pytest
 
 from conftest import CASES, ROOT
+from ferntile.layout import layer_index, read_gds, write_gds
 
-CHECK = ROOT / "checks" / "npn_area.py"
+CHECK = ROOT / "studies" / "npn_area.py"
 AREA_CASES = CASES / "npn_area"
 
 # drawn npn13G2 PCell: Activ ring outside, ring width, pSD beyond the ring
@@ -29,10 +30,8 @@ RATIO = re.compile(r"ratio ([0-9.]+)\)$")
 def write_cell(path, name, box):
     layout = db.Layout()
     cell = layout.create_cell(name)
-    cell.shapes(layout.layer(1, 0)).insert(box)
-    options = db.SaveLayoutOptions()
-    options.gds2_write_timestamps = False
-    layout.write(str(path), options)
+    cell.shapes(layer_index(layout, "Activ")).insert(box)
+    write_gds(layout, path)
 
 
 @pytest.fixture(scope="module", autouse=True)
@@ -104,10 +103,8 @@ def test_written_array_holds_nine_units_on_the_pitch(tmp_path):
     pitch_x, pitch_y = find(PITCH, lines)
 
     print(f"reading {out}")
-    layout = db.Layout()
-    layout.read(str(out))
-    top = layout.cell("npn_pcell_m1")
-    assert top is not None
+    layout, top = read_gds(out)
+    assert top.name == "npn_pcell_m1"
     origins = sorted((round(instance.dcplx_trans.disp.x, 3), round(instance.dcplx_trans.disp.y, 3))
                      for instance in top.each_inst())
     assert [layout.cell(instance.cell_index).name for instance in top.each_inst()] == ["npn13G2"] * 9

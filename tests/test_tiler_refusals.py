@@ -223,7 +223,7 @@ def test_accepted_dict_builds_and_passes_every_check(case, build):
 @pytest.fixture
 def tree(tmp_path):
     copy = tmp_path / "tree"
-    for folder in ("tiler", "leaf", "scripts"):
+    for folder in ("tiler", "leaf", "scripts", "ferntile"):
         shutil.copytree(ROOT / folder, copy / folder)
     (copy / "structures").mkdir()
     shutil.copy(ROOT / "structures" / "pmos_mirror.tcl", copy / "structures")

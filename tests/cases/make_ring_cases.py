@@ -2,8 +2,12 @@
 
 import functools
 import pathlib
+import sys
 
 import klayout.db as db
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
+from ferntile.layout import layer_index, write_gds  # noqa: E402
 
 OUTPUT = pathlib.Path(__file__).resolve().parent / "ring"
 
@@ -15,25 +19,6 @@ TOP = 3060
 CONTACT = 160
 SPACE = 180
 PITCH = CONTACT + SPACE
-
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-NSD = (7, 0)
-METAL1 = (8, 0)
-METAL1_LABEL = (8, 25)
-METAL2 = (10, 0)
-PSD = (14, 0)
-TRANS = (26, 0)
-SALBLOCK = (28, 0)
-NWELL = (31, 0)
-EMITTER = (33, 0)
-MIM = (36, 0)
-METAL5 = (67, 0)
-EXTBLOCK = (111, 0)
-TOPMETAL1 = (126, 0)
-POLYRES = (128, 0)
-VMIM = (129, 0)
 
 # resistor strips as Magic writes rppd_w1_l20, shortened to 2 um to fit the
 # ring: a PolyRes body under SalBlock and pSD, GatPoly heads at both ends
@@ -102,51 +87,51 @@ def ring_contacts(bottom_gaps=(), top_gaps=()):
 
 def devices(layout, cell, offset=0):
     """Three gate fingers on one diffusion, with a contact and Metal1 on each end."""
-    shapes = lambda layer: cell.shapes(layout.layer(*layer))
-    shapes(ACTIV).insert(db.Box(offset, 0, offset + 6000, 2000))
+    shapes = lambda layer: cell.shapes(layer_index(layout, layer))
+    shapes("Activ").insert(db.Box(offset, 0, offset + 6000, 2000))
     for x in (1000, 2500, 4000):
-        shapes(GATPOLY).insert(db.Box(offset + x, -300, offset + x + 500, 2300))
+        shapes("GatPoly").insert(db.Box(offset + x, -300, offset + x + 500, 2300))
     for x in (400, 5440):
-        shapes(CONT).insert(db.Box(offset + x, 920, offset + x + CONTACT, 1080))
-        shapes(METAL1).insert(db.Box(offset + x - 50, 500, offset + x + 210, 1500))
+        shapes("Cont").insert(db.Box(offset + x, 920, offset + x + CONTACT, 1080))
+        shapes("Metal1").insert(db.Box(offset + x - 50, 500, offset + x + 210, 1500))
 
 
 def strips(layout, cell, offset=0, count=STRIPS):
     """Resistor strips on their pitch, a contact and Metal1 on each head."""
-    shapes = lambda layer: cell.shapes(layout.layer(*layer))
+    shapes = lambda layer: cell.shapes(layer_index(layout, layer))
     half = STRIP_WIDTH // 2
     for index in range(count):
         x = offset + index * STRIP_PITCH
-        shapes(POLYRES).insert(db.Box(x - half, 0, x + half, STRIP_LENGTH))
-        shapes(SALBLOCK).insert(db.Box(x - half - 200, 0, x + half + 200, STRIP_LENGTH))
-        shapes(PSD).insert(db.Box(x - half - 180, -610, x + half + 180, STRIP_LENGTH + 610))
+        shapes("PolyRes").insert(db.Box(x - half, 0, x + half, STRIP_LENGTH))
+        shapes("SalBlock").insert(db.Box(x - half - 200, 0, x + half + 200, STRIP_LENGTH))
+        shapes("pSD").insert(db.Box(x - half - 180, -610, x + half + 180, STRIP_LENGTH + 610))
         for bottom in (-430, STRIP_LENGTH):
-            shapes(GATPOLY).insert(db.Box(x - half, bottom, x + half, bottom + 430))
+            shapes("GatPoly").insert(db.Box(x - half, bottom, x + half, bottom + 430))
         for bottom in (-360, STRIP_LENGTH + 200):
-            shapes(CONT).insert(db.Box(x - 80, bottom, x + 80, bottom + CONTACT))
-            shapes(METAL1).insert(db.Box(x - half + 20, bottom - 70, x + half - 20, bottom + 230))
+            shapes("Cont").insert(db.Box(x - 80, bottom, x + 80, bottom + CONTACT))
+            shapes("Metal1").insert(db.Box(x - half + 20, bottom - 70, x + half - 20, bottom + 230))
 
 
 def mended(layout, cell):
     """EXTBlock over the ladder and nSD over each strip, as the mended rhigh GDS has them."""
-    shapes = lambda layer: cell.shapes(layout.layer(*layer))
+    shapes = lambda layer: cell.shapes(layer_index(layout, layer))
     half = STRIP_WIDTH // 2
     for index in range(STRIPS):
         x = index * STRIP_PITCH
-        shapes(NSD).insert(db.Box(x - half - 180, -610, x + half + 180, STRIP_LENGTH + 610))
-    shapes(EXTBLOCK).insert(db.Box(-half - 180, -610, (STRIPS - 1) * STRIP_PITCH + half + 180, STRIP_LENGTH + 610))
+        shapes("nSD").insert(db.Box(x - half - 180, -610, x + half + 180, STRIP_LENGTH + 610))
+    shapes("EXTBlock").insert(db.Box(-half - 180, -610, (STRIPS - 1) * STRIP_PITCH + half + 180, STRIP_LENGTH + 610))
 
 
 def plates(layout, cell, offset=0, count=PLATES):
     """MIM plates on one Metal5 sheet, each with its top contact and TopMetal1."""
-    shapes = lambda layer: cell.shapes(layout.layer(*layer))
+    shapes = lambda layer: cell.shapes(layer_index(layout, layer))
     for index in range(count):
         x = offset + index * PLATE_PITCH
-        shapes(MIM).insert(db.Box(x, 0, x + PLATE_SIDE, PLATE_SIDE))
-        shapes(VMIM).insert(db.Box(x + 200, 200, x + PLATE_SIDE - 200, PLATE_SIDE - 200))
-        shapes(TOPMETAL1).insert(db.Box(x, 0, x + PLATE_SIDE, PLATE_SIDE))
-    shapes(METAL5).insert(db.Box(offset - 400, -400, offset + (count - 1) * PLATE_PITCH + PLATE_SIDE + 400,
-                                 PLATE_SIDE + 400))
+        shapes("MIM").insert(db.Box(x, 0, x + PLATE_SIDE, PLATE_SIDE))
+        shapes("Vmim").insert(db.Box(x + 200, 200, x + PLATE_SIDE - 200, PLATE_SIDE - 200))
+        shapes("TopMetal1").insert(db.Box(x, 0, x + PLATE_SIDE, PLATE_SIDE))
+    shapes("Metal5").insert(db.Box(offset - 400, -400, offset + (count - 1) * PLATE_PITCH + PLATE_SIDE + 400,
+                                   PLATE_SIDE + 400))
 
 
 def write_ring(name, kind="pmos", net=None, bottom_gaps=(), top_gaps=(), activ_cut=None,
@@ -154,7 +139,7 @@ def write_ring(name, kind="pmos", net=None, bottom_gaps=(), top_gaps=(), activ_c
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(name)
-    shapes = lambda layer: cell.shapes(layout.layer(*layer))
+    shapes = lambda layer: cell.shapes(layer_index(layout, layer))
 
     # draw the devices and their implant
     draw(layout, cell)
@@ -163,28 +148,28 @@ def write_ring(name, kind="pmos", net=None, bottom_gaps=(), top_gaps=(), activ_c
     if extra is not None:
         extra(layout, cell)
     if kind == "pmos":
-        shapes(PSD).insert(db.Box(-300, -300, 6300, 2300))
-        shapes(NWELL).insert(db.Box(LEFT - 870, BOTTOM - 870, RIGHT + 870, TOP + 870))
+        shapes("pSD").insert(db.Box(-300, -300, 6300, 2300))
+        shapes("NWell").insert(db.Box(LEFT - 870, BOTTOM - 870, RIGHT + 870, TOP + 870))
     else:
         for box in loop_boxes(280):
-            shapes(PSD).insert(box)
+            shapes("pSD").insert(box)
 
     # draw the ring
     activ = db.Region(loop_boxes(250))
     if activ_cut is not None:
         activ -= db.Region(activ_cut)
-    shapes(ACTIV).insert(activ)
+    shapes("Activ").insert(activ)
     metal = db.Region(loop_boxes(180))
     if metal_cut is not None:
         metal -= db.Region(metal_cut)
-    shapes(METAL1).insert(metal)
+    shapes("Metal1").insert(metal)
     for box in ring_contacts(bottom_gaps, top_gaps):
-        shapes(CONT).insert(box)
+        shapes("Cont").insert(box)
 
     # label the ring with its net
     if label:
         text = net or ("vdd" if kind == "pmos" else "vss")
-        shapes(METAL1_LABEL).insert(db.Text(text, db.Trans(db.Vector(LEFT, (BOTTOM + TOP) // 2))))
+        shapes("Metal1.text").insert(db.Text(text, db.Trans(db.Vector(LEFT, (BOTTOM + TOP) // 2))))
 
     save(layout, name)
 
@@ -208,20 +193,20 @@ def write_mesh(name, columns=2, rows=2, inner_cut=False, metal_cut=None, missing
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(name)
-    shapes = lambda layer: cell.shapes(layout.layer(*layer))
+    shapes = lambda layer: cell.shapes(layer_index(layout, layer))
     places = [(column * NPN_PITCH_X, row * NPN_PITCH_Y) for row in range(rows) for column in range(columns)]
 
     # draw the devices, tying the left column like dummies
     for x, y in places:
-        shapes(TRANS).insert(NPN_TRANS.moved(x, y))
-        shapes(EMITTER).insert(NPN_EMITTER.moved(x, y))
-        shapes(ACTIV).insert(NPN_INNER_ACTIV.moved(x, y))
+        shapes("TRANS").insert(NPN_TRANS.moved(x, y))
+        shapes("EmWind").insert(NPN_EMITTER.moved(x, y))
+        shapes("Activ").insert(NPN_INNER_ACTIV.moved(x, y))
         if x == 0:
-            shapes(METAL1).insert(NPN_TIE.moved(x, y))
+            shapes("Metal1").insert(NPN_TIE.moved(x, y))
     if outside_device:
         x, y = columns * NPN_PITCH_X + 2000, 0
-        shapes(TRANS).insert(NPN_TRANS.moved(x, y))
-        shapes(EMITTER).insert(NPN_EMITTER.moved(x, y))
+        shapes("TRANS").insert(NPN_TRANS.moved(x, y))
+        shapes("EmWind").insert(NPN_EMITTER.moved(x, y))
 
     # draw the shared rings with Metal1 over them, the side between the first two units cut if asked
     ring = db.Region()
@@ -233,11 +218,11 @@ def write_mesh(name, columns=2, rows=2, inner_cut=False, metal_cut=None, missing
         ring -= db.Region(db.Box(hole.right, hole.bottom, NPN_PITCH_X + hole.left, hole.top))
     if metal_cut is not None:
         metal -= db.Region(metal_cut)
-    shapes(ACTIV).insert(ring.merged())
-    shapes(METAL1).insert(metal.merged())
-    shapes(PSD).insert(ring.merged().sized(200))
+    shapes("Activ").insert(ring.merged())
+    shapes("Metal1").insert(metal.merged())
+    shapes("pSD").insert(ring.merged().sized(200))
     if nwell is not None:
-        shapes(NWELL).insert(nwell)
+        shapes("NWell").insert(nwell)
 
     # draw the ring contacts, a shared one once, less one if asked
     contacts = []
@@ -248,12 +233,12 @@ def write_mesh(name, columns=2, rows=2, inner_cut=False, metal_cut=None, missing
         assert len(kept) == len(contacts) - 1, "no single contact at the missing point"
         contacts = kept
     for box in contacts:
-        shapes(CONT).insert(box)
+        shapes("Cont").insert(box)
 
     # label the ring at the left edge
     if label:
         centre = db.Vector(NPN_RING.left + NPN_RING_WIDTH // 2, (NPN_RING.bottom + NPN_RING.top) // 2)
-        shapes(METAL1_LABEL).insert(db.Text("vss", db.Trans(centre)))
+        shapes("Metal1.text").insert(db.Text("vss", db.Trans(centre)))
 
     save(layout, name)
 
@@ -262,9 +247,9 @@ def write_without_ring_layers(name):
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(name)
-    cell.shapes(layout.layer(*NWELL)).insert(db.Box(-1000, -1000, 7000, 3000))
-    cell.shapes(layout.layer(*GATPOLY)).insert(db.Box(1000, -300, 1500, 2300))
-    cell.shapes(layout.layer(*METAL2)).insert(db.Box(0, 2500, 6000, 2800))
+    cell.shapes(layer_index(layout, "NWell")).insert(db.Box(-1000, -1000, 7000, 3000))
+    cell.shapes(layer_index(layout, "GatPoly")).insert(db.Box(1000, -300, 1500, 2300))
+    cell.shapes(layer_index(layout, "Metal2")).insert(db.Box(0, 2500, 6000, 2800))
     save(layout, name)
 
 
@@ -277,11 +262,8 @@ def write_garbled(name, source):
 
 
 def save(layout, name):
-    options = db.SaveLayoutOptions()
-    options.format = "GDS2"
-    options.gds2_write_timestamps = False
     path = OUTPUT / f"{name}.gds"
-    layout.write(str(path), options)
+    write_gds(layout, path)
     print(f"make_ring_cases: wrote {path}")
 
 
@@ -320,10 +302,10 @@ def main():
     write_ring("res_strip_outside", kind="res", draw=strips, outside_device=True, stray=one_strip)
     write_ring("cap_plate_outside", kind="cap", draw=plates, outside_device=True, stray=one_plate)
     write_ring("res_ring_nsd", kind="res", draw=strips,
-               extra=lambda layout, cell: cell.shapes(layout.layer(*NSD)).insert(
+               extra=lambda layout, cell: cell.shapes(layer_index(layout, "nSD")).insert(
                    db.Box(RIGHT - 400, BOTTOM - 400, RIGHT + 400, TOP + 400)))
     write_ring("cap_ring_in_nwell", kind="cap", draw=plates,
-               extra=lambda layout, cell: cell.shapes(layout.layer(*NWELL)).insert(
+               extra=lambda layout, cell: cell.shapes(layer_index(layout, "NWell")).insert(
                    db.Box(LEFT - 870, BOTTOM - 870, RIGHT + 870, TOP + 870)))
 
     # write npn meshes, one good and seven broken

@@ -2,14 +2,16 @@
 # The netlist keeps all 96 Q2 units, so LVS must fail. Used only by the
 # n_array_unit fault of signoff/ferntile.toml.
 
+import pathlib
 import sys
 
 import klayout.db as db
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
+from ferntile.layout import read_gds  # noqa: E402
+
 path = sys.argv[1]
-layout = db.Layout()
-layout.read(path)
-top = layout.top_cell()
+layout, top = read_gds(path)
 
 # row 0, column 1 of npn_m12 holds a Q2 unit on the 5.8 um pitch
 target = db.DPoint(5.8, 0.0)

@@ -5,20 +5,10 @@ import sys
 
 import klayout.db as db
 
-OUTPUT = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[3]))
+from ferntile.layout import layer_index, write_gds  # noqa: E402
 
-ACTIV = (1, 0)
-CONT = (6, 0)
-NSD = (7, 0)
-NSD_BLOCK = (7, 21)
-PSD = (14, 0)
-IND = (27, 0)
-NWELL = (31, 0)
-METAL1 = (8, 0)
-METAL2 = (10, 0)
-METAL3 = (30, 0)
-METAL5 = (67, 0)
-TOPMETAL2 = (134, 0)
+OUTPUT = pathlib.Path(__file__).resolve().parent
 
 # substrate tie at the origin, in nm
 TIE = db.Box(0, 0, 1000, 1000)
@@ -42,25 +32,22 @@ class Case:
         self.name = name
 
     def box(self, layer, box):
-        self.cell.shapes(self.layout.layer(*layer)).insert(box)
+        self.cell.shapes(layer_index(self.layout, layer)).insert(box)
 
     def tie(self, x=0, contact=True):
-        self.box(ACTIV, TIE.moved(x, 0))
-        self.box(PSD, TIE_IMPLANT.moved(x, 0))
+        self.box("Activ", TIE.moved(x, 0))
+        self.box("pSD", TIE_IMPLANT.moved(x, 0))
         if contact:
-            self.box(CONT, TIE_CONTACT.moved(x, 0))
+            self.box("Cont", TIE_CONTACT.moved(x, 0))
 
     def nplus(self, left, right, nsd=True):
         area = db.Box(left, TIE.bottom, right, TIE.top)
-        self.box(ACTIV, area)
+        self.box("Activ", area)
         if nsd:
-            self.box(NSD, area.enlarged(100, 100))
+            self.box("nSD", area.enlarged(100, 100))
 
     def write(self, folder):
-        options = db.SaveLayoutOptions()
-        options.format = "GDS2"
-        options.gds2_write_timestamps = False
-        self.layout.write(str(folder / f"{self.name}.gds"), options)
+        write_gds(self.layout, folder / f"{self.name}.gds")
 
 
 # LU.b cases
@@ -88,13 +75,13 @@ def lu_two_areas(case, farther_first):
 
 def lu_hand(case):
     case.tie()
-    case.box(ACTIV, HAND_NPLUS)
+    case.box("Activ", HAND_NPLUS)
 
 
 def lu_nplus_in_nwell(case):
     case.tie()
     case.nplus(50000, 60000)
-    case.box(NWELL, db.Box(48000, -2000, 62000, 3000))
+    case.box("NWell", db.Box(48000, -2000, 62000, 3000))
 
 
 def lu_tie_without_contact(case):
@@ -106,11 +93,11 @@ def lu_only_nplus_counts(case):
     case.tie()
     case.nplus(NPLUS_START, TIE.right + 5000, nsd=False)
     p_plus = db.Box(50000, 0, 52000, 1000)
-    case.box(ACTIV, p_plus)
-    case.box(PSD, p_plus.enlarged(200, 200))
+    case.box("Activ", p_plus)
+    case.box("pSD", p_plus.enlarged(200, 200))
     blocked = db.Box(60000, 0, 62000, 1000)
-    case.box(ACTIV, blocked)
-    case.box(NSD_BLOCK, blocked.enlarged(200, 200))
+    case.box("Activ", blocked)
+    case.box("nSD.block", blocked.enlarged(200, 200))
 
 
 # wide-metal cases
@@ -134,9 +121,9 @@ def two_neighbours(case, layer, nearer, farther, nearer_first):
 
 
 def two_layers(case, metal2_gap, metal3_gap):
-    pair(case, METAL2, 400, 1200, metal2_gap)
-    case.box(METAL3, db.Box(0, 3000, 400, 4200))
-    case.box(METAL3, db.Box(400 + metal3_gap, 3000, 400 + metal3_gap + NARROW, 4200))
+    pair(case, "Metal2", 400, 1200, metal2_gap)
+    case.box("Metal3", db.Box(0, 3000, 400, 4200))
+    case.box("Metal3", db.Box(400 + metal3_gap, 3000, 400 + metal3_gap + NARROW, 4200))
 
 
 def notch(case, layer, gap):
@@ -146,16 +133,16 @@ def notch(case, layer, gap):
 
 
 def topmetal2_under_ind(case):
-    pair(case, TOPMETAL2, 5100, 52000, 4900, TOPMETAL2_NARROW)
-    case.box(IND, db.Box(-1000, -1000, 5100, 53000))
+    pair(case, "TopMetal2", 5100, 52000, 4900, TOPMETAL2_NARROW)
+    case.box("IND", db.Box(-1000, -1000, 5100, 53000))
 
 
 # input cases
 
 def nothing_to_measure(case):
     case.tie()
-    case.box(METAL1, db.Box(0, 3000, 200, 10000))
-    case.box(METAL1, db.Box(400, 3000, 600, 10000))
+    case.box("Metal1", db.Box(0, 3000, 200, 10000))
+    case.box("Metal1", db.Box(400, 3000, 600, 10000))
 
 
 def empty_cell(case):
@@ -174,33 +161,33 @@ CASES = {
     "lu_tie_without_contact": lu_tie_without_contact,
     "lu_only_nplus_counts": lu_only_nplus_counts,
 
-    "m2_wide_inside": lambda case: pair(case, METAL2, 400, 1200, 250),
-    "m2_wide_past": lambda case: pair(case, METAL2, 400, 1200, 230),
-    "m2_wide_inside_second": lambda case: pair(case, METAL2, 400, 1200, 250, wide_second=True),
-    "m2_wide_past_second": lambda case: pair(case, METAL2, 400, 1200, 230, wide_second=True),
-    "m2_narrow_inside": lambda case: pair(case, METAL2, 380, 1200, 250),
-    "m2_narrow_past": lambda case: pair(case, METAL2, 380, 1200, 230),
-    "m2_run_at_limit": lambda case: pair(case, METAL2, 400, 1200, 230, narrow_length=1000),
-    "m2_run_past": lambda case: pair(case, METAL2, 400, 1200, 230, narrow_length=1010),
-    "m2_both_wide_past": lambda case: pair(case, METAL2, 400, 1200, 230, narrow=400),
-    "m2_notch_past": lambda case: notch(case, METAL2, 230),
-    "m2_two_nearer_first": lambda case: two_neighbours(case, METAL2, 260, 300, True),
-    "m2_two_nearer_second": lambda case: two_neighbours(case, METAL2, 260, 300, False),
-    "m2_two_past_nearer_first": lambda case: two_neighbours(case, METAL2, 220, 230, True),
-    "m2_two_past_nearer_second": lambda case: two_neighbours(case, METAL2, 220, 230, False),
-    "m1_wide_inside": lambda case: pair(case, METAL1, 320, 1200, 230),
-    "m1_wide_past": lambda case: pair(case, METAL1, 320, 1200, 210),
-    "m1_wide_past_second": lambda case: pair(case, METAL1, 320, 1200, 210, wide_second=True),
-    "m1_narrow_past": lambda case: pair(case, METAL1, 300, 1200, 210),
-    "m1_ten_inside": lambda case: pair(case, METAL1, 10100, 12000, 610),
-    "m1_ten_past": lambda case: pair(case, METAL1, 10100, 12000, 590),
-    "m1_ten_narrow_past": lambda case: pair(case, METAL1, 10000, 12000, 590),
-    "m5_ten_inside": lambda case: pair(case, METAL5, 10100, 12000, 610),
-    "m5_ten_past": lambda case: pair(case, METAL5, 10100, 12000, 590),
-    "tm2_inside": lambda case: pair(case, TOPMETAL2, 5100, 52000, 5100, TOPMETAL2_NARROW),
-    "tm2_past": lambda case: pair(case, TOPMETAL2, 5100, 52000, 4900, TOPMETAL2_NARROW),
-    "tm2_past_second": lambda case: pair(case, TOPMETAL2, 5100, 52000, 4900, TOPMETAL2_NARROW, wide_second=True),
-    "tm2_narrow_past": lambda case: pair(case, TOPMETAL2, 5000, 52000, 4900, TOPMETAL2_NARROW),
+    "m2_wide_inside": lambda case: pair(case, "Metal2", 400, 1200, 250),
+    "m2_wide_past": lambda case: pair(case, "Metal2", 400, 1200, 230),
+    "m2_wide_inside_second": lambda case: pair(case, "Metal2", 400, 1200, 250, wide_second=True),
+    "m2_wide_past_second": lambda case: pair(case, "Metal2", 400, 1200, 230, wide_second=True),
+    "m2_narrow_inside": lambda case: pair(case, "Metal2", 380, 1200, 250),
+    "m2_narrow_past": lambda case: pair(case, "Metal2", 380, 1200, 230),
+    "m2_run_at_limit": lambda case: pair(case, "Metal2", 400, 1200, 230, narrow_length=1000),
+    "m2_run_past": lambda case: pair(case, "Metal2", 400, 1200, 230, narrow_length=1010),
+    "m2_both_wide_past": lambda case: pair(case, "Metal2", 400, 1200, 230, narrow=400),
+    "m2_notch_past": lambda case: notch(case, "Metal2", 230),
+    "m2_two_nearer_first": lambda case: two_neighbours(case, "Metal2", 260, 300, True),
+    "m2_two_nearer_second": lambda case: two_neighbours(case, "Metal2", 260, 300, False),
+    "m2_two_past_nearer_first": lambda case: two_neighbours(case, "Metal2", 220, 230, True),
+    "m2_two_past_nearer_second": lambda case: two_neighbours(case, "Metal2", 220, 230, False),
+    "m1_wide_inside": lambda case: pair(case, "Metal1", 320, 1200, 230),
+    "m1_wide_past": lambda case: pair(case, "Metal1", 320, 1200, 210),
+    "m1_wide_past_second": lambda case: pair(case, "Metal1", 320, 1200, 210, wide_second=True),
+    "m1_narrow_past": lambda case: pair(case, "Metal1", 300, 1200, 210),
+    "m1_ten_inside": lambda case: pair(case, "Metal1", 10100, 12000, 610),
+    "m1_ten_past": lambda case: pair(case, "Metal1", 10100, 12000, 590),
+    "m1_ten_narrow_past": lambda case: pair(case, "Metal1", 10000, 12000, 590),
+    "m5_ten_inside": lambda case: pair(case, "Metal5", 10100, 12000, 610),
+    "m5_ten_past": lambda case: pair(case, "Metal5", 10100, 12000, 590),
+    "tm2_inside": lambda case: pair(case, "TopMetal2", 5100, 52000, 5100, TOPMETAL2_NARROW),
+    "tm2_past": lambda case: pair(case, "TopMetal2", 5100, 52000, 4900, TOPMETAL2_NARROW),
+    "tm2_past_second": lambda case: pair(case, "TopMetal2", 5100, 52000, 4900, TOPMETAL2_NARROW, wide_second=True),
+    "tm2_narrow_past": lambda case: pair(case, "TopMetal2", 5000, 52000, 4900, TOPMETAL2_NARROW),
     "tm2_past_under_ind": topmetal2_under_ind,
     "layers_metal2_worst": lambda case: two_layers(case, 260, 270),
     "layers_metal3_worst": lambda case: two_layers(case, 270, 260),

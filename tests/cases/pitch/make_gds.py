@@ -6,14 +6,9 @@ import sys
 
 import klayout.db as db
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-PSD = (14, 0)
-TRANS = (26, 0)
-SALBLOCK = (28, 0)
-MIM = (36, 0)
-METAL5 = (67, 0)
-POLYRES = (128, 0)
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[3]))
+from ferntile.layout import layer_index, write_gds  # noqa: E402
+
 LENGTH = 20.0
 PITCH = 2 * LENGTH + 0.76
 FINGER = 2.0
@@ -39,7 +34,7 @@ PLATE_METAL5 = 0.6
 
 
 def box(cell, layout, layer, left, bottom, right, top):
-    index = layout.layer(*layer)
+    index = layer_index(layout, layer)
     cell.shapes(index).insert(db.DBox(left, bottom, right, top))
 
 
@@ -47,27 +42,27 @@ def draw_row(cell, layout, count, y, split_after=None):
     # draw one diffusion strip, or two with a gap in a shared source column
     right = count * PITCH + 0.19
     if split_after is None:
-        box(cell, layout, ACTIV, -0.19, y, right, y + FINGER)
+        box(cell, layout, "Activ", -0.19, y, right, y + FINGER)
     else:
         edge = split_after * PITCH
-        box(cell, layout, ACTIV, -0.19, y, edge - 0.05, y + FINGER)
-        box(cell, layout, ACTIV, edge + 0.05, y, right, y + FINGER)
+        box(cell, layout, "Activ", -0.19, y, edge - 0.05, y + FINGER)
+        box(cell, layout, "Activ", edge + 0.05, y, right, y + FINGER)
 
     # draw two gate fingers per leaf
     for index in range(count):
         x = index * PITCH
         for start in (x + 0.19, x + PITCH / 2 + 0.19):
-            box(cell, layout, GATPOLY, start, y - 0.18, start + LENGTH, y + FINGER + 0.18)
+            box(cell, layout, "GatPoly", start, y - 0.18, start + LENGTH, y + FINGER + 0.18)
 
 
 def draw_ring(cell, layout, count, rows):
     # draw a guard ring of Activ that touches no gate
     left, bottom = -2.0, -3.0
     right, top = count * PITCH + 2.0, (rows - 1) * ROW_STEP + FINGER + 3.0
-    box(cell, layout, ACTIV, left, bottom, right, bottom + 0.5)
-    box(cell, layout, ACTIV, left, top - 0.5, right, top)
-    box(cell, layout, ACTIV, left, bottom, left + 0.5, top)
-    box(cell, layout, ACTIV, right - 0.5, bottom, right, top)
+    box(cell, layout, "Activ", left, bottom, right, bottom + 0.5)
+    box(cell, layout, "Activ", left, top - 0.5, right, top)
+    box(cell, layout, "Activ", left, bottom, left + 0.5, top)
+    box(cell, layout, "Activ", right - 0.5, bottom, right, top)
 
 
 def write(folder, name, count, rows, split_after=None):
@@ -85,14 +80,14 @@ def draw_npn(cell, layout, x, y, narrow):
     left, bottom, right, top = NPN_RING
     left, right = left + narrow, right - narrow
     width = NPN_RING_WIDTH
-    box(cell, layout, ACTIV, x + left, y + bottom, x + right, y + bottom + width)
-    box(cell, layout, ACTIV, x + left, y + top - width, x + right, y + top)
-    box(cell, layout, ACTIV, x + left, y + bottom, x + left + width, y + top)
-    box(cell, layout, ACTIV, x + right - width, y + bottom, x + right, y + top)
-    box(cell, layout, PSD, x + left - 0.2, y + bottom - 0.2, x + right + 0.2, y + top + 0.2)
+    box(cell, layout, "Activ", x + left, y + bottom, x + right, y + bottom + width)
+    box(cell, layout, "Activ", x + left, y + top - width, x + right, y + top)
+    box(cell, layout, "Activ", x + left, y + bottom, x + left + width, y + top)
+    box(cell, layout, "Activ", x + right - width, y + bottom, x + right, y + top)
+    box(cell, layout, "pSD", x + left - 0.2, y + bottom - 0.2, x + right + 0.2, y + top + 0.2)
 
     # draw the device marker over the device's own Activ
-    for layer, (left, bottom, right, top) in ((TRANS, NPN_TRANS), (ACTIV, NPN_BASE)):
+    for layer, (left, bottom, right, top) in (("TRANS", NPN_TRANS), ("Activ", NPN_BASE)):
         box(cell, layout, layer, x + left, y + bottom, x + right, y + top)
 
 
@@ -110,11 +105,11 @@ def write_npn(folder, name, count, rows, skip=None, narrow=0.0):
 def draw_strip(cell, layout, x):
     # draw the body under SalBlock and pSD, with GatPoly heads
     half = STRIP_WIDTH / 2
-    box(cell, layout, POLYRES, x - half, 0, x + half, STRIP_LENGTH)
-    box(cell, layout, SALBLOCK, x - half - 0.2, 0, x + half + 0.2, STRIP_LENGTH)
-    box(cell, layout, PSD, x - half - 0.18, -0.61, x + half + 0.18, STRIP_LENGTH + 0.61)
-    box(cell, layout, GATPOLY, x - half, -0.43, x + half, 0)
-    box(cell, layout, GATPOLY, x - half, STRIP_LENGTH, x + half, STRIP_LENGTH + 0.43)
+    box(cell, layout, "PolyRes", x - half, 0, x + half, STRIP_LENGTH)
+    box(cell, layout, "SalBlock", x - half - 0.2, 0, x + half + 0.2, STRIP_LENGTH)
+    box(cell, layout, "pSD", x - half - 0.18, -0.61, x + half + 0.18, STRIP_LENGTH + 0.61)
+    box(cell, layout, "GatPoly", x - half, -0.43, x + half, 0)
+    box(cell, layout, "GatPoly", x - half, STRIP_LENGTH, x + half, STRIP_LENGTH + 0.43)
 
 
 def write_ladder(folder, name, count, shift=None, skip=None):
@@ -139,24 +134,21 @@ def write_caps(folder, name, columns, rows, apart=None):
         x, y = apart[0] * PLATE_PITCH, apart[1] * PLATE_PITCH
         edge = 2 * PLATE_METAL5
         sheet -= db.Region(db.DBox(x - edge, y - edge, x + PLATE_SIDE + edge, y + PLATE_SIDE + edge).to_itype(layout.dbu))
-    cell.shapes(layout.layer(*METAL5)).insert(sheet)
+    cell.shapes(layer_index(layout, "Metal5")).insert(sheet)
 
     # draw each plate on its own Metal5
     for row in range(rows):
         for column in range(columns):
             x, y = column * PLATE_PITCH, row * PLATE_PITCH
-            box(cell, layout, METAL5, x - PLATE_METAL5, y - PLATE_METAL5,
+            box(cell, layout, "Metal5", x - PLATE_METAL5, y - PLATE_METAL5,
                 x + PLATE_SIDE + PLATE_METAL5, y + PLATE_SIDE + PLATE_METAL5)
-            box(cell, layout, MIM, x, y, x + PLATE_SIDE, y + PLATE_SIDE)
+            box(cell, layout, "MIM", x, y, x + PLATE_SIDE, y + PLATE_SIDE)
     save(layout, folder, name)
 
 
 def save(layout, folder, name):
-    options = db.SaveLayoutOptions()
-    options.format = "GDS2"
-    options.gds2_write_timestamps = False
     path = folder / f"{name}.gds"
-    layout.write(str(path), options)
+    write_gds(layout, path)
     print(f"make_gds: wrote {path}")
 
 

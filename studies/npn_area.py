@@ -13,26 +13,13 @@ import tempfile
 import klayout.db as db
 import klayout.rdb as rdb
 
-from common import Uncheckable, main
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from checks.common import Uncheckable, main, read_layout  # noqa: E402
+from ferntile.layout import layer_index, region, texts  # noqa: E402
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
 DRC = KIT / "tech" / "drc" / "run_drc.py"
-
-ACTIV = (1, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL1_PIN = (8, 2)
-METAL1_LABEL = (8, 25)
-METAL2 = (10, 0)
-METAL2_PIN = (10, 2)
-PSD = (14, 0)
-VIA1 = (19, 0)
-TRANS = (26, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-METAL3_LABEL = (30, 25)
-TEXT = (63, 0)
 
 TOP = "npn_pcell_m1"
 COLUMNS = 3
@@ -125,7 +112,7 @@ class Unit:
         self.layout = layout
 
         # read the ring from the drawn Activ
-        rings = [polygon for polygon in self.region(ACTIV).each() if polygon.holes()]
+        rings = [polygon for polygon in self.region("Activ").each() if polygon.holes()]
         if len(rings) != 1:
             raise Uncheckable(f"npn13G2 has {len(rings)} Activ rings, expected one")
         dbu = layout.dbu
@@ -136,21 +123,22 @@ class Unit:
         if len(widths) != 1:
             raise Uncheckable(f"npn13G2 ring is not of one width: {sorted(widths)} um")
         self.ring_width = widths.pop()
-        self.psd = self.region(PSD).bbox().to_dtype(dbu)
+        self.psd = self.region("pSD").bbox().to_dtype(dbu)
 
         # find the terminals by their pin labels
         self.pins = {}
-        for layer, names in ((METAL1_PIN, "CB"), (METAL2_PIN, "E")):
+        labels = texts(layout, self.cell, "TEXT", flat=False)
+        for layer, names in (("Metal1.pin", "CB"), ("Metal2.pin", "E")):
             for polygon in self.region(layer).each():
                 box = polygon.bbox().to_dtype(dbu)
-                for text in self.cell.shapes(layout.layer(*TEXT)).each():
-                    if text.is_text() and text.text_string in names and box.contains(text.text_dpos):
-                        self.pins[text.text_string] = box
+                for text in labels.each():
+                    if text.string in names and box.contains(text.position().to_dtype(dbu)):
+                        self.pins[text.string] = box
         if sorted(self.pins) != ["B", "C", "E"]:
             raise Uncheckable(f"npn13G2 pins found: {', '.join(sorted(self.pins)) or 'none'}, expected B, C, E")
 
-    def region(self, layer):
-        return db.Region(self.cell.begin_shapes_rec(self.layout.layer(*layer))).merged()
+    def region(self, name):
+        return region(self.layout, self.cell, name)
 
     def shared_pitch(self):
         return (round(self.ring.width() - self.ring_width, 3), round(self.ring.height() - self.ring_width, 3))
@@ -165,8 +153,8 @@ class Array:
         self.pitch_x, self.pitch_y = pitch
         self.slots = {}
 
-    def shapes(self, layer):
-        return self.top.shapes(self.layout.layer(*layer))
+    def shapes(self, name):
+        return self.top.shapes(layer_index(self.layout, name))
 
     def place(self):
         for row in range(ROWS):
@@ -192,9 +180,9 @@ class Array:
         xs, ys = self.ring_lines()
 
         # cover the ring diffusion with Metal1
-        activ = db.Region(self.top.begin_shapes_rec(self.layout.layer(*ACTIV))).merged()
+        activ = region(self.layout, self.top, "Activ")
         ring = db.Region([polygon for polygon in activ.each() if polygon.holes()])
-        self.shapes(METAL1).insert(ring)
+        self.shapes("Metal1").insert(ring)
 
         # contact every node and every segment between nodes
         centres = {(x, y) for x in xs for y in ys}
@@ -209,17 +197,17 @@ class Array:
         outside = contacts - ring.sized(-round(CONTACT_ENCLOSURE / self.layout.dbu))
         if not outside.is_empty():
             raise Uncheckable(f"{outside.count()} ring contacts fall outside the ring diffusion at this pitch")
-        self.shapes(CONT).insert(contacts)
-        self.shapes(METAL1_LABEL).insert(db.DText(RING_NET, db.DTrans(db.DVector(xs[0], ys[0]))))
+        self.shapes("Cont").insert(contacts)
+        self.shapes("Metal1.text").insert(db.DText(RING_NET, db.DTrans(db.DVector(xs[0], ys[0]))))
         return len(centres)
 
     def draw_emitter_ties(self):
         xs, _ = self.ring_lines()
         for row in range(ROWS):
             y = row * self.pitch_y
-            self.shapes(METAL2).insert(db.DBox(xs[0] - TRACK / 2, y - EMITTER_TIE, xs[-1] + TRACK / 2, y + EMITTER_TIE))
+            self.shapes("Metal2").insert(db.DBox(xs[0] - TRACK / 2, y - EMITTER_TIE, xs[-1] + TRACK / 2, y + EMITTER_TIE))
             for x in xs:
-                self.shapes(VIA1).insert(square(x, y, VIA))
+                self.shapes("Via1").insert(square(x, y, VIA))
 
     def draw_tracks(self):
         xs, _ = self.ring_lines()
@@ -235,31 +223,31 @@ class Array:
                 above = row_y + ABOVE + TRACK_STEP * track
                 below = row_y + BELOW - TRACK_STEP * track
                 x = origin.x
-                self.shapes(METAL1).insert(db.DBox(x - STUB / 2, row_y + STUB_START, x + STUB / 2, above + TRACK / 2))
-                self.shapes(METAL1).insert(db.DBox(x - STUB / 2, below - TRACK / 2, x + STUB / 2, row_y - STUB_START))
-                self.shapes(VIA1).insert(square(x, above, VIA))
-                self.shapes(VIA1).insert(square(x, below, VIA))
+                self.shapes("Metal1").insert(db.DBox(x - STUB / 2, row_y + STUB_START, x + STUB / 2, above + TRACK / 2))
+                self.shapes("Metal1").insert(db.DBox(x - STUB / 2, below - TRACK / 2, x + STUB / 2, row_y - STUB_START))
+                self.shapes("Via1").insert(square(x, above, VIA))
+                self.shapes("Via1").insert(square(x, below, VIA))
 
             # run each group's tracks along the row
             for track, group in enumerate(groups):
                 for y in (row_y + ABOVE + TRACK_STEP * track, row_y + BELOW - TRACK_STEP * track):
-                    self.shapes(METAL2).insert(db.DBox(xs[0], y - TRACK / 2, xs[-1], y + TRACK / 2))
+                    self.shapes("Metal2").insert(db.DBox(xs[0], y - TRACK / 2, xs[-1], y + TRACK / 2))
                     spans.setdefault(group, []).append(y)
 
         # strap each group's tracks on Metal3 over a ring column
         for group, x in (("Q2", xs[1]), ("Q1", xs[2])):
             low, high = min(spans[group]), max(spans[group])
-            self.shapes(METAL3).insert(db.DBox(x - STRAP / 2, low - TRACK / 2, x + STRAP / 2, high + TRACK / 2))
+            self.shapes("Metal3").insert(db.DBox(x - STRAP / 2, low - TRACK / 2, x + STRAP / 2, high + TRACK / 2))
             for y in spans[group]:
-                self.shapes(VIA2).insert(square(x, y, VIA))
-            self.shapes(METAL3_LABEL).insert(db.DText(NETS[group], db.DTrans(db.DVector(x, (low + high) / 2))))
+                self.shapes("Via2").insert(square(x, y, VIA))
+            self.shapes("Metal3.text").insert(db.DText(NETS[group], db.DTrans(db.DVector(x, (low + high) / 2))))
 
     def unseen_devices(self):
         """TRANS shapes that the kit deck's npnG2 rules cannot see."""
-        psd = db.Region(self.top.begin_shapes_rec(self.layout.layer(*PSD))).merged()
+        psd = region(self.layout, self.top, "pSD")
         holes = db.Region([db.Polygon(list(polygon.each_point_hole(index)))
                            for polygon in psd.each() for index in range(polygon.holes())])
-        trans = db.Region(self.top.begin_shapes_rec(self.layout.layer(*TRANS)))
+        trans = db.Region(self.top.begin_shapes_rec(layer_index(self.layout, "TRANS")))
         return trans.count() - trans.inside(holes).count()
 
     def nets(self):
@@ -269,8 +257,8 @@ class Array:
         top.flatten(True)
         l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(flat, top, []))
         names = ("metal1", "via1", "metal2", "via2", "metal3")
-        layers = [l2n.make_layer(flat.layer(*layer), name)
-                  for layer, name in zip((METAL1, VIA1, METAL2, VIA2, METAL3), names)]
+        layers = [l2n.make_layer(layer_index(flat, layer), name)
+                  for layer, name in zip(("Metal1", "Via1", "Metal2", "Via2", "Metal3"), names)]
         for layer in layers:
             l2n.connect(layer)
         for lower, via, upper in ((layers[0], layers[1], layers[2]), (layers[2], layers[3], layers[4])):
@@ -348,31 +336,17 @@ def run_drc(gds, cell, run_dir):
 
 
 def tiled_area(path, cell_name):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise Uncheckable(f"no GDS file {path}")
-    with open(path, "rb") as stream:
-        if stream.read(4) != b"\x00\x06\x00\x02":
-            raise Uncheckable(f"{path} is not a GDSII stream")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise Uncheckable(f"cannot read {path}: {str(error).splitlines()[0]}")
+    layout, top = read_layout(path)
     cell = layout.cell(cell_name)
     if cell is None:
-        names = ", ".join(sorted(top.name for top in layout.top_cells())) or "none"
-        raise Uncheckable(f"no cell {cell_name} in {path} (top cells: {names})")
+        raise Uncheckable(f"no cell {cell_name} in {path} (top cells: {top.name})")
     box = cell.dbbox()
     if box.empty() or box.area() <= 0:
         raise Uncheckable(f"cell {cell_name} in {path} is empty")
     return box
 
 
-def check(arguments):
-    load_kit()
-
-    # choose the pitch
+def choose_pitch(arguments):
     probe = Unit(db.Layout())
     shared = probe.shared_pitch()
     pitch = tuple(arguments.pitch) if arguments.pitch else shared
@@ -381,6 +355,39 @@ def check(arguments):
     say(f"pitch {pitch[0]:.3f} x {pitch[1]:.3f} um (shared ring {shared[0]:.3f} x {shared[1]:.3f} um)")
     if pitch[0] > probe.ring.width() or pitch[1] > probe.ring.height():
         raise Uncheckable(f"pitch {pitch[0]:.3f} x {pitch[1]:.3f} um leaves the neighbouring rings apart")
+    return pitch
+
+
+def wire_array(array):
+    """Draw the ring, emitter ties and tracks, and the wiring problems they leave."""
+    contacts = array.draw_ring()
+    array.draw_emitter_ties()
+    array.draw_tracks()
+    say(f"placed {COLUMNS * ROWS} npn13G2 (Q1 at column {Q1_SLOT[0]}, row {Q1_SLOT[1]}),"
+        f" {contacts} ring contacts, Metal2 tracks and Metal3 straps for {', '.join(NETS.values())}")
+
+    # trace the wiring
+    ring, terminals = array.nets()
+    problems = check_wiring(ring, terminals)
+    say("wiring: " + ("; ".join(problems) if problems else
+                      f"Q1 c and b on {NETS['Q1']}, 8 Q2 c and b on {NETS['Q2']}, 9 emitters on the {RING_NET} ring"))
+    return problems
+
+
+def check_kit_drc(out, run_dir, problems, facts):
+    counts = run_drc(out, TOP, pathlib.Path(run_dir))
+    if counts:
+        listed = ", ".join(f"{rule} {count}" for rule, count in sorted(counts.items()))
+        say(f"kit DRC: {sum(counts.values())} markers: {listed}")
+        problems.append(f"kit DRC: {listed}")
+    else:
+        say("kit DRC: no markers")
+        facts.append("kit DRC clean")
+
+
+def check(arguments):
+    load_kit()
+    pitch = choose_pitch(arguments)
 
     # place nine units
     array = Array(pitch)
@@ -394,19 +401,7 @@ def check(arguments):
         return [f"pitch {pitch[0]:.3f} x {pitch[1]:.3f} um puts neighbouring pSD over {unseen} of"
                 f" {COLUMNS * ROWS} TRANS, outside every substrate-tie hole, where the kit deck's"
                 " npnG2 rules no longer see them"], ""
-
-    # draw the ring, emitter ties and tracks
-    contacts = array.draw_ring()
-    array.draw_emitter_ties()
-    array.draw_tracks()
-    say(f"placed {COLUMNS * ROWS} npn13G2 (Q1 at column {Q1_SLOT[0]}, row {Q1_SLOT[1]}),"
-        f" {contacts} ring contacts, Metal2 tracks and Metal3 straps for {', '.join(NETS.values())}")
-
-    # trace the wiring
-    ring, terminals = array.nets()
-    problems = check_wiring(ring, terminals)
-    say("wiring: " + ("; ".join(problems) if problems else
-                      f"Q1 c and b on {NETS['Q1']}, 8 Q2 c and b on {NETS['Q2']}, 9 emitters on the {RING_NET} ring"))
+    problems = wire_array(array)
 
     # write the array and report its box
     out = pathlib.Path(arguments.out)
@@ -419,14 +414,7 @@ def check(arguments):
     # run the kit's DRC once
     facts = [f"kit PCell array {kit_area:.3f} um2 on {pitch[0]:.3f} x {pitch[1]:.3f} um"]
     if arguments.drc:
-        counts = run_drc(out, TOP, pathlib.Path(arguments.drc_dir))
-        if counts:
-            listed = ", ".join(f"{rule} {count}" for rule, count in sorted(counts.items()))
-            say(f"kit DRC: {sum(counts.values())} markers: {listed}")
-            problems.append(f"kit DRC: {listed}")
-        else:
-            say("kit DRC: no markers")
-            facts.append("kit DRC clean")
+        check_kit_drc(out, arguments.drc_dir, problems, facts)
 
     # compare with the tiled array
     say(f"reading {arguments.tiled}, cell {arguments.cell}")
