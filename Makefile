@@ -13,7 +13,7 @@ endif
 endif
 STRUCTURES := $(basename $(notdir $(wildcard structures/*.tcl)))
 GDS := $(STRUCTURES:%=build/gds/%.gds)
-TILER := $(wildcard tiler/*.tcl tiler/*.sh tiler/*.py) $(wildcard leaf/*.mag)
+TILER := $(wildcard tiler/*.tcl tiler/*.sh tiler/*.py ferntile/*.py) $(wildcard leaf/*.mag)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 TIMED := scripts/timed

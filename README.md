@@ -139,7 +139,7 @@ Four faults in `signoff/ferntile.toml` show that the checks can fail. `tests/fau
 
 ## npn mismatch
 
-Every npn13G2 instance draws one emitter-area factor with a sigma of 10 % from the kit's mismatch model, whatever its Nx. A group of M separate units therefore averages to 10 % / sqrt(M), and the VBE difference of Q1 and Q2 at equal current per unit has a sigma of VT × 0.1 × sqrt(1/M + 1/(N M)). `make montecarlo` extracts both arrays with `signoff extract`, runs `sizing/montecarlo.py` on each extracted netlist (40 fixed seeds, tt, 27 C, 1 uA per unit), and compares the simulated sigma with that hand value. The check fails outside a factor of 1.5, which catches a layout whose units share one factor.
+Every npn13G2 instance draws one emitter-area factor with a sigma of 10 % from the kit's mismatch model, whatever its Nx. A group of M separate units therefore averages to 10 % / sqrt(M), and the VBE difference of Q1 and Q2 at equal current per unit has a sigma of VT × 0.1 × sqrt(1/M + 1/(N M)). `make montecarlo` extracts both arrays with `signoff extract`, runs `checks/montecarlo.py` on each extracted netlist (40 fixed seeds, tt, 27 C, 1 uA per unit), and compares the simulated sigma with that hand value. The check fails outside a factor of 1.5, which catches a layout whose units share one factor.
 
 | Array | Simulated sigma | Hand value | Ratio |
 |---|---|---|---|
@@ -150,14 +150,14 @@ These figures are from `make montecarlo` on this machine (ngspice-45, kit 0.3.0)
 
 ### Area against the kit's PCells
 
-`checks/npn_area.py` builds the same 1:8 pair (M = 1) from the kit's SG13_dev npn13G2 PCells, one device per instance with its own ring, wired like the tiled array (ring contacts and Metal1, emitters to the ring on Metal2, collectors and bases on Metal2 tracks, Metal3 straps over the ring columns). It places them at the tightest pitch where neighbours still share one whole ring, 5.8 by 6.21 um. Below that, each neighbour's pSD cuts into the next TRANS marker and the kit's deck stops checking those transistors, so a tighter pitch that passes the deck is not a legal one. `make npn-area` prints both bounding boxes and their ratio in one run:
+`studies/npn_area.py` builds the same 1:8 pair (M = 1) from the kit's SG13_dev npn13G2 PCells, one device per instance with its own ring, wired like the tiled array (ring contacts and Metal1, emitters to the ring on Metal2, collectors and bases on Metal2 tracks, Metal3 straps over the ring columns). It places them at the tightest pitch where neighbours still share one whole ring, 5.8 by 6.21 um. Below that, each neighbour's pSD cuts into the next TRANS marker and the kit's deck stops checking those transistors, so a tighter pitch that passes the deck is not a legal one. `make npn-area` prints both bounding boxes and their ratio in one run:
 
 | Array | Cells | Bounding box | Area |
 |---|---|---|---|
 | kit PCells, 3 by 3 | 9 | 18.30 × 19.53 um | 357.4 um² |
 | `npn_m1`, tiled | 9 units and 6 dummies | 31.05 × 19.53 um | 606.4 um² |
 
-The tiled array is 1.70 times larger. Its six dummies (one at each end of the three rows) add two columns, and its Metal3 straps stand 1.35 um outside the cells. Cell for cell the two pitches are equal. The kit-PCell area is compared in `tests/test_npn_area.py` with the hand value (2 × pitch x + 6.70 um) × (2 × pitch y + 7.11 um), which follows from the 0.5 um ring and the pSD that reaches 0.2 um beyond it. The kit's DRC found no violation on the wired kit-PCell array at this pitch (`checks/npn_area.py --drc`, run once outside CI).
+The tiled array is 1.70 times larger. Its six dummies (one at each end of the three rows) add two columns, and its Metal3 straps stand 1.35 um outside the cells. Cell for cell the two pitches are equal. The kit-PCell area is compared in `tests/test_npn_area.py` with the hand value (2 × pitch x + 6.70 um) × (2 × pitch y + 7.11 um), which follows from the 0.5 um ring and the pSD that reaches 0.2 um beyond it. The kit's DRC found no violation on the wired kit-PCell array at this pitch (`studies/npn_area.py --drc`, run once outside CI).
 
 ## Sizing
 
