@@ -163,6 +163,25 @@ The tiled array is 1.70 times larger. Its six dummies (one at each end of the th
 
 The reference is sized by the Python package in `sizing/` (`make sizing`). It runs ngspice operating points of npn13G2 from −40 to 125 C with Q1 (M units) held at the PTAT current Ip = ΔVBE / R1 by an ideal amplifier and mirror in its own deck, and R1 built from simulated rppd strips, at tt and both HBT corners and at every resistor corner of the specification. It then chooses the PTAT and CTAT weights that make the worst box drift over tt and both HBT corners least, sets the level to 0.700 V, finds whole strip counts and mirror weights that meet those weights and catch the R2 +15 % fault at every corner, picks the IREF weights, and prints every budget. Its results are `doc/sizing.md` and `sizing/ferntile_sizing.tcl`, the Tcl dict that the reference's structures will read. Both are generated and committed; `make test` runs the sizing again and fails if either differs. The box method (`sizing/boxmethod.py`) is the drift of the specification: (Vmax − Vmin) / (V27 × 165 C) × 10^6. It refuses a sweep that does not reach both −40 and 125 C, runs past either, lacks exactly one point at 27 C, repeats a temperature, has fewer than the 166 points of a 1 C step, gives other than one finite number for each temperature or has zero at 27 C. The order of the points does not change the result. The sizing sweeps every run in 1 C steps for this reason. A second simulation checks the sizing's arithmetic: `tests/test_sizing.py` builds the whole reference from ideal amplifiers and mirrors around the kit's npn13G2 and rppd (`sizing/devices.py`, `reference_run`), and its VREF, In and IREF at −40, 27 and 125 C must agree with the sizing's own figures within 0.5 mV and 0.5 %.
 
+## Folders
+
+| Folder | Contents |
+|---|---|
+| `leaf/` | the leaf cells (`.mag`, the committed source) and the scripts that painted them |
+| `tiler/` | the Magic Tcl tiler: the kit rules and pitches (`rules.tcl`), dict checks, accepted-size table, ring builder, netlister, centroid report and the GDS mending step |
+| `structures/` | one dict per structure |
+| `ferntile/` | `layout.py`, the one GDS reader and layer table of the project, with the geometry helpers that the checks share |
+| `checks/` | every own check that gates CI: centroid, dummies, ring, pitch, kit rules and the npn Monte Carlo |
+| `studies/` | one-off studies that print figures for this guide (the npn area against the kit's PCells) |
+| `sizing/` | the sizing package, the box method and the reader of the specification's limits |
+| `benches/` | ngspice decks |
+| `scripts/` | the stage timer, the Magic npn probe and `compare_builds.py`, which compares the netlists, centroid reports and GDS of two builds |
+| `signoff/` | the sign-off configuration, the copy of the specification and the pending list |
+| `tests/` | the pytest tests, their own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | the design review table and the sizing report |
+
+Code that needs a limit of the specification reads it from `signoff/ferntile.limits.toml` through `sizing/limits.py`, never from a number typed again.
+
 ## Building and testing
 
 On a fresh machine you need only two commands:
