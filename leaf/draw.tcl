@@ -4,13 +4,15 @@
 # the abutment edges and are painted whole, so that the next unit's column
 # lands on exactly the same shapes and the two share one diffusion.
 
-source [file join [file dirname [file dirname [file normalize [info script]]]] tiler paint.tcl]
+set tiler_dir [file join [file dirname [file dirname [file normalize [info script]]]] tiler]
+source [file join $tiler_dir rules.tcl]
+source [file join $tiler_dir paint.tcl]
 
 # Draw one unit, or its dummy form
 proc draw_unit {device w l dummy} {
+    global rule layout
     set finger [expr {$w / 2.0}]
-    set pitch [expr {2 * $l + 0.76}]
-    set centre [expr {$pitch / 2.0}]
+    set pitch [mos_pitch $l]
     if {$device eq "hvnmos"} {
         set diff hvndiff
         set contact hvndc
@@ -29,44 +31,19 @@ proc draw_unit {device w l dummy} {
     select top cell
     erase *
 
-    # diffusion and gates
-    rect $diff -0.19 0 [expr {$pitch + 0.19}] $finger
-    rect $fet 0.19 0 [expr {0.19 + $l}] $finger
-    rect $fet [expr {0.57 + $l}] 0 [expr {0.57 + 2 * $l}] $finger
-
-    # source and drain contacts
-    set top [expr {$finger - 0.07}]
-    foreach x [list 0 $centre $pitch] {
-        rect $contact [expr {$x - 0.08}] 0.07 [expr {$x + 0.08}] $top
-        rect metal1 [expr {$x - 0.13}] 0.02 [expr {$x + 0.13}] [expr {$finger - 0.02}]
-    }
-
-    # gate extensions, bar and contacts
-    set endcap [expr {$finger + 0.18}]
-    rect poly 0.19 -0.25 [expr {0.19 + $l}] 0
-    rect poly 0.19 $finger [expr {0.19 + $l}] $endcap
-    rect poly [expr {0.57 + $l}] -0.25 [expr {0.57 + 2 * $l}] 0
-    rect poly [expr {0.57 + $l}] $finger [expr {0.57 + 2 * $l}] $endcap
-    rect poly 0.19 -0.55 [expr {$pitch - 0.19}] -0.25
-    rect polycont 0.38 -0.48 [expr {$pitch - 0.38}] -0.32
-
+    draw_fingers $diff $fet $contact $pitch $finger
+    draw_gate_bar $pitch $finger
     if {$dummy} {
-        # tie gate, drain and both sources together
-        rect metal1 -0.13 -0.53 [expr {$pitch + 0.13}] -0.27
-        rect metal1 -0.13 0.02 0.13 -0.27
-        rect metal1 [expr {$pitch - 0.13}] 0.02 [expr {$pitch + 0.13}] -0.27
-        set strap [expr {$finger + 0.25}]
-        foreach x [list 0 $centre $pitch] {
-            rect metal1 [expr {$x - 0.13}] [expr {$finger - 0.02}] [expr {$x + 0.13}] [expr {$strap + 0.26}]
-        }
-        rect metal1 -0.13 $strap [expr {$pitch + 0.13}] [expr {$strap + 0.26}]
+        tie_dummy $pitch $finger
     } else {
-        rect metal1 0.33 -0.53 [expr {$pitch - 0.33}] -0.27
+        set start [expr {$layout(gate_contact_start) - $rule(M1.c1)}]
+        lassign [gate_metal] bottom top
+        rect metal1 $start $bottom [expr {$pitch - $start}] $top
     }
 
     # well, wide enough that abutted units merge
     if {$device eq "hvpmos"} {
-        rect nwell -0.81 -1.17 [expr {$pitch + 0.81}] [expr {$finger + 0.80}]
+        draw_well $pitch $finger
     }
 
     property device [expr {$device eq "hvnmos" ? "sg13_hv_nmos" : "sg13_hv_pmos"}]
@@ -75,6 +52,95 @@ proc draw_unit {device w l dummy} {
     property dummy $dummy
     save leaf/$name
     puts "drew leaf/$name.mag (pitch [format %.3f $pitch] um)"
+}
+
+# Left and right edges of both gates
+proc gate_edges {pitch} {
+    global layout
+    set offset $layout(gate_offset)
+    set centre [expr {$pitch / 2.0}]
+    return [list $offset [expr {$centre - $offset}] [expr {$centre + $offset}] [expr {$pitch - $offset}]]
+}
+
+# Bottom and top of the poly bar below the diffusion
+proc gate_bar {} {
+    global layout
+    set top [expr {-$layout(bar_gap)}]
+    return [list [expr {$top - $layout(bar_height)}] $top]
+}
+
+# Bottom and top of the gate bar's Metal1
+proc gate_metal {} {
+    global rule layout
+    set contact_top [expr {[lindex [gate_bar] 1] - $rule(Cnt.d)}]
+    set bottom [expr {$contact_top - $rule(Cnt.a) - $rule(M1.c1)}]
+    return [list $bottom $layout(gate_metal_top)]
+}
+
+# Draw the diffusion, both gates, and the contact columns on both sources
+# and the drain
+proc draw_fingers {diff fet contact pitch finger} {
+    global rule layout
+    set offset $layout(gate_offset)
+    set column [expr {$layout(column_width) / 2}]
+    set inset $layout(column_inset)
+
+    # diffusion and gates
+    rect $diff -$offset 0 [expr {$pitch + $offset}] $finger
+    foreach {left right} [gate_edges $pitch] {
+        rect $fet $left 0 $right $finger
+    }
+
+    # source and drain contacts
+    set half [expr {$rule(Cnt.a) / 2}]
+    set top [expr {$finger - $rule(Cnt.c)}]
+    foreach x [list 0 [expr {$pitch / 2.0}] $pitch] {
+        rect $contact [expr {$x - $half}] $rule(Cnt.c) [expr {$x + $half}] $top
+        rect metal1 [expr {$x - $column}] $inset [expr {$x + $column}] [expr {$finger - $inset}]
+    }
+}
+
+# Draw the gate extensions, the bar joining them and its contact
+proc draw_gate_bar {pitch finger} {
+    global rule layout
+    set offset $layout(gate_offset)
+    set endcap [expr {$finger + $rule(Gat.c)}]
+    lassign [gate_bar] bar_bottom bar_top
+    foreach {left right} [gate_edges $pitch] {
+        rect poly $left $bar_top $right 0
+        rect poly $left $finger $right $endcap
+    }
+    rect poly $offset $bar_bottom [expr {$pitch - $offset}] $bar_top
+    set contact_top [expr {$bar_top - $rule(Cnt.d)}]
+    set start $layout(gate_contact_start)
+    rect polycont $start [expr {$contact_top - $rule(Cnt.a)}] [expr {$pitch - $start}] $contact_top
+}
+
+# Tie gate, drain and both sources of a dummy together
+proc tie_dummy {pitch finger} {
+    global layout
+    set column [expr {$layout(column_width) / 2}]
+    set inset $layout(column_inset)
+    lassign [gate_metal] bottom top
+    rect metal1 -$column $bottom [expr {$pitch + $column}] $top
+    rect metal1 -$column $inset $column $top
+    rect metal1 [expr {$pitch - $column}] $inset [expr {$pitch + $column}] $top
+    set strap [expr {$finger + $layout(bar_gap)}]
+    set strap_top [expr {$strap + $layout(column_width)}]
+    foreach x [list 0 [expr {$pitch / 2.0}] $pitch] {
+        rect metal1 [expr {$x - $column}] [expr {$finger - $inset}] [expr {$x + $column}] $strap_top
+    }
+    rect metal1 -$column $strap [expr {$pitch + $column}] $strap_top
+}
+
+# NWell around the diffusion and the gate poly, by NW.c1
+proc draw_well {pitch finger} {
+    global rule layout
+    set well $rule(NW.c1)
+    set offset $layout(gate_offset)
+    set bottom [expr {[lindex [gate_bar] 0] - $well}]
+    set top [expr {$finger + $rule(Gat.c) + $well}]
+    rect nwell [expr {-$offset - $well}] $bottom [expr {$pitch + $offset + $well}] $top
 }
 
 # Catalogue of units (W is the unit's total width over both fingers)

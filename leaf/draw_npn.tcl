@@ -5,40 +5,51 @@
 # kit's deck. This leaf places that cell and draws the substrate ring
 # contacts, the ring metal and the emitter ties around it.
 
-source [file join [file dirname [file dirname [file normalize [info script]]]] tiler paint.tcl]
+set tiler_dir [file join [file dirname [file dirname [file normalize [info script]]]] tiler]
+source [file join $tiler_dir rules.tcl]
+source [file join $tiler_dir paint.tcl]
 
 gds readonly true
 gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 
 proc draw_npn {name dummy} {
+    global rule kit layout
     load $name -silent
     select top cell
     erase *
     box 0 0 0 0
     getcell npn13G2 child 0 0
+    set x $kit(npn_ring_x)
+    set bottom $kit(npn_ring_bottom)
+    set top $kit(npn_ring_top)
 
-    # ring contacts on the kit cell's 0.5 um substrate ring
-    rect psc -2.98 -2.96 -2.82 3.41
-    rect psc 2.82 -2.96 2.98 3.41
-    rect psc -2.98 -2.96 2.98 -2.80
-    rect psc -2.98 3.25 2.98 3.41
+    # ring contacts on the kit cell's substrate ring
+    set half [expr {$rule(Cnt.a) / 2}]
+    rect psc [expr {-$x - $half}] [expr {$bottom - $half}] [expr {-$x + $half}] [expr {$top + $half}]
+    rect psc [expr {$x - $half}] [expr {$bottom - $half}] [expr {$x + $half}] [expr {$top + $half}]
+    rect psc [expr {-$x - $half}] [expr {$bottom - $half}] [expr {$x + $half}] [expr {$bottom + $half}]
+    rect psc [expr {-$x - $half}] [expr {$top - $half}] [expr {$x + $half}] [expr {$top + $half}]
 
     # ring metal over the whole ring, so that neighbours merge
-    rect metal1 -3.15 -3.13 -2.65 3.58
-    rect metal1 2.65 -3.13 3.15 3.58
-    rect metal1 -3.15 -3.13 3.15 -2.63
-    rect metal1 -3.15 3.08 3.15 3.58
+    set half [expr {$kit(npn_ring_width) / 2}]
+    rect metal1 [expr {-$x - $half}] [expr {$bottom - $half}] [expr {-$x + $half}] [expr {$top + $half}]
+    rect metal1 [expr {$x - $half}] [expr {$bottom - $half}] [expr {$x + $half}] [expr {$top + $half}]
+    rect metal1 [expr {-$x - $half}] [expr {$bottom - $half}] [expr {$x + $half}] [expr {$bottom + $half}]
+    rect metal1 [expr {-$x - $half}] [expr {$top - $half}] [expr {$x + $half}] [expr {$top + $half}]
 
     # emitter to the ring on both sides
-    rect metal2 -3.05 -0.3 3.05 0.3
-    foreach x {-2.9 2.9} {
-        rect via1 [expr {$x - 0.1}] -0.1 [expr {$x + 0.1}] 0.1
+    set reach [expr {$x + $layout(via_side) / 2 + $rule(M2.c1)}]
+    set tie [expr {$layout(npn_tie_width) / 2}]
+    rect metal2 -$reach -$tie $reach $tie
+    foreach side [list -$x $x] {
+        via via1 $side 0
     }
 
     if {$dummy} {
         # collector and base to the ring
-        rect metal1 -0.13 1.25 0.13 3.08
-        rect metal1 -0.13 -2.63 0.13 -1.26
+        set column [expr {$layout(column_width) / 2}]
+        rect metal1 -$column $kit(npn_collector_top) $column [expr {$top - $half}]
+        rect metal1 -$column [expr {$bottom + $half}] $column $kit(npn_base_bottom)
     }
 
     property device npn13G2

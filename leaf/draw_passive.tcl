@@ -1,6 +1,8 @@
 # Resistor strip and capacitor plate leaves
 
-source [file join [file dirname [file dirname [file normalize [info script]]]] tiler paint.tcl]
+set tiler_dir [file join [file dirname [file dirname [file normalize [info script]]]] tiler]
+source [file join $tiler_dir rules.tcl]
+source [file join $tiler_dir paint.tcl]
 
 proc start_leaf {name} {
     load $name -silent
@@ -18,6 +20,7 @@ proc finish_leaf {name properties} {
 
 # One straight strip with a contact head at each end, bar 0
 proc draw_strip {kind w l dummy} {
+    global rule layout
     set name [format "%s_w%g_l%g" $kind $w $l]
     if {$dummy} {
         append name _dummy
@@ -27,31 +30,39 @@ proc draw_strip {kind w l dummy} {
     set body [dict get {rppd ppolyres rhigh xpolyres} $kind]
 
     # body and heads
+    set space [strip_contact_space $kind]
+    set head [expr {$space + $rule(Cnt.a) + $rule(Cnt.d)}]
     rect $body -$half 0 $half $l
-    rect poly -$half -0.43 $half 0
-    rect poly -$half $l $half [expr {$l + 0.43}]
-    foreach y [list -0.36 [expr {$l + 0.2}]] {
-        rect polycont [expr {0.07 - $half}] $y [expr {$half - 0.07}] [expr {$y + 0.16}]
-        rect metal1 [expr {0.02 - $half}] [expr {$y - 0.07}] [expr {$half - 0.02}] [expr {$y + 0.23}]
+    rect poly -$half -$head $half 0
+    rect poly -$half $l $half [expr {$l + $head}]
+    set contact [expr {$half - $rule(Cnt.d)}]
+    set metal [expr {$contact + $rule(M1.c1)}]
+    foreach y [list [expr {-$space - $rule(Cnt.a)}] [expr {$l + $space}]] {
+        rect polycont -$contact $y $contact [expr {$y + $rule(Cnt.a)}]
+        rect metal1 -$metal [expr {$y - $rule(Cnt.d)}] $metal [expr {$y + $rule(Cnt.a) + $rule(Cnt.d)}]
     }
 
     if {$dummy} {
         # both heads joined over the strip, inside its own footprint
-        rect metal1 -0.13 -0.43 0.13 [expr {$l + 0.43}]
+        set column [expr {$layout(column_width) / 2}]
+        rect metal1 -$column -$head $column [expr {$l + $head}]
     }
     finish_leaf $name [list device $kind unit_w $w unit_l $l dummy $dummy]
 }
 
 # One square MIM plate on its Metal5 bottom plate, top contact to TopMetal1
 proc draw_plate {side dummy} {
+    global rule layout
     set name [format "cmim_w%g_l%g" $side $side]
     if {$dummy} {
         append name _dummy
     }
     start_leaf $name
-    rect metal5 -0.6 -0.6 [expr {$side + 0.6}] [expr {$side + 0.6}]
+    set bottom $rule(MIM.c)
+    set inset $layout(plate_contact_inset)
+    rect metal5 -$bottom -$bottom [expr {$side + $bottom}] [expr {$side + $bottom}]
     rect mimcap 0 0 $side $side
-    rect mimcapcontact 0.2 0.2 [expr {$side - 0.2}] [expr {$side - 0.2}]
+    rect mimcapcontact $inset $inset [expr {$side - $inset}] [expr {$side - $inset}]
     finish_leaf $name [list device cap_cmim unit_w $side unit_l $side dummy $dummy]
 }
 

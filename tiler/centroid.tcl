@@ -101,13 +101,14 @@ proc chain_devices {devices first last named count} {
 
 # Each device's gate centre in um and its substrate, gate and diffusion nets
 proc read_ext_devices {path} {
+    global layout
     set channel [open $path r]
     set scale 1.0
     set devices {}
     while {[gets $channel line] >= 0} {
         if {[regexp {^scale\s+(\S+)\s+(\S+)\s+(\S+)} $line -> rscale cscale lscale]} {
             # lambda in centimicrons
-            set scale [expr {$lscale / 100.0}]
+            set scale [expr {$lscale / $layout(centimicrons_per_um)}]
         }
         if {![string match "device *" $line]} {
             continue

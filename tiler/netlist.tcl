@@ -9,8 +9,9 @@ proc structure_ports {structure} {
 }
 
 proc device_size {device unit} {
+    global rule kit
     if {$device eq "npn13G2"} {
-        return [format "Nx=%d le=0.9u we=0.07u" [dict get $unit nx]]
+        return [format "Nx=%d le=%gu we=%gu" [dict get $unit nx] $rule(npn13G2.a) $kit(npn_emitter_width)]
     }
     if {$device in {rppd rhigh}} {
         return [format "w=%gu l=%gu b=0" [dict get $unit w] [dict get $unit l]]

@@ -9,7 +9,9 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# One 0.2 um via square centred on x, y
+# One via square centred on x, y
 proc via {layer x y} {
-    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    global layout
+    set half [expr {$layout(via_side) / 2}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
