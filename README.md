@@ -12,7 +12,7 @@ Each leaf in `leaf/` holds one unit device and nothing that a neighbour could sh
 | `hvnmos_w4_l20` | sg13_hv_nmos | 4 / 20 | 2 × 2 / 20 | 40.76 | mirrors near 1 uA |
 | `hvpmos_w16_l4` | sg13_hv_pmos | 16 / 4 | 2 × 8 / 4 | 8.76 | input pairs |
 
-The unit W is the width of both fingers together, as the kit's `w` with `ng=2`. The pitch is 2 L + 0.76 um. Every leaf has a dummy form (`_dummy`) whose gate, drain and sources are tied together on Metal1. A dummy sits on the diffusion that it shares with its neighbour, so it takes that net: the rail at the end of a mirror, the tail node at the end of a differential pair. It is off, and sign-off drops it as a shorted dummy.
+The unit W is the width of both fingers together, as the kit's `w` with `ng=2`. The pitch is 2 L + 0.76 um (2 L + 2 Cnt.a + 4 Cnt.f). Every pitch and every kit rule that the leaf scripts and the tiler use is named once in `tiler/rules.tcl`, after the kit's rule. Every leaf has a dummy form (`_dummy`) whose gate, drain and sources are tied together on Metal1. A dummy sits on the diffusion that it shares with its neighbour, so it takes that net: the rail at the end of a mirror, the tail node at the end of a differential pair. It is off, and sign-off drops it as a shorted dummy.
 
 The units were sized with `benches/unit_vgs.sp`, which runs each unit diode-connected at 1 uA with the kit's tt models. `make unit-vgs` gave these values (ngspice-45):
 
@@ -38,7 +38,7 @@ The units sit on a 5.8 by 6.21 um pitch, so that neighbours share one 0.5 um sub
 | `rhigh_w1_l10` | rhigh | one strip, w = 1 um, l = 10 um, bar 0 | 2.0 |
 | `cmim_w8_l8` | cap_cmim | one 8 by 8 um plate | 9.8 in x and y |
 
-A strip has a poly head with a contact row at each end. Its dummy form joins both heads with Metal1 over the strip, so that it fits in the same footprint. A plate sits on a Metal5 bottom plate that reaches 0.9 um beyond it, so that the bottom plates of neighbours merge into one sheet, and its top plate is contacted up to TopMetal1. The 9.8 um pitch keeps the 1.64 um TopMetal1 space between top plates. `leaf/draw_passive.tcl` painted these leaves.
+A strip has a poly head with a contact row at each end. Its dummy form joins both heads with Metal1 over the strip, so that it fits in the same footprint. A plate sits on a Metal5 bottom plate that reaches 0.6 um (MIM.c) beyond it, and its top plate is contacted up to TopMetal1. The tiler paints one Metal5 sheet under the whole array, 0.9 um beyond the outer plates, so that every bottom plate is one net. The 9.8 um pitch keeps the 1.64 um TopMetal1 space between top plates. `leaf/draw_passive.tcl` painted these leaves.
 
 Magic writes rppd and rhigh without the EXTBlock layer (111/0), and rhigh also without nSD (7/0), so the tiler mends every GDS it writes with `tiler/mend_gds.py` before sign-off reads it.
 
