@@ -38,7 +38,7 @@ The units sit on a 5.8 by 6.21 um pitch, so that neighbours share one 0.5 um sub
 | `rhigh_w1_l10` | rhigh | one strip, w = 1 um, l = 10 um, bar 0 | 2.0 |
 | `cmim_w8_l8` | cap_cmim | one 8 by 8 um plate | 9.8 in x and y |
 
-A strip has a poly head with a contact row at each end. Its dummy form joins both heads with Metal1 over the strip, so that it fits in the same footprint. A plate sits on a Metal5 bottom plate that reaches 0.6 um (MIM.c) beyond it, and its top plate is contacted up to TopMetal1. The tiler paints one Metal5 sheet under the whole array, 0.9 um beyond the outer plates, so that every bottom plate is one net. The 9.8 um pitch keeps the 1.64 um TopMetal1 space between top plates. `leaf/draw_passive.tcl` painted these leaves.
+A strip has a poly head with a contact row at each end. Its dummy form joins both heads with Metal1 over the strip, so that it fits in the same footprint. A plate sits on a Metal5 bottom plate that reaches 0.6 um (MIM.c) beyond it, and its top plate is contacted up to TopMetal1. The tiler paints one Metal5 sheet under the whole array and its tie columns, so that every bottom plate is one net. The 9.8 um pitch keeps the 1.64 um TopMetal1 space between top plates. `leaf/draw_passive.tcl` painted these leaves.
 
 Magic writes rppd and rhigh without the EXTBlock layer (111/0), and rhigh also without nSD (7/0), so the tiler mends every GDS it writes with `tiler/mend_gds.py` before sign-off reads it.
 
