@@ -12,11 +12,7 @@ import subprocess
 import sys
 from dataclasses import dataclass
 
-from common import Uncheckable, read_text
-
-PASS = 0
-FAIL = 1
-UNUSABLE = 2
+from common import Uncheckable, read_text, run
 
 SAMPLES = 40
 FACTOR = 1.5
@@ -312,25 +308,6 @@ def check(arguments):
     return problems, facts
 
 
-def run(arguments):
-    # Treat any exception as unusable input, so that a crash ends in FAIL
-    # and exit 2, never in a pass or a sigma of zero.
-    name = arguments.cell
-    try:
-        problems, facts = check(arguments)
-    except Uncheckable as error:
-        print(f"montecarlo {name}: FAIL {error}")
-        return UNUSABLE
-    except Exception as error:
-        print(f"montecarlo {name}: FAIL cannot check: {type(error).__name__}: {error}")
-        return UNUSABLE
-    if problems:
-        print(f"montecarlo {name}: FAIL {'; '.join(problems)}")
-        return FAIL
-    print(f"montecarlo {name}: pass ({facts})")
-    return PASS
-
-
 def main():
     sys.stdout.reconfigure(line_buffering=True)
     parser = argparse.ArgumentParser(description="Monte Carlo VBE mismatch of a diode-connected npn13G2 1:N array.")
@@ -340,7 +317,8 @@ def main():
     parser.add_argument("--n", type=int, required=True, help="ratio of Q2 units to Q1 units")
     parser.add_argument("--samples", type=int, default=SAMPLES, help=f"must be {SAMPLES}")
     parser.add_argument("--run-dir", type=pathlib.Path, required=True, help="folder of this ngspice run")
-    sys.exit(run(parser.parse_args()))
+    arguments = parser.parse_args()
+    sys.exit(run("montecarlo", arguments.cell, lambda: check(arguments)))
 
 
 if __name__ == "__main__":
