@@ -276,12 +276,8 @@ proc place_npn_row {row leaf pitch_x row_y} {
     set column [expr {$layout(column_width) / 2}]
     set width $layout(track_width)
     set reach $layout(npn_column_reach)
-    for {set index 0} {$index < [llength $row]} {incr index} {
-        set slot [lindex $row $index]
-        set x [expr {$index * $pitch_x}]
-        set cell [expr {$slot eq "dummy" ? "${leaf}_dummy" : $leaf}]
-        box [um $x] [um $row_y] [um $x] [um $row_y]
-        getcell $cell child 0 0
+    foreach placed [place_row $row $leaf $pitch_x $row_y] {
+        lassign $placed slot x
         if {$slot eq "dummy"} {
             continue
         }
