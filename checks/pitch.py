@@ -13,7 +13,7 @@ from common import Uncheckable, group_rows, main, read_layout, read_mag_uses, um
 
 LEAF = re.compile(r"^(hv[np]mos)_w(\d+(?:\.\d+)?)_l(\d+(?:\.\d+)?)(_dummy)?$")
 NPN_LEAF = re.compile(r"^(npn13g2_nx\d+)(_dummy)?$")
-RES_LEAF = re.compile(r"^(rppd|rhigh)_w(\d+(?:\.\d+)?)_l(\d+(?:\.\d+)?)(_dummy)?$")
+RES_LEAF = re.compile(r"^(rppd|rhigh)_w(\d+(?:[.p]\d+)?)_l(\d+(?:[.p]\d+)?)(_dummy)?$")
 CAP_LEAF = re.compile(r"^(cmim)_w(\d+(?:\.\d+)?)_l(\d+(?:\.\d+)?)(_dummy)?$")
 TOLERANCE = Fraction(1, 1000)
 EDGE = Fraction(38, 100)
@@ -37,7 +37,7 @@ def unit_of(use):
     match = RES_LEAF.match(use.cell)
     if match:
         device, width, length = match.group(1, 2, 3)
-        width = Fraction(Decimal(width))
+        width = Fraction(Decimal(width.replace("p", ".")))
         return f"{device}_w{match.group(2)}_l{length}", "res", width + STRIP_SPACE, None, width
     match = CAP_LEAF.match(use.cell)
     if match:

@@ -21,7 +21,8 @@ proc finish_leaf {name properties} {
 # One straight strip with a contact head at each end, bar 0
 proc draw_strip {kind w l dummy} {
     global rule layout
-    set name [format "%s_w%g_l%g" $kind $w $l]
+    # Magic takes a dot in a cell name for a file extension, so 0.5 is written 0p5
+    set name [string map {. p} [format "%s_w%g_l%g" $kind $w $l]]
     if {$dummy} {
         append name _dummy
     }
@@ -66,7 +67,7 @@ proc draw_plate {side dummy} {
     finish_leaf $name [list device cap_cmim unit_w $side unit_l $side dummy $dummy]
 }
 
-foreach {kind w l} {rppd 1 20 rhigh 1 10} {
+foreach {kind w l} {rppd 1 20 rppd 0.5 20 rhigh 1 10} {
     draw_strip $kind $w $l 0
     draw_strip $kind $w $l 1
 }

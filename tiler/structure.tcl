@@ -156,11 +156,11 @@ proc leaf_units {leaf_dir device} {
         }
         set unit {}
         foreach key $keys field [lrange $fields 1 end] {
-            if {![regexp "^${key}(\[0-9.\]+)\$" $field -> value]} {
+            if {![regexp "^${key}(\[0-9\]+(p\[0-9\]+)?)\$" $field -> value]} {
                 set unit {}
                 break
             }
-            lappend unit $key $value
+            lappend unit $key [string map {p .} $value]
         }
         if {$unit ne {}} {
             lappend units $unit
@@ -173,7 +173,7 @@ proc leaf_name {device unit} {
     global leaf_kinds
     set name [dict get $leaf_kinds $device prefix]
     foreach key [device_keys $device] {
-        append name [format "_%s%g" $key [dict get $unit $key]]
+        append name [string map {. p} [format "_%s%g" $key [dict get $unit $key]]]
     }
     return $name
 }

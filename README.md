@@ -35,10 +35,11 @@ The units sit on a 5.8 by 6.21 um pitch, so that neighbours share one 0.5 um sub
 | Leaf | Device | Unit | Pitch (um) |
 |---|---|---|---|
 | `rppd_w1_l20` | rppd | one strip, w = 1 um, l = 20 um, bar 0 | 2.0 |
+| `rppd_w0p5_l20` | rppd | one strip, w = 0.5 um, l = 20 um, bar 0 | 1.5 |
 | `rhigh_w1_l10` | rhigh | one strip, w = 1 um, l = 10 um, bar 0 | 2.0 |
 | `cmim_w8_l8` | cap_cmim | one 8 by 8 um plate | 9.8 in x and y |
 
-A strip has a poly head with a contact row at each end. Its dummy form joins both heads with Metal1 over the strip, so that it fits in the same footprint. A plate sits on a Metal5 bottom plate that reaches 0.6 um (MIM.c) beyond it, and its top plate is contacted up to TopMetal1. The tiler paints one Metal5 sheet under the whole array and its tie columns, so that every bottom plate is one net. The 9.8 um pitch keeps the 1.64 um TopMetal1 space between top plates. `leaf/draw_passive.tcl` painted these leaves.
+A strip has a poly head with a contact row at each end. Magic reads a dot in a cell name as the start of a file extension, so a leaf name writes the decimal point of a size as `p` (`rppd_w0p5_l20` is w = 0.5 um). Its dummy form joins both heads with Metal1 over the strip, so that it fits in the same footprint. A plate sits on a Metal5 bottom plate that reaches 0.6 um (MIM.c) beyond it, and its top plate is contacted up to TopMetal1. The tiler paints one Metal5 sheet under the whole array and its tie columns, so that every bottom plate is one net. The 9.8 um pitch keeps the 1.64 um TopMetal1 space between top plates. `leaf/draw_passive.tcl` painted these leaves.
 
 Magic writes rppd and rhigh without the EXTBlock layer (111/0), and rhigh also without nSD (7/0), so the tiler mends every GDS it writes with `tiler/mend_gds.py` before sign-off reads it.
 
@@ -93,6 +94,7 @@ Resistor ends and capacitor plates may sit on the ring net, because R3 and Rn en
 | `npn_m12` | npn13G2 | Nx = 1 | Q1 12, Q2 96 | common_centroid, 9 rows | Q1 in six point-symmetric pairs on a 9 by 12 grid |
 | `rppd_1to1` | rppd | 1 / 20 | A 4, B 4 | interdigitated | D A B A B B A B A D, each group in series |
 | `rppd_1to4` | rppd | 1 / 20 | A 2, B 8 | interdigitated | D B B A B B B B A B B D, each group in series |
+| `rppd_narrow_1to1` | rppd | 0.5 / 20 | A 4, B 4 | interdigitated | as `rppd_1to1`, on a 1.5 um pitch |
 | `rhigh_1to1` | rhigh | 1 / 10 | A 4, B 4 | interdigitated | as `rppd_1to1` |
 | `cmim_2x2` | cap_cmim | 8 × 8 | A 2, B 2 | common_centroid, 2 rows | D B A D over D A B D |
 | `cmim_4x4` | cap_cmim | 8 × 8 | A 8, B 8 | common_centroid, 4 rows | point-symmetric on a 4 by 4 grid, one dummy at each row end |
@@ -130,6 +132,7 @@ The kit rules script measures N+ areas and substrate ties as the kit's deck deri
 | npn_m1, npn_m12 | 17.900 um | 0.475 um (Metal2) |
 | pmos_mirror, pmos_mirror_cc, pmos_pair | no N+ outside NWell | 1.130 um (Metal1) |
 | rppd_1to1, rppd_1to4, rhigh_1to1 | no N+ outside NWell | 0.820 um (Metal1) |
+| rppd_narrow_1to1 | no N+ outside NWell | 0.570 um (Metal1) |
 | cmim_2x2 | no N+ outside NWell | 20.720 um (Metal1) |
 | cmim_4x4 | no N+ outside NWell | 40.320 um (Metal1) |
 
