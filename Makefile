@@ -18,7 +18,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 TIMED := scripts/timed
 
-.PHONY: all structures test unit sizing sizing-check montecarlo npn-area magic-npn-drc checks check-centroid check-dummies check-ring check-pitch check-kit-rules signoff unit-vgs clean
+.PHONY: all structures test unit sizing sizing-check second-simulation montecarlo npn-area magic-npn-drc checks check-centroid check-dummies check-ring check-pitch check-kit-rules signoff unit-vgs clean
 
 all: $(VENV)/done structures
 
@@ -37,6 +37,7 @@ test: all
 	$(MAKE) unit
 	$(MAKE) checks
 	$(MAKE) sizing-check
+	$(MAKE) second-simulation
 	$(MAKE) montecarlo
 	$(MAKE) npn-area
 	$(MAKE) signoff
@@ -79,6 +80,10 @@ sizing-check: $(VENV)/done
 	    --tcl build/sizing_check/ferntile_sizing.tcl --doc build/sizing_check/sizing.md
 	diff -u sizing/ferntile_sizing.tcl build/sizing_check/ferntile_sizing.tcl
 	diff -u doc/sizing.md build/sizing_check/sizing.md
+
+# committed sizing against a deck of its own, apart from the sizing's decks
+second-simulation: $(VENV)/done
+	$(TIMED) second-simulation $(PYTHON) benches/second_simulation.py --run-dir build/second_simulation
 
 # npn area mismatch on the extracted arrays, N = 8
 montecarlo: build/gds/npn_m1.gds build/gds/npn_m12.gds $(VENV)/done

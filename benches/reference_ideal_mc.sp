@@ -1,0 +1,50 @@
+* Reference with ideal amplifiers and mirrors, npn Monte Carlo at 125 C
+.lib cornerHBT.lib hbt_typ_mismatch
+.lib cornerRES.lib res_typ
+
+* Q1, Q2 halves, strip chains and mirror weights, written for each run
+.include reference_parts.inc
+
+* mc_source parses the deck again and would drop a temperature set in .control.
+.temp 125
+
+* A1 holds top at q1 and sets Ip, and the core mirror copies Ip to top.
+* A1's output swings only from 0 to 5 V, so that the zero-current state is
+* no solution. A linear gain of 1e6 fell into it at -40 and 125 C in spite
+* of the .nodeset.
+Bamp gate 0 V = 2.5 + 2.5 * tanh(1e6 * (v(q1) - v(top)))
+Gamp 0 feed gate 0 1u
+Vip feed q1 0
+Fcore 0 top Vip 1
+
+* A2 copies VBE of Q1 across Rn
+Ecopy drive 0 q1 0 1
+Vin drive rntop 0
+
+* output copies of Ip and In
+Fvref_a 0 vref Vip {weight_a}
+Fvref_b 0 mid Vin {weight_b}
+Firef_c 0 iref Vip {weight_c}
+Firef_d 0 iref Vin {weight_d}
+Viref iref 0 0
+
+* Start the core away from its zero-current state.
+.nodeset v(q1)=0.65 v(top)=0.65 v(gate)=1 v(feed)=0.65
+
+.control
+set num_threads=1
+echo "# seed vref ip, V and A" > reference_ideal_mc.txt
+* Reach 125 C from 27 C in two steps of a sweep. An op at 125 C starts the
+* npn self-heating at NaN and needs gmin stepping, about six times slower.
+foreach seed 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40
+  setseed $seed
+  mc_source
+  destroy all
+  dc temp 27 125 49
+  let last = length(v(vref)) - 1
+  let vref_value = v(vref)[last]
+  let ip_value = i(vip)[last]
+  echo "seed $seed $&vref_value $&ip_value" >> reference_ideal_mc.txt
+end
+.endc
+.end

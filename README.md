@@ -166,6 +166,23 @@ The tiled array is 1.70 times larger. Its six dummies (one at each end of the th
 
 The reference is sized by the Python package in `sizing/` (`make sizing`). It runs ngspice operating points of npn13G2 from −40 to 125 C with Q1 (M units) held at the PTAT current Ip = ΔVBE / R1 by an ideal amplifier and mirror in its own deck, and R1 built from simulated rppd strips, at tt and both HBT corners and at every resistor corner of the specification. It then chooses the PTAT and CTAT weights that make the worst box drift over tt and both HBT corners least, sets the level to 0.700 V, finds whole strip counts and mirror weights that meet those weights and catch the R2 +15 % fault at every corner, picks the IREF weights, and prints every budget. Its results are `doc/sizing.md` and `sizing/ferntile_sizing.tcl`, the Tcl dict that the reference's structures will read. Both are generated and committed; `make test` runs the sizing again and fails if either differs. The box method (`sizing/boxmethod.py`) is the drift of the specification: (Vmax − Vmin) / (V27 × 165 C) × 10^6. It refuses a sweep that does not reach both −40 and 125 C, runs past either, lacks exactly one point at 27 C, repeats a temperature, has fewer than the 166 points of a 1 C step, gives other than one finite number for each temperature or has zero at 27 C. The order of the points does not change the result. The sizing sweeps every run in 1 C steps for this reason. A second simulation checks the sizing's arithmetic: `tests/test_sizing.py` builds the whole reference from ideal amplifiers and mirrors around the kit's npn13G2 and rppd (`sizing/devices.py`, `reference_run`), and its VREF, In and IREF at −40, 27 and 125 C must agree with the sizing's own figures within 0.5 mV and 0.5 %.
 
+### Second simulation
+
+`make second-simulation` simulates the committed counts in `sizing/ferntile_sizing.tcl` with decks that share no code with the sizing, and compares the result with the sizing's figures in `sizing/ferntile_figures.csv`. `benches/second_simulation.py` reads the dict through `benches/sizing_dict.tcl`, which runs it in a Tcl sandbox that allows exactly one `dict create` and nothing else. It writes every npn unit, every strip and the four mirror weights into `reference_parts.inc` in the run folder (`build/second_simulation`), where two hand-written decks include it. `benches/reference_ideal.sp` holds Q1, the two halves of Q2 with their legs, Rn, R2 and R3 around ideal amplifiers and mirrors, and it prints VREF, Ip, In, IREF, VBE(Q1) and ΔVBE at −40, 27 and 125 C (tt). `benches/reference_ideal_mc.sp` is the same circuit with `hbt_typ_mismatch` at 125 C, and it prints VREF for seeds 1 to 40. Both decks run at once, on one thread each, and together they take about 10 s of wall time.
+
+| Comparison | Against | Tolerance |
+|---|---|---|
+| `vref_m40`, `vref_27`, `vref_125` | simulated VREF | 0.5 mV |
+| `ip_*`, `in_*`, `iref_*` at each temperature | simulated current | 0.5 % |
+| `npn_q1_125`, `npn_q2_125`, `npn_125` | hand value of each npn term and their sum in quadrature | 5 % |
+| sigma of the 40 simulated VREF values | hand value of `npn_125` | 25 % |
+
+The hand value of the npn terms is VT (Gp + Gn + Gn VT / ΔVBE) × 10 % / sqrt(M) for Q1 and VT (Gp + Gn VT / ΔVBE) × 10 % / sqrt(N M) for Q2 at 125 C, with Gp and Gn taken from the counts and ΔVBE from the deck. The script prints one table row for each comparison and a last line that names every failing figure and the worst one. It exits 0 when every comparison passes and 1 when any fails. It exits 2 when it cannot check, for example on a dict or figures file that is missing or garbled, a figure that is missing, repeated or not finite, an ngspice error, a missing result line, a core that stayed at zero current or a Monte Carlo whose mean Ip shows that it did not run at 125 C. You can compare another figures file with an earlier run without running ngspice again by giving `--simulated RUN_DIR`. The results in that folder are refused unless they were made from the same counts.
+
+A1 is modelled with an output that swings only from 0 to 5 V, because an ideal amplifier of linear gain leaves the core in its zero-current state at −40 and 125 C in spite of the `.nodeset`. The Monte Carlo deck reaches 125 C by a sweep from 27 C in two steps, because an operating point at 125 C needs gmin stepping for every seed and takes about six times longer.
+
+`tests/test_second_simulation.py` plants the faults `tests/faults/sizing_q2_n_minus_1.patch` and `tests/faults/sizing_npn_over_m.patch` in a copy of the tree, runs the faulted sizing there, and requires the second simulation to fail on a named comparison.
+
 ## Folders
 
 | Folder | Contents |
@@ -177,7 +194,7 @@ The reference is sized by the Python package in `sizing/` (`make sizing`). It ru
 | `checks/` | every own check that gates CI: centroid, dummies, ring, pitch, kit rules and the npn Monte Carlo |
 | `studies/` | one-off studies that print figures for this guide (the npn area against the kit's PCells) |
 | `sizing/` | the sizing package, the box method and the reader of the specification's limits |
-| `benches/` | ngspice decks |
+| `benches/` | ngspice decks and the second simulation of the sizing |
 | `scripts/` | the stage timer, the Magic npn probe and `compare_builds.py`, which compares the netlists, centroid reports and GDS of two builds |
 | `signoff/` | the sign-off configuration, the copy of the specification and the pending list |
 | `tests/` | the pytest tests, their own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
