@@ -166,6 +166,32 @@ The tiled array is 1.70 times larger. Its six dummies (one at each end of the th
 
 The reference is sized by the Python package in `sizing/` (`make sizing`). It runs ngspice operating points of npn13G2 from −40 to 125 C with Q1 (M units) held at the PTAT current Ip = ΔVBE / R1 by an ideal amplifier and mirror in its own deck, and R1 built from simulated rppd strips, at tt and both HBT corners and at every resistor corner of the specification. It then chooses the PTAT and CTAT weights that make the worst box drift over tt and both HBT corners least, sets the level to 0.700 V, finds whole strip counts and mirror weights that meet those weights and catch the R2 +15 % fault at every corner, picks the IREF weights, and prints every budget. Its results are `doc/sizing.md` and `sizing/ferntile_sizing.tcl`, the Tcl dict that the reference's structures will read. Both are generated and committed; `make test` runs the sizing again and fails if either differs. The box method (`sizing/boxmethod.py`) is the drift of the specification: (Vmax − Vmin) / (V27 × 165 C) × 10^6. It refuses a sweep that does not reach both −40 and 125 C, runs past either, lacks exactly one point at 27 C, repeats a temperature, has fewer than the 166 points of a 1 C step, gives other than one finite number for each temperature or has zero at 27 C. The order of the points does not change the result. The sizing sweeps every run in 1 C steps for this reason. A second simulation checks the sizing's arithmetic: `tests/test_sizing.py` builds the whole reference from ideal amplifiers and mirrors around the kit's npn13G2 and rppd (`sizing/devices.py`, `reference_run`), and its VREF, In and IREF at −40, 27 and 125 C must agree with the sizing's own figures within 0.5 mV and 0.5 %.
 
+### Monte Carlo of the units and the op-amp input stage
+
+`sizing/montecarlo.py` holds the runs that give the mismatch and load figures of the sizing. Each function writes its own deck into the folder that you pass, runs ngspice once and reads back one result line per seed (seeds 1 to 40, `.temp` in the deck). A missing, short, long or garbled result file, a value that is not finite and a failed operating point all raise `SimulationError` with the folder named. You can call the functions from several threads at once, each with its own folder.
+
+| Function | Returns |
+|---|---|
+| `input_stage_offset(pair_units, fold_units, tail_ua, celsius, folder)` | a `Spread` of the input-referred offset in mV and a `StagePoint` (gm of each side, supply current, open-loop gain and the least vds − vdsat of each device group, all without mismatch) |
+| `strip_mismatch(w, l, celsius, folder)` | a `Spread` of one rppd strip's mismatch in %, from two strips with their common shift removed |
+| `mirror_mismatch(reference_units, copies, unit_current_ua, celsius, folder)` | a `Spread` in % for each copy, against its own current without mismatch |
+| `gate_capacitance(celsius, unit_current_ua, folder)` | the gate capacitance in pF of a pmos 4/20 unit biased as a line copy |
+| `unit_point(device, unit_current_ua, celsius, folder)` | VGS, gm/I and vdsat of one diode-connected 4/20 unit |
+
+The input stage is the first stage of a folded cascode with a pmos pair of 16/4 units (bulk on VDD), nmos 4/20 folding sources and cascodes and a low-voltage cascoded pmos 4/20 load. Its bias comes from replicas on ideal sources, and an ideal loop holds the output at VDD less the VSG of a line unit at 1 uA with the inputs at VBE (0.76, 0.60 and 0.52 V at −40, 27 and 125 C). A copy without mismatch runs in the same deck and gives the operating point. `build/venv/bin/python -m sizing.montecarlo` prints every figure at 125 C:
+
+| Run (125 C, tt, 40 seeds) | Sigma | Mean |
+|---|---|---|
+| offset, 2 pair and 1 fold units a side, 1 uA tail | 1.056 mV | +0.062 mV |
+| offset, 4 and 2, 1 uA | 0.899 mV | −0.091 mV |
+| offset, 8 and 4, 1 uA | 0.561 mV | −0.055 mV |
+| offset, 2 and 1, 0.1 uA | 1.476 mV | +0.118 mV |
+| rppd strip, 0.5 by 10 um | 0.883 % | |
+| rppd strip, 0.5 by 20 um | 0.627 % | |
+| pmos mirror, copy of 1, 2 and 4 units against 2 reference units at 1 uA each | 0.178, 0.202 and 0.139 % | |
+
+The stage draws 2.00 uA from VDD at a 1 uA tail (the tail and both load sides), and the ideal bias branches are not counted. The gate capacitance of a line unit at 1 uA is 0.273, 0.272 and 0.270 pF at −40, 27 and 125 C. `tests/test_sizing_montecarlo.py` compares every kind of figure with a hand value and checks that every device of the stage stays saturated at every MOS corner. Note that the random draws follow the order of the instances in the deck, so a reordered deck moves a 40-seed sigma within its spread of about 11 %.
+
 ## Folders
 
 | Folder | Contents |
