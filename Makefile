@@ -72,13 +72,16 @@ check-pitch: structures $(VENV)/done
 	@$(EACH) $(PYTHON) checks/pitch.py build/mag/$$name.mag build/gds/$$name.gds $(DONE)
 
 # reference sizing; sizing-check reruns it and compares with what is committed
-sizing: $(VENV)/done
+sizing: structures $(VENV)/done
 	$(TIMED) sizing $(PYTHON) -m sizing
 
-sizing-check: $(VENV)/done
+sizing-check: structures $(VENV)/done
+	rm -rf build/sizing_check
 	$(TIMED) sizing-check $(PYTHON) -m sizing --run-dir build/sizing_check \
-	    --tcl build/sizing_check/ferntile_sizing.tcl --doc build/sizing_check/sizing.md
+	    --tcl build/sizing_check/ferntile_sizing.tcl --figures build/sizing_check/ferntile_figures.csv \
+	    --doc build/sizing_check/sizing.md
 	diff -u sizing/ferntile_sizing.tcl build/sizing_check/ferntile_sizing.tcl
+	diff -u sizing/ferntile_figures.csv build/sizing_check/ferntile_figures.csv
 	diff -u doc/sizing.md build/sizing_check/sizing.md
 
 # committed sizing against a deck of its own, apart from the sizing's decks

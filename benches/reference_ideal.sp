@@ -31,21 +31,55 @@ Viref iref 0 0
 .control
 set num_threads=1
 echo "# figure celsius value, V and A" > reference_ideal.txt
-foreach celsius -40 27 125
-  option temp = $celsius
-  op
-  let vref_value = v(vref)
-  let ip_value = i(vip)
-  let in_value = i(vin)
-  let iref_value = i(viref)
-  let vbe_value = v(q1)
-  let dvbe_value = v(q1) - v(q2a)
-  echo "vref $celsius $&vref_value" >> reference_ideal.txt
-  echo "ip $celsius $&ip_value" >> reference_ideal.txt
-  echo "in $celsius $&in_value" >> reference_ideal.txt
-  echo "iref $celsius $&iref_value" >> reference_ideal.txt
-  echo "vbe $celsius $&vbe_value" >> reference_ideal.txt
-  echo "dvbe $celsius $&dvbe_value" >> reference_ideal.txt
-end
+
+* sweep out from 27 C, each point starting from the last, so that the core
+* stays in its live state; an op at 125 C alone fell to zero current
+option temp = 27
+op
+dc temp 27 125 1
+dc temp 27 -40 -1
+
+* figures at 27 C, then the last point of each sweep
+setplot op1
+let vref_value = v(vref)
+let ip_value = i(vip)
+let in_value = i(vin)
+let iref_value = i(viref)
+let vbe_value = v(q1)
+let dvbe_value = v(q1) - v(q2a)
+echo "vref 27 $&vref_value" >> reference_ideal.txt
+echo "ip 27 $&ip_value" >> reference_ideal.txt
+echo "in 27 $&in_value" >> reference_ideal.txt
+echo "iref 27 $&iref_value" >> reference_ideal.txt
+echo "vbe 27 $&vbe_value" >> reference_ideal.txt
+echo "dvbe 27 $&dvbe_value" >> reference_ideal.txt
+setplot dc1
+let last = length(v(vref)) - 1
+let vref_value = v(vref)[last]
+let ip_value = i(vip)[last]
+let in_value = i(vin)[last]
+let iref_value = i(viref)[last]
+let vbe_value = v(q1)[last]
+let dvbe_value = v(q1)[last] - v(q2a)[last]
+echo "vref 125 $&vref_value" >> reference_ideal.txt
+echo "ip 125 $&ip_value" >> reference_ideal.txt
+echo "in 125 $&in_value" >> reference_ideal.txt
+echo "iref 125 $&iref_value" >> reference_ideal.txt
+echo "vbe 125 $&vbe_value" >> reference_ideal.txt
+echo "dvbe 125 $&dvbe_value" >> reference_ideal.txt
+setplot dc2
+let last = length(v(vref)) - 1
+let vref_value = v(vref)[last]
+let ip_value = i(vip)[last]
+let in_value = i(vin)[last]
+let iref_value = i(viref)[last]
+let vbe_value = v(q1)[last]
+let dvbe_value = v(q1)[last] - v(q2a)[last]
+echo "vref -40 $&vref_value" >> reference_ideal.txt
+echo "ip -40 $&ip_value" >> reference_ideal.txt
+echo "in -40 $&in_value" >> reference_ideal.txt
+echo "iref -40 $&iref_value" >> reference_ideal.txt
+echo "vbe -40 $&vbe_value" >> reference_ideal.txt
+echo "dvbe -40 $&dvbe_value" >> reference_ideal.txt
 .endc
 .end

@@ -23,13 +23,14 @@ First review
        area factor alone, against 8 mV.
      - high
      - Q1 of M units and Q2 of N M units, each its own instance; baseline
-       N = 8, M = 12.
+       N = 8, M = 12, raised to M = 16 by finding 12.
      - The arrays ``npn_m1`` and ``npn_m12`` hold every unit as its own
        instance, and ``make montecarlo`` shows each unit drawing its own
        area factor on the extracted netlists.
-       ``tests/test_sizing.py::test_npn_term_against_hand_formula`` gives
-       about 15 mV for N = 8, M = 1; ``doc/sizing.md`` lists every term at
-       M = 12. Not built yet: ``ferntile:spec:mismatch``.
+       ``tests/test_sizing_budgets.py::test_one_unit_q1_gives_about_15_mv``
+       gives about 15 mV for N = 8, M = 1, and
+       ``test_npn_terms_at_m_16_against_hand_formula`` checks the term at
+       M = 16. Not built yet: ``ferntile:spec:mismatch``.
    * - 2
      - A single pmos-input stage cannot reach the MP3 gate near
        VDD − VSG, so A2 rails and In is several times too large.
@@ -90,11 +91,13 @@ First review
    * - 9
      - Removing one unit from a Q2 of 100 or more passes LVS within 1 %.
      - medium
-     - M = 12 keeps Q2 at 96; a larger Q2 is kept if needed and the fault
-       listed as a miss.
+     - M = 12 keeps Q2 at 96. The revised plan (finding 17) splits Q2 in
+       two halves of N M / 2 with their own collector nets, so that M = 16
+       keeps every merged group at 64.
      - The ``n_array_unit`` fault of ``signoff/ferntile.toml`` deletes one
        Q2 unit from the built ``npn_m12`` layout, and LVS reports 95
-       emitters in the layout against 96 in the schematic.
+       emitters in the layout against 96 in the schematic. The split
+       array at M = 16 is not built yet (``parts:sized_structures``).
    * - 10
      - The start-up transient starts from VDD = 0, so a stuck core settles
        at once near 0 V.
@@ -161,6 +164,69 @@ The others wait for the parts that they name.
      - Severity
      - Fix
      - Covered by
+   * - 12
+     - The sizing's 7.50 mV counts A1's input pair alone and a formula
+       strip mismatch; with A1's load and the simulated strips it is about
+       8.8 mV, and a true 7.5 mV reads above 8 mV from 40 samples one time
+       in four.
+     - high
+     - Design target 6.8 mV at 125 C, M = 16, every term simulated, A1
+       traded against M in area.
+     - ``make sizing`` lists every term at −40, 27 and 125 C in
+       ``doc/sizing.md`` (section "Mismatch"), each op-amp offset, mirror
+       and strip figure from a 40-seed Monte Carlo of
+       ``sizing/montecarlo.py``, and the trade of A1 against M (section "A1
+       against M"). ``tests/test_sizing_montecarlo.py`` compares each kind
+       of figure with a hand value, and
+       ``tests/test_sizing_budgets.py`` gives the sum and the verdicts.
+       ``make sizing-check`` reruns it. The estimate meets 6.8 mV by a
+       margin of a few uV, and the row stays open until the reference's
+       own 40-sample bench runs (``ferntile:spec:mismatch``).
+   * - 13
+     - The sizing names an rppd strip of 0.5 by 10 um and small MOS units
+       that have no leaf, so the tiler refuses its own dict.
+     - high
+     - The sizing uses only units with leaves: the rppd strip
+       ``rppd_w0p5_l20`` (accepted as ``rppd_narrow_1to1`` and
+       ``rppd_narrow_1to4``), and the 4/20 pmos, 4/20 nmos, 16/4 pmos and
+       npn13G2 leaves.
+     - ``tests/test_sizing_units.py``: every unit that
+       ``sizing/ferntile_sizing.tcl`` names has a leaf and a dummy and is
+       in an accepted structure. The structures at the sized counts are a
+       listed miss (``test_every_structure_the_sizing_implies_is_accepted``,
+       ``parts:sized_structures``).
+   * - 14
+     - Built from today's leaves the reference comes to about 39000 um²,
+       against 28391 in the sizing and the 30000 um² limit.
+     - high
+     - The area estimate is built from the bounding boxes of built
+       structures, part by part.
+     - ``sizing/area.py`` with ``tests/test_sizing_area.py``, and the
+       section "Area" of ``doc/sizing.md``. The estimate is still over the
+       limit (``ferntile:spec:area``), because the MOS structures are built
+       of today's 4/20 leaves.
+   * - 15
+     - The second simulation builds its deck from the sizing's own
+       ``core_lines``, so a Q2 of (N − 1) M units or an npn term divided by
+       M passes.
+     - medium
+     - A deck written apart from the sizing simulates the committed counts,
+       with a 40-seed npn Monte Carlo at 125 C against the hand value.
+     - ``make second-simulation`` (``benches/second_simulation.py``) and
+       ``tests/test_second_simulation.py``, which plants
+       ``tests/faults/sizing_q2_n_minus_1.patch`` and
+       ``tests/faults/sizing_npn_over_m.patch`` in a copy of the sizing and
+       requires the comparison to fail on each.
+   * - 17
+     - Two legs of 2 R1 for the halves of Q2 add 33 strips.
+     - high
+     - One shared R1' = R1 − r / 2 and a leg of r = 2 strips to each half,
+       each half with its own collector node.
+     - ``sizing/devices.py`` builds every core deck this way;
+       ``tests/test_sizing.py::test_split_core_holds_every_unit_on_its_own_line``
+       counts the lines, and the run ``split`` of ``make sizing`` shows the
+       split core's Ip equal to an unsplit one's within 0.2 %
+       (``doc/sizing.md``, section "Device runs").
    * - 19
      - A rule that refuses a resistor end on the ring net refuses R3 and
        Rn, whose feet are on VSS inside a ring on VSS.

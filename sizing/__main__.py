@@ -1,16 +1,19 @@
 # Reference sizing run
 
 import argparse
+import concurrent.futures
 import math
+import os
 import pathlib
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
-from sizing import design
+from sizing import area as built_area
+from sizing import budgets, design, montecarlo
 from sizing.boxmethod import drift_ppm
-from sizing.devices import Resistor, core_run, resistor_run, slope_mv_per_c
+from sizing.devices import Resistor, core_run, plate_capacitance, resistor_run, slope_mv_per_c, split_run
 from sizing.limits import bound, read_limits
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -18,25 +21,49 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 # Thesis abstract, section 5: slopes of its bipolar pair, for comparison only
 THESIS_SLOPES = {"measured": (97.9, -1.71), "simulated": (126.6, -2.06)}
 
-# Area per unit, um2, with its share of tracks, ring and dummies: a 4/20
-# pmos unit in a shared row (40.76 um pitch, about 9.8 um high), a 2/10 unit
-# for bias and IREF copies and op-amp loads, a 16/4 pair unit from the built
-# pmos_pair, and MIM area per pF from the built cmim_4x4
-PRECISION_UNIT_UM2 = 400.0
-SMALL_UNIT_UM2 = 190.0
-PAIR_UNIT_UM2 = 958.48 / 6
-CAP_UM2_PER_PF = 3205.9 / (16 * 0.096)
-MILLER_PF = 1.5
-LADDER_OVERHEAD_UM = 16.9
-ROUTING_SHARE = 0.25
-
 TEMPERATURES = (-40, 27, 125)
 
 # the design's own targets, inside the limits of the specification
 SUPPLY_TARGET_UA = 16
-SIGMA_TARGET_MV = 7
+SIGMA_TARGET_MV = 6.8
 DRIFT_TARGET_PPM = 40
-AREA_TARGET_UM2 = 18000
+AREA_TARGET_UM2 = 25000
+
+# leg resistor of each Q2 half, strips
+LEG_STRIPS = 2
+
+# A1's input pair and folding sources, units a side, traded against M
+A1_OPTIONS = ((2, 1), (2, 2), (4, 2), (4, 4), (8, 4), (4, 8), (8, 8))
+M_OPTIONS = (12, 16, 20, 24)
+A1_TAIL_UA = 1.0
+A2_TAIL_UA = 0.1
+A2_UNITS = (2, 2)
+
+# In-line capacitance under which the loop study measured A2's margin, pF
+IN_LINE_STUDY_PF = 1.9
+IN_LINE_CAP_MAX_PF = 1.0
+
+# Units of the op-amps and their bias besides the pairs and A1's folding
+# sources, until the op-amps are designed: per op-amp one nmos cascode a
+# side and a pmos mirror and cascode a side; A2's folding sources; the bias
+# chain's nmos diode, cascode bias and A2 tail mirror, and its pmos cascode
+# bias, A2 tail and tail diode; three start-up devices
+NMOS_FIXED_UNITS = {"A1 cascodes": 2, "A2 cascodes": 2, "A2 folding sources": 2 * A2_UNITS[1], "bias chain": 3,
+                    "start-up": 3}
+PMOS_FIXED_UNITS = {"A1 load": 4, "A2 load": 4, "bias chain": 3}
+
+# Routing between structures, as a share of their sum; the layout's area row decides
+ROUTING_SHARE = 0.25
+
+# Built structures that give the area of each kind of part
+DENSITY_SOURCES = {
+    "npn": ("npn_m1", "npn_m12"),
+    "rppd": ("rppd_narrow_1to1", "rppd_narrow_1to4"),
+    "pmos": ("pmos_mirror", "pmos_mirror_cc"),
+    "nmos": ("nmos_mirror", "nmos_mirror_cc"),
+    "pair": ("pmos_pair",),
+    "cap": ("cmim_2x2", "cmim_4x4"),
+}
 
 
 class Report:
@@ -72,6 +99,7 @@ class Limits:
     idd: float
     mismatch: float
     area: float
+    area_stretch: float
     iref_drift: float
 
     @classmethod
@@ -79,24 +107,38 @@ class Limits:
         rows = read_limits()
         return cls(bound(rows, "vref_max", "max"), bound(rows, "vref_min", "min"), bound(rows, "drift", "max"),
                    bound(rows, "idd", "max"), bound(rows, "mismatch", "max"), bound(rows, "area", "max"),
-                   bound(rows, "iref_drift", "max"))
+                   bound(rows, "area_stretch", "max"), bound(rows, "iref_drift", "max"))
 
 
 def parse_arguments():
-    parser = argparse.ArgumentParser(description="Size the reference from the kit's npn13G2 and rppd.")
+    parser = argparse.ArgumentParser(description="Size the reference from the kit's npn13G2, rppd and hv MOS.")
     parser.add_argument("--n", type=int, default=8)
-    parser.add_argument("--m", type=int, default=12)
+    parser.add_argument("--m", type=int, default=16)
     parser.add_argument("--vref", type=float, default=0.700)
-    parser.add_argument("--ip-ua", type=float, default=1.0, help="Ip at 27 C and tt")
+    parser.add_argument("--ip-ua", type=float, default=0.9, help="Ip at 27 C and tt")
     parser.add_argument("--unit-w", type=float, default=0.5)
-    parser.add_argument("--unit-l", type=float, default=10.0)
+    parser.add_argument("--unit-l", type=float, default=20.0)
+    parser.add_argument("--jobs", type=int, default=min(8, os.cpu_count() or 1),
+                        help="ngspice runs at a time, each on one thread")
     parser.add_argument("--run-dir", default=str(ROOT / "build" / "sizing"))
     parser.add_argument("--tcl", default=str(ROOT / "sizing" / "ferntile_sizing.tcl"))
+    parser.add_argument("--figures", default=str(ROOT / "sizing" / "ferntile_figures.csv"))
     parser.add_argument("--doc", default=str(ROOT / "doc" / "sizing.md"))
     arguments = parser.parse_args()
     if arguments.n < 2:
         sys.exit(f"sizing: N must be 2 or more, not {arguments.n}")
+    if arguments.m not in M_OPTIONS:
+        sys.exit(f"sizing: M must be one of {', '.join(map(str, M_OPTIONS))}, not {arguments.m}")
+    if arguments.jobs < 1:
+        sys.exit(f"sizing: --jobs must be 1 or more, not {arguments.jobs}")
     return arguments
+
+
+def run_all(jobs, calls):
+    """Run named calls on a pool, each an ngspice run in its own folder."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {name: pool.submit(function, *arguments) for name, (function, *arguments) in calls.items()}
+        return {name: future.result() for name, future in futures.items()}
 
 
 @dataclass
@@ -105,6 +147,7 @@ class Study:
     arguments: argparse.Namespace
     n: int
     m: int
+    unit: Resistor
     strips: dict
     unit_ohms: float
     unit_curves: dict
@@ -119,49 +162,116 @@ class Study:
     choice: object
     real_p: float
     real_n: float
+    split: tuple
+    refused_r1: list
+    runs: dict = field(default_factory=dict)
 
 
 def size(arguments):
     """Run the devices and choose the weights and counts."""
     run_dir = pathlib.Path(arguments.run_dir)
-    n, m = arguments.n, arguments.m
+    n, m, jobs = arguments.n, arguments.m, arguments.jobs
+    unit = Resistor(arguments.unit_w, arguments.unit_l)
 
     # resistor strip over temperature at each resistor corner
-    print(f"sizing: rppd strip w {arguments.unit_w} um, l {arguments.unit_l} um")
-    unit = Resistor(arguments.unit_w, arguments.unit_l)
-    strips = {corner: resistor_run(unit, corner, run_dir) for corner in ("typ", "bcs", "wcs")}
+    print(f"sizing: rppd strip w {arguments.unit_w:g} um, l {arguments.unit_l:g} um")
+    strips = run_all(jobs, {corner: (resistor_run, unit, corner, run_dir / f"rppd_{corner}")
+                            for corner in ("typ", "bcs", "wcs")})
     unit_ohms = strips["typ"].value(27)
     unit_curves = {corner: strip.ohms for corner, strip in strips.items()}
 
     # R1 for the requested Ip, from a first core run
-    probe = core_run(n, m, unit, max(1, round(0.055 / (arguments.ip_ua * 1e-6) / unit_ohms)), "typ", "typ", run_dir)
-    r1_units = max(1, round(probe.at("delta_vbe", 27) / (arguments.ip_ua * 1e-6) / unit_ohms))
-    print(f"sizing: R1 of {r1_units} strips")
+    guess = max(LEG_STRIPS, round(0.055 / (arguments.ip_ua * 1e-6) / unit_ohms))
+    probe = core_run(n, m, unit, guess, LEG_STRIPS, "typ", "typ", run_dir / "probe")
+    exact = probe.at("delta_vbe", 27) / (arguments.ip_ua * 1e-6) / unit_ohms
+    candidates = sorted(range(max(LEG_STRIPS, math.floor(exact) - 2), math.ceil(exact) + 3),
+                        key=lambda count: (abs(count - exact), count))
 
-    # cores at every HBT and resistor corner that the study needs
+    # the nearest R1 for which whole counts exist, with every core run at it
     pairs = {("typ", "typ"), ("bcs", "typ"), ("wcs", "typ")} | {corner[1:] for corner in design.SPEC_CORNERS.values()}
-    cores = {pair: core_run(n, m, unit, r1_units, pair[0], pair[1], run_dir) for pair in sorted(pairs)}
-    typical = cores[("typ", "typ")]
+    densities = measured_densities()
+    refusals = []
+    for r1_units in candidates:
+        print(f"sizing: R1 of {r1_units} strips, R1' of {r1_units - LEG_STRIPS // 2} above legs of {LEG_STRIPS}")
+        calls = {pair: (core_run, n, m, unit, r1_units, LEG_STRIPS, pair[0], pair[1],
+                        run_dir / f"core_{pair[0]}_{pair[1]}") for pair in sorted(pairs)}
+        calls["split"] = (split_run, n, m, unit, r1_units, LEG_STRIPS, run_dir / "split")
+        cores = run_all(jobs, calls)
+        split = cores.pop("split")
+        typical = cores[("typ", "typ")]
 
-    # weights for the least worst drift over tt and both HBT corners
-    hbt_cores = [cores[(hbt, "typ")] for hbt in design.HBT_CORNERS]
-    weight_p, weight_n, bandgap = design.solve_weights(hbt_cores, arguments.vref, typical)
-    spec_cores = {name: cores[pair[1:]] for name, pair in design.SPEC_CORNERS.items()}
-    strip_area = (arguments.unit_w + 1.0) * (arguments.unit_l + LADDER_OVERHEAD_UM)
-    choice = design.realise(weight_p, weight_n, typical, unit_ohms, r1_units,
-                            [(core, unit_curves[core.res]) for core in spec_cores.values()],
-                            strip_area, PRECISION_UNIT_UM2)
+        # weights for the least worst drift over tt and both HBT corners
+        hbt_cores = [cores[(hbt, "typ")] for hbt in design.HBT_CORNERS]
+        weight_p, weight_n, bandgap = design.solve_weights(hbt_cores, arguments.vref, typical)
+        spec_cores = {name: cores[pair[1:]] for name, pair in design.SPEC_CORNERS.items()}
+        try:
+            choice = design.realise(weight_p, weight_n, typical, unit_ohms, r1_units, LEG_STRIPS,
+                                    [(core, unit_curves[core.res]) for core in spec_cores.values()],
+                                    densities["rppd"].leaf_um2, densities["pmos"].leaf_um2)
+            break
+        except design.SizingError as error:
+            print(f"sizing: R1 of {r1_units} strips refused: {error}")
+            refusals.append(r1_units)
+    else:
+        raise design.SizingError(f"no R1 of {', '.join(map(str, candidates))} strips gives whole counts")
     choice.c_units, choice.d_units = design.choose_iref(choice, list(spec_cores.values()), unit_curves, typical)
-    return Study(arguments, n, m, strips, unit_ohms, unit_curves, r1_units, cores, typical, hbt_cores, spec_cores,
-                 weight_p, weight_n, bandgap, choice, choice.weight_p(), choice.weight_n())
+    return Study(arguments, n, m, unit, strips, unit_ohms, unit_curves, r1_units, cores, typical, hbt_cores,
+                 spec_cores, weight_p, weight_n, bandgap, choice, choice.weight_p(), choice.weight_n(), split,
+                 refusals)
+
+
+def measured_densities():
+    return {kind: built_area.density(*(built_area.built(name) for name in names))
+            for kind, names in DENSITY_SOURCES.items()}
+
+
+def simulate_mismatch(study):
+    """Monte Carlo runs of every mismatch term, and the unit runs for the gate lines."""
+    arguments, choice, typical = study.arguments, study.choice, study.typical
+    folder = pathlib.Path(arguments.run_dir) / "montecarlo"
+    calls = {}
+    for temperature in TEMPERATURES:
+        ip = typical.at("ip", temperature) * 1e6
+        inn = in_current(study, typical, temperature) * 1e6
+        calls[("strip", temperature)] = (montecarlo.strip_mismatch, study.unit.w, study.unit.l, temperature,
+                                         folder / f"strip_{temperature}")
+        calls[("ip line", temperature)] = (montecarlo.mirror_mismatch, design.MIRROR_BASE,
+                                           {"MP2": design.MIRROR_BASE, "a": choice.a_units}, ip / design.MIRROR_BASE,
+                                           temperature, folder / f"ip_line_{temperature}")
+        calls[("in line", temperature)] = (montecarlo.mirror_mismatch, design.MIRROR_BASE, {"b": choice.b_units},
+                                           inn / design.MIRROR_BASE, temperature, folder / f"in_line_{temperature}")
+        calls[("gate", temperature)] = (montecarlo.gate_capacitance, temperature, ip / design.MIRROR_BASE,
+                                        folder / f"gate_{temperature}")
+        calls[("A2", temperature)] = (stage_offset, *A2_UNITS, A2_TAIL_UA, temperature,
+                                      folder / f"a2_{temperature}")
+        for pair, fold in A1_OPTIONS:
+            if temperature == 125 or (pair, fold) == A1_OPTIONS[0]:
+                calls[("A1", pair, fold, temperature)] = (stage_offset, pair, fold, A1_TAIL_UA,
+                                                          temperature, folder / f"a1_p{pair}_k{fold}_{temperature}")
+    calls["plate"] = (plate_capacitance, folder / "plate")
+    runs = run_all(arguments.jobs, calls)
+    return runs
+
+
+def stage_offset(pair, fold, tail_ua, celsius, folder):
+    """The offset spread of one input stage."""
+    offset, _ = montecarlo.input_stage_offset(pair, fold, tail_ua, celsius, folder)
+    return offset
+
+
+def in_current(study, core, temperature):
+    ohms = float(np.interp(temperature, core.temperatures, study.unit_curves[core.res]))
+    return core.at("vbe", temperature) / (study.choice.rn * ohms)
 
 
 def report_devices(report, study):
     arguments, n, m, typical = study.arguments, study.n, study.m, study.typical
     report.say("# Reference sizing")
     report.say()
-    report.say("Generated by `python -m sizing` (`make sizing`), which runs ngspice on the kit's npn13G2 and rppd "
-               "models with an ideal amplifier and mirror in its own decks. Do not edit by hand; run it again.")
+    report.say("This report is written by `make sizing` (`python -m sizing`), which runs ngspice on the kit's "
+               "npn13G2, rppd and hv MOS models in its own decks, one run folder each under `build/sizing`, with ideal "
+               "amplifiers, mirrors and bias sources where the op-amps are not yet designed. Do not edit it by hand. "
+               "Each table names the run folders that made it.")
     report.say()
 
     # device fits
@@ -177,9 +287,19 @@ def report_devices(report, study):
                      fmt(design.BOLTZMANN_OVER_Q * math.log(n) * 1e6, 1)])
     report.table(["HBT corner", "Ip(27 C) uA", "VBE1(27 C) V", "VBE1 slope at Ip mV/C",
                   "VBE slope, one unit at 1 uA, mV/C", "dVBE slope uV/C", "(k/q) ln N uV/C"], rows)
-    report.say(f"Q1 is {m} units and Q2 {n * m} units, each its own instance; R1 is {study.r1_units} rppd strips of "
-               f"{arguments.unit_w} by {arguments.unit_l} um ({fmt(study.unit_ohms / 1e3)} kOhm each at 27 C). "
-               "Slopes are least-squares fits from -40 to 125 C.")
+    choice = study.choice
+    report.say(f"Runs `core_HBT_RES`. Q1 is {m} units and Q2 two halves of {n * m // 2} units, each "
+               f"unit its own instance and each half with its own collector node at the foot of a leg of "
+               f"{choice.leg} strips. R1' of {choice.r1_shared} strips above the legs makes R1 = R1' + r / 2 = "
+               f"{choice.r1} strips. A strip is rppd {arguments.unit_w:g} by {arguments.unit_l:g} um "
+               f"({fmt(study.unit_ohms / 1e3)} kOhm at 27 C, run `rppd_typ`). Slopes are least-squares fits "
+               "from -40 to 125 C.")
+    report.say()
+    temperatures, split, unsplit = study.split
+    difference = float(np.max(np.abs(split / unsplit - 1)))
+    report.say(f"Split core against an unsplit one (Q2 of {n * m} units under R1 of {choice.r1} strips), both in "
+               f"run `split` at tt: Ip differs by at most {difference * 100:.2g} % from -40 to 125 C, "
+               f"against 0.2 % allowed ({'met' if difference <= 0.002 else 'missed'}).")
     report.say()
     typical_delta = slope_mv_per_c(typical.temperatures, typical.delta_vbe) * 1e3
     typical_vbe = slope_mv_per_c(typical.temperatures, typical.vbe)
@@ -201,9 +321,13 @@ def report_devices(report, study):
     report.say()
 
 
+def split_ratio(study):
+    choice, typical = study.choice, study.typical
+    return (choice.b * in_current(study, typical, 27)) / (choice.a * typical.at("ip", 27))
+
+
 def report_weights(report, study):
     choice, typical = study.choice, study.typical
-    split = (choice.b * typical.at("vbe", 27) / (choice.rn * study.unit_ohms)) / (choice.a * typical.at("ip", 27))
     report.say("## Weights and counts")
     report.say()
     report.table(["Quantity", "Value"], [
@@ -211,19 +335,47 @@ def report_weights(report, study):
         ["extrapolated bandgap (VREF with Gn = 1)", fmt(study.bandgap, 4) + " V"],
         ["Gp = a (R2 + R3) / R1, solved / built", f"{fmt(study.weight_p, 4)} / {fmt(study.real_p, 4)}"],
         ["Gn = b R3 / Rn, solved / built", f"{fmt(study.weight_n, 4)} / {fmt(study.real_n, 4)}"],
-        ["R1, R2, R3, Rn (strips)", f"{choice.r1}, {choice.r2}, {choice.r3}, {choice.rn}"],
-        ["a, b (units over a base of 2)", f"{choice.a_units}/2, {choice.b_units}/2"],
-        ["c, d for IREF (units over a base of 4)", f"{choice.c_units}/4, {choice.d_units}/4"],
-        ["r = b In / a Ip at 27 C", fmt(split, 2)],
+        ["R1, R1', leg r, R2, R3, Rn (strips)",
+         f"{choice.r1}, {choice.r1_shared}, {choice.leg}, {choice.r2}, {choice.r3}, {choice.rn}"],
+        ["a, b (units over MP1's and MP3's 2)", f"{choice.a_units}/2, {choice.b_units}/2"],
+        ["c, d for IREF (units over 2)", f"{choice.c_units}/2, {choice.d_units}/2"],
+        ["r = b In / a Ip at 27 C", fmt(split_ratio(study), 2)],
         ["a Ip R2 at 27 C", fmt(choice.a * typical.at("ip", 27) * choice.r2 * study.unit_ohms, 4) + " V"],
     ])
+    if study.refused_r1:
+        report.say(f"R1 of {', '.join(map(str, study.refused_r1))} strips, nearer the Ip of "
+                   f"{study.arguments.ip_ua:g} uA, gave no whole counts, so R1 is {choice.r1} strips.")
+    report.say("Weights from the runs `core_typ_typ`, `core_bcs_typ` and `core_wcs_typ`, counts against the fault at "
+               "every corner run `core_HBT_RES`. R2 is a whole multiple of 20 strips, so that the R2 +15 % fault adds "
+               "exactly 15 %.")
+    report.say()
+
+
+def report_lines(report, study):
+    """Units and gate capacitance of both gate lines."""
+    choice, runs = study.choice, study.runs
+    report.say("## Gate lines")
+    report.say()
+    lines = {"Ip line (A1)": choice.ip_line(), "In line (A2)": choice.in_line()}
+    rows = []
+    for name, units in lines.items():
+        count = sum(units.values())
+        rows.append([name, ", ".join(f"{key} {value}" for key, value in units.items()), count]
+                    + [fmt(count * runs[("gate", temperature)], 2) for temperature in TEMPERATURES])
+    report.table(["Line", "4/20 pmos units", "units", "-40 C pF", "27 C pF", "125 C pF"], rows)
+    report.say("One unit's gate capacitance is " + ", ".join(
+        f"{fmt(runs[('gate', temperature)], 3)} pF at {temperature} C" for temperature in TEMPERATURES)
+        + ", from an AC run of a 4/20 line copy at Ip / 2 (runs `montecarlo/gate_T`). The line's own capacitance "
+        "is the dominant pole of each op-amp loop; the op-amps' output nodes add to it.")
+    report.say()
+    return lines
 
 
 @dataclass
 class Worst:
-    supply: float = 0.0
-    drift: float = 0.0
-    iref: float = 0.0
+    supply: tuple = None
+    drift: tuple = None
+    iref: tuple = None
     caught: bool = True
 
 
@@ -235,7 +387,8 @@ def report_corners(report, study, limits):
     rows = []
     supply_rows = []
     fault_rows = []
-    worst = Worst()
+    supplies, drifts, irefs = {}, {}, {}
+    caught = True
     for name, core in study.spec_cores.items():
         ohms = study.unit_curves[core.res]
         ip, inn = design.branch_currents(choice, core, ohms)
@@ -248,162 +401,310 @@ def report_corners(report, study, limits):
                      fmt(drift_ppm(core.temperatures, iref), 1)])
         supply_rows.append([name] + [fmt(np.interp(temperature, core.temperatures, supply), 2)
                                      for temperature in TEMPERATURES])
-        worst.supply = max(worst.supply, supply.max())
-        worst.drift = max(worst.drift, drift_ppm(core.temperatures, vref))
-        worst.iref = max(worst.iref, drift_ppm(core.temperatures, iref))
-        worst.caught = worst.caught and faulted.max() > limits.vref_max
+        hottest = int(np.argmax(supply))
+        supplies[f"{name} at {core.temperatures[hottest]:g} C"] = float(supply[hottest])
+        drifts[name] = drift_ppm(core.temperatures, vref)
+        irefs[name] = drift_ppm(core.temperatures, iref)
+        caught = caught and faulted.max() > limits.vref_max
         fault_rows.append([name, fmt(vref.max(), 4), fmt(faulted.max(), 4),
                            "caught" if faulted.max() > limits.vref_max else "missed"])
     report.table(["Corner", "VREF 27 C V", "VREF max V", "VREF min V", "drift ppm/C", "IREF 27 C uA",
                   "IREF drift ppm/C"], rows)
-    report.say(f"Limits: VREF {limit_text(limits.vref_min)} to {limit_text(limits.vref_max)} V, drift "
-               f"{limit_text(limits.drift)} ppm/C (design target {DRIFT_TARGET_PPM}), IREF drift "
-               f"{limit_text(limits.iref_drift)} ppm/C (stretch). MOS corners do not enter these first-order figures.")
+    report.say(f"From the core runs `core_HBT_RES` with the built weights. Limits: VREF {limit_text(limits.vref_min)} to "
+               f"{limit_text(limits.vref_max)} V, drift {limit_text(limits.drift)} ppm/C (design target "
+               f"{DRIFT_TARGET_PPM}), IREF drift {limit_text(limits.iref_drift)} ppm/C (stretch). MOS corners do not "
+               "enter these first-order figures.")
     report.say()
 
     report.say("## Supply current")
     report.say()
     report.table(["Corner", "-40 C uA", "27 C uA", "125 C uA"], supply_rows)
-    weights = ", ".join(f"{key} {value}" for key, value in design.AMPLIFIER_WEIGHTS.items())
-    report.say(f"Core 2 Ip, In, a Ip + b In, IREF, op-amp copies of Ip ({weights}) and {design.STARTUP_LEAK_UA} uA of "
-               f"start-up leakage. Worst {fmt(worst.supply, 2)} uA against the design target of {SUPPLY_TARGET_UA} uA "
-               f"and the limit of {limit_text(limits.idd)} uA.")
+    worst = Worst(budgets.worst(supplies), budgets.worst(drifts), budgets.worst(irefs), caught)
+    plan = ", ".join(f"{key} {value:g}" for key, value in design.OPAMP_CURRENTS.items())
+    report.say(f"From the core runs `core_HBT_RES`: core 2 Ip, In through MP3, a Ip + b In into VREF, c Ip + d In as IREF, the op-amps and their bias "
+               f"as planned until they are designed ({plan}, in units of Ip) and {design.STARTUP_LEAK_UA} uA of "
+               f"start-up leakage. Worst {fmt(worst.supply[1], 2)} uA ({worst.supply[0]}) against the design "
+               f"target of {SUPPLY_TARGET_UA} uA and the limit of {limit_text(limits.idd)} uA.")
     report.say()
 
     report.say("## R2 +15 % fault")
     report.say()
     report.table(["Corner", "VREF max V", "faulted VREF max V", f"vref_max row ({limit_text(limits.vref_max)} V)"],
                  fault_rows)
+    report.say(f"From the core runs `core_HBT_RES`, with R2 raised by 15 %. r = b In / a Ip is {fmt(split_ratio(study), 2)} and a Ip R2 is "
+               f"{fmt(choice.a * study.typical.at('ip', 27) * choice.r2 * study.unit_ohms, 4)} V at 27 C and tt; "
+               f"the worst supply current is {fmt(worst.supply[1], 2)} uA ({worst.supply[0]}).")
+    report.say()
     return worst
 
 
-def mismatch_terms(study, temperature, gm_over_i):
-    """Each term of sigma(VREF) at one temperature, in mV."""
-    arguments, choice, typical = study.arguments, study.choice, study.typical
-    core_side = math.sqrt(2) * design.PMOS_AVT / math.sqrt(design.MIRROR_BASE * 4 * 20) * 1e-3 * gm_over_i
-    offset_a1 = math.sqrt(2) * design.PMOS_AVT / math.sqrt(2 * 16 * 4)
-    offset_a2 = math.sqrt(2) * design.PMOS_AVT / math.sqrt(1 * 16 * 4)
+def spread_sigma(spread):
+    return spread.sigma
 
-    def mirror_error(units):
-        return gm_over_i * design.PMOS_AVT * 1e-3 / math.sqrt(4 * 20) * math.sqrt(1 / design.MIRROR_BASE + 1 / units)
 
-    def chain(strips):
-        return design.RPPD_SHEET_SIGMA / 100 / math.sqrt(arguments.unit_w * arguments.unit_l) / math.sqrt(strips)
+def copy_errors(ip_line, in_line):
+    """Per-seed errors of MP1 against MP2, of the a copy against MP2 and of
+    the b copy against MP3, in %; MP1 and MP3 are the diode references."""
+    mp2 = np.array(ip_line["MP2"].samples) / 100
+    a_copy = np.array(ip_line["a"].samples) / 100
+    b_copy = np.array(in_line["b"].samples) / 100
+    core = (1 / (1 + mp2) - 1) * 100
+    output = ((1 + a_copy) / (1 + mp2) - 1) * 100
+    return float(np.std(core, ddof=1)), float(np.std(output, ddof=1)), float(np.std(b_copy * 100, ddof=1))
 
-    delta = typical.at("delta_vbe", temperature)
-    vt = float(design.thermal_voltage(temperature))
-    q1, q2 = design.npn_sigma_mv(study.real_p, study.real_n, delta, temperature, study.n, study.m)
-    share_p = study.real_p * delta
-    share_n = study.real_n * typical.at("vbe", temperature)
-    ip = typical.at("ip", temperature)
+
+def mismatch_point(study, temperature, a1_offset, m=None):
+    """Inputs of the mismatch terms at one temperature."""
+    choice, typical, runs = study.choice, study.typical, study.runs
+    core_pct, a_pct, b_pct = copy_errors(runs[("ip line", temperature)], runs[("in line", temperature)])
     ohms = study.strips["typ"].value(temperature)
-    inn = typical.at("vbe", temperature) / (choice.rn * ohms)
+    ip = typical.at("ip", temperature)
+    inn = in_current(study, typical, temperature)
     return {
-        "npn Q1": q1,
-        "npn Q2": q2,
-        "A1 offset": study.real_p * offset_a1,
-        "core mirror": study.real_p * vt * core_side * 1e3,
-        "output mirrors": math.hypot(choice.a * ip * (choice.r2 + choice.r3) * ohms * mirror_error(choice.a_units),
-                                     choice.b * inn * choice.r3 * ohms * mirror_error(choice.b_units)) * 1e3,
-        "resistor ratios": math.hypot(share_p * math.hypot(chain(choice.r2 + choice.r3), chain(choice.r1)),
-                                      share_n * math.hypot(chain(choice.r3), chain(choice.rn))) * 1e3,
-        "A2 offset": study.real_n * offset_a2,
-    }, offset_a1, offset_a2
+        "gp": study.real_p, "gn": study.real_n, "celsius": temperature, "n": study.n, "m": m or study.m,
+        "delta_vbe": typical.at("delta_vbe", temperature), "a1_mv": a1_offset,
+        "a2_mv": runs[("A2", temperature)].sigma, "core_mirror_pct": core_pct, "a_copy_pct": a_pct,
+        "b_copy_pct": b_pct, "copy_p": choice.a * ip * (choice.r2 + choice.r3) * ohms,
+        "copy_n": choice.b * inn * choice.r3 * ohms, "strip_pct": runs[("strip", temperature)].sigma,
+        "strips": {"r1": choice.r1, "r2": choice.r2, "r3": choice.r3, "rn": choice.rn},
+        "share_p": study.real_p * typical.at("delta_vbe", temperature),
+        "share_n": study.real_n * typical.at("vbe", temperature),
+    }
+
+
+def area_parts(study, densities, a1, m=None, line_capacitor_pf=0.0):
+    """Area of every part from the densities of built structures, in um2."""
+    choice, n = study.choice, study.n
+    m = m or study.m
+    pair, fold = a1
+    npn_units = (n + 1) * m
+    npn_rows = max(1, round(math.sqrt(npn_units * 5.8 / 6.21)))
+    strips = choice.r1_shared + 2 * choice.leg + choice.r2 + choice.r3 + choice.rn
+    line_units = sum(choice.ip_line().values()) + sum(choice.in_line().values())
+    nmos_units = 2 * fold + sum(NMOS_FIXED_UNITS.values())
+    pmos_units = sum(PMOS_FIXED_UNITS.values())
+    plate_pf = study.runs["plate"]
+    plates = math.ceil(line_capacitor_pf / plate_pf - 1e-9) if line_capacitor_pf > 0 else 0
+    parts = {
+        f"npn array, {npn_units} units in {npn_rows} rows": densities["npn"].area(npn_units, npn_rows),
+        f"ratio resistors, {strips} strips in one ladder": densities["rppd"].area(strips),
+        f"gate lines, {line_units} pmos 4/20 units in 2 rows": densities["pmos"].area(line_units, 2),
+        f"A1 input pair, {pair} pmos 16/4 units a side": densities["pair"].area(2 * pair),
+        f"A2 input pair, {A2_UNITS[0]} pmos 16/4 units a side": densities["pair"].area(2 * A2_UNITS[0]),
+        f"nmos 4/20: A1 folding sources {fold} a side and {sum(NMOS_FIXED_UNITS.values())} others, 2 rows":
+            densities["nmos"].area(nmos_units, 2),
+        f"pmos 4/20: op-amp loads and bias, {pmos_units} units in 2 rows": densities["pmos"].area(pmos_units, 2),
+    }
+    if plates:
+        parts[f"In-line cap_cmim, {plates} plates in 2 rows"] = densities["cap"].area(plates, 2)
+    parts["routing"] = ROUTING_SHARE * sum(parts.values())
+    return parts
+
+
+def in_line_capacitor(study):
+    """cap_cmim that brings the In line up to the loop study's line, at most the plan's 1 pF."""
+    units = sum(study.choice.in_line().values())
+    coldest = min(units * study.runs[("gate", temperature)] for temperature in TEMPERATURES)
+    return min(IN_LINE_CAP_MAX_PF, max(0.0, IN_LINE_STUDY_PF - coldest))
 
 
 def report_mismatch(report, study, limits):
-    """The mismatch budget; returns the worst total in mV."""
+    """The mismatch budget at every temperature and A1's trade against M; the worst total in mV."""
+    runs = study.runs
+    densities = measured_densities()
+    capacitor = in_line_capacitor(study)
+
+    # A1's trade against M at 125 C
+    trade_rows = []
+    options = {}
+    for pair, fold in A1_OPTIONS:
+        offset = runs[("A1", pair, fold, 125)].sigma
+        for m in M_OPTIONS:
+            if (study.n * m) // 2 >= 100:
+                continue
+            total = budgets.root_sum_square(budgets.mismatch_terms(mismatch_point(study, 125, offset, m)))
+            total_area = sum(area_parts(study, densities, (pair, fold), m, capacitor).values())
+            options[(pair, fold, m)] = (total, total_area)
+            trade_rows.append([f"{pair} / {fold}", m, fmt(offset, 3), fmt(study.real_p * offset, 2),
+                               fmt(total, 2), fmt(total_area, 0)])
+    fits = {key: value for key, value in options.items() if key[2] == study.m and value[0] <= SIGMA_TARGET_MV}
+    if fits:
+        chosen = min(fits, key=lambda key: (fits[key][1], fits[key][0]))
+    else:
+        chosen = min((key for key in options if key[2] == study.m), key=lambda key: options[key][0])
+    study.a1 = chosen[:2]
+
+    # every term at -40, 27 and 125 C with the chosen A1
+    pair, fold = study.a1
+    if (pair, fold) != A1_OPTIONS[0]:
+        extra = {("A1", pair, fold, temperature): (stage_offset, pair, fold, A1_TAIL_UA,
+                                                   temperature, pathlib.Path(study.arguments.run_dir) / "montecarlo"
+                                                   / f"a1_p{pair}_k{fold}_{temperature}")
+                 for temperature in TEMPERATURES if ("A1", pair, fold, temperature) not in runs}
+        runs.update(run_all(study.arguments.jobs, extra))
     report.say("## Mismatch")
     report.say()
-    gm_over_i = 4.0
     rows = []
-    totals = []
+    totals = {}
+    study.terms = {}
     for temperature in TEMPERATURES:
-        terms, offset_a1, offset_a2 = mismatch_terms(study, temperature, gm_over_i)
-        total = math.sqrt(sum(value ** 2 for value in terms.values()))
-        totals.append(total)
-        rows.append([f"{temperature} C"] + [fmt(value, 2) for value in terms.values()] + [fmt(total, 2)])
-    report.table(["T", "npn Q1", "npn Q2", "A1 offset", "core mirror", "output mirrors", "resistor ratios",
-                  "A2 offset", "total mV"], rows)
-    report.say(f"Worst {fmt(max(totals), 2)} mV against the design target of {SIGMA_TARGET_MV} mV and the limit of "
-               f"{limit_text(limits.mismatch)} mV. "
-               f"A1's pair is two 16/4 units a side ({fmt(offset_a1, 2)} mV offset), A2's one a side "
-               f"({fmt(offset_a2, 2)} mV); mirror units are 4/20 with gm/I taken as {gm_over_i} /V; rppd strips "
-               f"take {design.RPPD_SHEET_SIGMA} % over sqrt(w l) each.")
+        terms = budgets.mismatch_terms(mismatch_point(study, temperature, runs[("A1", pair, fold, temperature)].sigma))
+        study.terms[temperature] = terms
+        totals[f"{temperature} C"] = budgets.root_sum_square(terms)
+        rows.append([f"{temperature} C"] + [fmt(value, 2) for value in terms.values()]
+                    + [fmt(totals[f"{temperature} C"], 2)])
+    report.table(["T"] + list(study.terms[125]) + ["total mV"], rows)
+    worst_name, worst_total = budgets.worst(totals)
+    report.say(f"sigma(VREF), worst temperature: {fmt(worst_total, 3)} mV at {worst_name}, against the design "
+               f"target of {SIGMA_TARGET_MV} mV and the limit of {limit_text(limits.mismatch)} mV. Each simulated "
+               "term is a 40-seed sigma, which spreads about 11 % from run to run of other seeds.")
     report.say()
-    return max(totals)
+    a2 = runs[("A2", 125)]
+    a1 = runs[("A1", pair, fold, 125)]
+    strip = runs[("strip", 125)]
+    report.table(["Term", "Source", "Figure at 125 C"], [
+        ["npn Q1, Q2", "VT (Gp + Gn + Gn VT / dVBE) x 10 % / sqrt(M), and VT (Gp + Gn VT / dVBE) x 10 % / "
+         "sqrt(N M), with dVBE and VBE from the run `core_typ_typ`", f"{fmt(study.terms[125]['npn Q1'], 2)} and "
+         f"{fmt(study.terms[125]['npn Q2'], 2)} mV"],
+        ["A1 offset", f"40-seed Monte Carlo of the folded-cascode input stage with its folding sources and cascoded "
+         f"pmos mirror load, {pair} pair units (16/4) and {fold} folding units (nmos 4/20) a side, "
+         f"{A1_TAIL_UA:g} uA tail (run `montecarlo/a1_p{pair}_k{fold}_125`), times Gp",
+         f"{fmt(a1.sigma, 3)} mV at the input"],
+        ["core mirror", "40-seed Monte Carlo of the Ip line (run `montecarlo/ip_line_125`), MP1 against MP2, "
+         "entering as Q1's area does", f"{fmt(mismatch_point(study, 125, a1.sigma)['core_mirror_pct'], 3)} %"],
+        ["output mirrors", "the same runs, the a copy against MP2 and the b copy against MP3 "
+         "(run `montecarlo/in_line_125`), times a Ip (R2 + R3) and b In R3",
+         f"{fmt(mismatch_point(study, 125, a1.sigma)['a_copy_pct'], 3)} % and "
+         f"{fmt(mismatch_point(study, 125, a1.sigma)['b_copy_pct'], 3)} %"],
+        ["resistor ratios", f"40-seed Monte Carlo of two strip leaves (run `montecarlo/strip_125`), each chain of n "
+         "strips taken as sigma / sqrt(n)", f"{fmt(strip.sigma, 3)} % per strip"],
+        ["A2 offset", f"40-seed Monte Carlo of A2's input stage, {A2_UNITS[0]} pair units and {A2_UNITS[1]} folding "
+         f"units a side, {A2_TAIL_UA:g} uA tail (run `montecarlo/a2_125`), times Gn", f"{fmt(a2.sigma, 3)} mV at the input"],
+    ])
+    report.say("The op-amp offsets are those of input stages biased by ideal sources; the op-amp design replaces "
+               "them with the offsets of the finished op-amps. The load term is in each: A1's offset counts its "
+               f"nmos folding sources and its pmos mirror load, and A2's the same at {A2_TAIL_UA:g} uA.")
+    report.say()
+
+    report.say("## A1 against M")
+    report.say()
+    report.table(["A1 pair / folding units a side", "M", "A1 offset mV", "A1 term mV", "sigma(VREF) 125 C mV",
+                  "area um2"], trade_rows)
+    text = (f"Each row takes the 40-seed A1 offset at 125 C and the other terms of this sizing. Rows at another M "
+            f"keep this sizing's counts and weights and scale only the npn terms and the npn array, so they show "
+            f"the direction of the trade; a sizing run at that M (`python -m sizing --m M`) chooses every count "
+            f"again. M is {study.m}; A1 of {pair} pair and {fold} folding units a side is the smallest at this M ")
+    text += "that meets the target." if fits else "and none meets the target, so the least sigma is taken."
+    report.say(text)
+    report.say()
+    return worst_name, worst_total
 
 
 def report_area(report, study, limits):
     """The per-part area estimate; returns the total in um2."""
-    arguments, choice, n, m = study.arguments, study.choice, study.n, study.m
+    densities = measured_densities()
+    capacitor = in_line_capacitor(study)
+    parts = area_parts(study, densities, study.a1, line_capacitor_pf=capacitor)
     report.say("## Area")
     report.say()
-    rows_grid = 9 if n * m + m == 108 else max(1, round(math.sqrt((n + 1) * m * 6.21 / 5.8)))
-    columns = math.ceil((n + 1) * m / rows_grid)
-    npn_area = ((columns + 2) * 5.8 + 3.2) * (rows_grid * 6.21 + 0.5)
-    strips_total = choice.r1 + choice.r2 + choice.r3 + choice.rn
-    ladder_area = strips_total * (arguments.unit_w + 1.0) * (arguments.unit_l + LADDER_OVERHEAD_UM)
-    precision_units = 3 * design.MIRROR_BASE + choice.a_units + choice.b_units
-    small_units = choice.c_units + choice.d_units + round(sum(design.AMPLIFIER_WEIGHTS.values()) * design.MIRROR_BASE) \
-        + 8
-    pair_units = 6 + 4
-    mos_area = precision_units * PRECISION_UNIT_UM2 + small_units * SMALL_UNIT_UM2 + pair_units * PAIR_UNIT_UM2
-    cap_area = MILLER_PF * CAP_UM2_PER_PF
-    parts = {"npn array": npn_area, "resistors": ladder_area, "MOS structures": mos_area, "capacitors": cap_area}
-    parts["routing"] = ROUTING_SHARE * sum(parts.values())
     report.table(["Part", "um2"], [[name, fmt(value, 0)] for name, value in parts.items()]
                  + [["total", fmt(sum(parts.values()), 0)]])
-    report.say(f"The npn array is {rows_grid} by {columns} units with a dummy at each row end; strips take their "
-               f"pitch times l + {LADDER_OVERHEAD_UM} um; {precision_units} precision 4/20 pmos units (core, MP3, "
-               f"a and b copies) at {PRECISION_UNIT_UM2:.0f} um2, {small_units} small 2/10 units (IREF and bias "
-               f"copies, op-amp loads) at {SMALL_UNIT_UM2:.0f} um2, {pair_units} input pair units with dummies at "
-               f"{PAIR_UNIT_UM2:.0f} um2; {MILLER_PF} pF of Miller capacitance; routing "
-               f"{int(ROUTING_SHARE * 100)} %. Target {AREA_TARGET_UM2} um2, limit {limit_text(limits.area)} um2.")
+    rows = [[kind, ", ".join(density.sources), fmt(density.fixed_um2, 1), fmt(density.leaf_um2, 2)]
+            for kind, density in densities.items()]
+    report.table(["Kind", "Built structures", "fixed um2", "um2 a leaf"], rows)
+    report.say("Each part is a structure of fixed + leaves x area a leaf, with a dummy at both ends of every row, "
+               "from the bounding boxes of the built GDS files in `build/gds` (ring included). Two built sizes give "
+               "the fixed part and the part a leaf; the pair has one built size, so its area a leaf is the mean, "
+               f"ring included. The op-amp and bias units besides the pairs and A1's folding sources are planned "
+               f"counts until the op-amps are designed (nmos: "
+               + ", ".join(f"{key} {value}" for key, value in NMOS_FIXED_UNITS.items()) + "; pmos: "
+               + ", ".join(f"{key} {value}" for key, value in PMOS_FIXED_UNITS.items()) + "). "
+               f"The In line gets {fmt(capacitor, 2)} pF of cap_cmim, enough to reach the {IN_LINE_STUDY_PF} pF line "
+               f"of the loop study at its coldest and at most {IN_LINE_CAP_MAX_PF} pF; a plate is "
+               f"{fmt(study.runs['plate'] * 1e3, 1)} fF (run `montecarlo/plate`). Routing is taken as "
+               f"{int(ROUTING_SHARE * 100)} % of the structures. Target {AREA_TARGET_UM2} um2, limit "
+               f"{limit_text(limits.area)} um2, stretch row {limit_text(limits.area_stretch)} um2.")
     report.say()
     return sum(parts.values())
-
-
-def verdict(value, target, limit):
-    if value > limit:
-        return "misses the limit"
-    return "meets the target" if value <= target else "misses the target"
 
 
 def report_budgets(report, worst, sigma, area, limits):
     report.say("## Budgets")
     report.say()
     report.table(["Budget", "Estimate", "Design target", "Limit", "Verdict"], [
-        ["supply current, worst corner and temperature", fmt(worst.supply, 2) + " uA", f"{SUPPLY_TARGET_UA} uA",
-         f"{limit_text(limits.idd)} uA", verdict(worst.supply, SUPPLY_TARGET_UA, limits.idd)],
-        ["sigma(VREF), worst temperature", fmt(sigma, 2) + " mV", f"{SIGMA_TARGET_MV} mV",
-         f"{limit_text(limits.mismatch)} mV", verdict(sigma, SIGMA_TARGET_MV, limits.mismatch)],
-        ["box drift, worst corner", fmt(worst.drift, 1) + " ppm/C", f"{DRIFT_TARGET_PPM} ppm/C",
-         f"{limit_text(limits.drift)} ppm/C", verdict(worst.drift, DRIFT_TARGET_PPM, limits.drift)],
+        ["supply current, worst corner and temperature", f"{fmt(worst.supply[1], 2)} uA ({worst.supply[0]})",
+         f"{SUPPLY_TARGET_UA} uA", f"{limit_text(limits.idd)} uA",
+         budgets.verdict(worst.supply[1], SUPPLY_TARGET_UA, limits.idd)],
+        ["sigma(VREF), worst temperature", f"{fmt(sigma[1], 3)} mV ({sigma[0]})", f"{SIGMA_TARGET_MV} mV",
+         f"{limit_text(limits.mismatch)} mV", budgets.verdict(sigma[1], SIGMA_TARGET_MV, limits.mismatch)],
+        ["box drift, worst corner", f"{fmt(worst.drift[1], 1)} ppm/C ({worst.drift[0]})", f"{DRIFT_TARGET_PPM} ppm/C",
+         f"{limit_text(limits.drift)} ppm/C", budgets.verdict(worst.drift[1], DRIFT_TARGET_PPM, limits.drift)],
         ["area", fmt(area, 0) + " um2", f"{AREA_TARGET_UM2} um2", f"{limit_text(limits.area)} um2",
-         verdict(area, AREA_TARGET_UM2, limits.area)],
-        ["IREF drift, worst corner (stretch row)", fmt(worst.iref, 1) + " ppm/C",
+         budgets.verdict(area, AREA_TARGET_UM2, limits.area)],
+        ["IREF drift, worst corner (stretch row)", f"{fmt(worst.iref[1], 1)} ppm/C ({worst.iref[0]})",
          f"{limit_text(limits.iref_drift)} ppm/C", "none",
-         "meets the stretch row" if worst.iref <= limits.iref_drift else "misses the stretch row"],
+         "meets the stretch row" if worst.iref[1] <= limits.iref_drift else "misses the stretch row"],
         ["R2 +15 % fault", "caught at every corner" if worst.caught else "missed at some corner", "caught", "caught",
          "meets" if worst.caught else "misses"],
     ])
-    report.say("These are first-order figures from the sizing decks, with ideal amplifiers; the reference's own "
-               "benches on the extracted layout decide the rows.")
+    report.say("Each estimate is taken from the section above it. These are first-order figures from the sizing "
+               "decks, with ideal amplifiers and bias; the reference's own benches on the extracted layout decide the "
+               "rows.")
     report.say()
 
 
-def write_outputs(report, study):
-    """The Tcl dict for the structures and the sizing document."""
-    arguments, choice = study.arguments, study.choice
-    tcl = pathlib.Path(arguments.tcl)
-    tcl.write_text(
-        "# Reference sizing, written by sizing/__main__.py (python -m sizing); do not edit\n"
-        f"dict create n {study.n} m {study.m} unit {{w {arguments.unit_w} l {arguments.unit_l}}} \\\n"
-        f"    r1 {choice.r1} r2 {choice.r2} r3 {choice.r3} rn {choice.rn} \\\n"
+def figures(study):
+    """Figures at tt that the second simulation checks."""
+    typical, choice = study.typical, study.choice
+    ohms = study.unit_curves["typ"]
+    ip, inn = design.branch_currents(choice, typical, ohms)
+    vref = design.vref_curve(typical, study.real_p, study.real_n)
+    iref = choice.c * ip + choice.d * inn
+    rows = []
+    for temperature in TEMPERATURES:
+        name = f"m{-temperature}" if temperature < 0 else str(temperature)
+        rows.append((f"vref_{name}", np.interp(temperature, typical.temperatures, vref), "V"))
+        rows.append((f"ip_{name}", np.interp(temperature, typical.temperatures, ip) * 1e6, "uA"))
+        rows.append((f"in_{name}", np.interp(temperature, typical.temperatures, inn) * 1e6, "uA"))
+        rows.append((f"iref_{name}", np.interp(temperature, typical.temperatures, iref) * 1e6, "uA"))
+    terms = study.terms[125]
+    rows.append(("npn_q1_125", terms["npn Q1"], "mV"))
+    rows.append(("npn_q2_125", terms["npn Q2"], "mV"))
+    rows.append(("npn_125", math.hypot(terms["npn Q1"], terms["npn Q2"]), "mV"))
+    return rows
+
+
+def tcl_dict(study):
+    choice, arguments = study.choice, study.arguments
+    pair, fold = study.a1
+
+    def pairs(units):
+        return " ".join(f"{key.replace(' ', '_').replace('-', '_').lower()} {value}" for key, value in units.items())
+
+    return (
+        "# Reference sizing, written by sizing/__main__.py (make sizing); do not edit\n"
+        f"dict create n {study.n} m {study.m} unit {{w {arguments.unit_w:g} l {arguments.unit_l:g}}} \\\n"
+        f"    r1 {choice.r1} r1_shared {choice.r1_shared} leg {choice.leg} r2 {choice.r2} r3 {choice.r3} "
+        f"rn {choice.rn} \\\n"
         f"    a {{{choice.a_units} {design.MIRROR_BASE}}} b {{{choice.b_units} {design.MIRROR_BASE}}} \\\n"
-        f"    c {{{choice.c_units} {design.IREF_BASE}}} d {{{choice.d_units} {design.IREF_BASE}}}\n")
+        f"    c {{{choice.c_units} {design.IREF_BASE}}} d {{{choice.d_units} {design.IREF_BASE}}} \\\n"
+        "    npn_unit {nx 1} line_unit {w 4 l 20} pair_unit {w 16 l 4} fold_unit {w 4 l 20} \\\n"
+        f"    ip_line {{{pairs(choice.ip_line())}}} \\\n"
+        f"    in_line {{{pairs(choice.in_line())}}} \\\n"
+        f"    a1 {{pair {pair} fold {fold}}} a2 {{pair {A2_UNITS[0]} fold {A2_UNITS[1]}}}\n")
+
+
+def write_outputs(report, study):
+    """The Tcl dict for the structures, the figures for the second simulation and the sizing document."""
+    arguments = study.arguments
+    tcl = pathlib.Path(arguments.tcl)
+    tcl.write_text(tcl_dict(study))
     print(f"sizing: wrote {tcl}")
+    table = pathlib.Path(arguments.figures)
+    table.write_text("# Reference sizing figures at tt, written by sizing/__main__.py (make sizing); do not edit\n"
+                     "name,value,unit\n" + "".join(f"{name},{value:.6g},{unit}\n"
+                                                   for name, value, unit in figures(study)))
+    print(f"sizing: wrote {table}")
     doc = pathlib.Path(arguments.doc)
     doc.write_text("\n".join(report.lines).rstrip() + "\n")
     print(f"sizing: wrote {doc}")
@@ -413,9 +714,11 @@ def main():
     arguments = parse_arguments()
     limits = Limits.read()
     study = size(arguments)
+    study.runs = simulate_mismatch(study)
     report = Report()
     report_devices(report, study)
     report_weights(report, study)
+    report_lines(report, study)
     worst = report_corners(report, study, limits)
     sigma = report_mismatch(report, study, limits)
     area = report_area(report, study, limits)

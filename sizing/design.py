@@ -12,16 +12,6 @@ from sizing.limits import bound, read_limits
 BOLTZMANN_OVER_Q = 8.617333262e-5
 KELVIN = 273.15
 
-# npn13G2: one emitter-area factor per instance, sigma 10 %
-NPN_AREA_SIGMA = 0.10
-
-# hv MOS threshold mismatch, mV um
-PMOS_AVT = 4.5
-NMOS_AVT = 7.0
-
-# rppd sheet mismatch, % for a 1 um2 strip, taken to scale with 1/sqrt(area)
-RPPD_SHEET_SIGMA = 1.5
-
 # Corners of the specification: MOS, HBT and resistor
 SPEC_CORNERS = {
     "tt": ("tt", "typ", "typ"),
@@ -32,16 +22,25 @@ SPEC_CORNERS = {
 }
 HBT_CORNERS = ("typ", "bcs", "wcs")
 
-# Current copies for the op-amps and start-up, in units of Ip
-AMPLIFIER_WEIGHTS = {"A1 tail": 1.0, "A1 second stage": 1.0, "A2 tail": 0.5, "A2 second stage": 1.0}
+# Supply of the op-amps and their bias, in units of Ip, until the op-amps
+# are designed: A1's tail of Ip and its two cascode branches of Ip / 2, A2's
+# tail of Ip / 10 and its branches, one Ip / 2 copy into the nmos bias
+# chain, and the cascode and A2 tail bias branches that the chain feeds
+OPAMP_CURRENTS = {"A1 tail": 1.0, "A1 cascode branches": 1.0, "A2 tail": 0.1, "A2 cascode branches": 0.1,
+                  "bias copy": 0.5, "bias branches": 1.0}
 STARTUP_LEAK_UA = 0.01
+
+# Gate-line units besides the core, the output copies and MP3: A1's tail of
+# two units and the one bias copy
+IP_LINE_FIXED = {"MP1": 2, "MP2": 2, "A1 tail": 2, "bias copy": 1}
+IN_LINE_FIXED = {"MP3": 2}
 
 VREF_MAX = bound(read_limits(), "vref_max", "max")
 
-# Mirror bases: core and In mirrors have two units per side, and the IREF
-# copies four small units, for finer weights
+# Every copy is built of the line's 4/20 unit, and MP1 and MP3 are two units
+# each, so a weight is a count of half units
 MIRROR_BASE = 2
-IREF_BASE = 4
+IREF_BASE = 2
 
 
 class SizingError(ValueError):
@@ -96,19 +95,10 @@ def first_order_drift(vbe_points, delta_slope, is_factors, vref=0.7):
     return [drift_ppm(grid, vref_curve(curve, weight_p, weight_n)) for curve in curves]
 
 
-def npn_sigma_mv(weight_p, weight_n, delta_vbe, celsius, n, m):
-    """npn area terms of sigma(VREF) for Q1 and Q2, in mV."""
-    if n < 2:
-        raise SizingError(f"N must be 2 or more, not {n}")
-    vt = float(thermal_voltage(celsius))
-    q1 = vt * (weight_p + weight_n + weight_n * vt / delta_vbe) * NPN_AREA_SIGMA / math.sqrt(m)
-    q2 = vt * (weight_p + weight_n * vt / delta_vbe) * NPN_AREA_SIGMA / math.sqrt(n * m)
-    return q1 * 1e3, q2 * 1e3
-
-
 @dataclass
 class Choice:
     r1: int
+    leg: int
     r2: int
     r3: int
     rn: int
@@ -133,6 +123,16 @@ class Choice:
     def d(self):
         return self.d_units / IREF_BASE
 
+    @property
+    def r1_shared(self):
+        return self.r1 - self.leg // 2
+
+    def ip_line(self):
+        return {**IP_LINE_FIXED, "a": self.a_units, "c": self.c_units}
+
+    def in_line(self):
+        return {**IN_LINE_FIXED, "b": self.b_units, "d": self.d_units}
+
     def weight_p(self):
         return self.a * (self.r2 + self.r3) / self.r1
 
@@ -147,11 +147,12 @@ def faulted_peak(choice, core, unit_curve):
                         + 0.15 * choice.a * ip * choice.r2 * unit_curve))
 
 
-def realise(weight_p, weight_n, typical, unit_ohms, r1_units, fault_cores, strip_area, unit_area,
-            fault_margin=0.002):
+def realise(weight_p, weight_n, typical, unit_ohms, r1_units, leg, fault_cores, strip_um2, unit_um2,
+            fault_margin=0.002, split_span=(3.0, 4.0)):
     """Whole resistor and mirror units that meet Gp and Gn, with R2 a multiple
-    of 20 and the R2 +15 % fault above the VREF limit by fault_margin at
-    every corner, and the least area and current."""
+    of 20 strips, r = b In / a Ip inside split_span and the R2 +15 % fault
+    above the VREF limit by fault_margin at every corner, and the least area
+    and current."""
     vbe = typical.at("vbe", 27)
     delta = typical.at("delta_vbe", 27)
     ip = typical.at("ip", 27)
@@ -160,32 +161,33 @@ def realise(weight_p, weight_n, typical, unit_ohms, r1_units, fault_cores, strip
         for b_units in range(1, 9):
             a = a_units / MIRROR_BASE
             b = b_units / MIRROR_BASE
-            for r2 in (20, 40, 60, 80, 100, 120):
+            for r2 in range(20, 201, 20):
                 r3_float = weight_p * r1_units / a - r2
-                for r3 in {math.floor(r3_float), math.ceil(r3_float)}:
+                for r3 in sorted({math.floor(r3_float), math.ceil(r3_float)}):
                     if r3 < 1:
                         continue
                     rn = round(b * r3 / weight_n)
                     if rn < 1:
                         continue
-                    choice = Choice(r1_units, r2, r3, rn, a_units, b_units)
+                    choice = Choice(r1_units, leg, r2, r3, rn, a_units, b_units)
                     error_p = abs(choice.weight_p() / weight_p - 1)
                     error_n = abs(choice.weight_n() / weight_n - 1)
                     split = (b * vbe / (rn * unit_ohms)) / (a * delta / (r1_units * unit_ohms))
-                    if error_p > 0.01 or error_n > 0.004 or not 2.5 <= split <= 4.5:
+                    if error_p > 0.01 or error_n > 0.004 or not split_span[0] <= split <= split_span[1]:
                         continue
                     if min(faulted_peak(choice, core, curve) for core, curve in fault_cores) < VREF_MAX + fault_margin:
                         continue
-                    # strip and mirror area, with each microamp of supply taken as 300 um2
+
+                    # strip and copy area, each microamp of supply taken as 300 um2
                     inn = vbe / (rn * unit_ohms)
                     supply = supply_current(choice, ip, inn) * 1e6
-                    area = (r1_units + r2 + r3 + rn) * strip_area + (a_units + b_units) * unit_area
+                    area = (r1_units + leg + r2 + r3 + rn) * strip_um2 + (a_units + b_units) * unit_um2
                     score = (area + 300 * supply, error_n + error_p)
                     if best is None or score < best[0]:
                         best = (score, choice)
     if best is None:
-        raise SizingError("no whole resistor and mirror counts meet the weights within 1 % and 0.4 % "
-                          "and catch the R2 fault at every corner")
+        raise SizingError(f"no whole resistor and mirror counts meet the weights within 1 % and 0.4 %, give r "
+                          f"from {split_span[0]} to {split_span[1]} and catch the R2 fault at every corner")
     return best[1]
 
 
@@ -197,7 +199,7 @@ def branch_currents(choice, core, unit_ohms_curve):
 
 
 def supply_current(choice, ip, inn):
-    copies = 2 + choice.a + choice.c + sum(AMPLIFIER_WEIGHTS.values())
+    copies = 2 + choice.a + choice.c + sum(OPAMP_CURRENTS.values())
     return copies * ip + (1 + choice.b + choice.d) * inn + STARTUP_LEAK_UA * 1e-6
 
 
@@ -206,8 +208,8 @@ def choose_iref(choice, cores, unit_curves, typical, span_ua=(0.8, 2.5)):
     27 C and tt inside span_ua."""
     best = None
     ip, inn = branch_currents(choice, typical, unit_curves[typical.res])
-    for c_units in range(0, 17):
-        for d_units in range(0, 17):
+    for c_units in range(0, 9):
+        for d_units in range(0, 9):
             if c_units + d_units == 0:
                 continue
             nominal = np.interp(27, typical.temperatures, c_units / IREF_BASE * ip + d_units / IREF_BASE * inn)

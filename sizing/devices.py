@@ -95,46 +95,106 @@ def strip_chain(prefix, first, last, count, resistor):
             for index in range(count)]
 
 
-def core_lines(title, n, m, resistor, r1_units, hbt, res):
-    """Q1, Q2 and R1 held at Ip = dVBE / R1 by an ideal amplifier and mirror,
-    with each unit of Q1 and Q2 its own instance."""
+def check_core(n, m, r1_units, leg):
+    if n < 2 or m < 1:
+        raise ValueError(f"the core needs N of 2 or more and M of 1 or more, not N {n}, M {m}")
+    if (n * m) % 2:
+        raise ValueError(f"Q2 of N M = {n * m} units cannot be split into two equal halves")
+    if leg < 2 or leg % 2:
+        raise ValueError(f"each leg must be an even number of strips, 2 or more, not {leg}")
+    if r1_units - leg // 2 < 1:
+        raise ValueError(f"R1 of {r1_units} strips leaves no shared R1' above legs of {leg} strips")
+
+
+def core_lines(n, m, resistor, r1_units, leg, prefix=""):
+    """Q1 and the split Q2 held at Ip = dVBE / R1 by an ideal amplifier and
+    mirror. R1' = R1 - leg / 2 sits above one leg for each half of Q2, and
+    every unit of Q1 and Q2 is its own instance."""
+    check_core(n, m, r1_units, leg)
+    node = (lambda name: f"{prefix}{name}") if prefix else (lambda name: name)
     lines = [
-        f"* {title}",
-        f".lib cornerHBT.lib hbt_{hbt}",
-        f".lib cornerRES.lib res_{res}",
-        "Eamp control 0 a b 1e6",
-        "Gmirror1 0 a control 0 1e-6",
-        "Gmirror2 0 b control 0 1e-6",
-        "Vip b r1top 0",
-        *strip_chain("R1", "r1top", "q2", r1_units, resistor),
-        ".nodeset v(a)=0.62 v(b)=0.62 v(q2)=0.57 v(control)=1",
+        f"E{prefix}amp {node('control')} 0 {node('a')} {node('b')} 1e6",
+        f"G{prefix}mirror1 0 {node('a')} {node('control')} 0 1e-6",
+        f"G{prefix}mirror2 0 {node('b')} {node('control')} 0 1e-6",
+        f"V{prefix}ip {node('b')} {node('r1top')} 0",
+        *strip_chain(f"{prefix}R1S", node("r1top"), node("mid"), r1_units - leg // 2, resistor),
+        *strip_chain(f"{prefix}LEGA", node("mid"), node("q2a"), leg, resistor),
+        *strip_chain(f"{prefix}LEGB", node("mid"), node("q2b"), leg, resistor),
+        f".nodeset v({node('a')})=0.62 v({node('b')})=0.62 v({node('q2a')})=0.57 v({node('q2b')})=0.57 "
+        f"v({node('control')})=1",
     ]
-    lines += [f"XQ1_{index} a a 0 0 npn13G2 Nx=1" for index in range(m)]
-    lines += [f"XQ2_{index} q2 q2 0 0 npn13G2 Nx=1" for index in range(n * m)]
+    lines += [f"X{prefix}Q1_{index} {node('a')} {node('a')} 0 0 npn13G2 Nx=1" for index in range(m)]
+    for half in ("a", "b"):
+        lines += [f"X{prefix}Q2{half.upper()}_{index} {node('q2' + half)} {node('q2' + half)} 0 0 npn13G2 Nx=1"
+                  for index in range(n * m // 2)]
     return lines
 
 
-def core_run(n, m, resistor, r1_units, hbt, res, folder):
-    """PTAT core with an ideal amplifier and mirror, and a lone unit at 1 uA."""
-    if n < 2 or m < 1:
-        raise ValueError(f"the core needs N of 2 or more and M of 1 or more, not N {n}, M {m}")
+def unsplit_lines(n, m, resistor, r1_units, prefix):
+    """The same core with Q2 as one group under R1 of r1_units strips."""
+    node = lambda name: f"{prefix}{name}"
+    lines = [
+        f"E{prefix}amp {node('control')} 0 {node('a')} {node('b')} 1e6",
+        f"G{prefix}mirror1 0 {node('a')} {node('control')} 0 1e-6",
+        f"G{prefix}mirror2 0 {node('b')} {node('control')} 0 1e-6",
+        f"V{prefix}ip {node('b')} {node('r1top')} 0",
+        *strip_chain(f"{prefix}R1", node("r1top"), node("q2"), r1_units, resistor),
+        f".nodeset v({node('a')})=0.62 v({node('b')})=0.62 v({node('q2')})=0.57 v({node('control')})=1",
+    ]
+    lines += [f"X{prefix}Q1_{index} {node('a')} {node('a')} 0 0 npn13G2 Nx=1" for index in range(m)]
+    lines += [f"X{prefix}Q2_{index} {node('q2')} {node('q2')} 0 0 npn13G2 Nx=1" for index in range(n * m)]
+    return lines
+
+
+def core_run(n, m, resistor, r1_units, leg, hbt, res, folder):
+    """Split PTAT core with an ideal amplifier and mirror, and a lone unit at 1 uA."""
+    check_core(n, m, r1_units, leg)
     name = f"core_n{n}_m{m}_{hbt}_{res}"
-    lines = core_lines("PTAT core, ideal amplifier and mirror", n, m, resistor, r1_units, hbt, res)
-    lines += [
+    lines = [
+        "* PTAT core, ideal amplifier and mirror",
+        f".lib cornerHBT.lib hbt_{hbt}",
+        f".lib cornerRES.lib res_{res}",
+        *core_lines(n, m, resistor, r1_units, leg),
         "Ifixed 0 fixed 1u",
         "XQfixed fixed fixed 0 0 npn13G2 Nx=1",
         ".control",
         "set num_threads=1",
-        *sweep_lines(["v(a)", "v(q2)", "i(vip)", "v(fixed)"], name),
+        *sweep_lines(["v(a)", "v(q2a)", "v(q2b)", "i(vip)", "v(fixed)"], name),
         ".endc",
         ".end",
     ]
     run("\n".join(lines) + "\n", folder, name)
-    axis, (vbe, vq2, ip, fixed) = read_both(folder, name, ["v(a)", "v(q2)", "i(vip)", "v(fixed)"])
+    axis, (vbe, vq2a, vq2b, ip, fixed) = read_both(folder, name, ["v(a)", "v(q2a)", "v(q2b)", "i(vip)", "v(fixed)"])
     ip = np.abs(ip)
     if np.min(ip) < 1e-8:
         raise SimulationError(f"{name} fell into its zero-current state")
-    return Core(hbt, res, axis, vbe, vbe - vq2, ip, fixed)
+    if np.max(np.abs(vq2a - vq2b)) > 1e-6:
+        raise SimulationError(f"{name}: the two halves of Q2 sit {np.max(np.abs(vq2a - vq2b)) * 1e6:.1f} uV apart")
+    return Core(hbt, res, axis, vbe, vbe - vq2a, ip, fixed)
+
+
+def split_run(n, m, resistor, r1_units, leg, folder):
+    """Ip of the split core against one with Q2 unsplit, in one deck, at tt."""
+    check_core(n, m, r1_units, leg)
+    name = f"split_n{n}_m{m}"
+    lines = [
+        "* split and unsplit PTAT cores, ideal amplifiers and mirrors",
+        ".lib cornerHBT.lib hbt_typ",
+        ".lib cornerRES.lib res_typ",
+        *core_lines(n, m, resistor, r1_units, leg, prefix="s"),
+        *unsplit_lines(n, m, resistor, r1_units, prefix="u"),
+        ".control",
+        "set num_threads=1",
+        *sweep_lines(["i(vsip)", "i(vuip)"], name),
+        ".endc",
+        ".end",
+    ]
+    run("\n".join(lines) + "\n", folder, name)
+    axis, (split, unsplit) = read_both(folder, name, ["i(vsip)", "i(vuip)"])
+    split, unsplit = np.abs(split), np.abs(unsplit)
+    if min(np.min(split), np.min(unsplit)) < 1e-8:
+        raise SimulationError(f"{name}: a core fell into its zero-current state")
+    return axis, split, unsplit
 
 
 def slope_mv_per_c(temperatures, values):
@@ -142,31 +202,30 @@ def slope_mv_per_c(temperatures, values):
     return float(np.polyfit(temperatures, values, 1)[0] * 1e3)
 
 
-def reference_run(n, m, resistor, choice, hbt, res, folder):
-    """The whole reference with ideal amplifiers and mirrors: VREF and IREF
-    over temperature, a second simulation of the sizing's figures."""
-    name = f"reference_n{n}_m{m}_{hbt}_{res}"
-    lines = core_lines("reference with ideal amplifiers and mirrors", n, m, resistor, choice.r1, hbt, res)
-    lines += [
-        # VBE of Q1 across Rn, and In measured in Vin
-        "Ecopy rntop 0 a 0 1",
-        "Vin rntop rn0 0",
-        *strip_chain("RN", "rn0", "0", choice.rn, resistor),
-        # a Ip through R2 and R3, b In into their junction
-        f"Gpcopy 0 vref control 0 {choice.a * 1e-6}",
-        f"Fncopy 0 mid Vin {choice.b}",
-        *strip_chain("R2", "vref", "mid", choice.r2, resistor),
-        *strip_chain("R3", "mid", "0", choice.r3, resistor),
-        # IREF into a node held by Viref
-        f"Gpiref 0 iref control 0 {choice.c * 1e-6}",
-        f"Fniref 0 iref Vin {choice.d}",
-        "Viref iref 0 0",
+def plate_capacitance(folder):
+    """Capacitance of one 8 by 8 um cap_cmim plate at tt and 27 C, in pF."""
+    name = "plate"
+    deck = [
+        "* one cap_cmim plate",
+        ".lib cornerCAP.lib cap_typ",
+        "Vac top 0 dc 0 ac 1",
+        "XC top 0 cap_cmim w=8e-6 l=8e-6",
         ".control",
         "set num_threads=1",
-        *sweep_lines(["v(vref)", "i(viref)", "i(vip)", "i(vin)"], name),
+        "ac lin 1 100k 100k",
+        "let farad = abs(imag(i(vac))) / (2 * pi * 100e3)",
+        "print farad",
         ".endc",
         ".end",
     ]
-    run("\n".join(lines) + "\n", folder, name)
-    axis, (vref, iref, ip, inn) = read_both(folder, name, ["v(vref)", "i(viref)", "i(vip)", "i(vin)"])
-    return axis, vref, np.abs(iref), np.abs(ip), np.abs(inn)
+    log = run("\n".join(deck) + "\n", folder, name)
+    values = [line.split("=", 1)[1] for line in log.splitlines() if line.strip().startswith("farad")]
+    if len(values) != 1:
+        raise SimulationError(f"{name}: no capacitance in the log of {folder}")
+    try:
+        farad = float(values[0].split()[0])
+    except (ValueError, IndexError):
+        raise SimulationError(f"{name}: capacitance {values[0].strip()!r} is not a number")
+    if not 0 < farad < 1e-9:
+        raise SimulationError(f"{name}: capacitance {farad:g} F is outside any plate's reach")
+    return farad * 1e12

@@ -191,16 +191,6 @@ def test_worst_drift_is_the_larger_either_way():
     assert design.worst_drift([steep, flat], 0.0) == pytest.approx(expected)
 
 
-# npn area term, N = 8 and M = 1 at 27 C
-
-def test_npn_term_against_hand_formula():
-    q1, q2 = design.npn_sigma_mv(4.7, 0.64, 0.0535, 27, 8, 1)
-    vt = 1.380649e-23 * 300.15 / 1.602176634e-19
-    assert q1 == pytest.approx(vt * (4.7 + 0.64 + 0.64 * vt / 0.0535) * 0.1 * 1e3, rel=1e-4)
-    assert q2 == pytest.approx(vt * (4.7 + 0.64 * vt / 0.0535) * 0.1 / math.sqrt(8) * 1e3, rel=1e-4)
-    assert 14.0 < math.hypot(q1, q2) < 16.0
-
-
 # first-order drift over the HBT corners
 
 def test_first_order_drift_near_31_ppm():
@@ -213,12 +203,12 @@ def test_first_order_drift_near_31_ppm():
 # VBE slope with Q1 at the PTAT current and at a fixed 1 uA
 
 def test_vbe_slope_tells_the_bias_modes_apart(tmp_path):
-    unit = Resistor(0.5, 10)
-    core = core_run(8, 1, unit, 11, "typ", "typ", tmp_path)
+    unit = Resistor(0.5, 20)
+    core = core_run(8, 1, unit, 6, 2, "typ", "typ", tmp_path)
     ptat = slope_mv_per_c(core.temperatures, core.vbe)
     fixed = slope_mv_per_c(core.temperatures, core.vbe_fixed)
     print(f"Ip(27 C) {core.at('ip', 27) * 1e6:.3f} uA, VBE slope at Ip {ptat:.3f}, at 1 uA {fixed:.3f} mV/C")
-    assert core.at("ip", 27) == pytest.approx(1e-6, rel=0.06)
+    assert core.at("ip", 27) == pytest.approx(0.9e-6, rel=0.06)
     assert ptat == pytest.approx(-1.34, abs=0.03)
     assert fixed == pytest.approx(-1.42, abs=0.03)
 
@@ -234,37 +224,47 @@ def test_vref_above_the_bandgap_is_refused():
 
 
 def test_n_below_two_is_refused(tmp_path):
-    with pytest.raises(design.SizingError, match="N must be 2 or more"):
-        design.npn_sigma_mv(4.7, 0.64, 0.0535, 27, 1, 1)
     with pytest.raises(ValueError, match="N of 2 or more"):
-        core_run(1, 1, Resistor(0.5, 10), 11, "typ", "typ", tmp_path)
+        core_run(1, 2, Resistor(0.5, 20), 5, 2, "typ", "typ", tmp_path)
     result = subprocess.run([sys.executable, "-m", "sizing", "--n", "1", "--run-dir", str(tmp_path)],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode != 0
     assert "N must be 2 or more" in result.stderr
 
 
-# sizing figures against a second simulation of the whole reference
+# split core: Q2 in two halves under R1' and a leg each
 
-def test_vref_and_iref_against_an_ideal_reference_deck(tmp_path):
-    from sizing.devices import reference_run, resistor_run
+def test_split_core_holds_every_unit_on_its_own_line():
+    from sizing.devices import core_lines
 
-    unit = Resistor(0.5, 10)
-    strip = resistor_run(unit, "typ", tmp_path)
-    cores = [core_run(8, 12, unit, 11, hbt, "typ", tmp_path) for hbt in design.HBT_CORNERS]
-    typical = cores[0]
-    weight_p, weight_n, _ = design.solve_weights(cores, 0.7, typical)
-    choice = design.realise(weight_p, weight_n, typical, strip.value(27), 11, [(typical, strip.ohms)], 40.0, 400.0)
-    choice.c_units, choice.d_units = 3, 1
+    lines = core_lines(8, 16, Resistor(0.5, 20), 6, 2)
+    counts = {prefix: sum(1 for line in lines if line.startswith(prefix))
+              for prefix in ("XQ1_", "XQ2A_", "XQ2B_", "XR1S_", "XLEGA_", "XLEGB_")}
+    print(counts)
+    assert counts == {"XQ1_": 16, "XQ2A_": 64, "XQ2B_": 64, "XR1S_": 5, "XLEGA_": 2, "XLEGB_": 2}
+    assert not any(" m=" in line.lower() for line in lines)
+    assert all(line.endswith("Nx=1") for line in lines if line.startswith("XQ"))
 
-    temperatures, vref, iref, ip, inn = reference_run(8, 12, unit, choice, "typ", "typ", tmp_path)
-    predicted = design.vref_curve(typical, choice.weight_p(), choice.weight_n())
-    predicted_ip, predicted_in = design.branch_currents(choice, typical, strip.ohms)
-    predicted_iref = choice.c * predicted_ip + choice.d * predicted_in
-    for temperature in (-40, 27, 125):
-        index = list(temperatures).index(temperature)
-        print(f"{temperature} C: VREF {vref[index]:.5f} V against {predicted[index]:.5f} V, "
-              f"IREF {iref[index] * 1e6:.4f} uA against {predicted_iref[index] * 1e6:.4f} uA")
-        assert vref[index] == pytest.approx(predicted[index], abs=0.5e-3)
-        assert iref[index] == pytest.approx(predicted_iref[index], rel=0.005)
-        assert inn[index] == pytest.approx(predicted_in[index], rel=0.005)
+
+@pytest.mark.parametrize("n,m,r1,leg,message", [
+    (7, 1, 6, 2, "cannot be split into two equal halves"),
+    (8, 16, 6, 3, "even number of strips"),
+    (8, 16, 6, 0, "even number of strips"),
+    (8, 16, 1, 2, "leaves no shared R1'"),
+    (8, 0, 6, 2, "M of 1 or more"),
+])
+def test_split_core_refuses_what_it_cannot_build(n, m, r1, leg, message):
+    from sizing.devices import core_lines
+
+    with pytest.raises(ValueError, match=message):
+        core_lines(n, m, Resistor(0.5, 20), r1, leg)
+
+
+def test_split_core_gives_the_ip_of_an_unsplit_one(tmp_path):
+    from sizing.devices import split_run
+
+    temperatures, split, unsplit = split_run(8, 2, Resistor(0.5, 20), 6, 2, tmp_path)
+    difference = np.max(np.abs(split / unsplit - 1))
+    print(f"Ip at 27 C {split[list(temperatures).index(27)] * 1e6:.4f} uA, largest difference {difference:.2e}")
+    assert difference < 0.002
+    assert 0.8e-6 < split[list(temperatures).index(27)] < 1.0e-6

@@ -14,6 +14,7 @@ set accepted {
     {device rppd unit {w 1 l 20} groups {A 4 B 4} pattern interdigitated dummies 1}
     {device rppd unit {w 1 l 20} groups {A 2 B 8} pattern interdigitated dummies 1}
     {device rppd unit {w 0.5 l 20} groups {A 4 B 4} pattern interdigitated dummies 1}
+    {device rppd unit {w 0.5 l 20} groups {A 4 B 16} pattern interdigitated dummies 1}
     {device rhigh unit {w 1 l 10} groups {A 4 B 4} pattern interdigitated dummies 1}
     {device cap_cmim unit {w 8 l 8} groups {A 2 B 2} pattern common_centroid rows 2 dummies 1}
     {device cap_cmim unit {w 8 l 8} groups {A 8 B 8} pattern common_centroid rows 4 dummies 1}

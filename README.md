@@ -95,6 +95,7 @@ Resistor ends and capacitor plates may sit on the ring net, because R3 and Rn en
 | `rppd_1to1` | rppd | 1 / 20 | A 4, B 4 | interdigitated | D A B A B B A B A D, each group in series |
 | `rppd_1to4` | rppd | 1 / 20 | A 2, B 8 | interdigitated | D B B A B B B B A B B D, each group in series |
 | `rppd_narrow_1to1` | rppd | 0.5 / 20 | A 4, B 4 | interdigitated | as `rppd_1to1`, on a 1.5 um pitch |
+| `rppd_narrow_1to4` | rppd | 0.5 / 20 | A 4, B 16 | interdigitated | one row of 22 strips on a 1.5 um pitch, each group in series |
 | `rhigh_1to1` | rhigh | 1 / 10 | A 4, B 4 | interdigitated | as `rppd_1to1` |
 | `cmim_2x2` | cap_cmim | 8 × 8 | A 2, B 2 | common_centroid, 2 rows | D B A D over D A B D |
 | `cmim_4x4` | cap_cmim | 8 × 8 | A 8, B 8 | common_centroid, 4 rows | point-symmetric on a 4 by 4 grid, one dummy at each row end |
@@ -132,7 +133,7 @@ The kit rules script measures N+ areas and substrate ties as the kit's deck deri
 | npn_m1, npn_m12 | 17.900 um | 0.475 um (Metal2) |
 | pmos_mirror, pmos_mirror_cc, pmos_pair | no N+ outside NWell | 1.130 um (Metal1) |
 | rppd_1to1, rppd_1to4, rhigh_1to1 | no N+ outside NWell | 0.820 um (Metal1) |
-| rppd_narrow_1to1 | no N+ outside NWell | 0.570 um (Metal1) |
+| rppd_narrow_1to1, rppd_narrow_1to4 | no N+ outside NWell | 0.570 um (Metal1) |
 | cmim_2x2 | no N+ outside NWell | 20.720 um (Metal1) |
 | cmim_4x4 | no N+ outside NWell | 40.320 um (Metal1) |
 
@@ -164,7 +165,9 @@ The tiled array is 1.70 times larger. Its six dummies (one at each end of the th
 
 ## Sizing
 
-The reference is sized by the Python package in `sizing/` (`make sizing`). It runs ngspice operating points of npn13G2 from −40 to 125 C with Q1 (M units) held at the PTAT current Ip = ΔVBE / R1 by an ideal amplifier and mirror in its own deck, and R1 built from simulated rppd strips, at tt and both HBT corners and at every resistor corner of the specification. It then chooses the PTAT and CTAT weights that make the worst box drift over tt and both HBT corners least, sets the level to 0.700 V, finds whole strip counts and mirror weights that meet those weights and catch the R2 +15 % fault at every corner, picks the IREF weights, and prints every budget. Its results are `doc/sizing.md` and `sizing/ferntile_sizing.tcl`, the Tcl dict that the reference's structures will read. Both are generated and committed; `make test` runs the sizing again and fails if either differs. The box method (`sizing/boxmethod.py`) is the drift of the specification: (Vmax − Vmin) / (V27 × 165 C) × 10^6. It refuses a sweep that does not reach both −40 and 125 C, runs past either, lacks exactly one point at 27 C, repeats a temperature, has fewer than the 166 points of a 1 C step, gives other than one finite number for each temperature or has zero at 27 C. The order of the points does not change the result. The sizing sweeps every run in 1 C steps for this reason. A second simulation checks the sizing's arithmetic: `tests/test_sizing.py` builds the whole reference from ideal amplifiers and mirrors around the kit's npn13G2 and rppd (`sizing/devices.py`, `reference_run`), and its VREF, In and IREF at −40, 27 and 125 C must agree with the sizing's own figures within 0.5 mV and 0.5 %.
+The reference is sized by the Python package in `sizing/` (`make sizing`). It runs ngspice operating points of npn13G2 from −40 to 125 C in 1 C steps, with Q1 (M units) held at the PTAT current Ip = ΔVBE / R1 by an ideal amplifier and mirror in its own deck, at tt and both HBT corners and at every resistor corner of the specification. Q2 is split in two halves of N M / 2 units, each with its own collector node at the foot of a leg of two strips, under a shared R1' = R1 − 1 strip, and every unit is its own instance. Every ratio resistor is the rppd strip of 0.5 by 20 um (`rppd_w0p5_l20`), and every MOS unit is one that has a leaf. The sizing chooses the PTAT and CTAT weights that make the worst box drift over tt and both HBT corners least, sets the level to 0.700 V, finds whole strip counts and mirror weights that meet those weights, give r = b In / a Ip between 3 and 4 and catch the R2 +15 % fault at every corner, and picks the IREF weights. It then runs a 40-seed Monte Carlo of every mismatch term (`sizing/montecarlo.py`, below), trades A1's pair and folding sources against M, estimates the area from the built structures in `build/gds` (`sizing/area.py`, so `make sizing` builds them first), and prints every budget. Its results are `doc/sizing.md`, `sizing/ferntile_sizing.tcl`, the Tcl dict that the reference's structures will read, and `sizing/ferntile_figures.csv`, the figures that the second simulation checks. All three are generated and committed; `make test` runs the sizing again (`make sizing-check`) and fails if any differs. The run takes about 2 minutes on 8 cores (`--jobs` sets the ngspice runs at a time).
+
+The box method (`sizing/boxmethod.py`) is the drift of the specification: (Vmax − Vmin) / (V27 × 165 C) × 10^6. It refuses a sweep that does not reach both −40 and 125 C, runs past either, lacks exactly one point at 27 C, repeats a temperature, has fewer than the 166 points of a 1 C step, gives other than one finite number for each temperature or has zero at 27 C. The order of the points does not change the result.
 
 ### Second simulation
 
@@ -179,7 +182,7 @@ The reference is sized by the Python package in `sizing/` (`make sizing`). It ru
 
 The hand value of the npn terms is VT (Gp + Gn + Gn VT / ΔVBE) × 10 % / sqrt(M) for Q1 and VT (Gp + Gn VT / ΔVBE) × 10 % / sqrt(N M) for Q2 at 125 C, with Gp and Gn taken from the counts and ΔVBE from the deck. The script prints one table row for each comparison and a last line that names every failing figure and the worst one. It exits 0 when every comparison passes and 1 when any fails. It exits 2 when it cannot check, for example on a dict or figures file that is missing or garbled, a figure that is missing, repeated or not finite, an ngspice error, a missing result line, a core that stayed at zero current or a Monte Carlo whose mean Ip shows that it did not run at 125 C. You can compare another figures file with an earlier run without running ngspice again by giving `--simulated RUN_DIR`. The results in that folder are refused unless they were made from the same counts.
 
-A1 is modelled with an output that swings only from 0 to 5 V, because an ideal amplifier of linear gain leaves the core in its zero-current state at −40 and 125 C in spite of the `.nodeset`. The Monte Carlo deck reaches 125 C by a sweep from 27 C in two steps, because an operating point at 125 C needs gmin stepping for every seed and takes about six times longer.
+A1 is modelled with an output that swings only from 0 to 5 V, because an ideal amplifier of linear gain left the core in its zero-current state at −40 and 125 C in spite of the `.nodeset`. Even so, an operating point at 125 C alone fell to zero current for one set of counts, so `reference_ideal.sp` takes an operating point at 27 C and sweeps out to 125 C and to −40 C from there, each point starting from the last. The Monte Carlo deck reaches 125 C by a sweep from 27 C in two steps, because an operating point at 125 C needs gmin stepping for every seed and takes about six times longer.
 
 `tests/test_second_simulation.py` plants the faults `tests/faults/sizing_q2_n_minus_1.patch` and `tests/faults/sizing_npn_over_m.patch` in a copy of the tree, runs the faulted sizing there, and requires the second simulation to fail on a named comparison.
 
