@@ -268,3 +268,22 @@ def test_split_core_gives_the_ip_of_an_unsplit_one(tmp_path):
     print(f"Ip at 27 C {split[list(temperatures).index(27)] * 1e6:.4f} uA, largest difference {difference:.2e}")
     assert difference < 0.002
     assert 0.8e-6 < split[list(temperatures).index(27)] < 1.0e-6
+
+
+# one cap_cmim plate and the supply sum against hand values
+
+def test_plate_capacitance_against_hand_value(tmp_path):
+    from sizing.devices import plate_capacitance
+
+    # 1.5 fF/um2 over 8 x 8 um and 40 aF/um over the 32 um edge: 96 + 1.28 = 97.28 fF
+    farad = plate_capacitance(tmp_path) * 1e-12
+    print(f"plate {farad * 1e15:.3f} fF")
+    assert farad == pytest.approx(97.28e-15, rel=0.02)
+
+
+def test_supply_current_against_hand_value():
+    choice = design.Choice(6, 2, 20, 13, 29, 2, 3, 2, 1)
+    # copies of Ip: core 2, a 1, c 1 and the op-amps 3.7; of In: MP3 1, b 1.5, d 0.5
+    expected = (2 + 1 + 1 + 3.7) * 0.9e-6 + (1 + 1.5 + 0.5) * 2.0e-6 + 0.01e-6
+    assert sum(design.OPAMP_CURRENTS.values()) == pytest.approx(3.7)
+    assert design.supply_current(choice, 0.9e-6, 2.0e-6) == pytest.approx(expected, rel=1e-12)
