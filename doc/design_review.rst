@@ -179,8 +179,8 @@ The others wait for the parts that they name.
        against M"). ``tests/test_sizing_montecarlo.py`` compares each kind
        of figure with a hand value, and
        ``tests/test_sizing_budgets.py`` gives the sum and the verdicts.
-       ``make sizing-check`` reruns it. The estimate meets 6.8 mV by a
-       margin of a few uV, and the row stays open until the reference's
+       ``make sizing-check`` reruns it. The estimate of 6.782 mV meets
+       6.8 mV by 18 uV, and the row stays open until the reference's
        own 40-sample bench runs (``ferntile:spec:mismatch``).
    * - 13
      - The sizing names an rppd strip of 0.5 by 10 um and small MOS units

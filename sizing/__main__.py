@@ -35,8 +35,6 @@ LEG_STRIPS = 2
 # A1's input pair and folding sources, units a side, traded against M
 A1_OPTIONS = ((2, 1), (2, 2), (4, 2), (4, 4), (8, 4), (4, 8), (8, 8))
 M_OPTIONS = (12, 16, 20, 24)
-A1_TAIL_UA = 1.0
-A2_TAIL_UA = 0.1
 A2_UNITS = (2, 2)
 
 # In-line capacitance under which the loop study measured A2's margin, pF
@@ -242,15 +240,19 @@ def simulate_mismatch(study):
                                            inn / design.MIRROR_BASE, temperature, folder / f"in_line_{temperature}")
         calls[("gate", temperature)] = (montecarlo.gate_capacitance, temperature, ip / design.MIRROR_BASE,
                                         folder / f"gate_{temperature}")
-        calls[("A2", temperature)] = (stage_offset, *A2_UNITS, A2_TAIL_UA, temperature,
+        calls[("A2", temperature)] = (stage_offset, *A2_UNITS, tail_ua(study, "A2", temperature), temperature,
                                       folder / f"a2_{temperature}")
-        for pair, fold in A1_OPTIONS:
-            if temperature == 125 or (pair, fold) == A1_OPTIONS[0]:
-                calls[("A1", pair, fold, temperature)] = (stage_offset, pair, fold, A1_TAIL_UA,
-                                                          temperature, folder / f"a1_p{pair}_k{fold}_{temperature}")
+    for pair, fold in A1_OPTIONS:
+        calls[("A1", pair, fold, 125)] = (stage_offset, pair, fold, tail_ua(study, "A1", 125), 125,
+                                          folder / f"a1_p{pair}_k{fold}_125")
     calls["plate"] = (plate_capacitance, folder / "plate")
     runs = run_all(arguments.jobs, calls)
     return runs
+
+
+def tail_ua(study, amplifier, temperature):
+    """An op-amp's tail current as planned, a share of Ip at tt, in uA."""
+    return design.OPAMP_CURRENTS[f"{amplifier} tail"] * study.typical.at("ip", temperature) * 1e6
 
 
 def stage_offset(pair, fold, tail_ua, celsius, folder):
@@ -536,12 +538,11 @@ def report_mismatch(report, study, limits):
 
     # every term at -40, 27 and 125 C with the chosen A1
     pair, fold = study.a1
-    if (pair, fold) != A1_OPTIONS[0]:
-        extra = {("A1", pair, fold, temperature): (stage_offset, pair, fold, A1_TAIL_UA,
-                                                   temperature, pathlib.Path(study.arguments.run_dir) / "montecarlo"
-                                                   / f"a1_p{pair}_k{fold}_{temperature}")
-                 for temperature in TEMPERATURES if ("A1", pair, fold, temperature) not in runs}
-        runs.update(run_all(study.arguments.jobs, extra))
+    extra = {("A1", pair, fold, temperature): (stage_offset, pair, fold, tail_ua(study, "A1", temperature),
+                                               temperature, pathlib.Path(study.arguments.run_dir) / "montecarlo"
+                                               / f"a1_p{pair}_k{fold}_{temperature}")
+             for temperature in TEMPERATURES if ("A1", pair, fold, temperature) not in runs}
+    runs.update(run_all(study.arguments.jobs, extra))
     report.say("## Mismatch")
     report.say()
     rows = []
@@ -568,7 +569,7 @@ def report_mismatch(report, study, limits):
          f"{fmt(study.terms[125]['npn Q2'], 2)} mV"],
         ["A1 offset", f"40-seed Monte Carlo of the folded-cascode input stage with its folding sources and cascoded "
          f"pmos mirror load, {pair} pair units (16/4) and {fold} folding units (nmos 4/20) a side, "
-         f"{A1_TAIL_UA:g} uA tail (run `montecarlo/a1_p{pair}_k{fold}_125`), times Gp",
+         f"{fmt(tail_ua(study, 'A1', 125), 3)} uA tail, Ip at 125 C (run `montecarlo/a1_p{pair}_k{fold}_125`), times Gp",
          f"{fmt(a1.sigma, 3)} mV at the input"],
         ["core mirror", "40-seed Monte Carlo of the Ip line (run `montecarlo/ip_line_125`), MP1 against MP2, "
          "entering as Q1's area does", f"{fmt(mismatch_point(study, 125, a1.sigma)['core_mirror_pct'], 3)} %"],
@@ -579,11 +580,12 @@ def report_mismatch(report, study, limits):
         ["resistor ratios", f"40-seed Monte Carlo of two strip leaves (run `montecarlo/strip_125`), each chain of n "
          "strips taken as sigma / sqrt(n)", f"{fmt(strip.sigma, 3)} % per strip"],
         ["A2 offset", f"40-seed Monte Carlo of A2's input stage, {A2_UNITS[0]} pair units and {A2_UNITS[1]} folding "
-         f"units a side, {A2_TAIL_UA:g} uA tail (run `montecarlo/a2_125`), times Gn", f"{fmt(a2.sigma, 3)} mV at the input"],
+         f"units a side, {fmt(tail_ua(study, 'A2', 125), 3)} uA tail, Ip / 10 at 125 C (run `montecarlo/a2_125`), times Gn", f"{fmt(a2.sigma, 3)} mV at the input"],
     ])
     report.say("The op-amp offsets are those of input stages biased by ideal sources; the op-amp design replaces "
                "them with the offsets of the finished op-amps. The load term is in each: A1's offset counts its "
-               f"nmos folding sources and its pmos mirror load, and A2's the same at {A2_TAIL_UA:g} uA.")
+               f"nmos folding sources and its pmos mirror load, and A2's the same at a tenth of the current. Each op-amp runs at its planned tail current at each "
+               "temperature.")
     report.say()
 
     report.say("## A1 against M")

@@ -287,3 +287,23 @@ def test_supply_current_against_hand_value():
     expected = (2 + 1 + 1 + 3.7) * 0.9e-6 + (1 + 1.5 + 0.5) * 2.0e-6 + 0.01e-6
     assert sum(design.OPAMP_CURRENTS.values()) == pytest.approx(3.7)
     assert design.supply_current(choice, 0.9e-6, 2.0e-6) == pytest.approx(expected, rel=1e-12)
+
+
+# ngspice results that cannot be read
+
+def test_missing_or_garbled_raw_file_fails(tmp_path):
+    from sizing.ngspice import SimulationError, read_sweep
+
+    with pytest.raises(SimulationError, match="no raw file"):
+        read_sweep(tmp_path / "none.raw", "temp-sweep", ["v(a)"])
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_bytes(b"Title: nothing\nthis is not a raw file\n")
+    with pytest.raises(SimulationError, match="has no trace temp-sweep"):
+        read_sweep(garbled, "temp-sweep", ["v(a)"])
+
+
+def test_failed_ngspice_run_fails(tmp_path):
+    from sizing.ngspice import SimulationError, run
+
+    with pytest.raises(SimulationError, match="ngspice failed"):
+        run("* a deck with an unknown model\nX1 a 0 nokit_device\n.op\n.end\n", tmp_path, "broken")

@@ -87,55 +87,55 @@ From the core runs `core_HBT_RES`, with R2 raised by 15 %. r = b In / a Ip is 3.
 
 | T | npn Q1 | npn Q2 | A1 offset | core mirror | output mirrors | resistor ratios | A2 offset | total mV |
 |---|---|---|---|---|---|---|---|---|
-| -40 C | 3.26 | 1.03 | 2.80 | 0.50 | 1.32 | 1.27 | 0.81 | 4.88 |
-| 27 C | 4.20 | 1.33 | 2.85 | 0.49 | 1.16 | 1.29 | 0.86 | 5.61 |
-| 125 C | 5.56 | 1.76 | 2.87 | 0.46 | 1.00 | 1.39 | 0.89 | 6.80 |
+| -40 C | 3.26 | 1.03 | 2.85 | 0.50 | 1.32 | 1.27 | 0.85 | 4.92 |
+| 27 C | 4.20 | 1.33 | 2.86 | 0.49 | 1.16 | 1.29 | 0.88 | 5.62 |
+| 125 C | 5.56 | 1.76 | 2.84 | 0.46 | 1.00 | 1.39 | 0.87 | 6.78 |
 
-sigma(VREF), worst temperature: 6.797 mV at 125 C, against the design target of 6.8 mV and the limit of 8 mV. Each simulated term is a 40-seed sigma, which spreads about 11 % from run to run of other seeds.
+sigma(VREF), worst temperature: 6.782 mV at 125 C, against the design target of 6.8 mV and the limit of 8 mV. Each simulated term is a 40-seed sigma, which spreads about 11 % from run to run of other seeds.
 
 | Term | Source | Figure at 125 C |
 |---|---|---|
 | npn Q1, Q2 | VT (Gp + Gn + Gn VT / dVBE) x 10 % / sqrt(M), and VT (Gp + Gn VT / dVBE) x 10 % / sqrt(N M), with dVBE and VBE from the run `core_typ_typ` | 5.56 and 1.76 mV |
-| A1 offset | 40-seed Monte Carlo of the folded-cascode input stage with its folding sources and cascoded pmos mirror load, 4 pair units (16/4) and 8 folding units (nmos 4/20) a side, 1 uA tail (run `montecarlo/a1_p4_k8_125`), times Gp | 0.521 mV at the input |
+| A1 offset | 40-seed Monte Carlo of the folded-cascode input stage with its folding sources and cascoded pmos mirror load, 4 pair units (16/4) and 8 folding units (nmos 4/20) a side, 1.184 uA tail, Ip at 125 C (run `montecarlo/a1_p4_k8_125`), times Gp | 0.516 mV at the input |
 | core mirror | 40-seed Monte Carlo of the Ip line (run `montecarlo/ip_line_125`), MP1 against MP2, entering as Q1's area does | 0.207 % |
 | output mirrors | the same runs, the a copy against MP2 and the b copy against MP3 (run `montecarlo/in_line_125`), times a Ip (R2 + R3) and b In R3 | 0.195 % and 0.208 % |
 | resistor ratios | 40-seed Monte Carlo of two strip leaves (run `montecarlo/strip_125`), each chain of n strips taken as sigma / sqrt(n) | 0.627 % per strip |
-| A2 offset | 40-seed Monte Carlo of A2's input stage, 2 pair units and 2 folding units a side, 0.1 uA tail (run `montecarlo/a2_125`), times Gn | 1.331 mV at the input |
+| A2 offset | 40-seed Monte Carlo of A2's input stage, 2 pair units and 2 folding units a side, 0.118 uA tail, Ip / 10 at 125 C (run `montecarlo/a2_125`), times Gn | 1.301 mV at the input |
 
-The op-amp offsets are those of input stages biased by ideal sources; the op-amp design replaces them with the offsets of the finished op-amps. The load term is in each: A1's offset counts its nmos folding sources and its pmos mirror load, and A2's the same at 0.1 uA.
+The op-amp offsets are those of input stages biased by ideal sources; the op-amp design replaces them with the offsets of the finished op-amps. The load term is in each: A1's offset counts its nmos folding sources and its pmos mirror load, and A2's the same at a tenth of the current. Each op-amp runs at its planned tail current at each temperature.
 
 ## A1 against M
 
 | A1 pair / folding units a side | M | A1 offset mV | A1 term mV | sigma(VREF) 125 C mV | area um2 |
 |---|---|---|---|---|---|
-| 2 / 1 | 12 | 1.056 | 5.81 | 9.11 | 33762 |
-| 2 / 1 | 16 | 1.056 | 5.81 | 8.47 | 35619 |
-| 2 / 1 | 20 | 1.056 | 5.81 | 8.06 | 37383 |
-| 2 / 1 | 24 | 1.056 | 5.81 | 7.77 | 39146 |
-| 2 / 2 | 12 | 1.042 | 5.73 | 9.06 | 34363 |
-| 2 / 2 | 16 | 1.042 | 5.73 | 8.42 | 36220 |
-| 2 / 2 | 20 | 1.042 | 5.73 | 8.00 | 37983 |
-| 2 / 2 | 24 | 1.042 | 5.73 | 7.71 | 39747 |
-| 4 / 2 | 12 | 0.899 | 4.95 | 8.59 | 35162 |
-| 4 / 2 | 16 | 0.899 | 4.95 | 7.90 | 37019 |
-| 4 / 2 | 20 | 0.899 | 4.95 | 7.46 | 38782 |
-| 4 / 2 | 24 | 0.899 | 4.95 | 7.15 | 40546 |
-| 4 / 4 | 12 | 0.652 | 3.58 | 7.88 | 36364 |
-| 4 / 4 | 16 | 0.652 | 3.58 | 7.13 | 38220 |
-| 4 / 4 | 20 | 0.652 | 3.58 | 6.63 | 39984 |
-| 4 / 4 | 24 | 0.652 | 3.58 | 6.28 | 41748 |
-| 8 / 4 | 12 | 0.561 | 3.08 | 7.67 | 37961 |
-| 8 / 4 | 16 | 0.561 | 3.08 | 6.89 | 39818 |
-| 8 / 4 | 20 | 0.561 | 3.08 | 6.38 | 41581 |
-| 8 / 4 | 24 | 0.561 | 3.08 | 6.01 | 43345 |
-| 4 / 8 | 12 | 0.521 | 2.87 | 7.58 | 38767 |
-| 4 / 8 | 16 | 0.521 | 2.87 | 6.80 | 40624 |
-| 4 / 8 | 20 | 0.521 | 2.87 | 6.28 | 42387 |
-| 4 / 8 | 24 | 0.521 | 2.87 | 5.90 | 44151 |
-| 8 / 8 | 12 | 0.579 | 3.19 | 7.71 | 40365 |
-| 8 / 8 | 16 | 0.579 | 3.19 | 6.94 | 42221 |
-| 8 / 8 | 20 | 0.579 | 3.19 | 6.43 | 43985 |
-| 8 / 8 | 24 | 0.579 | 3.19 | 6.06 | 45748 |
+| 2 / 1 | 12 | 1.041 | 5.73 | 9.06 | 33762 |
+| 2 / 1 | 16 | 1.041 | 5.73 | 8.41 | 35619 |
+| 2 / 1 | 20 | 1.041 | 5.73 | 8.00 | 37383 |
+| 2 / 1 | 24 | 1.041 | 5.73 | 7.71 | 39146 |
+| 2 / 2 | 12 | 1.033 | 5.68 | 9.03 | 34363 |
+| 2 / 2 | 16 | 1.033 | 5.68 | 8.38 | 36220 |
+| 2 / 2 | 20 | 1.033 | 5.68 | 7.96 | 37983 |
+| 2 / 2 | 24 | 1.033 | 5.68 | 7.67 | 39747 |
+| 4 / 2 | 12 | 0.882 | 4.85 | 8.53 | 35162 |
+| 4 / 2 | 16 | 0.882 | 4.85 | 7.84 | 37019 |
+| 4 / 2 | 20 | 0.882 | 4.85 | 7.39 | 38782 |
+| 4 / 2 | 24 | 0.882 | 4.85 | 7.08 | 40546 |
+| 4 / 4 | 12 | 0.641 | 3.52 | 7.85 | 36364 |
+| 4 / 4 | 16 | 0.641 | 3.52 | 7.10 | 38220 |
+| 4 / 4 | 20 | 0.641 | 3.52 | 6.60 | 39984 |
+| 4 / 4 | 24 | 0.641 | 3.52 | 6.25 | 41748 |
+| 8 / 4 | 12 | 0.546 | 3.00 | 7.64 | 37961 |
+| 8 / 4 | 16 | 0.546 | 3.00 | 6.85 | 39818 |
+| 8 / 4 | 20 | 0.546 | 3.00 | 6.34 | 41581 |
+| 8 / 4 | 24 | 0.546 | 3.00 | 5.97 | 43345 |
+| 4 / 8 | 12 | 0.516 | 2.84 | 7.57 | 38767 |
+| 4 / 8 | 16 | 0.516 | 2.84 | 6.78 | 40624 |
+| 4 / 8 | 20 | 0.516 | 2.84 | 6.26 | 42387 |
+| 4 / 8 | 24 | 0.516 | 2.84 | 5.89 | 44151 |
+| 8 / 8 | 12 | 0.566 | 3.11 | 7.68 | 40365 |
+| 8 / 8 | 16 | 0.566 | 3.11 | 6.90 | 42221 |
+| 8 / 8 | 20 | 0.566 | 3.11 | 6.39 | 43985 |
+| 8 / 8 | 24 | 0.566 | 3.11 | 6.02 | 45748 |
 
 Each row takes the 40-seed A1 offset at 125 C and the other terms of this sizing. Rows at another M keep this sizing's counts and weights and scale only the npn terms and the npn array, so they show the direction of the trade; a sizing run at that M (`python -m sizing --m M`) chooses every count again. M is 16; A1 of 4 pair and 8 folding units a side is the smallest at this M that meets the target.
 
@@ -170,7 +170,7 @@ Each part is a structure of fixed + leaves x area a leaf, with a dummy at both e
 | Budget | Estimate | Design target | Limit | Verdict |
 |---|---|---|---|---|
 | supply current, worst corner and temperature | 14.97 uA (sf_hbtwcs_resbcs at 125 C) | 16 uA | 25 uA | meets the target |
-| sigma(VREF), worst temperature | 6.797 mV (125 C) | 6.8 mV | 8 mV | meets the target |
+| sigma(VREF), worst temperature | 6.782 mV (125 C) | 6.8 mV | 8 mV | meets the target |
 | box drift, worst corner | 34.8 ppm/C (fs_hbtbcs_reswcs) | 40 ppm/C | 50 ppm/C | meets the target |
 | area | 40624 um2 | 25000 um2 | 30000 um2 | misses the limit |
 | IREF drift, worst corner (stretch row) | 120.9 ppm/C (sf_hbtwcs_resbcs) | 200 ppm/C | none | meets the stretch row |
