@@ -51,6 +51,7 @@ SENSE_HENRY = 1e9
 SENSE_FARAD = 1e9
 
 CAPACITANCE_HZ = 1e4
+TAIL_START_V = 0.75
 
 # ngspice goes on after a failed op inside a control loop, so its log is
 # screened for these as well as for what sizing.ngspice.run refuses. A failed
@@ -396,7 +397,7 @@ def input_stage_offset(pair_units, fold_units, tail_ua, celsius, folder, seeds=S
         "let gain = real(v(out_nom))",
         'echo "0 $&gain" >> sense.result',
     ]
-    lines += [
+    control = [
         ".control",
         "set num_threads=1",
         *monte_carlo_loop(seeds, body, "offset.result", ["offset", "held"]),
@@ -404,7 +405,17 @@ def input_stage_offset(pair_units, fold_units, tail_ua, celsius, folder, seeds=S
         ".endc",
         ".end",
     ]
-    simulate(lines, folder, "offset", ["offset.result", "nominal.result", "sense.result"])
+    results = ["offset.result", "nominal.result", "sense.result"]
+
+    # Retry a failed run once with the tail started one VSG above the inputs. One seed of a 4 and 8
+    # stage at 0.48 uA and -40 C found no operating point without it, and a start on every run made
+    # seeds of other stages fail, so it is given only after a failure.
+    try:
+        simulate(lines + control, folder, "offset", results)
+    except SimulationError as failure:
+        print(f"montecarlo: {failure}; running again with the tail started at {vcm + TAIL_START_V:.3f} V")
+        start = f".nodeset v(tail)={vcm + TAIL_START_V:.3f} v(tail_nom)={vcm + TAIL_START_V:.3f}"
+        simulate(lines + [start] + control, folder, "offset", results)
 
     # read back and screen
     runs = read_spreads(folder, "offset.result", ["offset", "held"], celsius, "mV", seeds)

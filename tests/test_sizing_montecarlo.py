@@ -383,3 +383,11 @@ def test_gate_capacitance_against_oxide(tmp_path, celsius):
     print(f"{celsius:g} C: {capacitance:.4f} pF; tox {oxide['tox'] * 1e9:.3f} nm, lov {oxide['lov'] * 1e9:.2f} nm, "
           f"2/3 Cox W L {channel * 1e12:.4f} pF, overlaps {overlap * 1e12:.4f} pF, hand {hand:.4f} pF")
     assert within(capacitance, hand)
+
+
+def test_large_stage_at_low_current_and_cold_converges(tmp_path):
+    # a 4 and 8 stage at 0.48 uA and -40 C once found no operating point for one seed
+    offset, stage = montecarlo.input_stage_offset(4, 8, 0.48452, -40, tmp_path)
+    print(offset)
+    assert len(offset.samples) == 40
+    assert 0.2 < offset.sigma < 1.5
