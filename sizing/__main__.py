@@ -13,7 +13,7 @@ import numpy as np
 from sizing import area as built_area
 from sizing import budgets, design, montecarlo
 from sizing.boxmethod import drift_ppm
-from sizing.devices import Resistor, core_run, plate_capacitance, resistor_run, slope_mv_per_c, split_run
+from sizing.devices import Resistor, core_run, resistor_run, slope_mv_per_c, split_run
 from sizing.limits import bound, read_limits
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -162,7 +162,10 @@ class Study:
     real_n: float
     split: tuple
     refused_r1: list
+    densities: dict
     runs: dict = field(default_factory=dict)
+    a1: tuple = None
+    terms: dict = None
 
 
 def size(arguments):
@@ -215,7 +218,7 @@ def size(arguments):
     choice.c_units, choice.d_units = design.choose_iref(choice, list(spec_cores.values()), unit_curves, typical)
     return Study(arguments, n, m, unit, strips, unit_ohms, unit_curves, r1_units, cores, typical, hbt_cores,
                  spec_cores, weight_p, weight_n, bandgap, choice, choice.weight_p(), choice.weight_n(), split,
-                 refusals)
+                 refusals, densities)
 
 
 def measured_densities():
@@ -245,7 +248,7 @@ def simulate_mismatch(study):
     for pair, fold in A1_OPTIONS:
         calls[("A1", pair, fold, 125)] = (stage_offset, pair, fold, tail_ua(study, "A1", 125), 125,
                                           folder / f"a1_p{pair}_k{fold}_125")
-    calls["plate"] = (plate_capacitance, folder / "plate")
+    calls["plate"] = (montecarlo.plate_capacitance, folder / "plate")
     runs = run_all(arguments.jobs, calls)
     return runs
 
@@ -262,8 +265,8 @@ def stage_offset(pair, fold, tail_ua, celsius, folder):
 
 
 def in_current(study, core, temperature):
-    ohms = float(np.interp(temperature, core.temperatures, study.unit_curves[core.res]))
-    return core.at("vbe", temperature) / (study.choice.rn * ohms)
+    _, inn = design.branch_currents(study.choice, core, study.unit_curves[core.res])
+    return float(np.interp(temperature, core.temperatures, inn))
 
 
 def report_devices(report, study):
@@ -412,7 +415,8 @@ def report_corners(report, study, limits):
                            "caught" if faulted.max() > limits.vref_max else "missed"])
     report.table(["Corner", "VREF 27 C V", "VREF max V", "VREF min V", "drift ppm/C", "IREF 27 C uA",
                   "IREF drift ppm/C"], rows)
-    report.say(f"From the core runs `core_HBT_RES` with the built weights. Limits: VREF {limit_text(limits.vref_min)} to "
+    report.say(f"From the core runs `core_HBT_RES` with the built weights. Limits: VREF "
+               f"{limit_text(limits.vref_min)} to "
                f"{limit_text(limits.vref_max)} V, drift {limit_text(limits.drift)} ppm/C (design target "
                f"{DRIFT_TARGET_PPM}), IREF drift {limit_text(limits.iref_drift)} ppm/C (stretch). MOS corners do not "
                "enter these first-order figures.")
@@ -423,7 +427,8 @@ def report_corners(report, study, limits):
     report.table(["Corner", "-40 C uA", "27 C uA", "125 C uA"], supply_rows)
     worst = Worst(budgets.worst(supplies), budgets.worst(drifts), budgets.worst(irefs), caught)
     plan = ", ".join(f"{key} {value:g}" for key, value in design.OPAMP_CURRENTS.items())
-    report.say(f"From the core runs `core_HBT_RES`: core 2 Ip, In through MP3, a Ip + b In into VREF, c Ip + d In as IREF, the op-amps and their bias "
+    report.say(f"From the core runs `core_HBT_RES`: core 2 Ip, In through MP3, a Ip + b In into VREF, c Ip + d In "
+               f"as IREF, the op-amps and their bias "
                f"as planned until they are designed ({plan}, in units of Ip) and {design.STARTUP_LEAK_UA} uA of "
                f"start-up leakage. Worst {fmt(worst.supply[1], 2)} uA ({worst.supply[0]}) against the design "
                f"target of {SUPPLY_TARGET_UA} uA and the limit of {limit_text(limits.idd)} uA.")
@@ -433,15 +438,12 @@ def report_corners(report, study, limits):
     report.say()
     report.table(["Corner", "VREF max V", "faulted VREF max V", f"vref_max row ({limit_text(limits.vref_max)} V)"],
                  fault_rows)
-    report.say(f"From the core runs `core_HBT_RES`, with R2 raised by 15 %. r = b In / a Ip is {fmt(split_ratio(study), 2)} and a Ip R2 is "
+    report.say(f"From the core runs `core_HBT_RES`, with R2 raised by 15 %. r = b In / a Ip is "
+               f"{fmt(split_ratio(study), 2)} and a Ip R2 is "
                f"{fmt(choice.a * study.typical.at('ip', 27) * choice.r2 * study.unit_ohms, 4)} V at 27 C and tt; "
                f"the worst supply current is {fmt(worst.supply[1], 2)} uA ({worst.supply[0]}).")
     report.say()
     return worst
-
-
-def spread_sigma(spread):
-    return spread.sigma
 
 
 def copy_errors(ip_line, in_line):
@@ -513,7 +515,7 @@ def in_line_capacitor(study):
 def report_mismatch(report, study, limits):
     """The mismatch budget at every temperature and A1's trade against M; the worst total in mV."""
     runs = study.runs
-    densities = measured_densities()
+    densities = study.densities
     capacitor = in_line_capacitor(study)
 
     # A1's trade against M at 125 C
@@ -563,29 +565,32 @@ def report_mismatch(report, study, limits):
     a2 = runs[("A2", 125)]
     a1 = runs[("A1", pair, fold, 125)]
     strip = runs[("strip", 125)]
+    hot = mismatch_point(study, 125, a1.sigma)
     report.table(["Term", "Source", "Figure at 125 C"], [
         ["npn Q1, Q2", "VT (Gp + Gn + Gn VT / dVBE) x 10 % / sqrt(M), and VT (Gp + Gn VT / dVBE) x 10 % / "
          "sqrt(N M), with dVBE and VBE from the run `core_typ_typ`", f"{fmt(study.terms[125]['npn Q1'], 2)} and "
          f"{fmt(study.terms[125]['npn Q2'], 2)} mV"],
         ["A1 offset", f"40-seed Monte Carlo of the folded-cascode input stage with its folding sources and cascoded "
          f"pmos mirror load, {pair} pair units (16/4) and {fold} folding units (nmos 4/20) a side, "
-         f"{fmt(tail_ua(study, 'A1', 125), 3)} uA tail, Ip at 125 C (run `montecarlo/a1_p{pair}_k{fold}_125`), times Gp",
+         f"{fmt(tail_ua(study, 'A1', 125), 3)} uA tail, Ip at 125 C (run `montecarlo/a1_p{pair}_k{fold}_125`), "
+         "times Gp",
          f"{fmt(a1.sigma, 3)} mV at the input"],
         ["core mirror", "40-seed Monte Carlo of the Ip line (run `montecarlo/ip_line_125`), MP1 against MP2, "
-         "entering as Q1's area does", f"{fmt(mismatch_point(study, 125, a1.sigma)['core_mirror_pct'], 3)} %"],
+         "entering as Q1's area does", f"{fmt(hot['core_mirror_pct'], 3)} %"],
         ["output mirrors", "the same runs, the a copy against MP2 and the b copy against MP3 "
          "(run `montecarlo/in_line_125`), times a Ip (R2 + R3) and b In R3",
-         f"{fmt(mismatch_point(study, 125, a1.sigma)['a_copy_pct'], 3)} % and "
-         f"{fmt(mismatch_point(study, 125, a1.sigma)['b_copy_pct'], 3)} %"],
+         f"{fmt(hot['a_copy_pct'], 3)} % and "
+         f"{fmt(hot['b_copy_pct'], 3)} %"],
         ["resistor ratios", f"40-seed Monte Carlo of two strip leaves (run `montecarlo/strip_125`), each chain of n "
          "strips taken as sigma / sqrt(n)", f"{fmt(strip.sigma, 3)} % per strip"],
         ["A2 offset", f"40-seed Monte Carlo of A2's input stage, {A2_UNITS[0]} pair units and {A2_UNITS[1]} folding "
-         f"units a side, {fmt(tail_ua(study, 'A2', 125), 3)} uA tail, Ip / 10 at 125 C (run `montecarlo/a2_125`), times Gn", f"{fmt(a2.sigma, 3)} mV at the input"],
+         f"units a side, {fmt(tail_ua(study, 'A2', 125), 3)} uA tail, Ip / 10 at 125 C (run `montecarlo/a2_125`), "
+         "times Gn", f"{fmt(a2.sigma, 3)} mV at the input"],
     ])
     report.say("The op-amp offsets are those of input stages biased by ideal sources; the op-amp design replaces "
                "them with the offsets of the finished op-amps. The load term is in each: A1's offset counts its "
-               f"nmos folding sources and its pmos mirror load, and A2's the same at a tenth of the current. Each op-amp runs at its planned tail current at each "
-               "temperature.")
+               "nmos folding sources and its pmos mirror load, and A2's the same at a tenth of the current. Each "
+               "op-amp runs at its planned tail current at each temperature.")
     report.say()
 
     report.say("## A1 against M")
@@ -604,7 +609,7 @@ def report_mismatch(report, study, limits):
 
 def report_area(report, study, limits):
     """The per-part area estimate; returns the total in um2."""
-    densities = measured_densities()
+    densities = study.densities
     capacitor = in_line_capacitor(study)
     parts = area_parts(study, densities, study.a1, line_capacitor_pf=capacitor)
     report.say("## Area")

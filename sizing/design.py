@@ -7,10 +7,8 @@ import numpy as np
 from scipy.optimize import minimize_scalar
 
 from sizing.boxmethod import drift_ppm
+from sizing.budgets import BOLTZMANN_OVER_Q, KELVIN
 from sizing.limits import bound, read_limits
-
-BOLTZMANN_OVER_Q = 8.617333262e-5
-KELVIN = 273.15
 
 # Corners of the specification: MOS, HBT and resistor
 SPEC_CORNERS = {

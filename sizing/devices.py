@@ -106,44 +106,46 @@ def check_core(n, m, r1_units, leg):
         raise ValueError(f"R1 of {r1_units} strips leaves no shared R1' above legs of {leg} strips")
 
 
+def ideal_loop(prefix=""):
+    """Ideal amplifier holding a at b and the ideal mirror that feeds Ip into both."""
+    return [
+        f"E{prefix}amp {prefix}control 0 {prefix}a {prefix}b 1e6",
+        f"G{prefix}mirror1 0 {prefix}a {prefix}control 0 1e-6",
+        f"G{prefix}mirror2 0 {prefix}b {prefix}control 0 1e-6",
+        f"V{prefix}ip {prefix}b {prefix}r1top 0",
+    ]
+
+
+def diodes(name, node, count):
+    return [f"X{name}_{index} {node} {node} 0 0 npn13G2 Nx=1" for index in range(count)]
+
+
 def core_lines(n, m, resistor, r1_units, leg, prefix=""):
     """Q1 and the split Q2 held at Ip = dVBE / R1 by an ideal amplifier and
     mirror. R1' = R1 - leg / 2 sits above one leg for each half of Q2, and
     every unit of Q1 and Q2 is its own instance."""
     check_core(n, m, r1_units, leg)
-    node = (lambda name: f"{prefix}{name}") if prefix else (lambda name: name)
-    lines = [
-        f"E{prefix}amp {node('control')} 0 {node('a')} {node('b')} 1e6",
-        f"G{prefix}mirror1 0 {node('a')} {node('control')} 0 1e-6",
-        f"G{prefix}mirror2 0 {node('b')} {node('control')} 0 1e-6",
-        f"V{prefix}ip {node('b')} {node('r1top')} 0",
-        *strip_chain(f"{prefix}R1S", node("r1top"), node("mid"), r1_units - leg // 2, resistor),
-        *strip_chain(f"{prefix}LEGA", node("mid"), node("q2a"), leg, resistor),
-        *strip_chain(f"{prefix}LEGB", node("mid"), node("q2b"), leg, resistor),
-        f".nodeset v({node('a')})=0.62 v({node('b')})=0.62 v({node('q2a')})=0.57 v({node('q2b')})=0.57 "
-        f"v({node('control')})=1",
+    return [
+        *ideal_loop(prefix),
+        *strip_chain(f"{prefix}R1S", f"{prefix}r1top", f"{prefix}mid", r1_units - leg // 2, resistor),
+        *strip_chain(f"{prefix}LEGA", f"{prefix}mid", f"{prefix}q2a", leg, resistor),
+        *strip_chain(f"{prefix}LEGB", f"{prefix}mid", f"{prefix}q2b", leg, resistor),
+        f".nodeset v({prefix}a)=0.62 v({prefix}b)=0.62 v({prefix}q2a)=0.57 v({prefix}q2b)=0.57 v({prefix}control)=1",
+        *diodes(f"{prefix}Q1", f"{prefix}a", m),
+        *diodes(f"{prefix}Q2A", f"{prefix}q2a", n * m // 2),
+        *diodes(f"{prefix}Q2B", f"{prefix}q2b", n * m // 2),
     ]
-    lines += [f"X{prefix}Q1_{index} {node('a')} {node('a')} 0 0 npn13G2 Nx=1" for index in range(m)]
-    for half in ("a", "b"):
-        lines += [f"X{prefix}Q2{half.upper()}_{index} {node('q2' + half)} {node('q2' + half)} 0 0 npn13G2 Nx=1"
-                  for index in range(n * m // 2)]
-    return lines
 
 
 def unsplit_lines(n, m, resistor, r1_units, prefix):
     """The same core with Q2 as one group under R1 of r1_units strips."""
-    node = lambda name: f"{prefix}{name}"
-    lines = [
-        f"E{prefix}amp {node('control')} 0 {node('a')} {node('b')} 1e6",
-        f"G{prefix}mirror1 0 {node('a')} {node('control')} 0 1e-6",
-        f"G{prefix}mirror2 0 {node('b')} {node('control')} 0 1e-6",
-        f"V{prefix}ip {node('b')} {node('r1top')} 0",
-        *strip_chain(f"{prefix}R1", node("r1top"), node("q2"), r1_units, resistor),
-        f".nodeset v({node('a')})=0.62 v({node('b')})=0.62 v({node('q2')})=0.57 v({node('control')})=1",
+    return [
+        *ideal_loop(prefix),
+        *strip_chain(f"{prefix}R1", f"{prefix}r1top", f"{prefix}q2", r1_units, resistor),
+        f".nodeset v({prefix}a)=0.62 v({prefix}b)=0.62 v({prefix}q2)=0.57 v({prefix}control)=1",
+        *diodes(f"{prefix}Q1", f"{prefix}a", m),
+        *diodes(f"{prefix}Q2", f"{prefix}q2", n * m),
     ]
-    lines += [f"X{prefix}Q1_{index} {node('a')} {node('a')} 0 0 npn13G2 Nx=1" for index in range(m)]
-    lines += [f"X{prefix}Q2_{index} {node('q2')} {node('q2')} 0 0 npn13G2 Nx=1" for index in range(n * m)]
-    return lines
 
 
 def core_run(n, m, resistor, r1_units, leg, hbt, res, folder):
@@ -200,32 +202,3 @@ def split_run(n, m, resistor, r1_units, leg, folder):
 def slope_mv_per_c(temperatures, values):
     """Least-squares slope over the sweep, in mV/C."""
     return float(np.polyfit(temperatures, values, 1)[0] * 1e3)
-
-
-def plate_capacitance(folder):
-    """Capacitance of one 8 by 8 um cap_cmim plate at tt and 27 C, in pF."""
-    name = "plate"
-    deck = [
-        "* one cap_cmim plate",
-        ".lib cornerCAP.lib cap_typ",
-        "Vac top 0 dc 0 ac 1",
-        "XC top 0 cap_cmim w=8e-6 l=8e-6",
-        ".control",
-        "set num_threads=1",
-        "ac lin 1 100k 100k",
-        "let farad = abs(imag(i(vac))) / (2 * pi * 100e3)",
-        "print farad",
-        ".endc",
-        ".end",
-    ]
-    log = run("\n".join(deck) + "\n", folder, name)
-    values = [line.split("=", 1)[1] for line in log.splitlines() if line.strip().startswith("farad")]
-    if len(values) != 1:
-        raise SimulationError(f"{name}: no capacitance in the log of {folder}")
-    try:
-        farad = float(values[0].split()[0])
-    except (ValueError, IndexError):
-        raise SimulationError(f"{name}: capacitance {values[0].strip()!r} is not a number")
-    if not 0 < farad < 1e-9:
-        raise SimulationError(f"{name}: capacitance {farad:g} F is outside any plate's reach")
-    return farad * 1e12

@@ -599,6 +599,28 @@ def gate_capacitance(celsius, unit_current_ua, folder, corner="tt"):
     return read_single(folder, "capacitance.result", ["capacitance"], celsius)["capacitance"]
 
 
+
+# one cap_cmim plate
+
+def plate_capacitance(folder):
+    """Capacitance in pF of one 8 by 8 um cap_cmim plate at tt and 27 C."""
+    lines = [
+        "* one cap_cmim plate",
+        ".lib cornerCAP.lib cap_typ",
+        "Vac top 0 dc 0 ac 1",
+        "XC top 0 cap_cmim w=8e-6 l=8e-6",
+        ".control",
+        "set num_threads=1",
+        f"ac lin 1 {CAPACITANCE_HZ:g} {CAPACITANCE_HZ:g}",
+        f"let capacitance = abs(imag(i(vac))) / (2 * pi * {CAPACITANCE_HZ:g}) * 1e12",
+        'echo "0 $&capacitance" >> plate.result',
+        ".endc",
+        ".end",
+    ]
+    simulate(lines, folder, "plate", ["plate.result"])
+    return read_single(folder, "plate.result", ["capacitance"], 27.0)["capacitance"]
+
+
 # figures for the sizing
 
 STAGES = ((2, 1, 1.0), (4, 2, 1.0), (8, 4, 1.0), (2, 1, 0.1))

@@ -337,17 +337,27 @@ TCL_CASES = [
 ]
 
 
-@pytest.mark.parametrize("name,old,new,reason", TCL_CASES, ids=[case[0] for case in TCL_CASES])
-def test_garbled_sizing_dict_cannot_be_checked(tmp_path, name, old, new, reason):
-    text = CASE_TCL.read_text()
+def edited(source, old, new, path):
+    """A copy of a case file with one text replaced."""
+    text = source.read_text()
     assert old in text
-    tcl = tmp_path / f"{name}.tcl"
-    tcl.write_text(text.replace(old, new, 1))
-    result, line = run_check("--tcl", tcl, "--figures", CASE_FIGURES, "--run-dir", tmp_path / "run")
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def assert_uncheckable(tmp_path, tcl, figures, reason):
+    """The check stops with exit 2 and names the reason, before it runs ngspice."""
+    result, line = run_check("--tcl", tcl, "--figures", figures, "--run-dir", tmp_path / "run")
     assert result.returncode == UNCHECKABLE
     assert line.startswith("second simulation: FAIL cannot check: ")
     assert reason in line
     assert not (tmp_path / "run").exists()
+
+
+@pytest.mark.parametrize("name,old,new,reason", TCL_CASES, ids=[case[0] for case in TCL_CASES])
+def test_garbled_sizing_dict_cannot_be_checked(tmp_path, name, old, new, reason):
+    tcl = edited(CASE_TCL, old, new, tmp_path / f"{name}.tcl")
+    assert_uncheckable(tmp_path, tcl, CASE_FIGURES, reason)
 
 
 @pytest.mark.parametrize("name,text,reason", [
@@ -359,9 +369,7 @@ def test_missing_or_empty_sizing_dict_cannot_be_checked(tmp_path, name, text, re
     tcl = tmp_path / f"{name}.tcl"
     if text is not None:
         tcl.write_text(text)
-    result, line = run_check("--tcl", tcl, "--figures", CASE_FIGURES, "--run-dir", tmp_path / "run")
-    assert result.returncode == UNCHECKABLE
-    assert reason in line
+    assert_uncheckable(tmp_path, tcl, CASE_FIGURES, reason)
 
 
 FIGURE_CASES = [
@@ -383,15 +391,8 @@ FIGURE_CASES = [
 
 @pytest.mark.parametrize("name,old,new,reason", FIGURE_CASES, ids=[case[0] for case in FIGURE_CASES])
 def test_garbled_figures_cannot_be_checked(tmp_path, name, old, new, reason):
-    text = CASE_FIGURES.read_text()
-    assert old in text
-    figures = tmp_path / f"{name}.csv"
-    figures.write_text(text.replace(old, new, 1))
-    result, line = run_check("--tcl", CASE_TCL, "--figures", figures, "--run-dir", tmp_path / "run")
-    assert result.returncode == UNCHECKABLE
-    assert line.startswith("second simulation: FAIL cannot check: ")
-    assert reason in line
-    assert not (tmp_path / "run").exists()
+    figures = edited(CASE_FIGURES, old, new, tmp_path / f"{name}.csv")
+    assert_uncheckable(tmp_path, CASE_TCL, figures, reason)
 
 
 @pytest.mark.parametrize("name,text,reason", [
@@ -403,9 +404,7 @@ def test_missing_or_empty_figures_cannot_be_checked(tmp_path, name, text, reason
     figures = tmp_path / f"{name}.csv"
     if text is not None:
         figures.write_text(text)
-    result, line = run_check("--tcl", CASE_TCL, "--figures", figures, "--run-dir", tmp_path / "run")
-    assert result.returncode == UNCHECKABLE
-    assert reason in line
+    assert_uncheckable(tmp_path, CASE_TCL, figures, reason)
 
 
 def drop(prefix):

@@ -273,7 +273,7 @@ def test_split_core_gives_the_ip_of_an_unsplit_one(tmp_path):
 # one cap_cmim plate and the supply sum against hand values
 
 def test_plate_capacitance_against_hand_value(tmp_path):
-    from sizing.devices import plate_capacitance
+    from sizing.montecarlo import plate_capacitance
 
     # 1.5 fF/um2 over 8 x 8 um and 40 aF/um over the 32 um edge: 96 + 1.28 = 97.28 fF
     farad = plate_capacitance(tmp_path) * 1e-12

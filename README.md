@@ -197,6 +197,7 @@ A1 is modelled with an output that swings only from 0 to 5 V, because an ideal a
 | `mirror_mismatch(reference_units, copies, unit_current_ua, celsius, folder)` | a `Spread` in % for each copy, against its own current without mismatch |
 | `gate_capacitance(celsius, unit_current_ua, folder)` | the gate capacitance in pF of a pmos 4/20 unit biased as a line copy |
 | `unit_point(device, unit_current_ua, celsius, folder)` | VGS, gm/I and vdsat of one diode-connected 4/20 unit |
+| `plate_capacitance(folder)` | the capacitance in pF of one 8 by 8 um cap_cmim plate at 27 C |
 
 The input stage is the first stage of a folded cascode with a pmos pair of 16/4 units (bulk on VDD), nmos 4/20 folding sources and cascodes and a low-voltage cascoded pmos 4/20 load. Its bias comes from replicas on ideal sources, and an ideal loop holds the output at VDD less the VSG of a line unit at 1 uA with the inputs at VBE (0.76, 0.60 and 0.52 V at −40, 27 and 125 C). A copy without mismatch runs in the same deck and gives the operating point. A run that finds no operating point for some seed is run once more with the tail node started one VSG (0.75 V) above the inputs, which one seed of a stage of 4 pair and 8 folding units at 0.48 uA and −40 C needs; a start on every run made seeds of other stages fail. `build/venv/bin/python -m sizing.montecarlo` prints every figure at 125 C:
 
