@@ -22,9 +22,12 @@ TEMPERATURES = (-40, 27, 125)
 LINE_UNIT = "sg13_hv_pmos w=4u l=20u ng=2"
 NPN_UNIT = "npn13G2 Nx=1"
 
-# the drain of each gate-line copy
-IP_LINE_DRAINS = {"mp1": "q1", "mp2": "top", "a": "vref", "c": "iref", "a1_bias": "a1bias", "a2_bias": "a2bias"}
+# the drain of each gate-line copy; MP2 is the Ip line's diode
+IP_LINE_DRAINS = {"mp1": "eqg", "mp2": "ipline", "a": "vref", "c": "iref", "a2_bias": "a2bias"}
 IN_LINE_DRAINS = {"mp3": "rntop", "b": "mid", "d": "iref"}
+
+# VCE equaliser: the diode between MP1 and Q1, and the cascode above Q2
+EQUALISER = {"diode": "eqg eqg q1 0", "cascode": "ipline eqg q2c 0"}
 
 COUNT_KEYS = ("n", "m", "r1_shared", "leg", "r2", "r3", "rn")
 WHOLE = re.compile(r"^[1-9][0-9]*$")
@@ -46,6 +49,8 @@ class Counts:
     strip: tuple
     ip_line: dict
     in_line: dict
+    equaliser: dict
+    equaliser_unit: tuple
 
 
 def whole(text, where):
@@ -72,7 +77,7 @@ def line_counts(words, drains, where):
 
 def read_counts(path=SIZING):
     """Core counts and line copies from the sizing dict."""
-    keys = COUNT_KEYS + ("unit", "ip_line", "in_line")
+    keys = COUNT_KEYS + ("unit", "ip_line", "in_line", "equaliser", "equaliser_unit")
     try:
         result = subprocess.run(["tclsh", str(DICT_READER), str(path), *keys], capture_output=True, text=True,
                                 stdin=subprocess.DEVNULL)
@@ -92,12 +97,20 @@ def read_counts(path=SIZING):
         counts[key] = whole(values[key][0], f"{path}: {key}")
     if counts["n"] * counts["m"] % 2:
         raise CoreError(f"{path}: N M of {counts['n'] * counts['m']} does not split into two halves")
-    unit = dict(zip(values["unit"][0::2], values["unit"][1::2]))
-    if sorted(unit) != ["l", "w"] or len(values["unit"]) != 4:
-        raise CoreError(f"{path}: unit is {' '.join(values['unit'])}, not {{w W l L}}")
+    unit = unit_size(values, "unit", path)
     ip_line = line_counts(values["ip_line"], IP_LINE_DRAINS, f"{path}: ip_line")
     in_line = line_counts(values["in_line"], IN_LINE_DRAINS, f"{path}: in_line")
-    return Counts(**counts, strip=(unit["w"], unit["l"]), ip_line=ip_line, in_line=in_line)
+    equaliser = line_counts(values["equaliser"], EQUALISER, f"{path}: equaliser")
+    return Counts(**counts, strip=unit, ip_line=ip_line, in_line=in_line, equaliser=equaliser,
+                  equaliser_unit=unit_size(values, "equaliser_unit", path))
+
+
+def unit_size(values, key, path):
+    words = values.get(key, [])
+    unit = dict(zip(words[0::2], words[1::2]))
+    if sorted(unit) != ["l", "w"] or len(words) != 4:
+        raise CoreError(f"{path}: {key} is {' '.join(words)}, not {{w W l L}}")
+    return unit["w"], unit["l"]
 
 
 def strips(name, first, last, count, strip):
@@ -112,21 +125,20 @@ def units(name, count, terminals, device):
 
 
 def core_text(counts):
-    """The core around the op-amps: npn units, strips and gate-line copies.
-    The op-amps, the links from their outputs to the lines and the supply are
-    the deck's own."""
+    """The self-biased core: npn units, strips, gate-line copies and the VCE
+    equaliser. A2, its link to the In line and the supply are the deck's own."""
     half = counts.n * counts.m // 2
     lines = [f"* reference core, N {counts.n}, M {counts.m}, written by benches/core.py from the sizing dict"]
 
-    # npn units, each its own instance
+    # npn units, each its own instance; Q2's halves share Q1's base
     lines += units("Q1", counts.m, "q1 q1 0 0", NPN_UNIT)
-    lines += units("Q2A", half, "q2a q2a 0 0", NPN_UNIT)
-    lines += units("Q2B", half, "q2b q2b 0 0", NPN_UNIT)
+    lines += units("Q2A", half, "q2c q1 q2ea 0", NPN_UNIT)
+    lines += units("Q2B", half, "q2c q1 q2eb 0", NPN_UNIT)
 
-    # ratio strips
-    lines += strips("R1S", "top", "middle", counts.r1_shared, counts.strip)
-    lines += strips("LEGA", "middle", "q2a", counts.leg, counts.strip)
-    lines += strips("LEGB", "middle", "q2b", counts.leg, counts.strip)
+    # ratio strips: a leg under each half of Q2, then the shared R1'
+    lines += strips("LEGA", "q2ea", "middle", counts.leg, counts.strip)
+    lines += strips("LEGB", "q2eb", "middle", counts.leg, counts.strip)
+    lines += strips("R1S", "middle", "0", counts.r1_shared, counts.strip)
     lines += strips("R2", "vref", "mid", counts.r2, counts.strip)
     lines += strips("R3", "mid", "0", counts.r3, counts.strip)
     lines += strips("RN", "rntop", "0", counts.rn, counts.strip)
@@ -136,6 +148,11 @@ def core_text(counts):
         lines += units(f"IP_{name.upper()}", count, f"{IP_LINE_DRAINS[name]} ipline vdd vdd", LINE_UNIT)
     for name, count in counts.in_line.items():
         lines += units(f"IN_{name.upper()}", count, f"{IN_LINE_DRAINS[name]} inline vdd vdd", LINE_UNIT)
+
+    # VCE equaliser
+    w, l = counts.equaliser_unit
+    for name, count in counts.equaliser.items():
+        lines += units(f"EQ_{name.upper()}", count, EQUALISER[name], f"sg13_hv_nmos w={w}u l={l}u ng=2")
     return "\n".join(lines) + "\n"
 
 
