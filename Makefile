@@ -72,6 +72,16 @@ opamp-tables: netlists $(VENV)/done
 	$(PYTHON) benches/loop.py --points all --run-dir build/loop_all --table doc/opamps_loop.csv
 	$(PYTHON) benches/slew.py --points all --run-dir build/slew_all --table doc/opamps_slew.csv
 
+# whole core at tt and at the corner of highest VREF drift in doc/core_corners.csv
+.PHONY: core core-tables
+
+core: netlists $(VENV)/done
+	$(TIMED) core $(PYTHON) benches/corners.py --corners tt --worst-from doc/core_corners.csv --run-dir build/core --jobs 2
+
+# every corner and the zero states, into doc/core_corners.csv; outside CI
+core-tables: netlists $(VENV)/done
+	$(PYTHON) benches/corners.py --corners all --states --run-dir build/core_all --table doc/core_corners.csv --jobs 2
+
 # own checks, on every accepted size
 QUERY := tclsh tiler/query.tcl
 EACH = status=0; for name in $(STRUCTURES); do
