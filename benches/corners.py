@@ -101,7 +101,8 @@ def read_vce_max(path=HBT_MODELS, model=NPN_MODEL):
         text = path.read_text(errors="replace")
     except OSError as error:
         raise BenchError(f"cannot read the HBT models {path}: {error}")
-    block = re.search(rf"^\.subckt\s+{re.escape(model)}\s(.*?)^\.ends\b", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    block = re.search(rf"^\.subckt\s+{re.escape(model)}\s(.*?)^\.ends\b", text,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not block:
         raise BenchError(f"{path} holds no subcircuit {model}")
     found = re.findall(r"^\+?\s*vce_max\s*=\s*(\S+)\s*$", block.group(1), re.MULTILINE | re.IGNORECASE)
@@ -341,7 +342,8 @@ def grid_misses(temperatures):
     """Empty when the sweep holds exactly -40 to 125 C in 1 C steps."""
     temperatures = np.sort(np.asarray(temperatures, dtype=float))
     if len(temperatures) != len(GRID):
-        return [f"the sweep holds {len(temperatures)} points, not the {len(GRID)} of {COLD_C} to {HOT_C} C in 1 C steps"]
+        return [f"the sweep holds {len(temperatures)} points, not the {len(GRID)} of {COLD_C} to {HOT_C} C "
+                "in 1 C steps"]
     off = np.flatnonzero(np.abs(temperatures - GRID) > GRID_TOLERANCE_C)
     if len(off):
         return [f"the sweep holds {temperatures[off[0]]:g} C where {GRID[off[0]]:g} C belongs"]
@@ -577,7 +579,8 @@ def print_point(point, found):
     print(f"core: {point.corner:18s} {point.celsius:4d} C  VCE of Q2 {point.vce['a']:.4f} / {point.vce['b']:.4f} V, "
           f"VBC {point.vbc * 1e3:.2f} mV, Ip {point.ip * 1e6:.4f} uA, In {point.inn * 1e6:.4f} uA"
           + ("  MISS: " + "; ".join(found) if found else ""))
-    print("core:     least vds - vdsat " + ", ".join(f"{group} {value:.3f}" for group, (_, value) in point.least.items()))
+    print("core:     least vds - vdsat "
+          + ", ".join(f"{group} {value:.3f}" for group, (_, value) in point.least.items()))
 
 
 def print_state(state):

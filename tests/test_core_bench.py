@@ -298,7 +298,8 @@ def test_devices_refused_without_a2_or_mp1():
 
 def test_table_round_trip_and_stale_core(tmp_path):
     path = tmp_path / "table.csv"
-    rows = [corners.row("sweep", "tt", None, "vref_drift_ppm", 35.45), corners.row("rise", "tt", None, "leaves_zero_c", None)]
+    rows = [corners.row("sweep", "tt", None, "vref_drift_ppm", 35.45),
+            corners.row("rise", "tt", None, "leaves_zero_c", None)]
     corners.write_table(path, rows, "test", "0123456789ab")
     assert corners.read_table(path, "0123456789ab")[1]["value"] == "none"
     with pytest.raises(corners.BenchError, match="make core-tables"):

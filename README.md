@@ -253,6 +253,17 @@ make opamp-tables    # every corner at -40, 27 and 125 C, into doc/opamps_*.csv
 
 `make loop` fails on a phase margin below 45 degrees, a gain margin below 10 dB, an output less than 0.2 V inside its range, a group out of saturation or a crossover more than 30 % from gm1 β / (2π C_line). `make slew` fails where a slew rate lies more than 40 % from the tail current over the line's capacitance. `doc/opamps.md` gives the design and the full tables.
 
+## Core benches
+
+`benches/corners.py` runs the whole core (the self-biased cell that `benches/core.py` writes from the sizing dict, with the drawn A2) at a corner. It pulls the Ip line to the operating state at 125 C, sweeps the temperature from 125 down to −40 C in 1 C steps from a nodeset of that point, and prints VREF at 27 C, its maximum and minimum, the box drift, the largest supply current and IREF with its drift. At −40, 27 and 125 C it prints Q2's VCE and base-collector voltage, Ip, In and the least vds − vdsat of every device group of the core and of A2, each from a pull of its own.
+
+```
+make core          # tt and the corner of highest drift in doc/core_corners.csv
+make core-tables   # every corner and the zero-state runs, into doc/core_corners.csv; outside CI
+```
+
+`make core` fails on a swept Ip below half of its 27 C value, a sweep that does not hold exactly −40 to 125 C in 1 C steps, a VCE of Q2 outside 0.2 V to the `vce_max` that it reads from the kit's npn13G2 model, and a MOS device out of saturation. It also fails when it cannot check, for example on a failed ngspice run, a raw file that does not parse or a table written from another core. After any change of the sizing dict or of A2, run `make core-tables` again. `doc/core.md` gives the cell, its states and the tables.
+
 ## Folders
 
 | Folder | Contents |

@@ -1,0 +1,97 @@
+# Reference core
+
+The core is a self-biased PTAT cell. The pmos mirror of the Ip line forces equal currents into Q1 (16 units) and Q2 (two halves of 64 units), whose bases are tied on `q1`. Each half of Q2 has its emitter on a leg of 2 rppd strips above the shared R1' of 5 strips, so ΔVBE across R1 sets Ip. MP2 is the Ip line's diode and carries Q2's collector current. An nmos VCE equaliser holds Q2's collector near VBE of Q1: MP1 feeds an nmos diode, which feeds Q1 and every base, and an nmos cascode gated by that diode sits between MP2 and Q2's collector `q2c`. Without it Q2 would sit near the Ip line, above the model's `vce_max`. The Ip line also feeds the a copy (into R2 + R3, which gives VREF), the c copy (IREF) and A2's bias copy. A2 copies VBE of Q1 onto the top of Rn, and its output, the In line, drives MP3 (into Rn) and the b and d copies. Every count comes from the sizing dict, and every unit is its own instance.
+
+The figures below come from one run of `make core-tables` on this machine (ngspice-45), with kit devices for every part of the core and the drawn A2 (`build/netlist/a2.spice`), at 3.3 V. That run recorded every figure in `doc/core_corners.csv`, and the first line of the table names the core that it was run on.
+
+## Reaching the operating state
+
+The cell has a stable zero state, so a plain `op` can land in it. Every analysis reaches the operating state on its own, because a later analysis in the same ngspice run does not start from the earlier one's solution. `benches/corners.py` reaches it in two ways:
+
+| Run | Start |
+|---|---|
+| point at −40, 27 and 125 C (margins, Q2's VCE, Ip and In) | a pull of 1 uA on the Ip line, stepped to zero in 0.25 uA steps inside one DC analysis; the last point, with no pull, is read |
+| temperature sweep from 125 down to −40 C in 1 C steps | a `.nodeset` of every node, taken from the last point of the pull at the same corner and 125 C |
+| zero-state point at −40 C | a `.nodeset` taken from a pull at tt and 27 C |
+| rising sweep from −40 to 125 C | no start |
+
+Ip is the current of MP1's copy, which feeds Q1. Every swept point whose Ip is below half of its value at 27 C in the same sweep fails, and so does a sweep that does not hold exactly −40 to 125 C in 1 C steps.
+
+## Corners
+
+`make core-tables` gave these figures, with the drift by the box method over −40 to 125 C. The supply is the largest current drawn from VDD over the sweep, IREF included.
+
+| Corner | VREF at 27 C (V) | Max (V) | Min (V) | Box drift (ppm/C) | Supply (uA) | IREF at 27 C (uA) | IREF drift (ppm/C) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.6978 | 0.7003 | 0.6962 | 35.4 | 10.61 | 1.874 | 111.7 |
+| ss_hbtwcs_reswcs | 0.7005 | 0.7040 | 0.6992 | 41.6 | 9.69 | 1.711 | 119.2 |
+| ff_hbtbcs_resbcs | 0.6961 | 0.6978 | 0.6943 | 30.4 | 11.74 | 2.075 | 106.3 |
+| sf_hbtwcs_resbcs | 0.7041 | 0.7077 | 0.7033 | 38.0 | 11.85 | 2.096 | 127.3 |
+| fs_hbtbcs_reswcs | 0.6925 | 0.6941 | 0.6899 | 36.5 | 9.60 | 1.694 | 98.0 |
+
+Worst box drift: 41.6 ppm/C at ss_hbtwcs_reswcs (make core-tables).
+
+Only ss_hbtwcs_reswcs reads over 40 ppm/C. The lowest Ip of every sweep is 0.775 to 0.777 of its value at 27 C, at −40 C.
+
+## Margins
+
+Q2's VCE is taken from `q2c` to each half's emitter, and both halves agree within 0.1 mV. The bench fails on a VCE outside 0.2 V to the `vce_max` of the kit's npn13G2 model (1.6 V), which it reads from the kit's HBT model file. Its base-collector voltage lies between −0.30 and −0.64 mV at every point. These figures are from `make core-tables`:
+
+| Corner | VCE of Q2 at −40 C (V) | 27 C (V) | 125 C (V) | Ip at −40 / 27 / 125 C (uA) | In at −40 / 27 / 125 C (uA) |
+|---|---|---|---|---|---|
+| tt | 0.651 | 0.534 | 0.355 | 0.689 / 0.888 / 1.189 | 2.340 / 1.971 / 1.410 |
+| ss_hbtwcs_reswcs | 0.655 | 0.540 | 0.363 | 0.626 / 0.806 / 1.079 | 2.143 / 1.811 / 1.305 |
+| ff_hbtbcs_resbcs | 0.649 | 0.531 | 0.351 | 0.765 / 0.987 / 1.321 | 2.587 / 2.175 / 1.549 |
+| sf_hbtwcs_resbcs | 0.659 | 0.545 | 0.370 | 0.763 / 0.983 / 1.312 | 2.627 / 2.226 / 1.616 |
+| fs_hbtbcs_reswcs | 0.644 | 0.526 | 0.344 | 0.628 / 0.810 / 1.086 | 2.110 / 1.768 / 1.249 |
+
+Every MOS device of the core and of A2 is checked for vds − vdsat of 0 or more. The table gives the least over the five corners for each group, with the MOS part of the corner where it occurs. Core groups are named by the line and copy, A2's by the instance names of its schematic.
+
+| Group | −40 C (V) | 27 C (V) | 125 C (V) |
+|---|---|---|---|
+| IP_MP1 | 1.337 (sf) | 1.401 (sf) | 1.501 (sf) |
+| IP_MP2 | 0.769 (ff) | 0.732 (ff) | 0.669 (ff) |
+| IP_A2_BIAS | 1.381 (ss) | 1.392 (ss) | 1.405 (sf) |
+| IP_A | 2.370 (sf) | 2.305 (sf) | 2.200 (sf) |
+| IP_C | 2.073 (sf) | 2.009 (sf) | 1.907 (sf) |
+| IN_MP3 | 2.211 (sf) | 2.288 (sf) | 2.429 (sf) |
+| IN_B | 2.349 (sf) | 2.366 (sf) | 2.413 (sf) |
+| IN_D | 1.912 (sf) | 1.887 (sf) | 1.872 (sf) |
+| EQ_DIODE | 0.756 (ff) | 0.690 (ff) | 0.577 (ff) |
+| EQ_CASCODE | 1.342 (ss) | 1.387 (ss) | 1.456 (ss) |
+| A2.MNS | 0.718 (ff) | 0.659 (ff) | 0.558 (ff) |
+| A2.MNB | 0.520 (ff) | 0.455 (ff) | 0.344 (ff) |
+| A2.MNT | 2.442 (ss) | 2.497 (ss) | 2.596 (ss) |
+| A2.MPD | 0.565 (ff) | 0.465 (ff) | 0.296 (ff) |
+| A2.MPT | 1.281 (ss) | 1.390 (ss) | 1.563 (ss) |
+| A2.MPA | 1.075 (sf) | 0.961 (sf) | 0.789 (sf) |
+| A2.MPB | 1.076 (sf) | 0.961 (sf) | 0.789 (sf) |
+| A2.MNFA | 0.521 (ff) | 0.455 (ff) | 0.345 (ff) |
+| A2.MNCA | 1.447 (ss) | 1.465 (ss) | 1.507 (ss) |
+| A2.MNFB | 0.520 (ff) | 0.455 (ff) | 0.345 (ff) |
+| A2.MNCB | 1.092 (ss) | 1.143 (ss) | 1.283 (ss) |
+| A2.MPLA | 0.723 (ff) | 0.672 (ff) | 0.584 (ff) |
+| A2.MPLB | 1.092 (ff) | 1.005 (ff) | 0.810 (ff) |
+
+The least margin of all is A2's tail diode MPD, 0.296 V at ff_hbtbcs_resbcs and 125 C.
+
+## Zero state
+
+These runs are shown and gate nothing. At −40 C, an `op` from a nodeset taken at tt and 27 C lands in the zero state at all three corners tried. A DC sweep of temperature from −40 C upward with no start found the operating state at its first point at all three, so it never sat in the zero state. This differs from finding 39 of the shared design review, which saw such a sweep stay in the zero state up to about 60 C. The figures are from `make core-tables`:
+
+| Corner | −40 C from the tt 27 C nodeset: Ip (nA) | V(q1) (V) | Ip line (V) | Rising sweep at −40 C: Ip (nA) | V(q1) (V) | Ip line (V) |
+|---|---|---|---|---|---|---|
+| tt | 0.158 | 0.4705 | 2.722 | 689.0 | 0.6929 | 2.265 |
+| ss_hbtwcs_reswcs | 0.160 | 0.4770 | 2.672 | 626.1 | 0.6971 | 2.223 |
+| ff_hbtbcs_resbcs | 0.156 | 0.4657 | 2.772 | 765.3 | 0.6904 | 2.306 |
+
+The sweep counts as out of the zero state at the first temperature where Ip reaches half of its value at 27 C in that corner's own sweep.
+
+## Running the benches
+
+```
+make core          # tt and the corner of highest drift in doc/core_corners.csv, about 9 s
+make core-tables   # every corner and the zero state, into doc/core_corners.csv, about 36 s
+```
+
+Both run at most two ngspice processes at a time, each with one thread, in a folder of its own under `build/core` or `build/core_all`. `make core` fails on a swept Ip below half of its 27 C value, a sweep off the 1 C grid, a VCE of Q2 outside 0.2 V to `vce_max` and a device out of saturation. It exits 2, which also fails, when it cannot check: ngspice fails or writes a raw file that does not parse, a vector is missing, the kit's model file gives no single `vce_max`, or `doc/core_corners.csv` was written from another core. A change of the sizing dict or of A2 changes the core, so after one you must run `make core-tables` again before `make core` can pick its worst corner.
