@@ -34,7 +34,7 @@ build/gds/%.gds: structures/%.tcl $(TILER) | $(VENV)/done
 	$(TIMED) tile-$* tiler/tile.sh $< build
 
 # op-amp schematics, each netlisted as one subcircuit
-SCHEMATICS := a1 a2
+SCHEMATICS := a2
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 
 netlists: $(NETLISTS)
@@ -56,21 +56,22 @@ test: all
 unit: $(VENV)/done netlists
 	$(TIMED) unit-tests $(PYTHON) -m pytest -q tests
 
-# op-amp loops at tt and at each loop's worst point of the full table
-# (doc/opamps.md), and each line pulled from VDD at -40 C
+# A2's loop and the cell's loop at tt and at each loop's worst point of the
+# full table (doc/opamps.md), and the In line pulled from VDD at -40 C
 LOOP_POINTS := tt:27,fs_hbtbcs_reswcs:-40,ss_hbtwcs_reswcs:125
 SLEW_POINTS := tt:-40,ss_hbtwcs_reswcs:-40
 
 loop: netlists $(VENV)/done
-	$(TIMED) loop $(PYTHON) benches/loop.py --points $(LOOP_POINTS) --run-dir build/loop
+	$(TIMED) loop $(PYTHON) benches/loop.py --points $(LOOP_POINTS) --run-dir build/loop --jobs 2
 
 slew: netlists $(VENV)/done
-	$(TIMED) slew $(PYTHON) benches/slew.py --points $(SLEW_POINTS) --run-dir build/slew
+	$(TIMED) slew $(PYTHON) benches/slew.py --points $(SLEW_POINTS) --run-dir build/slew --jobs 2
 
-# the full tables of doc/opamps.md, every corner at -40, 27 and 125 C; outside CI
+# the full tables of doc/opamps.md and the cell's loop, every corner at -40, 27 and 125 C; outside CI
 opamp-tables: netlists $(VENV)/done
-	$(PYTHON) benches/loop.py --points all --run-dir build/loop_all --table doc/opamps_loop.csv
-	$(PYTHON) benches/slew.py --points all --run-dir build/slew_all --table doc/opamps_slew.csv
+	$(PYTHON) benches/loop.py --points all --run-dir build/loop_all --table doc/opamps_loop.csv \
+	    --cell-table doc/core_loop.csv --jobs 2
+	$(PYTHON) benches/slew.py --points all --run-dir build/slew_all --table doc/opamps_slew.csv --jobs 2
 
 # own checks, on every accepted size
 QUERY := tclsh tiler/query.tcl

@@ -31,6 +31,7 @@ EQUALISER = {"diode": "eqg eqg q1 0", "cascode": "ipline eqg q2c 0"}
 
 COUNT_KEYS = ("n", "m", "r1_shared", "leg", "r2", "r3", "rn")
 WHOLE = re.compile(r"^[1-9][0-9]*$")
+NODE = re.compile(r"^[a-z][a-z0-9_]*$")
 
 
 class CoreError(ValueError):
@@ -124,9 +125,13 @@ def units(name, count, terminals, device):
     return [f"X{name}_{index} {terminals} {device}" for index in range(1, count + 1)]
 
 
-def core_text(counts):
+def core_text(counts, cascode_drain="ipline"):
     """The self-biased core: npn units, strips, gate-line copies and the VCE
-    equaliser. A2, its link to the In line and the supply are the deck's own."""
+    equaliser. A2, its link to the In line and the supply are the deck's own.
+    cascode_drain names the node that the equaliser cascode feeds, MP2's diode
+    on the Ip line unless a bench breaks the cell's loop there."""
+    if not NODE.match(cascode_drain):
+        raise CoreError(f"{cascode_drain!r} is not a node name")
     half = counts.n * counts.m // 2
     lines = [f"* reference core, N {counts.n}, M {counts.m}, written by benches/core.py from the sizing dict"]
 
@@ -151,8 +156,9 @@ def core_text(counts):
 
     # VCE equaliser
     w, l = counts.equaliser_unit
+    terminals = dict(EQUALISER, cascode=EQUALISER["cascode"].replace("ipline", cascode_drain, 1))
     for name, count in counts.equaliser.items():
-        lines += units(f"EQ_{name.upper()}", count, EQUALISER[name], f"sg13_hv_nmos w={w}u l={l}u ng=2")
+        lines += units(f"EQ_{name.upper()}", count, terminals[name], f"sg13_hv_nmos w={w}u l={l}u ng=2")
     return "\n".join(lines) + "\n"
 
 

@@ -1,24 +1,22 @@
 * Loop gain of A2, broken where the In line leaves A2's output
 .include corner.inc
 .include core.inc
-.include a1.spice
 .include a2.spice
 
 Vdd vdd 0 3.3
 Viref iref 0 1
 Cvref vref 0 1p
 
-* op-amps: top of R1 and the top of Rn raise their outputs
-XA1 top q1 a1out a1bias vdd 0 a1
+* A2: the top of Rn raises its output
 XA2 rntop q1 a2out a2bias vdd 0 a2
 
-* Middlebrook's double injection at A2's output, A1's line closed
+* Middlebrook's double injection at A2's output
 Vinj inline a2out dc 0 ac 1
 Iinj 0 inline dc 0 ac 0
-Vclose ipline a1out 0
 
-* start away from the zero-current state
-.nodeset v(q1)=0.65 v(top)=0.65 v(rntop)=0.65 v(ipline)=2.2 v(inline)=2.2
+* The cell's zero state is stable below about 60 C, so the operating point
+* starts from the Ip line pull at this corner and temperature.
+.include nodeset.inc
 
 .control
 set num_threads=1
@@ -38,6 +36,7 @@ let c_d = @n.xin_d_1.nsg13_hv_pmos[cgg]
 let line = v(inline)
 let error = (v(rntop) - v(q1)) * 1e3
 let vbe = v(q1)
+let dvbe = (v(q2ea) + v(q2eb)) / 2
 
 * output range and saturation margins of A2, vds - vdsat
 let out_low = @n.xa2.xmncb_1.nsg13_hv_nmos[vds] - @n.xa2.xmncb_1.nsg13_hv_nmos[vdss]
@@ -45,7 +44,7 @@ let out_high = @n.xa2.xmplb_1.nsg13_hv_pmos[vds] - @n.xa2.xmplb_1.nsg13_hv_pmos[
 let pair = min(@n.xa2.xmpa_1.nsg13_hv_pmos[vds] - @n.xa2.xmpa_1.nsg13_hv_pmos[vdss], @n.xa2.xmpb_1.nsg13_hv_pmos[vds] - @n.xa2.xmpb_1.nsg13_hv_pmos[vdss])
 let fold = min(@n.xa2.xmnfa_1.nsg13_hv_nmos[vds] - @n.xa2.xmnfa_1.nsg13_hv_nmos[vdss], @n.xa2.xmnfb_1.nsg13_hv_nmos[vds] - @n.xa2.xmnfb_1.nsg13_hv_nmos[vdss])
 let tail = @n.xa2.xmpt_1.nsg13_hv_pmos[vds] - @n.xa2.xmpt_1.nsg13_hv_pmos[vdss]
-echo "point $&i_n $&rn $&gm_line $&gm_pair $&c_mp3 $&c_b $&c_d $&line $&error $&out_low $&out_high $&pair $&fold $&tail $&vbe" > loop.txt
+echo "point $&i_n $&rn $&gm_line $&gm_pair $&c_mp3 $&c_b $&c_d $&line $&error $&out_low $&out_high $&pair $&fold $&tail $&vbe $&dvbe" > loop.txt
 
 * voltage injection, then current injection
 ac dec 20 0.01 100meg

@@ -1,18 +1,20 @@
 #!/usr/bin/env python3
-# Lines pulled from VDD by A1 and A2
+# In line pulled from VDD by A2
 
 import argparse
 import math
-import os
 import pathlib
+import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import core  # noqa: E402
 import loop  # noqa: E402
+import state  # noqa: E402
 
-FIELDS = ("final", "copy1", "copy2", "pull", "slew", "last")
+DECK = "slew_a2.sp"
+FIELDS = ("final", "bias", "c_mp3", "c_b", "c_d", "pull", "slew", "last", "dvbe", "least_dvbe")
 SWEEP_US = 100.0
 
 # A2 alone must bring the In line down within this time, or the start-up
@@ -33,8 +35,9 @@ class SlewError(RuntimeError):
 
 
 def read_slew(path):
-    """Final line voltage, bias copy currents, pull time in us and slew in V/us.
-    A pull that never reached its operating point reads as None."""
+    """Final line voltage, A2's bias copy current, the In line's gate
+    capacitances, pull time in s, slew in V/us, the line's last offset and the
+    cell's dVBE at the operating point and least over the pull."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise SlewError(f"ngspice wrote no slew result {path}")
@@ -61,86 +64,83 @@ def read_slew(path):
     return values
 
 
-def run_release(amplifier, corner, celsius, run_dir, netlists, counts):
-    """The release run's figures and the closed loop's operating point at the same corner."""
-    deck = f"slew_{amplifier}.sp"
-    folder = loop.prepare(pathlib.Path(run_dir) / f"{amplifier}_{corner}_{celsius}", deck, counts, corner, celsius,
-                          netlists)
-
-    # A1's open-loop run takes the closed loop's line level, VBE and bias copy current
-    point, _ = loop.run_point(amplifier, corner, celsius, folder / "loop", netlists, counts)
-    if amplifier == "a1":
-        (folder / "point.inc").write_text(f"* closed-loop point of A1's loop bench\n.param final = "
-                                          f"{point['line']:.6f} vbe = {point['vbe']:.6f} bias = {point['ip']:.6e}\n")
-
+def run_release(corner, celsius, run_dir, netlists, counts):
+    """Pull the Ip line in one run, then release the In line from that state in a second."""
+    folder = pathlib.Path(run_dir) / f"a2_{corner}_{celsius}"
+    if folder.exists():
+        shutil.rmtree(folder)
+    pull = loop.pulled(folder / "pull", counts, corner, celsius, netlists)
+    release = loop.prepare(folder / "release", DECK, counts, corner, celsius, netlists, state.nodeset_text(pull))
     try:
-        loop.simulate(folder, deck)
+        loop.simulate(release, DECK)
     except loop.LoopError as error:
         # a measurement that found no crossing leaves its vector out, and so
         # the echo fails; that is a line that never arrived
         raise SlewError(str(error))
-    return read_slew(folder / "slew.txt"), point
+    values = read_slew(release / "slew.txt")
+    state.check_same(values["dvbe"], pull, "the release's operating point")
+    state.check_live(values["least_dvbe"], pull.nominal, "the release's least point")
+    return values
 
 
-def hand_slew(amplifier, values, point, counts, netlists):
-    """Tail current over the line's gate capacitance, in V/us: the tail is the
-    bias copy's current times the drawn tail ratio."""
-    bias = values["copy1"] if amplifier == "a1" else values["copy2"]
-    tail = bias * loop.tail_ratio(pathlib.Path(netlists) / f"{amplifier}.spice", amplifier)
-    return tail / loop.line_capacitance(amplifier, point, counts) * 1e-6, tail
+def hand_slew(values, counts, netlists):
+    """Tail current over the In line's gate capacitance, in V/us: the tail is
+    the bias copy's current times the drawn tail ratio."""
+    tail = values["bias"] * loop.tail_ratio(pathlib.Path(netlists) / loop.A2_NETLIST, "a2")
+    return tail / loop.line_capacitance(values, counts) * 1e-6, tail
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Each line released from VDD and pulled by its op-amp")
-    parser.add_argument("--amplifiers", default="a1,a2")
+    parser = argparse.ArgumentParser(description="The In line released from VDD and pulled by A2")
     parser.add_argument("--points", default="all", help="corner:celsius,... or all; -40 C is the case that counts")
     parser.add_argument("--run-dir", default=str(core.ROOT / "build" / "slew"))
     parser.add_argument("--netlists", default=str(loop.NETLISTS))
     parser.add_argument("--sizing", default=str(core.SIZING))
     parser.add_argument("--table", help="write every figure to this CSV file")
-    parser.add_argument("--jobs", type=int, default=max(1, len(os.sched_getaffinity(0))))
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
     arguments = parser.parse_args()
 
     try:
-        amplifiers = loop.parse_amplifiers(arguments.amplifiers)
         points = loop.parse_points(arguments.points)
         counts = core.read_counts(arguments.sizing)
+        if arguments.jobs < 1:
+            raise SlewError(f"--jobs {arguments.jobs} is not 1 or more")
     except (SlewError, loop.LoopError, core.CoreError) as error:
         print(f"slew: {error}", file=sys.stderr)
         return 2
 
-    jobs = [(amplifier, corner, celsius) for amplifier in amplifiers for corner, celsius in points]
-    print(f"slew: {len(jobs)} runs on {arguments.jobs} workers")
+    print(f"slew: {len(points)} releases on {arguments.jobs} workers, each from an Ip line pull at its own corner and "
+          f"temperature")
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        futures = {job: pool.submit(run_release, *job, arguments.run_dir, arguments.netlists, counts)
-                   for job in jobs}
+        futures = {point: pool.submit(run_release, *point, arguments.run_dir, arguments.netlists, counts)
+                   for point in points}
     rows = []
     slow = False
     failed = False
-    for (amplifier, corner, celsius), future in futures.items():
+    for (corner, celsius), future in futures.items():
         try:
-            values, point = future.result()
-        except (SlewError, loop.LoopError, core.CoreError) as error:
-            print(f"slew: {amplifier} {corner} {celsius} C: {error}", file=sys.stderr)
+            values = future.result()
+        except (SlewError, loop.LoopError, core.CoreError, state.StateError) as error:
+            print(f"slew: a2 {corner} {celsius} C: {error}", file=sys.stderr)
             return 2
         pull_us = values["pull"] * 1e6
-        late = amplifier == "a2" and pull_us > IN_LINE_LIMIT_US
+        late = pull_us > IN_LINE_LIMIT_US
         slow |= late
-        print(f"slew: {amplifier} {corner:18s} {celsius:4d} C  line {values['final']:.3f} V  pulled from VDD in "
-              f"{pull_us:5.1f} us  slew {values['slew'] * 1e3:6.1f} mV/us  bias copies {values['copy1'] * 1e9:.0f} "
-              f"and {values['copy2'] * 1e9:.0f} nA" + (f"  LATE: over {IN_LINE_LIMIT_US:g} us" if late else ""))
+        print(f"slew: a2 {corner:18s} {celsius:4d} C  line {values['final']:.3f} V  pulled from VDD in "
+              f"{pull_us:5.1f} us  slew {values['slew'] * 1e3:6.1f} mV/us  bias copy {values['bias'] * 1e9:.0f} nA  "
+              f"least dVBE {values['least_dvbe'] * 1e3:.2f} mV" + (f"  LATE: over {IN_LINE_LIMIT_US:g} us" if late else ""))
         if corner == "tt" and celsius == -40:
-            hand, tail = hand_slew(amplifier, values, point, counts, arguments.netlists)
+            hand, tail = hand_slew(values, counts, arguments.netlists)
             share = values["slew"] / hand - 1
             verdict = "agrees" if abs(share) <= HAND_TOLERANCE else "DIFFERS"
             failed |= abs(share) > HAND_TOLERANCE
-            print(f"slew: {amplifier} hand slew {tail * 1e9:.0f} nA tail / "
-                  f"{loop.line_capacitance(amplifier, point, counts) * 1e12:.2f} pF = {hand * 1e3:.1f} mV/us "
-                  f"against {values['slew'] * 1e3:.1f} mV/us simulated, {share * 100:+.1f} %, {verdict} within "
-                  f"{HAND_TOLERANCE * 100:.0f} %")
-        rows.append({"amplifier": amplifier, "corner": corner, "celsius": celsius, "line_v": f"{values['final']:.4f}",
+            print(f"slew: a2 hand slew {tail * 1e9:.0f} nA tail / {loop.line_capacitance(values, counts) * 1e12:.2f} "
+                  f"pF = {hand * 1e3:.1f} mV/us against {values['slew'] * 1e3:.1f} mV/us simulated, "
+                  f"{share * 100:+.1f} %, {verdict} within {HAND_TOLERANCE * 100:.0f} %")
+        rows.append({"corner": corner, "celsius": celsius, "line_v": f"{values['final']:.4f}",
                      "pull_us": f"{pull_us:.2f}", "slew_mv_per_us": f"{values['slew'] * 1e3:.1f}",
-                     "bias_a1_na": f"{values['copy1'] * 1e9:.1f}", "bias_a2_na": f"{values['copy2'] * 1e9:.1f}"})
+                     "bias_na": f"{values['bias'] * 1e9:.1f}",
+                     "least_dvbe_mv": f"{values['least_dvbe'] * 1e3:.3f}"})
     if arguments.table:
         loop.write_table(arguments.table, rows, "benches/slew.py", arguments.points)
     print("slew: " + (f"A2 takes more than {IN_LINE_LIMIT_US:g} us somewhere, so the start-up must pull the In line"

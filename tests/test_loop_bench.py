@@ -18,10 +18,12 @@ sys.path.insert(0, str(ROOT / "benches"))
 import core  # noqa: E402
 import loop  # noqa: E402
 import slew  # noqa: E402
+import state  # noqa: E402
 
 CASE = CASES / "benches"
 SIZING = CASE / "sizing.tcl"
 IDEAL_DECK = CASE / "loop_ideal.sp"
+IDEAL_CELL_DECK = CASE / "loop_ideal_cell.sp"
 NETLISTS = ROOT / "build" / "netlist"
 KIT = {"PDK": "ihp-sg13g2", "PDK_ROOT": "/opt/pdk", "OMP_NUM_THREADS": "1"}
 
@@ -107,21 +109,22 @@ def deck_parameters(text):
     return {name: spice_number(value) for name, _, value in (item.partition("=") for item in lines[0].split()[1:])}
 
 
-def run_ideal_deck(folder, text):
+def run_ideal_deck(folder, text, name=IDEAL_DECK.name):
     folder.mkdir(parents=True)
-    (folder / IDEAL_DECK.name).write_text(text)
-    loop.simulate(folder, IDEAL_DECK.name)
+    (folder / name).write_text(text)
+    loop.simulate(folder, name)
     return loop.read_loop(folder / "loop.data")
 
 
-def test_ideal_deck_breaks_like_a1_bench():
-    bench = {line.strip() for line in (ROOT / "benches" / "loop_a1.sp").read_text().splitlines()}
-    shared = [line for line in IDEAL_DECK.read_text().splitlines()
+@pytest.mark.parametrize("ideal, bench", [(IDEAL_DECK, "loop_a2.sp"), (IDEAL_CELL_DECK, "loop_cell.sp")], ids=str)
+def test_ideal_deck_breaks_like_bench(ideal, bench):
+    lines = {line.strip() for line in (ROOT / "benches" / bench).read_text().splitlines()}
+    shared = [line for line in ideal.read_text().splitlines()
               if re.match(r"(Vinj|Iinj|ac|alter|let|wrdata|set|option) ", line)]
     kinds = collections.Counter(line.split()[0] for line in shared)
-    print(f"{len(shared)} injection, analysis and output lines: {dict(kinds)}")
+    print(f"{ideal.name} against {bench}: {len(shared)} injection, analysis and output lines: {dict(kinds)}")
     assert [kinds[kind] for kind in ("Vinj", "Iinj", "ac", "alter", "let", "wrdata")] == [1, 1, 2, 2, 8, 1]
-    assert [line for line in shared if line not in bench] == []
+    assert [line for line in shared if line not in lines] == []
 
 
 def test_ideal_loop_against_two_poles(tmp_path):
@@ -155,6 +158,55 @@ def test_positive_feedback_refused(tmp_path):
     with pytest.raises(loop.LoopError, match="not negative feedback"):
         loop.loop_figures(frequency, loop_gain)
     print("positive feedback refused")
+
+
+# run an ideal positive loop broken like the cell
+
+def ideal_cell_gain(frequency, value):
+    """gp (Rd || Ro) over the pole of the joined node and the pole of the path."""
+    parallel = value["rd"] * value["ro"] / (value["rd"] + value["ro"])
+    node = 1 / (2 * math.pi * parallel * (value["cd"] + value["co"]))
+    path = 1 / (2 * math.pi * value["rf"] * value["cf"])
+    dc_gain = value["sense"] * value["gp"] * parallel
+    return with_poles(frequency, dc_gain, node, path), dc_gain, node, path
+
+
+def test_ideal_cell_loop_against_closed_form(tmp_path):
+    text = IDEAL_CELL_DECK.read_text()
+    value = deck_parameters(text)
+    frequency, loop_gain = run_ideal_deck(tmp_path / "cell", text, IDEAL_CELL_DECK.name)
+    expected, dc_gain, node, path = ideal_cell_gain(frequency, value)
+    fall = brentq(lambda f: abs(ideal_cell_gain([f], value)[0][0]) - dc_gain / math.sqrt(2), 1e3, 1e8)
+
+    figures = loop.cell_figures(frequency, loop_gain)
+    error = np.max(np.abs(-loop_gain / expected - 1))
+    print(f"ideal cell: dc {figures.dc_gain:+.5f} against {dc_gain:+.5f}, largest {figures.peak:.5f}, falls by "
+          f"{figures.fall_hz / 1e3:.2f} kHz against {fall / 1e3:.2f} kHz, worst error over the sweep {error:.2e}")
+    assert error < 1e-4
+    assert figures.dc_gain == pytest.approx(dc_gain, rel=1e-4)
+    assert figures.peak == pytest.approx(dc_gain, rel=1e-4)
+    assert figures.fall_hz == pytest.approx(fall, rel=0.01)
+    assert loop.feedback_sense(figures.dc_gain) == "positive feedback"
+    assert loop.cell_misses(figures) == []
+
+
+def test_ideal_cell_loop_negative_sense(tmp_path):
+    flipped = re.sub(r"\bsense=1\b", "sense=-1", IDEAL_CELL_DECK.read_text())
+    assert flipped.count("sense=-1") == 1
+    figures = loop.cell_figures(*run_ideal_deck(tmp_path / "flipped", flipped, IDEAL_CELL_DECK.name))
+    print(f"flipped cell: dc {figures.dc_gain:+.5f}, {loop.feedback_sense(figures.dc_gain)}")
+    assert figures.dc_gain == pytest.approx(-0.4, rel=1e-4)
+    assert loop.feedback_sense(figures.dc_gain) == "negative feedback"
+
+
+def test_ideal_cell_loop_just_past_one(tmp_path):
+    raised = re.sub(r"\bgp=10u\b", "gp=25.1u", IDEAL_CELL_DECK.read_text())
+    assert raised.count("gp=25.1u") == 1
+    figures = loop.cell_figures(*run_ideal_deck(tmp_path / "raised", raised, IDEAL_CELL_DECK.name))
+    found = loop.cell_misses(figures)
+    print(f"cell at gp 25.1 uS: dc {figures.dc_gain:+.4f}: {found}")
+    assert figures.dc_gain == pytest.approx(1.004, rel=1e-4)
+    assert len(found) == 1 and found[0].startswith("loop gain reaches 1.004 at ")
 
 
 # check the loop figures and limits
@@ -269,6 +321,76 @@ def test_operating_point_margins(name, value, missed):
         assert found == [f"{name} is {-value:.3f} V out of saturation"]
 
 
+# check the cell's figures and limit
+
+def cell_loop(dc_gain, *corners):
+    """Middlebrook's T of a positive loop: the negative of the gain around it."""
+    return -with_poles(GRID, dc_gain, *corners)
+
+
+def peaking(dc_gain, peak, centre=1e6, width=0.1):
+    """A loop gain of dc_gain that rises to peak near centre and falls above 10 MHz."""
+    bump = 1 + (peak / dc_gain - 1) * np.exp(-((np.log10(GRID) - math.log10(centre)) / width) ** 2)
+    return -dc_gain * bump / (1 + (GRID / 3e7) ** 4) * np.exp(-1j * GRID / 1e7)
+
+
+@pytest.mark.parametrize("dc_gain, missed", [(0.999, False), (1.001, True)])
+def test_cell_limit_at_dc(dc_gain, missed):
+    figures = loop.cell_figures(GRID, cell_loop(dc_gain, 1e5, 1e7))
+    found = loop.cell_misses(figures)
+    print(f"cell dc {dc_gain}: largest {figures.peak:.4f} at {figures.peak_hz:g} Hz: {found}")
+    assert figures.dc_gain == pytest.approx(dc_gain)
+    assert figures.peak_hz == 1.0
+    assert found == ([f"loop gain reaches {dc_gain:.3f} at 1 Hz, not below 1"] if missed else [])
+
+
+@pytest.mark.parametrize("peak, missed", [(0.999, False), (1.001, True)])
+def test_cell_limit_at_a_peak(peak, missed):
+    figures = loop.cell_figures(GRID, peaking(0.33, peak))
+    found = loop.cell_misses(figures)
+    print(f"cell dc 0.33 peaking to {peak}: largest {figures.peak:.4f} at {figures.peak_hz:.3g} Hz: {found}")
+    assert figures.dc_gain == pytest.approx(0.33)
+    assert figures.peak == pytest.approx(peak, rel=1e-3)
+    assert figures.peak_hz == pytest.approx(1e6, rel=0.02)
+    assert bool(found) == missed
+
+
+def test_cell_fall_frequency():
+    figures = loop.cell_figures(GRID, cell_loop(0.33, 2e5))
+    print(f"one pole at 200 kHz: falls 3 dB by {figures.fall_hz / 1e3:.2f} kHz")
+    assert figures.fall_hz == pytest.approx(2e5 * math.sqrt(10 ** 0.3 - 1), rel=1e-3)
+
+
+REFUSED_CELLS = {
+    "not real at dc": (GRID, 0.33 * np.exp(1j * np.radians(45)) * np.ones(len(GRID)), "not real at DC"),
+    "no fall": (GRID, cell_loop(0.33, 1e9), "does not fall 3 dB"),
+    "nan": (GRID, np.where(np.arange(len(GRID)) == 7, np.nan, cell_loop(0.33, 2e5)), "not finite"),
+    "two points": (GRID[:2], cell_loop(0.33, 2e5)[:2], "three or more points"),
+    "falling frequency": (GRID[::-1], cell_loop(0.33, 2e5), "do not rise"),
+}
+
+
+@pytest.mark.parametrize("name", REFUSED_CELLS)
+def test_cell_figures_refusals(name):
+    frequency, loop_gain, message = REFUSED_CELLS[name]
+    with pytest.raises(loop.LoopError, match=message) as error:
+        loop.cell_figures(frequency, loop_gain)
+    print(f"{name}: {error.value}")
+
+
+def test_cell_negative_feedback_named():
+    figures = loop.cell_figures(GRID, -cell_loop(0.33, 2e5))
+    print(f"flipped: dc {figures.dc_gain:+.3f}, {loop.feedback_sense(figures.dc_gain)}")
+    assert figures.dc_gain == pytest.approx(-0.33)
+    assert loop.feedback_sense(figures.dc_gain) == "negative feedback"
+
+
+@pytest.mark.parametrize("n, expected", [(8, 0.3247), (1, 1.0)])
+def test_hand_cell_gain(n, expected):
+    print(f"N {n}: 1 / (1 + ln N) = {loop.hand_cell_gain(n):.4f}")
+    assert loop.hand_cell_gain(n) == pytest.approx(expected, abs=1e-4)
+
+
 # refuse bad result files
 
 GOOD_LOOP = (CASE / "loop.data").read_text()
@@ -300,6 +422,17 @@ BAD_POINTS = {
     "empty": ("", "does not hold one line"),
 }
 
+GOOD_CELL_LINE = (CASE / "loop_cell.txt").read_text().strip()
+
+BAD_CELL_POINTS = {
+    "wrong header": (once(GOOD_CELL_LINE, "point", "pont"), "does not hold one line"),
+    "garbled line": (once(GOOD_CELL_LINE, "0.534223", "0.53#223"), "does not parse"),
+    "short line": (GOOD_CELL_LINE.rsplit(" ", 1)[0], "does not hold one line"),
+    "long line": (GOOD_CELL_LINE + " 0.1", "does not hold one line"),
+    "nan": (once(GOOD_CELL_LINE, "0.534223", "nan"), "not finite"),
+    "empty": ("", "does not hold one line"),
+}
+
 GOOD_SLEW_LINE = (CASE / "slew_a2.txt").read_text().strip()
 
 
@@ -311,8 +444,9 @@ def slew_line(**values):
 
 BAD_SLEWS = {
     "wrong header": (once(GOOD_SLEW_LINE, "slew", "slow"), "does not hold one line"),
-    "garbled line": (slew_line(copy1="3.4.4E-07"), "copy1 does not parse"),
-    "short line": (GOOD_SLEW_LINE.rsplit(" ", 1)[0], "holds 5 values"),
+    "garbled line": (slew_line(bias="3.4.4E-07"), "bias does not parse"),
+    "short line": (GOOD_SLEW_LINE.rsplit(" ", 1)[0], "holds 9 values"),
+    "long line": (GOOD_SLEW_LINE + " 0.1", "holds 11 values"),
     "nan": (slew_line(slew="nan"), "slew is not finite"),
     "pull past the sweep": (slew_line(pull=100.5e-6), "outside the sweep"),
     "pull at 0": (slew_line(pull=0), "outside the sweep"),
@@ -350,8 +484,8 @@ def test_read_loop_refusals(tmp_path, name):
 
 def test_read_point_accepts_good_file(tmp_path):
     point = loop.read_point(written(tmp_path, "loop.txt", GOOD_POINT_LINE + "\n"), "a2")
-    print(f"good a2 point: line {point['line']} V, vbe {point['vbe']} V")
-    assert point["rn"] == 597187 and point["vbe"] == 0.588882
+    print(f"good a2 point: line {point['line']} V, vbe {point['vbe']} V, dvbe {point['dvbe']} V")
+    assert point["rn"] == 597187 and point["vbe"] == 0.588733 and point["dvbe"] == 0.054944
 
 
 @pytest.mark.parametrize("name", ["missing"] + list(BAD_POINTS))
@@ -366,11 +500,30 @@ def test_read_point_refusals(tmp_path, name):
     print(f"{name}: {error.value}")
 
 
+def test_read_cell_point_accepts_good_file(tmp_path):
+    point = loop.read_point(written(tmp_path, "loop.txt", GOOD_CELL_LINE + "\n"), "cell")
+    print(f"good cell point: {point}")
+    assert point == {"line": 2.242, "vce": 0.534223, "vbe": 0.588733, "dvbe": 0.054944}
+
+
+@pytest.mark.parametrize("name", ["missing"] + list(BAD_CELL_POINTS))
+def test_read_cell_point_refusals(tmp_path, name):
+    if name == "missing":
+        path, message = tmp_path / "loop.txt", "wrote no operating point"
+    else:
+        text, message = BAD_CELL_POINTS[name]
+        path = written(tmp_path, "loop.txt", text + "\n")
+    with pytest.raises(loop.LoopError, match=message) as error:
+        loop.read_point(path, "cell")
+    print(f"{name}: {error.value}")
+
+
 @pytest.mark.parametrize("values", [{}, {"pull": 99.5e-6}, {"last": 0.0095}, {"last": -0.0095}], ids=str)
 def test_read_slew_accepts_inside_limits(tmp_path, values):
     result = slew.read_slew(written(tmp_path, "slew.txt", slew_line(**values) + "\n"))
     print(f"slew line {values or 'as run'}: pull {result['pull'] * 1e6:.2f} us, last {result['last'] * 1e3:.2f} mV")
-    assert result["slew"] == pytest.approx(0.0492056)
+    assert result["slew"] == pytest.approx(0.0491507)
+    assert result["least_dvbe"] == pytest.approx(0.0422312)
 
 
 @pytest.mark.parametrize("name", ["missing"] + list(BAD_SLEWS))
@@ -441,14 +594,13 @@ def test_bench_names():
         assert old.split()[1:] == new.split()[1:]
 
 
-@pytest.mark.parametrize("amplifier", loop.AMPLIFIERS)
-def test_bench_names_on_netlist(amplifier):
-    path = NETLISTS / f"{amplifier}.spice"
+def test_bench_names_on_netlist():
+    path = NETLISTS / loop.A2_NETLIST
     assert path.is_file(), f"no {path}; run make netlists"
     text = path.read_text()
     pairs = lines_apart(text, loop.bench_names(text))
     names = [new.split()[0] for old, new in pairs if old.startswith("X")]
-    print(f"{amplifier}: {len(names)} units renamed, {names[0]} to {names[-1]}")
+    print(f"a2: {len(names)} units renamed, {names[0]} to {names[-1]}")
     assert names and all(re.fullmatch(r"X[A-Z]+_[0-9]+", name) for name in names)
     assert len(set(names)) == len(names)
     for old, new in pairs:
@@ -460,7 +612,7 @@ def test_bench_names_on_netlist(amplifier):
 # read the sizing counts
 
 COUNT_EDITS = {
-    "copy without a drain": ("a1_bias 1", "bias_copy 1", "names bias_copy, which has no drain"),
+    "copy without a drain": ("a2_bias 1", "bias_copy 1", "names bias_copy, which has no drain"),
     "copy named twice": (" c 2}", " mp1 2}", "names mp1 twice"),
     "missing copy": (" c 2}", "}", "ip_line has no c"),
     "zero count": ("mp2 2", "mp2 0", "mp2 is '0'"),
@@ -478,8 +630,9 @@ def edited_sizing(folder, old, new):
 def test_read_counts_accepts_case():
     counts = core.read_counts(SIZING)
     print(f"case sizing: N {counts.n}, M {counts.m}, Ip line {counts.ip_line}, In line {counts.in_line}")
-    assert counts.ip_line == {"mp1": 2, "mp2": 2, "a1_bias": 1, "a2_bias": 1, "a": 2, "c": 2}
+    assert counts.ip_line == {"mp1": 2, "mp2": 2, "a2_bias": 1, "a": 2, "c": 2}
     assert counts.in_line == {"mp3": 2, "b": 3, "d": 1}
+    assert counts.equaliser == {"diode": 2, "cascode": 2}
 
 
 def test_read_counts_accepts_odd_n_even_product(tmp_path):
@@ -500,25 +653,71 @@ def test_read_counts_refusals(tmp_path, name):
     print(f"{name}: {error.value}")
 
 
-# pick the worst phase margin
+# part the cascode's drain from the Ip line
 
-def margin_row(amplifier, corner, celsius, margin):
-    return {"amplifier": amplifier, "corner": corner, "celsius": celsius, "phase_margin_deg": f"{margin:.2f}"}
+def test_core_text_default_keeps_the_diode():
+    counts = core.read_counts(SIZING)
+    text = core.core_text(counts)
+    cascodes = [line for line in text.splitlines() if line.startswith("XEQ_CASCODE_")]
+    diodes = [line for line in text.splitlines() if line.startswith("XIP_MP2_")]
+    print("\n".join(cascodes + diodes))
+    assert text == core.core_text(counts, "ipline")
+    assert len(cascodes) == 2 and all(line.split()[1:5] == ["ipline", "eqg", "q2c", "0"] for line in cascodes)
+    assert len(diodes) == 2 and all(line.split()[1:3] == ["ipline", "ipline"] for line in diodes)
+    assert "celld" not in text
+
+
+def test_core_text_parts_the_cascode_drain():
+    counts = core.read_counts(SIZING)
+    before = core.core_text(counts).splitlines()
+    after = core.core_text(counts, "celld").splitlines()
+    changed = [(old, new) for old, new in zip(before, after) if old != new]
+    for old, new in changed:
+        print(f"{old}  ->  {new}")
+    assert len(before) == len(after)
+    assert [new.split()[0] for old, new in changed] == ["XEQ_CASCODE_1", "XEQ_CASCODE_2"]
+    assert all(new.split()[1:5] == ["celld", "eqg", "q2c", "0"] for old, new in changed)
+
+
+@pytest.mark.parametrize("name", ["", "Celld", "cell d", "1node", "celld\nVx"], ids=repr)
+def test_core_text_refuses_odd_node(name):
+    with pytest.raises(core.CoreError, match="is not a node name"):
+        core.core_text(core.read_counts(SIZING), name)
+    print(f"{name!r} refused")
+
+
+# pick the worst point of each loop
+
+def margin_row(corner, celsius, margin):
+    return {"corner": corner, "celsius": celsius, "phase_margin_deg": f"{margin:.2f}"}
 
 
 @pytest.mark.parametrize("order", ["worst first", "worst last"])
 def test_worst_phase_margin(order):
-    rows = [margin_row("a1", "ss_hbtwcs_reswcs", -40, 51.3), margin_row("a1", "tt", 27, 67.7),
-            margin_row("a2", "tt", 27, 40.0)]
+    rows = [margin_row("fs_hbtbcs_reswcs", -40, 57.8), margin_row("tt", 27, 63.0), margin_row("tt", 125, 68.6)]
     if order == "worst last":
-        rows = [rows[1], rows[2], rows[0]]
-    worst = loop.worst_phase_margin(rows, "a1")
-    print(f"{order}: a1 worst {worst['phase_margin_deg']} degrees at {worst['corner']} {worst['celsius']} C")
-    assert (worst["corner"], worst["celsius"]) == ("ss_hbtwcs_reswcs", -40)
-    assert loop.worst_phase_margin(rows, "a2")["phase_margin_deg"] == "40.00"
+        rows = rows[::-1]
+    worst = loop.worst_phase_margin(rows)
+    print(f"{order}: worst {worst['phase_margin_deg']} degrees at {worst['corner']} {worst['celsius']} C")
+    assert (worst["corner"], worst["celsius"]) == ("fs_hbtbcs_reswcs", -40)
 
 
-# run both benches on the kit
+def cell_row(corner, celsius, peak):
+    return {"corner": corner, "celsius": celsius, "peak_gain": f"{peak:.4f}"}
+
+
+@pytest.mark.parametrize("order", ["worst first", "worst last"])
+def test_worst_cell(order):
+    rows = [cell_row("ss_hbtwcs_reswcs", 27, 0.3265), cell_row("tt", 27, 0.3258), cell_row("ff_hbtbcs_resbcs", 125,
+                                                                                            0.3228)]
+    if order == "worst last":
+        rows = rows[::-1]
+    worst = loop.worst_cell(rows)
+    print(f"{order}: largest {worst['peak_gain']} at {worst['corner']} {worst['celsius']} C")
+    assert (worst["corner"], worst["celsius"]) == ("ss_hbtwcs_reswcs", 27)
+
+
+# run both loops and the release on the kit
 
 def run_bench(script, *arguments):
     command = [sys.executable, str(ROOT / "benches" / script), *map(str, arguments)]
@@ -536,18 +735,56 @@ def test_loop_bench_at_tt_27(tmp_path):
                        "--jobs", 2)
     assert result.returncode == 0
 
-    margins = dict(re.findall(r"^loop: (a[12]) tt +27 C .* phase margin +(-?[0-9.]+) degrees", result.stdout,
-                              re.MULTILINE))
-    hands = dict(re.findall(r"^loop: (a[12]) hand crossover (.*)$", result.stdout, re.MULTILINE))
-    assert sorted(margins) == sorted(hands) == list(loop.AMPLIFIERS)
-    for amplifier in loop.AMPLIFIERS:
-        assert float(margins[amplifier]) >= 45
-        assert "agrees" in hands[amplifier]
+    # A2: margins and the hand crossover
+    margins = re.findall(r"^loop: a2 tt +27 C .* phase margin +(-?[0-9.]+) degrees", result.stdout, re.MULTILINE)
+    hands = re.findall(r"^loop: a2 hand crossover (.*)$", result.stdout, re.MULTILINE)
+    assert len(margins) == len(hands) == 1
+    assert float(margins[0]) >= 45
+    assert "agrees" in hands[0]
+
+    # the cell: DC gain against 1 / (1 + ln N), within 10 %
+    gains = re.findall(r"^loop: cell tt +27 C  dc gain ([-+][0-9.]+) \(positive feedback\)  largest ([0-9.]+) ",
+                       result.stdout, re.MULTILINE)
+    assert len(gains) == 1
+    dc_gain, peak = map(float, gains[0])
+    hand = 1 / (1 + math.log(8))
+    print(f"cell: dc gain {dc_gain} against {hand:.4f}, {dc_gain / hand - 1:+.2%}; largest {peak}")
+    assert abs(dc_gain / hand - 1) <= 0.10
+    assert peak < 1
+
+
+@pytest.mark.parametrize("share", [0.45, 1.02])
+def test_loop_off_the_pull_state_refused(tmp_path, monkeypatch, share):
+    # the loop deck's own operating point is read back at a share of the pull's Ip
+    read_point = loop.read_point
+
+    def moved(path, name):
+        point = read_point(path, name)
+        return dict(point, dvbe=point["dvbe"] * share)
+
+    monkeypatch.setattr(loop, "read_point", moved)
+    with pytest.raises(state.StateError, match="zero state" if share < 0.5 else "from the pull's") as error:
+        loop.run_point("cell", "tt", 27, tmp_path, NETLISTS, core.read_counts(SIZING))
+    print(error.value)
+
+
+def test_release_through_the_zero_state_refused(tmp_path, monkeypatch):
+    # the release's least point is read back at 45 % of the pull's Ip
+    read_slew = slew.read_slew
+
+    def dipped(path):
+        values = read_slew(path)
+        return dict(values, least_dvbe=values["dvbe"] * 0.45)
+
+    monkeypatch.setattr(slew, "read_slew", dipped)
+    with pytest.raises(state.StateError, match="least point carries .* the zero state") as error:
+        slew.run_release("tt", 27, tmp_path, NETLISTS, core.read_counts(SIZING))
+    print(error.value)
 
 
 def test_slew_bench_a2_at_tt_minus_40(tmp_path):
-    result = run_bench("slew.py", "--amplifiers", "a2", "--points", "tt:-40", "--run-dir", tmp_path / "slew",
-                       "--sizing", SIZING, "--jobs", 1)
+    result = run_bench("slew.py", "--points", "tt:-40", "--run-dir", tmp_path / "slew", "--sizing", SIZING,
+                       "--jobs", 1)
     assert result.returncode == 0
     found = re.findall(r"^slew: a2 tt +-40 C  line ([0-9.]+) V  pulled from VDD in +([0-9.]+) us  slew +([0-9.]+) "
                        r"mV/us", result.stdout, re.MULTILINE)
@@ -555,10 +792,12 @@ def test_slew_bench_a2_at_tt_minus_40(tmp_path):
     line, pull, rate = map(float, found[0])
     print(f"a2 at -40 C: line {line} V, pull {pull} us, slew {rate} mV/us")
     assert 0 < pull <= slew.SWEEP_US and rate > 0
+    assert re.search(r"^slew: a2 hand slew .* agrees within 40 %$", result.stdout, re.MULTILINE)
 
 
-def test_amplifiers_named_once():
-    assert loop.parse_amplifiers("a1,a2") == ["a1", "a2"]
-    for text, message in (("a1,a1", "names an amplifier twice"), ("a1,nokit", "unknown amplifier")):
+def test_loops_named_once():
+    assert loop.parse_loops("a2,cell") == ["a2", "cell"]
+    assert loop.parse_loops("cell") == ["cell"]
+    for text, message in (("a2,a2", "names a loop twice"), ("a1", "unknown loop a1"), ("a2,nokit", "unknown loop")):
         with pytest.raises(loop.LoopError, match=message):
-            loop.parse_amplifiers(text)
+            loop.parse_loops(text)

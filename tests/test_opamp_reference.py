@@ -1,4 +1,4 @@
-# Reference op-amp netlist against the drawn op-amps
+# Reference op-amp netlist against the drawn op-amp
 
 import collections
 import re
@@ -27,20 +27,25 @@ def units(text, amplifier):
     raise AssertionError(f"subcircuit {amplifier} has no .ends")
 
 
-@pytest.mark.parametrize("amplifier", ["a1", "a2"])
-def test_reference_netlist_is_the_drawn_op_amp(amplifier):
-    drawn = NETLISTS / f"{amplifier}.spice"
+def test_reference_netlist_is_the_drawn_op_amp():
+    drawn = NETLISTS / "a2.spice"
     assert drawn.is_file(), f"no {drawn}; make netlists writes it"
-    mine = units(REFERENCE.read_text(), amplifier)
-    theirs = units(drawn.read_text(), amplifier)
-    print(f"{amplifier}: {sum(mine.values())} units in the reference, {sum(theirs.values())} drawn")
+    mine = units(REFERENCE.read_text(), "a2")
+    theirs = units(drawn.read_text(), "a2")
+    print(f"a2: {sum(mine.values())} units in the reference, {sum(theirs.values())} drawn")
     assert mine == theirs
+
+
+def test_reference_holds_a2_alone():
+    names = [line.split()[1] for line in REFERENCE.read_text().splitlines() if line.lower().startswith(".subckt")]
+    print(f"subcircuits: {names}")
+    assert names == ["a2"]
 
 
 def test_comparison_sees_a_missing_unit_and_a_cut_file():
     text = REFERENCE.read_text()
-    dropped = text.replace("XMNFA_8 fa vbn vss vss sg13_hv_nmos w=4u l=20u ng=2\n", "", 1)
+    dropped = text.replace("XMNFA_3 fa vbn vss vss sg13_hv_nmos w=4u l=20u ng=2\n", "", 1)
     assert dropped != text
-    assert units(dropped, "a1") != units(text, "a1")
+    assert units(dropped, "a2") != units(text, "a2")
     with pytest.raises(AssertionError, match="has no .ends"):
-        units(text.split(".ends")[0], "a1")
+        units(text.split(".ends")[0], "a2")

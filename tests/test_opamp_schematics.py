@@ -13,25 +13,25 @@ from conftest import ROOT
 from sizing.ngspice import SimulationError, run
 
 SCRIPT = ROOT / "scripts" / "xschem_netlist"
-FAULT = ROOT / "tests" / "faults" / "a1_missing_fold_unit.patch"
-OPAMPS = ["a1", "a2"]
+FAULT = ROOT / "tests" / "faults" / "a2_missing_fold_unit.patch"
+NAME = "a2"
 PINS = ("inp", "inn", "out", "ibias", "vdd", "vss")
 
-# group: device, W and L in um, d g s b, units in a1 and a2
+# group: device, W and L in um, d g s b, units
 GROUPS = {
-    "MNS": ("sg13_hv_nmos", 4, 20, "ibias ibias vbn vss", 1, 2),
-    "MNB": ("sg13_hv_nmos", 4, 20, "vbn vbn vss vss", 4, 5),
-    "MNT": ("sg13_hv_nmos", 4, 20, "vbp vbn vss vss", 2, 1),
-    "MPD": ("sg13_hv_pmos", 16, 4, "vbp vbp vdd vdd", 1, 1),
-    "MPT": ("sg13_hv_pmos", 16, 4, "tail vbp vdd vdd", 4, 1),
-    "MPA": ("sg13_hv_pmos", 16, 4, "fa inp tail vdd", 4, 2),
-    "MPB": ("sg13_hv_pmos", 16, 4, "fb inn tail vdd", 4, 2),
-    "MNFA": ("sg13_hv_nmos", 4, 20, "fa vbn vss vss", 8, 3),
-    "MNFB": ("sg13_hv_nmos", 4, 20, "fb vbn vss vss", 8, 3),
-    "MNCA": ("sg13_hv_nmos", 4, 20, "da ibias fa vss", 1, 1),
-    "MNCB": ("sg13_hv_nmos", 4, 20, "out ibias fb vss", 1, 1),
-    "MPLA": ("sg13_hv_pmos", 4, 20, "da da vdd vdd", 1, 1),
-    "MPLB": ("sg13_hv_pmos", 4, 20, "out da vdd vdd", 1, 1),
+    "MNS": ("sg13_hv_nmos", 4, 20, "ibias ibias vbn vss", 2),
+    "MNB": ("sg13_hv_nmos", 4, 20, "vbn vbn vss vss", 5),
+    "MNT": ("sg13_hv_nmos", 4, 20, "vbp vbn vss vss", 1),
+    "MPD": ("sg13_hv_pmos", 16, 4, "vbp vbp vdd vdd", 1),
+    "MPT": ("sg13_hv_pmos", 16, 4, "tail vbp vdd vdd", 1),
+    "MPA": ("sg13_hv_pmos", 16, 4, "fa inp tail vdd", 2),
+    "MPB": ("sg13_hv_pmos", 16, 4, "fb inn tail vdd", 2),
+    "MNFA": ("sg13_hv_nmos", 4, 20, "fa vbn vss vss", 3),
+    "MNFB": ("sg13_hv_nmos", 4, 20, "fb vbn vss vss", 3),
+    "MNCA": ("sg13_hv_nmos", 4, 20, "da ibias fa vss", 1),
+    "MNCB": ("sg13_hv_nmos", 4, 20, "out ibias fb vss", 1),
+    "MPLA": ("sg13_hv_pmos", 4, 20, "da da vdd vdd", 1),
+    "MPLB": ("sg13_hv_pmos", 4, 20, "out da vdd vdd", 1),
 }
 
 # xschem writes a vector instance MNFA[8:1] as XMNFA[8] ... XMNFA[1]
@@ -39,17 +39,13 @@ DEVICE_LINE = re.compile(
     r"X(?P<group>[A-Z]+)(?:\[\d+\]|_\d+)?\s+(?P<nodes>(?:\S+\s+){4})(?P<device>sg13_hv_[np]mos)"
     r"\s+w=(?P<w>\d+(?:\.\d+)?)u\s+l=(?P<l>\d+(?:\.\d+)?)u\s+ng=(?P<ng>\d+)\s+m=(?P<m>\d+)")
 
-DECK = """* a1 and a2 netlists at one operating point
+DECK = """* a2 netlist at one operating point
 .lib cornerMOShv.lib mos_tt
-.include a1.spice
 .include a2.spice
 .temp 27
 
 Vdd vdd 0 3.3
 Vin in 0 0.6
-Ibias1 vdd ibias1 0.445u
-XA1 in in out1 ibias1 vdd 0 a1
-XL1 out1 out1 vdd vdd sg13_hv_pmos w=4u l=20u ng=2
 Ibias2 vdd ibias2 0.445u
 XA2 in in out2 ibias2 vdd 0 a2
 XL2 out2 out2 vdd vdd sg13_hv_pmos w=4u l=20u ng=2
@@ -57,14 +53,12 @@ XL2 out2 out2 vdd vdd sg13_hv_pmos w=4u l=20u ng=2
 .control
 set num_threads=1
 op
-print v(out1) v(xa1.vbn) v(xa1.vbp) v(xa1.tail) v(xa1.fa) v(xa1.da)
 print v(out2) v(xa2.vbn) v(xa2.vbp) v(xa2.tail) v(xa2.fa) v(xa2.da)
 print i(vdd)
 .endc
 .end
 """
-PRINTED = ["v(out1)", "v(xa1.vbn)", "v(xa1.vbp)", "v(xa1.tail)", "v(xa1.fa)", "v(xa1.da)",
-           "v(out2)", "v(xa2.vbn)", "v(xa2.vbp)", "v(xa2.tail)", "v(xa2.fa)", "v(xa2.da)", "i(vdd)"]
+PRINTED = ["v(out2)", "v(xa2.vbn)", "v(xa2.vbp)", "v(xa2.tail)", "v(xa2.fa)", "v(xa2.da)", "i(vdd)"]
 
 
 class NetlistError(Exception):
@@ -126,12 +120,10 @@ def read_subckt(text, name):
     return pins, devices
 
 
-def expected(name):
-    column = 4 if name == "a1" else 5
+def expected():
     units = collections.Counter()
-    for group, row in GROUPS.items():
-        device, width, length, nodes = row[:4]
-        units[(group, device, float(width), float(length), 2, 1, *nodes.split())] = row[column]
+    for group, (device, width, length, nodes, count) in GROUPS.items():
+        units[(group, device, float(width), float(length), 2, 1, *nodes.split())] = count
     return units
 
 
@@ -145,7 +137,7 @@ def check(path, name):
         problems.append(f"pins {' '.join(pins)}, not {' '.join(PINS)}")
     problems += [f"{device[0]} has m={device[5]}" for device in devices if device[5] != 1]
     found = collections.Counter(devices)
-    wanted = expected(name)
+    wanted = expected()
     for unit, count in sorted((wanted - found).items()):
         problems.append(f"missing {count} x {' '.join(map(str, unit))}")
     for unit, count in sorted((found - wanted).items()):
@@ -156,16 +148,20 @@ def check(path, name):
 
 
 @pytest.fixture(scope="module")
-def netlists(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("netlist")
-    return {name: netlist(ROOT / "xschem" / f"{name}.sch", folder) for name in OPAMPS}
+def drawn(tmp_path_factory):
+    return netlist(ROOT / "xschem" / f"{NAME}.sch", tmp_path_factory.mktemp("netlist"))
 
 
-@pytest.mark.parametrize("name", OPAMPS)
-def test_schematic_matches_table(netlists, name):
-    units = check(netlists[name], name)
-    print(f"{name}: {units} units match the table")
-    assert units == sum(expected(name).values())
+def test_schematic_matches_table(drawn):
+    units = check(drawn, NAME)
+    print(f"{NAME}: {units} units match the table")
+    assert units == sum(expected().values())
+
+
+def test_only_a2_is_drawn():
+    schematics = sorted(path.name for path in (ROOT / "xschem").glob("*.sch"))
+    print(f"schematics: {schematics}")
+    assert schematics == ["a2.sch"]
 
 
 def test_missing_unit_fails(tmp_path):
@@ -176,52 +172,52 @@ def test_missing_unit_fails(tmp_path):
     print(result.stdout, result.stderr)
     assert result.returncode == 0, f"{FAULT.name} does not apply"
 
-    path = netlist(tree / "xschem" / "a1.sch", tmp_path / "netlist")
+    path = netlist(tree / "xschem" / "a2.sch", tmp_path / "netlist")
     with pytest.raises(NetlistError, match=r"missing 1 x MNFA sg13_hv_nmos 4.0 20.0 2 1 fa vbn vss vss"):
-        check(path, "a1")
-    print("a1 with one MNFA unit left out fails")
+        check(path, NAME)
+    print("a2 with one MNFA unit left out fails")
 
 
-# each edit of a good a1 netlist and the complaint it must raise
+# each edit of a good a2 netlist and the complaint it must raise
 EDITS = {
     "extra unit": (r"(XMNFA\[1\] .*\n)", r"\1XMNFA[9] fa vbn vss vss sg13_hv_nmos w=4u l=20u ng=2 m=1\n",
                    r"extra 1 x MNFA"),
     "wrong terminal": (r"XMNCA da ibias fa vss", "XMNCA da ibias fb vss", r"missing 1 x MNCA.*extra 1 x MNCA"),
-    "swapped pins": (r"\.subckt a1 inp inn", ".subckt a1 inn inp", r"pins inn inp"),
+    "swapped pins": (r"\.subckt a2 inp inn", ".subckt a2 inn inp", r"pins inn inp"),
     "m of 2": (r"(XMPLB .*)m=1", r"\1m=2", r"MPLB has m=2"),
     "ng of 1": (r"(XMPLB .*)ng=2", r"\1ng=1", r"missing 1 x MPLB"),
     "wrong width": (r"(XMPD .*)w=16u", r"\1w=4u", r"missing 1 x MPD"),
     "wrong device": (r"(XMPLA .*)sg13_hv_pmos", r"\1sg13_lv_pmos", r"not a device line"),
     "repeated name": (r"XMNFA\[2\]", "XMNFA[1]", r"instance XMNFA\[1\] repeated"),
     "unknown group": (r"XMNCA ", "XMNCX ", r"extra 1 x MNCX"),
-    "garbled line": (r"(XMNT\[1\] .*\n)", r"\1XMNT[3] vbp vbn vss vss sg13_hv_nmos w=#u l=20u\n", r"not a device line"),
-    "nan width": (r"(XMNT\[1\] vbp vbn vss vss sg13_hv_nmos) w=4u", r"\1 w=nanu", r"not a device line"),
+    "garbled line": (r"(XMNT .*\n)", r"\1XMNT[3] vbp vbn vss vss sg13_hv_nmos w=#u l=20u\n", r"not a device line"),
+    "nan width": (r"(XMNT vbp vbn vss vss sg13_hv_nmos) w=4u", r"\1 w=nanu", r"not a device line"),
     "continued line": (r"(XMPLB .*) m=1", r"\1\n+ m=1", r"not a device line"),
     "missing symbol": (r"XMPLB .*", "*  MPLB -  sg13_hv_pmos  IS MISSING !!!!", r"found no symbol"),
-    "no subckt line": (r"\.subckt a1 .*\n", "", r"outside \.subckt a1"),
-    "wrong subckt name": (r"\.subckt a1 ", ".subckt a2 ", r"\.subckt a2, not a1"),
+    "no subckt line": (r"\.subckt a2 .*\n", "", r"outside \.subckt a2"),
+    "wrong subckt name": (r"\.subckt a2 ", ".subckt a3 ", r"\.subckt a3, not a2"),
     "no ends": (r"\.ends\s*$", "", r"has no \.ends"),
-    "line after ends": (r"\.ends\s*$", ".ends\n.end\n", r"outside \.subckt a1: \.end"),
-    "second subckt": (r"\.ends\s*$", ".ends\n.subckt a1 inp inn out ibias vdd vss\n.ends\n", r"a second \.subckt"),
-    "empty": (r"(?s).*", "", r"no \.subckt a1"),
+    "line after ends": (r"\.ends\s*$", ".ends\n.end\n", r"outside \.subckt a2: \.end"),
+    "second subckt": (r"\.ends\s*$", ".ends\n.subckt a2 inp inn out ibias vdd vss\n.ends\n", r"a second \.subckt"),
+    "empty": (r"(?s).*", "", r"no \.subckt a2"),
 }
 
 
 @pytest.mark.parametrize("edit", sorted(EDITS))
-def test_wrong_netlist_fails(netlists, tmp_path, edit):
+def test_wrong_netlist_fails(drawn, tmp_path, edit):
     pattern, replacement, complaint = EDITS[edit]
-    text, count = re.subn(pattern, replacement, netlists["a1"].read_text(), count=1)
+    text, count = re.subn(pattern, replacement, drawn.read_text(), count=1)
     assert count == 1, f"the {edit} edit found nothing to change"
-    path = tmp_path / "a1.spice"
+    path = tmp_path / "a2.spice"
     path.write_text(text)
     with pytest.raises(NetlistError, match=complaint):
-        check(path, "a1")
+        check(path, NAME)
     print(f"{edit}: fails as it should")
 
 
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(NetlistError, match="no netlist"):
-        check(tmp_path / "a1.spice", "a1")
+        check(tmp_path / "a2.spice", NAME)
 
 
 def test_missing_schematic_fails(tmp_path):
@@ -232,7 +228,7 @@ def test_missing_schematic_fails(tmp_path):
 
 def test_missing_symbol_fails(tmp_path):
     shutil.copytree(ROOT / "xschem", tmp_path / "xschem")
-    schematic = tmp_path / "xschem" / "a1.sch"
+    schematic = tmp_path / "xschem" / "a2.sch"
     text = schematic.read_text()
     kit_symbol = "sg13g2_pr/sg13_hv_pmos.sym"
     start = text.rindex(kit_symbol, 0, text.index("name=MPLB"))
@@ -241,23 +237,23 @@ def test_missing_symbol_fails(tmp_path):
     # xschem itself exits 0 here and writes the unit as a comment
     with pytest.raises(NetlistError, match="MPLB -  nokit_pmos  IS MISSING"):
         netlist(schematic, tmp_path / "netlist")
-    assert not (tmp_path / "netlist" / "a1.spice").exists()
+    assert not (tmp_path / "netlist" / "a2.spice").exists()
 
 
 def test_missing_kit_fails(tmp_path):
     with pytest.raises(NetlistError, match="no kit symbols in .*/pdk/ihp-sg13g2/"):
-        netlist(ROOT / "xschem" / "a1.sch", tmp_path, PDK_ROOT=str(tmp_path / "pdk"))
-    assert not (tmp_path / "a1.spice").exists()
+        netlist(ROOT / "xschem" / "a2.sch", tmp_path, PDK_ROOT=str(tmp_path / "pdk"))
+    assert not (tmp_path / "a2.spice").exists()
 
 
 def test_default_kit_name_is_ignored(tmp_path):
-    path = netlist(ROOT / "xschem" / "a1.sch", tmp_path, PDK="sky130A")
-    assert check(path, "a1") == sum(expected("a1").values())
+    path = netlist(ROOT / "xschem" / "a2.sch", tmp_path, PDK="sky130A")
+    assert check(path, NAME) == sum(expected().values())
 
 
 def test_home_without_xschem_folder(tmp_path):
     path = netlist(ROOT / "xschem" / "a2.sch", tmp_path / "netlist", HOME=str(tmp_path / "home"))
-    assert check(path, "a2") == sum(expected("a2").values())
+    assert check(path, NAME) == sum(expected().values())
 
 
 def read_values(log):
@@ -280,15 +276,14 @@ def read_values(log):
     return values
 
 
-def operating_point(folder, netlists):
+def operating_point(folder, path):
     folder.mkdir(parents=True, exist_ok=True)
-    for path in netlists.values():
-        shutil.copy(path, folder / path.name)
+    shutil.copy(path, folder / "a2.spice")
     return read_values(run(DECK, folder, "opamps"))
 
 
-def test_netlists_load_in_ngspice(netlists, tmp_path):
-    values = operating_point(tmp_path, netlists)
+def test_netlist_loads_in_ngspice(drawn, tmp_path):
+    values = operating_point(tmp_path, drawn)
     for name, value in values.items():
         print(f"{name} = {value:.4g}")
 
@@ -298,10 +293,10 @@ GOOD_LOG = "".join(f"{name} = 1.000000e+00\n" for name in PRINTED)
 # each broken ngspice log and the complaint it must raise
 LOGS = {
     "missing line": (GOOD_LOG.replace("v(xa2.da) = 1.000000e+00\n", ""), r"printed no v\(xa2\.da\)"),
-    "repeated line": (GOOD_LOG + "v(out1) = 2.0\n", r"v\(out1\) printed twice"),
-    "nan": (GOOD_LOG.replace("v(xa1.tail) = 1.000000e+00", "v(xa1.tail) = nan"), r"v\(xa1\.tail\) = nan is not finite"),
+    "repeated line": (GOOD_LOG + "v(out2) = 2.0\n", r"v\(out2\) printed twice"),
+    "nan": (GOOD_LOG.replace("v(xa2.tail) = 1.000000e+00", "v(xa2.tail) = nan"), r"v\(xa2\.tail\) = nan is not finite"),
     "garbled value": (GOOD_LOG.replace("i(vdd) = 1.000000e+00", "i(vdd) = 1.0e+0x"), r"unreadable i\(vdd\)"),
-    "empty": ("", r"printed no v\(out1\)"),
+    "empty": ("", r"printed no v\(out2\)"),
 }
 
 
@@ -317,10 +312,8 @@ def test_broken_log_fails(case):
     print(f"{case}: fails as it should")
 
 
-def test_garbled_netlist_fails_in_ngspice(netlists, tmp_path):
-    garbled = tmp_path / "garbled"
-    garbled.mkdir()
-    (garbled / "a1.spice").write_text(netlists["a1"].read_text().replace("vss sg13_hv_nmos", "sg13_hv_nmos", 1))
-    shutil.copy(netlists["a2"], garbled / "a2.spice")
+def test_garbled_netlist_fails_in_ngspice(drawn, tmp_path):
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(drawn.read_text().replace("vss sg13_hv_nmos", "sg13_hv_nmos", 1))
     with pytest.raises(SimulationError, match="ngspice failed"):
-        operating_point(tmp_path / "run", {"a1": garbled / "a1.spice", "a2": garbled / "a2.spice"})
+        operating_point(tmp_path / "run", garbled)

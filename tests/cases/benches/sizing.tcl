@@ -1,9 +1,10 @@
-# Sizing dict with the new bias copies a1_bias and a2_bias on the Ip line, until make sizing writes them
+# Sizing dict of the self-biased core, its VCE equaliser and A2
 dict create n 8 m 16 unit {w 0.5 l 20} \
     r1 6 r1_shared 5 leg 2 r2 20 r3 13 rn 29 \
     a {2 2} b {3 2} \
     c {2 2} d {1 2} \
     npn_unit {nx 1} line_unit {w 4 l 20} pair_unit {w 16 l 4} fold_unit {w 4 l 20} \
-    ip_line {mp1 2 mp2 2 a1_bias 1 a2_bias 1 a 2 c 2} \
+    ip_line {mp1 2 mp2 2 a2_bias 1 a 2 c 2} \
     in_line {mp3 2 b 3 d 1} \
-    a1 {pair 4 fold 8} a2 {pair 2 fold 2}
+    equaliser {diode 2 cascode 2} equaliser_unit {w 4 l 20} \
+    a2 {pair 2 fold 3}

@@ -232,26 +232,27 @@ At 125 C (the default) and at `--celsius 27`, `python -m sizing.montecarlo` also
 
 | Op-amp | Sigma | Hand value | Mean | Supply | Supply by hand |
 |---|---|---|---|---|---|
-| `a1` | 0.551 mV | 0.613 mV | −0.192 mV | 3.210 uA | 3.207 uA (2.75 Ip) |
 | `a2` | 1.831 mV | 2.149 mV | +0.233 mV | 1.401 uA | 1.399 uA (1.2 Ip) |
 
 The hand value is sqrt(2) times the sum in quadrature of sigma(VT) of one side's pair, (gm_fold / gm_pair) times that of its folding sources and (gm_load / gm_pair) times that of one load unit, with sigma(VT) taken as 4.5 mV um (pmos) and 7 mV um (nmos) over sqrt(W L) of the side. `tests/test_opamp_offset.py` accepts a sigma within 30 % of it, and a supply current at tt and 27 C within 10 % of the branch sum (2.75 Ip for `a1`, 1.2 Ip for `a2`, with Ip twice the bias).
 
 ## Op-amp schematics
 
-A1 and A2 are drawn in xschem as `xschem/a1.sch` and `xschem/a2.sch` with the kit's `sg13_hv_nmos` and `sg13_hv_pmos` symbols, and `xschem/a1.sym` and `xschem/a2.sym` place them in other schematics (pins `inp inn out ibias vdd vss`). `make netlists` writes each one as a subcircuit to `build/netlist/a1.spice` and `build/netlist/a2.spice`, and `xschem/xschemrc` finds the kit's symbols under `$PDK_ROOT/ihp-sg13g2`, whatever `PDK` says. You can open a schematic with `xschem --rcfile xschem/xschemrc xschem/a1.sch`. Every unit is its own instance, because the kit's mismatch model draws one sample per instance, so a group is one vector instance such as `MNFA[8:1]`, which the netlist writes as `XMNFA[8]` down to `XMNFA[1]`. `tests/test_opamp_schematics.py` compares both netlists unit by unit with the device table of the design and runs them at one operating point in ngspice.
+A2 is drawn in xschem as `xschem/a2.sch` with the kit's `sg13_hv_nmos` and `sg13_hv_pmos` symbols, and `xschem/a2.sym` places it in other schematics (pins `inp inn out ibias vdd vss`). `make netlists` writes it as a subcircuit to `build/netlist/a2.spice`, and `xschem/xschemrc` finds the kit's symbols under `$PDK_ROOT/ihp-sg13g2`, whatever `PDK` says. You can open the schematic with `xschem --rcfile xschem/xschemrc xschem/a2.sch`. Every unit is its own instance, because the kit's mismatch model draws one sample per instance, so a group is one vector instance such as `MNFA[3:1]`, which the netlist writes as `XMNFA[3]` down to `XMNFA[1]`. `tests/test_opamp_schematics.py` compares the netlist unit by unit with the device table of the design and runs it at one operating point in ngspice.
 
 ## Op-amp benches
 
-`benches/loop_a1.sp` and `benches/loop_a2.sp` measure each op-amp's loop gain on a core of kit devices at the sizing's counts, which `benches/core.py` writes from `sizing/ferntile_sizing.tcl`. Each breaks its loop between the op-amp output and the line with Middlebrook's double injection, and `benches/loop.py` prints the DC loop gain, crossover, phase and gain margins, the line's level, the input error and how far the output sits inside its range. `benches/slew_a1.sp` and `benches/slew_a2.sp` pull each line from VDD, and `benches/slew.py` prints the time to the operating point and the slew rate. Each run has its own folder under `build/loop` or `build/slew` and one ngspice thread.
+The benches run on the self-biased core of kit devices at the sizing's counts, which `benches/core.py` writes from `sizing/ferntile_sizing.tcl`. Because the cell keeps a stable zero state below about 60 C, every bench first pulls the Ip line with 1 uA and steps the pull to zero inside one DC analysis, in a run of its own at the same corner and temperature (`benches/state.py`). The node voltages at that sweep's last point become a `.nodeset` of the bench's own run. Both runs must carry at least half and at most twice the nominal Ip, taken as dVBE over VT ln N (both across R1), and the bench's own operating point must repeat the pull's Ip within 1 %.
+
+`benches/loop_a2.sp` breaks A2's loop between its output and the In line, and `benches/loop_cell.sp` breaks the cell's loop between the equaliser cascode's drain and MP2's diode on the Ip line. Each uses Middlebrook's double injection. `benches/loop.py` prints A2's DC loop gain, crossover, phase and gain margins, the line's level, the input error and how far the output sits inside its range. For the cell it prints the DC loop gain with its sign, the largest magnitude from 0.01 Hz to 100 MHz and where it lies, and the frequency where the magnitude has fallen 3 dB. `benches/slew_a2.sp` releases the In line from VDD, and `benches/slew.py` prints the time to the operating point and the slew rate. Each run has its own folder under `build/loop` or `build/slew` and one ngspice thread, and at most two runs go at a time.
 
 ```
-make loop            # both loops at tt 27 C and at each loop's worst point
-make slew            # both lines at tt and ss_hbtwcs_reswcs, -40 C
-make opamp-tables    # every corner at -40, 27 and 125 C, into doc/opamps_*.csv
+make loop            # A2's loop and the cell's loop at tt 27 C and at each loop's worst point
+make slew            # the In line at tt and ss_hbtwcs_reswcs, -40 C
+make opamp-tables    # every corner at -40, 27 and 125 C, into doc/opamps_*.csv and doc/core_loop.csv
 ```
 
-`make loop` fails on a phase margin below 45 degrees, a gain margin below 10 dB, an output less than 0.2 V inside its range, a group out of saturation or a crossover more than 30 % from gm1 β / (2π C_line). `make slew` fails where a slew rate lies more than 40 % from the tail current over the line's capacitance. `doc/opamps.md` gives the design and the full tables.
+`make loop` fails on a phase margin of A2 below 45 degrees, a gain margin below 10 dB, an output less than 0.2 V inside its range, a group out of saturation or a crossover more than 30 % from gm1 β / (2π C_line). It also fails on a cell loop gain of 1 or more at any frequency, or a DC gain at tt and 27 C more than 10 % from 1 / (1 + ln N). `make slew` fails where a slew rate lies more than 40 % from the tail current over the line's capacitance. Both exit 2 when a bench cannot run or reach its operating state. `doc/opamps.md` gives the design and the full tables.
 
 ## Folders
 
