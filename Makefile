@@ -57,8 +57,9 @@ unit: $(VENV)/done netlists
 	$(TIMED) unit-tests $(PYTHON) -m pytest -q tests
 
 # A2's loop and the cell's loop at tt and at each loop's worst point of the
-# full table (doc/opamps.md), and the In line pulled from VDD at -40 C
-LOOP_POINTS := tt:27,fs_hbtbcs_reswcs:-40,ss_hbtwcs_reswcs:125
+# full tables (doc/opamps_loop.csv, doc/core_loop.csv), and the In line pulled
+# from VDD at -40 C
+LOOP_POINTS := tt:27,fs_hbtbcs_reswcs:-40,ss_hbtwcs_reswcs:27
 SLEW_POINTS := tt:-40,ss_hbtwcs_reswcs:-40
 
 loop: netlists $(VENV)/done

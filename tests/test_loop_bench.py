@@ -801,3 +801,78 @@ def test_loops_named_once():
     for text, message in (("a2,a2", "names a loop twice"), ("a1", "unknown loop a1"), ("a2,nokit", "unknown loop")):
         with pytest.raises(loop.LoopError, match=message):
             loop.parse_loops(text)
+
+
+# exit codes of the loop bench
+
+A2_POINT = dict(loop.read_point(CASE / "loop_a2.txt", "a2"))
+CELL_POINT = dict(loop.read_point(CASE / "loop_cell.txt", "cell"))
+
+
+def fake_runs(cell_peak=0.33, failure=None):
+    def run_point(name, corner, celsius, run_dir, netlists, counts):
+        if failure is not None:
+            raise failure
+        if name == "cell":
+            return CELL_POINT, loop.CellFigures(0.3258, cell_peak, 2.0, 3.4e5)
+        return A2_POINT, loop.Figures(78.7, 2.15e5, 63.0, 18.1, 6e5, False)
+    return run_point
+
+
+@pytest.mark.parametrize("peak, code", [(0.999, 0), (1.0, 1), (1.001, 1)])
+def test_loop_main_fails_on_cell_gain_of_one(monkeypatch, capsys, tmp_path, peak, code):
+    monkeypatch.setattr(loop, "run_point", fake_runs(cell_peak=peak))
+    monkeypatch.setattr(sys, "argv", ["loop.py", "--points", "tt:27,ss_hbtwcs_reswcs:27", "--sizing", str(SIZING),
+                                      "--run-dir", str(tmp_path)])
+    assert loop.main() == code
+    output = capsys.readouterr().out
+    print(output)
+    assert ("MISS: loop gain reaches" in output) == bool(code)
+
+
+@pytest.mark.parametrize("failure", [state.StateError("the pull's last point carries 0.0 % of the nominal Ip"),
+                                     loop.LoopError("ngspice wrote no loop data"),
+                                     core.CoreError("no A2 netlist")], ids=lambda error: type(error).__name__)
+def test_loop_main_stops_on_a_run_that_cannot_finish(monkeypatch, capsys, tmp_path, failure):
+    monkeypatch.setattr(loop, "run_point", fake_runs(failure=failure))
+    monkeypatch.setattr(sys, "argv", ["loop.py", "--points", "tt:27", "--sizing", str(SIZING),
+                                      "--run-dir", str(tmp_path)])
+    assert loop.main() == 2
+    error = capsys.readouterr().err
+    print(error)
+    assert str(failure) in error
+
+
+def test_loop_main_refuses_cell_table_without_cell(monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(loop, "run_point", fake_runs())
+    monkeypatch.setattr(sys, "argv", ["loop.py", "--loops", "a2", "--points", "tt:27", "--sizing", str(SIZING),
+                                      "--run-dir", str(tmp_path), "--cell-table", str(tmp_path / "core.csv")])
+    assert loop.main() == 2
+    assert "no cell loop to write" in capsys.readouterr().err
+    assert not (tmp_path / "core.csv").exists()
+
+
+def test_loop_main_writes_both_tables(monkeypatch, tmp_path):
+    monkeypatch.setattr(loop, "run_point", fake_runs())
+    monkeypatch.setattr(sys, "argv", ["loop.py", "--points", "tt:27", "--sizing", str(SIZING), "--run-dir",
+                                      str(tmp_path), "--table", str(tmp_path / "a2.csv"),
+                                      "--cell-table", str(tmp_path / "core.csv")])
+    assert loop.main() == 0
+    a2, cell = ((tmp_path / name).read_text().splitlines() for name in ("a2.csv", "core.csv"))
+    print("\n".join(a2 + cell))
+    assert a2[0].startswith("# written by benches/loop.py") and cell[0].startswith("# written by benches/loop.py")
+    assert cell[1] == "corner,celsius,dc_gain,feedback,peak_gain,peak_hz,fall_khz,ip_line_v,dvbe_mv,q2_vce_v"
+    assert cell[2].startswith("tt,27,0.3258,positive,0.3300,")
+
+
+def test_slew_main_stops_on_the_zero_state(monkeypatch, capsys, tmp_path):
+    def zero(*arguments):
+        raise state.StateError("the release's least point carries 1.0 % of the nominal Ip")
+
+    monkeypatch.setattr(slew, "run_release", zero)
+    monkeypatch.setattr(sys, "argv", ["slew.py", "--points", "tt:-40", "--sizing", str(SIZING),
+                                      "--run-dir", str(tmp_path)])
+    assert slew.main() == 2
+    error = capsys.readouterr().err
+    print(error)
+    assert "least point carries 1.0 %" in error
