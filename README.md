@@ -242,7 +242,7 @@ A2 is drawn in xschem as `xschem/a2.sch` with the kit's `sg13_hv_nmos` and `sg13
 
 ## Op-amp benches
 
-The benches run on the self-biased core of kit devices at the sizing's counts, which `benches/core.py` writes from `sizing/ferntile_sizing.tcl`. Because the cell keeps a stable zero state below about 60 C, every bench first pulls the Ip line with 1 uA and steps the pull to zero inside one DC analysis, in a run of its own at the same corner and temperature (`benches/state.py`). The node voltages at that sweep's last point become a `.nodeset` of the bench's own run. Both runs must carry at least half and at most twice the nominal Ip, taken as dVBE over VT ln N (both across R1), and the bench's own operating point must repeat the pull's Ip within 1 %.
+The benches run on the self-biased core of kit devices at the sizing's counts, which `benches/core.py` writes from `sizing/ferntile_sizing.tcl`. Because the cell keeps a stable zero state below about 60 C, every bench first pulls the Ip line with 1 uA and steps the pull to zero inside one DC analysis, in a run of its own at the same corner and temperature (`benches/state.py`). The node voltages at that sweep's last point become a `.nodeset` of the bench's own run. Both runs must carry between half and twice the nominal Ip. Because Ip and its nominal value VT ln N / R1 share R1, the ratio is read as dVBE over VT ln N. The bench's own operating point must also repeat the pull's Ip within 1 %.
 
 `benches/loop_a2.sp` breaks A2's loop between its output and the In line, and `benches/loop_cell.sp` breaks the cell's loop between the equaliser cascode's drain and MP2's diode on the Ip line. Each uses Middlebrook's double injection. `benches/loop.py` prints A2's DC loop gain, crossover, phase and gain margins, the line's level, the input error and how far the output sits inside its range. For the cell it prints the DC loop gain with its sign, the largest magnitude from 0.01 Hz to 100 MHz and where it lies, and the frequency where the magnitude has fallen 3 dB. `benches/slew_a2.sp` releases the In line from VDD, and `benches/slew.py` prints the time to the operating point and the slew rate. Each run has its own folder under `build/loop` or `build/slew` and one ngspice thread, and at most two runs go at a time.
 

@@ -32,7 +32,7 @@ The tail is Ip / 10 because the pole at the top of Rn limits the crossover. The 
 
 `benches/loop_a2.sp` closes A2's loop through kit devices at the sizing's counts (`sizing/ferntile_sizing.tcl`): the self-biased cell with Q1 of 16 npn13G2 units, Q2 in two halves of 64 under the legs and R1', the VCE equaliser, every rppd strip of R1', the legs, R2, R3 and Rn, every pmos 4/20 copy of both lines with its real drain, and the drawn A2. `benches/core.py` writes that core from the sizing dict. The deck breaks the loop between A2's output and the In line with Middlebrook's double injection (a voltage source in series and a current source into the line, one ac run each), which keeps the DC point and sees every path through the core. `benches/loop.py` combines the two runs into T = (Tv Ti − 1) / (Tv + Ti + 2) and prints the DC loop gain, the crossover, the phase and gain margins, the line's voltage, the input error and how far the output sits inside its range (vds − vdsat of MNCB below it and of MPLB above it). Ideal sources supply only VDD, the 1 V that IREF runs into and the injections.
 
-The cell keeps a stable zero state below about 60 C, so every loop and release run reaches its operating state from a `.nodeset`. A run of its own at the same corner and temperature pulls the Ip line with 1 uA and steps the pull to zero inside one DC analysis, and the node voltages at the last point become the bench's nodeset (`benches/state.py`). The pull's last point and the bench's own operating point must each carry between half and twice the nominal Ip, read as dVBE across R1 over VT ln N, and the bench must repeat the pull's Ip within 1 %, or the run stops with exit 2.
+The cell keeps a stable zero state below about 60 C, so every loop and release run reaches its operating state from a `.nodeset`. A run of its own at the same corner and temperature pulls the Ip line with 1 uA and steps the pull to zero inside one DC analysis, and the node voltages at the last point become the bench's nodeset (`benches/state.py`). The pull's last point and the bench's own operating point must each carry between half and twice the nominal Ip (dVBE across R1 over VT ln N), and the bench must repeat the pull's Ip within 1 %. Otherwise the run stops with exit 2.
 
 The tables below are from one run of `make opamp-tables` (run T2, on commit 845dec5 on this machine, 2 workers), which wrote `doc/opamps_loop.csv`, `doc/opamps_slew.csv` and the cell's own loop in `doc/core_loop.csv`. `make loop` in `make test` runs A2's loop at tt and 27 C, at A2's worst point (fs_hbtbcs_reswcs at −40 C) and at the cell's worst point (ss_hbtwcs_reswcs at 27 C). It fails on a phase margin below 45 degrees, a gain margin below 10 dB, an output less than 0.2 V inside its range, a device out of saturation or a hand crossover off by more than 30 %.
 
