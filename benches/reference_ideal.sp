@@ -1,18 +1,23 @@
-* Reference with ideal amplifiers and mirrors, tt over temperature
+* Reference with the self-biased cell in ideal form, tt over temperature
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
 
 * Q1, Q2 halves, strip chains and mirror weights, written for each run
 .include reference_parts.inc
 
-* A1 holds top at q1 and sets Ip, and the core mirror copies Ip to top.
-* A1's output swings only from 0 to 5 V, so that the zero-current state is
-* no solution. A linear gain of 1e6 fell into it at -40 and 125 C in spite
-* of the .nodeset.
-Bamp gate 0 V = 2.5 + 2.5 * tanh(1e6 * (v(q1) - v(top)))
-Gamp 0 feed gate 0 1u
-Vip feed q1 0
-Fcore 0 top Vip 1
+* The VCE equaliser as an ideal follower: Q2's collectors sit at Q1's node,
+* and Vip carries Ip, the collector current that MP2 takes.
+Efollow hold 0 q1 0 1
+Vip hold q2c 0
+
+* MP1 feeds Q1's node with a copy of Ip, so the node carries Q1's collector
+* current and every base current. Like the pmos mirror, it never sinks: a
+* two-way copy let the cell settle with Q1's node at -0.42 V, fed through
+* the collector-substrate diodes. The zero-current state is a solution as
+* well, so a start-up term adds 1 uA at zero current. Its tanh reaches 1
+* exactly in double precision above 0.3 uA, which leaves nothing of it in
+* the live state.
+Bmirror 0 q1 I = max(i(vip), 0) + 0.5u * (1 - tanh(1e8 * (i(vip) - 0.1u)))
 
 * A2 copies VBE of Q1 across Rn
 Ecopy drive 0 q1 0 1
@@ -25,15 +30,14 @@ Firef_c 0 iref Vip {weight_c}
 Firef_d 0 iref Vin {weight_d}
 Viref iref 0 0
 
-* Start the core away from its zero-current state.
-.nodeset v(q1)=0.65 v(top)=0.65 v(gate)=1 v(feed)=0.65
+.nodeset v(q1)=0.6 v(hold)=0.6 v(q2c)=0.6 v(q2ea)=0.055 v(q2eb)=0.055
 
 .control
 set num_threads=1
 echo "# figure celsius value, V and A" > reference_ideal.txt
 
 * sweep out from 27 C, each point starting from the last, so that the core
-* stays in its live state; an op at 125 C alone fell to zero current
+* stays in its live state
 option temp = 27
 op
 dc temp 27 125 1
@@ -46,7 +50,7 @@ let ip_value = i(vip)
 let in_value = i(vin)
 let iref_value = i(viref)
 let vbe_value = v(q1)
-let dvbe_value = v(q1) - v(q2a)
+let dvbe_value = v(q2ea)
 echo "vref 27 $&vref_value" >> reference_ideal.txt
 echo "ip 27 $&ip_value" >> reference_ideal.txt
 echo "in 27 $&in_value" >> reference_ideal.txt
@@ -60,7 +64,7 @@ let ip_value = i(vip)[last]
 let in_value = i(vin)[last]
 let iref_value = i(viref)[last]
 let vbe_value = v(q1)[last]
-let dvbe_value = v(q1)[last] - v(q2a)[last]
+let dvbe_value = v(q2ea)[last]
 echo "vref 125 $&vref_value" >> reference_ideal.txt
 echo "ip 125 $&ip_value" >> reference_ideal.txt
 echo "in 125 $&in_value" >> reference_ideal.txt
@@ -74,7 +78,7 @@ let ip_value = i(vip)[last]
 let in_value = i(vin)[last]
 let iref_value = i(viref)[last]
 let vbe_value = v(q1)[last]
-let dvbe_value = v(q1)[last] - v(q2a)[last]
+let dvbe_value = v(q2ea)[last]
 echo "vref -40 $&vref_value" >> reference_ideal.txt
 echo "ip -40 $&ip_value" >> reference_ideal.txt
 echo "in -40 $&in_value" >> reference_ideal.txt

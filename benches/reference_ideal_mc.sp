@@ -1,4 +1,4 @@
-* Reference with ideal amplifiers and mirrors, npn Monte Carlo at 125 C
+* Reference with the self-biased cell in ideal form, npn Monte Carlo at 125 C
 .lib cornerHBT.lib hbt_typ_mismatch
 .lib cornerRES.lib res_typ
 
@@ -8,14 +8,15 @@
 * mc_source parses the deck again and would drop a temperature set in .control.
 .temp 125
 
-* A1 holds top at q1 and sets Ip, and the core mirror copies Ip to top.
-* A1's output swings only from 0 to 5 V, so that the zero-current state is
-* no solution. A linear gain of 1e6 fell into it at -40 and 125 C in spite
-* of the .nodeset.
-Bamp gate 0 V = 2.5 + 2.5 * tanh(1e6 * (v(q1) - v(top)))
-Gamp 0 feed gate 0 1u
-Vip feed q1 0
-Fcore 0 top Vip 1
+* The VCE equaliser as an ideal follower: Q2's collectors sit at Q1's node,
+* and Vip carries Ip, the collector current that MP2 takes.
+Efollow hold 0 q1 0 1
+Vip hold q2c 0
+
+* MP1 feeds Q1's node with a copy of Ip that never sinks, with a start-up
+* term of 1 uA at zero current that is exactly nothing above 0.3 uA
+* (reference_ideal.sp gives the reasons).
+Bmirror 0 q1 I = max(i(vip), 0) + 0.5u * (1 - tanh(1e8 * (i(vip) - 0.1u)))
 
 * A2 copies VBE of Q1 across Rn
 Ecopy drive 0 q1 0 1
@@ -28,8 +29,7 @@ Firef_c 0 iref Vip {weight_c}
 Firef_d 0 iref Vin {weight_d}
 Viref iref 0 0
 
-* Start the core away from its zero-current state.
-.nodeset v(q1)=0.65 v(top)=0.65 v(gate)=1 v(feed)=0.65
+.nodeset v(q1)=0.6 v(hold)=0.6 v(q2c)=0.6 v(q2ea)=0.055 v(q2eb)=0.055
 
 .control
 set num_threads=1

@@ -254,16 +254,16 @@ def parts_text(counts):
         lines.append(f".param weight_{name} = {units / base:.12g}")
 
     # write the npn units, each its own instance
-    lines += ["", "* Q1 and the two halves of Q2"]
+    lines += ["", "* Q1, and the two halves of Q2 with their bases on Q1"]
     lines += [f"XQ1_{index} q1 q1 0 0 npn13G2 Nx=1" for index in range(1, counts.m + 1)]
-    lines += [f"XQ2A_{index} q2a q2a 0 0 npn13G2 Nx=1" for index in range(1, half + 1)]
-    lines += [f"XQ2B_{index} q2b q2b 0 0 npn13G2 Nx=1" for index in range(1, half + 1)]
+    lines += [f"XQ2A_{index} q2c q1 q2ea 0 npn13G2 Nx=1" for index in range(1, half + 1)]
+    lines += [f"XQ2B_{index} q2c q1 q2eb 0 npn13G2 Nx=1" for index in range(1, half + 1)]
 
     # write the strip chains
-    lines += ["", "* shared R1 and one leg to each half"]
-    lines += chain("R1S", "top", "middle", counts.r1_shared, counts)
-    lines += chain("LEGA", "middle", "q2a", counts.leg, counts)
-    lines += chain("LEGB", "middle", "q2b", counts.leg, counts)
+    lines += ["", "* a leg under each half of Q2, then the shared R1'"]
+    lines += chain("LEGA", "q2ea", "middle", counts.leg, counts)
+    lines += chain("LEGB", "q2eb", "middle", counts.leg, counts)
+    lines += chain("R1S", "middle", "0", counts.r1_shared, counts)
     lines += ["", "* Rn, R2 and R3"]
     lines += chain("RN", "rntop", "0", counts.rn, counts)
     lines += chain("R2", "vref", "mid", counts.r2, counts)

@@ -34,12 +34,10 @@ AREA_TARGET_UM2 = 25000
 # leg resistor of each Q2 half, strips
 LEG_STRIPS = 2
 
-# A1's input pair and folding sources, units a side, traded against M
-A1_OPTIONS = ((2, 1), (2, 2), (4, 2), (4, 4), (8, 4), (4, 8), (8, 8))
+# Q1 units that the sizing accepts
 M_OPTIONS = (12, 16, 20, 24)
 
-# the drawn op-amps, netlisted by make netlists
-AMPLIFIERS = ("a1", "a2")
+# the drawn A2, netlisted by make netlists
 NETLISTS = ROOT / "build" / "netlist"
 
 # start-up devices, planned until the start-up circuit is drawn
@@ -120,7 +118,7 @@ def parse_arguments():
     parser.add_argument("--tcl", default=str(ROOT / "sizing" / "ferntile_sizing.tcl"))
     parser.add_argument("--figures", default=str(ROOT / "sizing" / "ferntile_figures.csv"))
     parser.add_argument("--doc", default=str(ROOT / "doc" / "sizing.md"))
-    parser.add_argument("--netlists", default=str(NETLISTS), help="folder of the drawn op-amps' netlists")
+    parser.add_argument("--netlists", default=str(NETLISTS), help="folder of the drawn A2's netlist")
     arguments = parser.parse_args()
     if arguments.n < 2:
         sys.exit(f"sizing: N must be 2 or more, not {arguments.n}")
@@ -162,10 +160,9 @@ class Study:
     split: tuple
     refused_r1: list
     densities: dict
+    a2: object
     runs: dict = field(default_factory=dict)
-    a1: tuple = None
     terms: dict = None
-    amplifiers: dict = None
     opamp_share: float = None
 
 
@@ -187,21 +184,10 @@ class Drawn:
     def fold(self):
         return self.count("MNFA")
 
-    def tail_share(self):
-        """Tail current in units of Ip: the bias copy of Ip / 2 through the
-        folding diode MNB, the tail copy MNT, the tail diode MPD and the tail MPT."""
-        missing = [prefix for prefix in ("MNB", "MNT", "MPD", "MPT") if not self.count(prefix)]
-        if missing:
-            raise design.SizingError(f"{self.netlist}: {self.name} has no {', '.join(missing)}, so its tail is unknown")
-        return 0.5 * self.count("MNT") / self.count("MNB") * self.count("MPT") / self.count("MPD")
-
-    def units(self, pair=None, fold=None):
-        """Units by kind, with the pair and the folding sources a side replaced where given."""
-        sides = {"MPA": pair, "MPB": pair, "MNFA": fold, "MNFB": fold}
+    def units(self):
+        """Units by kind, such as pmos 16/4."""
         kinds = Counter()
-        for prefix, (count, device, w, l) in self.groups.items():
-            if sides.get(prefix) is not None:
-                count = sides[prefix]
+        for count, device, w, l in self.groups.values():
             kinds[f"{device} {w:g}/{l:g}"] += count
         return kinds
 
@@ -225,22 +211,11 @@ def read_drawn(name, netlist):
     return Drawn(name, pathlib.Path(netlist), groups)
 
 
-def trade_note(chosen, drawn):
-    """A sentence on the trade's A1 against the drawn A1, whose counts the sizing uses."""
-    if tuple(chosen) == (drawn.pair, drawn.fold):
-        return f"The drawn A1 ({drawn.netlist.name}) has these counts."
-    return (f"The drawn A1 ({drawn.netlist.name}) has {drawn.pair} and {drawn.fold}, and the sizing uses the drawn "
-            f"counts; redraw xschem/a1.sch to follow the trade.")
-
-
-def read_amplifiers(folder=NETLISTS):
-    drawn = {}
-    for name in AMPLIFIERS:
-        try:
-            drawn[name] = read_drawn(name, pathlib.Path(folder) / f"{name}.spice")
-        except (OSError, ValueError) as error:
-            raise design.SizingError(f"cannot read the drawn {name}: {error}; run make netlists")
-    return drawn
+def read_a2(folder=NETLISTS):
+    try:
+        return read_drawn("a2", pathlib.Path(folder) / "a2.spice")
+    except (OSError, ValueError) as error:
+        raise design.SizingError(f"cannot read the drawn a2: {error}; run make netlists")
 
 
 def size(arguments):
@@ -248,7 +223,7 @@ def size(arguments):
     run_dir = pathlib.Path(arguments.run_dir)
     n, m, jobs = arguments.n, arguments.m, arguments.jobs
     unit = Resistor(arguments.unit_w, arguments.unit_l)
-    amplifiers = read_amplifiers(arguments.netlists)
+    a2 = read_a2(arguments.netlists)
 
     # resistor strip over temperature at each resistor corner
     print(f"sizing: rppd strip w {arguments.unit_w:g} um, l {arguments.unit_l:g} um")
@@ -260,7 +235,7 @@ def size(arguments):
     # R1 for the requested Ip, from a first core run
     guess = max(LEG_STRIPS, round(0.055 / (arguments.ip_ua * 1e-6) / unit_ohms))
     probe = core_run(n, m, unit, guess, LEG_STRIPS, "typ", "typ", run_dir / "probe")
-    exact = probe.at("delta_vbe", 27) / (arguments.ip_ua * 1e-6) / unit_ohms
+    exact = probe.at("ptat", 27) / (arguments.ip_ua * 1e-6) / unit_ohms
     candidates = sorted(range(max(LEG_STRIPS, math.floor(exact) - 2), math.ceil(exact) + 3),
                         key=lambda count: (abs(count - exact), count))
 
@@ -294,7 +269,7 @@ def size(arguments):
     choice.c_units, choice.d_units = design.choose_iref(choice, list(spec_cores.values()), unit_curves, typical)
     return Study(arguments, n, m, unit, strips, unit_ohms, unit_curves, r1_units, cores, typical, hbt_cores,
                  spec_cores, weight_p, weight_n, bandgap, choice, choice.weight_p(), choice.weight_n(), split,
-                 refusals, densities, amplifiers=amplifiers)
+                 refusals, densities, a2)
 
 
 def measured_densities():
@@ -319,37 +294,24 @@ def simulate_mismatch(study):
                                            inn / design.MIRROR_BASE, temperature, folder / f"in_line_{temperature}")
         calls[("gate", temperature)] = (montecarlo.gate_capacitance, temperature, ip / design.MIRROR_BASE,
                                         folder / f"gate_{temperature}")
-        for name, drawn in study.amplifiers.items():
-            calls[("opamp", name, temperature)] = (montecarlo.opamp_offset, drawn.netlist, name, ip / 2, temperature,
-                                                   folder / f"{name}_{temperature}")
+        calls[("a2", temperature)] = (montecarlo.opamp_offset, study.a2.netlist, "a2", ip / 2, temperature,
+                                      folder / f"a2_{temperature}")
 
-    # the drawn op-amps' supply at the corner of the worst supply, each fed Ip / 2 there
+    # the drawn A2's supply at the corner of the worst supply, fed Ip / 2 there
     corner, celsius = SUPPLY_CORNER
     hot_ip = study.spec_cores[corner].at("ip", celsius) * 1e6
-    for name, drawn in study.amplifiers.items():
-        calls[("opamp supply", name)] = (montecarlo.opamp_offset, drawn.netlist, name, hot_ip / 2, celsius,
-                                         folder / f"{name}_{corner}_{celsius}", montecarlo.SEEDS,
-                                         design.SPEC_CORNERS[corner][0])
-    tail = study.amplifiers["a1"].tail_share()
-    for pair, fold in A1_OPTIONS:
-        calls[("A1", pair, fold, 125)] = (stage_offset, pair, fold, tail * typical.at("ip", 125) * 1e6, 125,
-                                          folder / f"a1_p{pair}_k{fold}_125")
+    calls["a2 supply"] = (montecarlo.opamp_offset, study.a2.netlist, "a2", hot_ip / 2, celsius,
+                          folder / f"a2_{corner}_{celsius}", montecarlo.SEEDS, design.SPEC_CORNERS[corner][0])
     calls["plate"] = (montecarlo.plate_capacitance, folder / "plate")
     runs = run_all(arguments.jobs, calls)
     return runs
 
 
 def opamp_share(study):
-    """Both drawn op-amps with their bias copies at the corner of the worst supply, in units of Ip there."""
+    """The drawn A2 with its bias copy at the corner of the worst supply, in units of Ip there."""
     corner, celsius = SUPPLY_CORNER
     hot_ip = study.spec_cores[corner].at("ip", celsius) * 1e6
-    return sum(study.runs[("opamp supply", name)][1].supply_ua for name in AMPLIFIERS) / hot_ip
-
-
-def stage_offset(pair, fold, tail_ua, celsius, folder):
-    """The offset spread of one input stage."""
-    offset, _ = montecarlo.input_stage_offset(pair, fold, tail_ua, celsius, folder)
-    return offset
+    return study.runs["a2 supply"][1].supply_ua / hot_ip
 
 
 def in_current(study, core, temperature):
@@ -363,9 +325,9 @@ def report_devices(report, study):
     report.say()
     report.say("This report is written by `make sizing` (`python -m sizing`), which runs ngspice on the kit's "
                "npn13G2, rppd and hv MOS models in its own decks, one run folder each under `build/sizing`. The core "
-               "decks hold the npn units and strips around an ideal amplifier and mirror; the op-amp figures come "
-               "from the drawn op-amps (`make netlists`). Do not edit it by hand. "
-               "Each table names the run folders that made it.")
+               "decks hold the npn units and strips of the self-biased cell, with an ideal follower in place of the "
+               "VCE equaliser and an ideal 1:1 mirror in place of MP1 and MP2. A2's figures come from the drawn A2 "
+               "(`make netlists`). Do not edit it by hand. Each table names the run folders that made it.")
     report.say()
 
     # device fits
@@ -382,16 +344,22 @@ def report_devices(report, study):
     report.table(["HBT corner", "Ip(27 C) uA", "VBE1(27 C) V", "VBE1 slope at Ip mV/C",
                   "VBE slope, one unit at 1 uA, mV/C", "dVBE slope uV/C", "(k/q) ln N uV/C"], rows)
     choice = study.choice
-    report.say(f"Runs `core_HBT_RES`. Q1 is {m} units and Q2 two halves of {n * m // 2} units, each "
-               f"unit its own instance and each half with its own collector node at the foot of a leg of "
-               f"{choice.leg} strips. R1' of {choice.r1_shared} strips above the legs makes R1 = R1' + r / 2 = "
-               f"{choice.r1} strips. A strip is rppd {arguments.unit_w:g} by {arguments.unit_l:g} um "
+    report.say(f"Runs `core_HBT_RES`. Q1 is {m} units, diode-connected on the node that MP1 feeds, so that "
+               f"it carries Q1's collector current and every base current. Q2 is two halves of {n * m // 2} units "
+               f"with their bases on Q1's node and their collectors held at its voltage by the follower, each "
+               f"unit its own instance and each half with its own emitter node at the top of a leg of "
+               f"{choice.leg} strips. R1' of {choice.r1_shared} strips below the legs makes R1 = R1' + r / 2 = "
+               f"{choice.r1} strips. Ip is Q2's collector current, which MP2 carries. Ip R1, the PTAT voltage that "
+               f"the copies scale, is {fmt(typical.at('ptat', 27) / typical.at('delta_vbe', 27), 4)} times dVBE at "
+               f"27 C and {fmt(typical.at('ptat', 125) / typical.at('delta_vbe', 125), 4)} times at 125 C (tt), "
+               "because R1 carries Q2's emitter current and Q2's collector also takes its leakage to the substrate. "
+               f"A strip is rppd {arguments.unit_w:g} by {arguments.unit_l:g} um "
                f"({fmt(study.unit_ohms / 1e3)} kOhm at 27 C, run `rppd_typ`). Slopes are least-squares fits "
                "from -40 to 125 C.")
     report.say()
     temperatures, split, unsplit = study.split
     difference = float(np.max(np.abs(split / unsplit - 1)))
-    report.say(f"Split core against an unsplit one (Q2 of {n * m} units under R1 of {choice.r1} strips), both in "
+    report.say(f"Split core against an unsplit one (Q2 of {n * m} units above R1 of {choice.r1} strips), both in "
                f"run `split` at tt: Ip differs by at most {difference * 100:.2g} % from -40 to 125 C, "
                f"against 0.2 % allowed ({'met' if difference <= 0.002 else 'missed'}).")
     report.say()
@@ -405,10 +373,10 @@ def report_devices(report, study):
 
     # wrong bias mode misplaces the zero-TC point, as the thesis found for a wrong model
     fixed_ratio = design.minimize_scalar(
-        lambda ratio: max(drift_ppm(core.temperatures, ratio * core.delta_vbe + core.vbe_fixed)
+        lambda ratio: max(drift_ppm(core.temperatures, ratio * core.ptat + core.vbe_fixed)
                           for core in study.hbt_cores),
         bounds=(0.0, 40.0), method="bounded").x
-    misplaced = drift_ppm(typical.temperatures, fixed_ratio * typical.delta_vbe + typical.vbe)
+    misplaced = drift_ppm(typical.temperatures, fixed_ratio * typical.ptat + typical.vbe)
     report.say(f"The comparison is never a pass mark. As the thesis abstract found for a wrong bipolar model, a wrong "
                f"VBE misplaces the zero-TC point: weights fitted to VBE of one unit at a fixed 1 uA leave "
                f"{fmt(misplaced, 1)} ppm/C at tt in this core, where Q1 runs at the PTAT current.")
@@ -450,7 +418,7 @@ def report_lines(report, study):
     choice, runs = study.choice, study.runs
     report.say("## Gate lines")
     report.say()
-    lines = {"Ip line (A1)": choice.ip_line(), "In line (A2)": choice.in_line()}
+    lines = {"Ip line (MP2)": choice.ip_line(), "In line (A2)": choice.in_line()}
     rows = []
     for name, units in lines.items():
         count = sum(units.values())
@@ -459,8 +427,10 @@ def report_lines(report, study):
     report.table(["Line", "4/20 pmos units", "units", "-40 C pF", "27 C pF", "125 C pF"], rows)
     report.say("One unit's gate capacitance is " + ", ".join(
         f"{fmt(runs[('gate', temperature)], 3)} pF at {temperature} C" for temperature in TEMPERATURES)
-        + ", from an AC run of a 4/20 line copy at Ip / 2 (runs `montecarlo/gate_T`). The line's own capacitance "
-        "is the dominant pole of each op-amp loop; the op-amps' output nodes add to it.")
+        + ", from an AC run of a 4/20 line copy at Ip / 2 (runs `montecarlo/gate_T`). MP2's diode drives the Ip "
+        "line, and A2's output drives the In line, whose capacitance is the dominant pole of A2's loop. The VCE "
+        f"equaliser is {design.EQUALISER['diode']} diode and {design.EQUALISER['cascode']} cascode units of nmos "
+        f"{design.EQUALISER_UNIT[0]}/{design.EQUALISER_UNIT[1]}, in series with the branches of MP1 and MP2.")
     report.say()
     return lines
 
@@ -516,16 +486,14 @@ def report_corners(report, study, limits):
     report.table(["Corner", "-40 C uA", "27 C uA", "125 C uA"], supply_rows)
     worst = Worst(budgets.worst(supplies), budgets.worst(drifts), budgets.worst(irefs), caught)
     corner, celsius = SUPPLY_CORNER
-    drawn = ", ".join(f"{name.upper()} {fmt(study.runs[('opamp supply', name)][1].supply_ua, 3)} uA"
-                      for name in AMPLIFIERS)
-    report.say(f"From the core runs `core_HBT_RES`: core 2 Ip, In through MP3, a Ip + b In into VREF, c Ip + d In "
-               f"as IREF, both op-amps with their bias copies and {design.STARTUP_LEAK_UA} uA of start-up leakage. "
-               f"The drawn op-amps draw {drawn} with their bias copies at {corner} and {celsius} C (runs "
-               f"`montecarlo/a1_{corner}_{celsius}` and `montecarlo/a2_{corner}_{celsius}`), "
-               f"{fmt(study.opamp_share, 3)} times Ip there, and each is taken as that share of Ip at every corner "
-               f"and temperature, because every current in them is a copy of Ip. Worst {fmt(worst.supply[1], 2)} uA "
-               f"({worst.supply[0]}) against the design target of {SUPPLY_TARGET_UA} uA and the limit of "
-               f"{limit_text(limits.idd)} uA.")
+    report.say(f"From the core runs `core_HBT_RES`: MP1 and MP2 at Ip each, In through MP3, a Ip + b In into "
+               f"VREF, c Ip + d In as IREF, A2 with its bias copy and {design.STARTUP_LEAK_UA} uA of start-up "
+               f"leakage. The VCE equaliser draws nothing of its own, because it sits in series with MP1 and MP2. "
+               f"The drawn A2 draws {fmt(study.runs['a2 supply'][1].supply_ua, 3)} uA with its bias copy at "
+               f"{corner} and {celsius} C (run `montecarlo/a2_{corner}_{celsius}`), {fmt(study.opamp_share, 3)} "
+               f"times Ip there, and it is taken as that share of Ip at every corner and temperature, because every "
+               f"current in it is a copy of Ip. Worst {fmt(worst.supply[1], 2)} uA ({worst.supply[0]}) against the "
+               f"design target of {SUPPLY_TARGET_UA} uA and the limit of {limit_text(limits.idd)} uA.")
     report.say()
 
     report.say("## R2 +15 % fault")
@@ -551,7 +519,7 @@ def copy_errors(ip_line, in_line):
     return float(np.std(core, ddof=1)), float(np.std(output, ddof=1)), float(np.std(b_copy * 100, ddof=1))
 
 
-def mismatch_point(study, temperature, a1_offset, m=None):
+def mismatch_point(study, temperature):
     """Inputs of the mismatch terms at one temperature."""
     choice, typical, runs = study.choice, study.typical, study.runs
     core_pct, a_pct, b_pct = copy_errors(runs[("ip line", temperature)], runs[("in line", temperature)])
@@ -559,13 +527,13 @@ def mismatch_point(study, temperature, a1_offset, m=None):
     ip = typical.at("ip", temperature)
     inn = in_current(study, typical, temperature)
     return {
-        "gp": study.real_p, "gn": study.real_n, "celsius": temperature, "n": study.n, "m": m or study.m,
-        "delta_vbe": typical.at("delta_vbe", temperature), "a1_mv": a1_offset,
-        "a2_mv": runs[("opamp", "a2", temperature)][0].sigma, "core_mirror_pct": core_pct, "a_copy_pct": a_pct,
-        "b_copy_pct": b_pct, "copy_p": choice.a * ip * (choice.r2 + choice.r3) * ohms,
-        "copy_n": choice.b * inn * choice.r3 * ohms, "strip_pct": runs[("strip", temperature)].sigma,
+        "gp": study.real_p, "gn": study.real_n, "celsius": temperature, "n": study.n, "m": study.m,
+        "delta_vbe": typical.at("delta_vbe", temperature), "a2_mv": runs[("a2", temperature)][0].sigma,
+        "core_mirror_pct": core_pct, "a_copy_pct": a_pct, "b_copy_pct": b_pct,
+        "copy_p": choice.a * ip * (choice.r2 + choice.r3) * ohms, "copy_n": choice.b * inn * choice.r3 * ohms,
+        "strip_pct": runs[("strip", temperature)].sigma,
         "strips": {"r1": choice.r1, "r2": choice.r2, "r3": choice.r3, "rn": choice.rn},
-        "share_p": study.real_p * typical.at("delta_vbe", temperature),
+        "share_p": study.real_p * typical.at("ptat", temperature),
         "share_n": study.real_n * typical.at("vbe", temperature),
     }
 
@@ -573,71 +541,43 @@ def mismatch_point(study, temperature, a1_offset, m=None):
 KIND_DENSITY = {"pmos 4/20": "pmos", "nmos 4/20": "nmos", "pmos 16/4": "pair"}
 
 
-def area_parts(study, densities, a1, m=None):
+def area_parts(study, densities):
     """Area of every part from the densities of built structures, in um2."""
-    choice, n = study.choice, study.n
-    m = m or study.m
-    pair, fold = a1
+    choice, n, m = study.choice, study.n, study.m
     npn_units = (n + 1) * m
     npn_rows = max(1, round(math.sqrt(npn_units * 5.8 / 6.21)))
     strips = choice.r1_shared + 2 * choice.leg + choice.r2 + choice.r3 + choice.rn
     line_units = sum(choice.ip_line().values()) + sum(choice.in_line().values())
-    opamp_units = study.amplifiers["a1"].units(pair, fold) + study.amplifiers["a2"].units()
-    unknown = sorted(set(opamp_units) - set(KIND_DENSITY))
+    a2 = study.a2.units()
+    unknown = sorted(set(a2) - set(KIND_DENSITY))
     if unknown:
-        raise design.SizingError(f"the op-amps hold units of {', '.join(unknown)}, which no built structure measures")
-    opamp_units["nmos 4/20"] += STARTUP_NMOS_UNITS
+        raise design.SizingError(f"A2 holds units of {', '.join(unknown)}, which no built structure measures")
+    equaliser = sum(design.EQUALISER.values())
+    nmos = a2["nmos 4/20"] + equaliser + STARTUP_NMOS_UNITS
     parts = {
         f"npn array, {npn_units} units in {npn_rows} rows": densities["npn"].area(npn_units, npn_rows),
         f"ratio resistors, {strips} strips in one ladder": densities["rppd"].area(strips),
         f"gate lines, {line_units} pmos 4/20 units in 2 rows": densities["pmos"].area(line_units, 2),
-        f"op-amp pmos 16/4: pairs of {pair} and {study.amplifiers['a2'].pair} units a side, tails and tail diodes, "
-        f"{opamp_units['pmos 16/4']} units in 2 rows": densities["pair"].area(opamp_units["pmos 16/4"], 2),
-        f"op-amp nmos 4/20: A1 folding sources {fold} a side, bias, cascodes and A2, with {STARTUP_NMOS_UNITS} "
-        f"start-up units, {opamp_units['nmos 4/20']} units in 2 rows":
-            densities["nmos"].area(opamp_units["nmos 4/20"], 2),
-        f"op-amp pmos 4/20 loads, {opamp_units['pmos 4/20']} units in 1 row":
-            densities["pmos"].area(opamp_units["pmos 4/20"], 1),
+        f"A2 pmos 16/4: pair of {study.a2.pair} units a side, tail and tail diode, {a2['pmos 16/4']} units in "
+        f"2 rows": densities["pair"].area(a2["pmos 16/4"], 2),
+        f"nmos 4/20: A2's {a2['nmos 4/20']} units, the VCE equaliser's {equaliser} and {STARTUP_NMOS_UNITS} "
+        f"start-up units, {nmos} units in 2 rows": densities["nmos"].area(nmos, 2),
+        f"A2 pmos 4/20 load, {a2['pmos 4/20']} units in 1 row": densities["pmos"].area(a2["pmos 4/20"], 1),
     }
     parts["routing"] = ROUTING_SHARE * sum(parts.values())
     return parts
 
 
 def report_mismatch(report, study, limits):
-    """The mismatch budget at every temperature and A1's trade against M; the worst total in mV."""
+    """The mismatch budget at every temperature; the worst total in mV."""
     runs = study.runs
-    densities = study.densities
-
-    # A1's trade against M at 125 C
-    trade_rows = []
-    options = {}
-    for pair, fold in A1_OPTIONS:
-        offset = runs[("A1", pair, fold, 125)].sigma
-        for m in M_OPTIONS:
-            if (study.n * m) // 2 >= 100:
-                continue
-            total = budgets.root_sum_square(budgets.mismatch_terms(mismatch_point(study, 125, offset, m)))
-            total_area = sum(area_parts(study, densities, (pair, fold), m).values())
-            options[(pair, fold, m)] = (total, total_area)
-            trade_rows.append([f"{pair} / {fold}", m, fmt(offset, 3), fmt(study.real_p * offset, 2),
-                               fmt(total, 2), fmt(total_area, 0)])
-    fits = {key: value for key, value in options.items() if key[2] == study.m and value[0] <= SIGMA_TARGET_MV}
-    if fits:
-        chosen = min(fits, key=lambda key: (fits[key][1], fits[key][0]))
-    else:
-        chosen = min((key for key in options if key[2] == study.m), key=lambda key: options[key][0])
-    drawn = study.amplifiers["a1"]
-    note = trade_note(chosen[:2], drawn)
-    study.a1 = (drawn.pair, drawn.fold)
-    pair, fold = study.a1
-
     report.say("## Mismatch")
     report.say()
     rows = []
     totals = {}
     study.terms = {}
     for temperature in TEMPERATURES:
-        terms = budgets.mismatch_terms(mismatch_point(study, temperature, runs[("opamp", "a1", temperature)][0].sigma))
+        terms = budgets.mismatch_terms(mismatch_point(study, temperature))
         study.terms[temperature] = terms
         totals[f"{temperature} C"] = budgets.root_sum_square(terms)
         rows.append([f"{temperature} C"] + [fmt(value, 2) for value in terms.values()]
@@ -648,18 +588,13 @@ def report_mismatch(report, study, limits):
                f"target of {SIGMA_TARGET_MV} mV and the limit of {limit_text(limits.mismatch)} mV. Each simulated "
                "term is a 40-seed sigma, which spreads about 11 % from run to run of other seeds.")
     report.say()
-    a2, a2_point = runs[("opamp", "a2", 125)]
-    a1, a1_point = runs[("opamp", "a1", 125)]
+    a2, a2_point = runs[("a2", 125)]
     strip = runs[("strip", 125)]
-    hot = mismatch_point(study, 125, a1.sigma)
+    hot = mismatch_point(study, 125)
     report.table(["Term", "Source", "Figure at 125 C"], [
         ["npn Q1, Q2", "VT (Gp + Gn + Gn VT / dVBE) x 10 % / sqrt(M), and VT (Gp + Gn VT / dVBE) x 10 % / "
          "sqrt(N M), with dVBE and VBE from the run `core_typ_typ`", f"{fmt(study.terms[125]['npn Q1'], 2)} and "
          f"{fmt(study.terms[125]['npn Q2'], 2)} mV"],
-        ["A1 offset", f"40-seed Monte Carlo of the drawn A1 (`build/netlist/a1.spice`), {pair} pair units (16/4) "
-         f"and {fold} folding units (nmos 4/20) a side, with its load, bias branch and every current source, fed "
-         f"Ip / 2 = {fmt(a1_point.bias_ua, 3)} uA at 125 C (run `montecarlo/a1_125`), times Gp",
-         f"{fmt(a1.sigma, 3)} mV at the input"],
         ["core mirror", "40-seed Monte Carlo of the Ip line (run `montecarlo/ip_line_125`), MP1 against MP2, "
          "entering as Q1's area does", f"{fmt(hot['core_mirror_pct'], 3)} %"],
         ["output mirrors", "the same runs, the a copy against MP2 and the b copy against MP3 "
@@ -669,34 +604,14 @@ def report_mismatch(report, study, limits):
         ["resistor ratios", f"40-seed Monte Carlo of two strip leaves (run `montecarlo/strip_125`), each chain of n "
          "strips taken as sigma / sqrt(n)", f"{fmt(strip.sigma, 3)} % per strip"],
         ["A2 offset", f"40-seed Monte Carlo of the drawn A2 (`build/netlist/a2.spice`), "
-         f"{study.amplifiers['a2'].pair} pair and {study.amplifiers['a2'].fold} folding units a side, fed "
-         f"{fmt(a2_point.bias_ua, 3)} uA at 125 C (run `montecarlo/a2_125`), times Gn",
+         f"{study.a2.pair} pair and {study.a2.fold} folding units a side, with its load, bias branch and every "
+         f"current source, fed Ip / 2 = {fmt(a2_point.bias_ua, 3)} uA at 125 C (run `montecarlo/a2_125`), times Gn",
          f"{fmt(a2.sigma, 3)} mV at the input"],
     ])
-    report.say("Each op-amp offset is that of the whole drawn op-amp, its bias branch fed by an ideal current of "
-               "Ip / 2 at each temperature, as the bias copy on the Ip line feeds it, and its output held at the "
-               "line's level. The runs at 27 and -40 C are `montecarlo/a1_T` and `montecarlo/a2_T`.")
-    report.say()
-
-    report.say("## A1 against M")
-    report.say()
-    report.table(["A1 pair / folding units a side", "M", "A1 offset mV", "A1 term mV", "sigma(VREF) 125 C mV",
-                  "area um2"], trade_rows)
-    text = (f"Each row takes a 40-seed offset at 125 C of A1's input stage alone, with its folding sources and an "
-            f"ideal bias and cascode (runs `montecarlo/a1_pP_kK_125`), at the drawn A1's tail of "
-            f"{fmt(study.amplifiers['a1'].tail_share(), 2)} Ip, with the other terms of this sizing. The drawn A1 "
-            f"reads {fmt(runs[('opamp', 'a1', 125)][0].sigma, 3)} mV at its counts (section above). Rows at another "
-            f"M keep this sizing's counts and weights and scale only the npn terms and the npn array, so they show "
-            f"the direction of the trade; a sizing run at that M (`python -m sizing --m M`) chooses every count "
-            f"again. M is {study.m}. ")
-    if fits:
-        text += (f"A1 of {chosen[0]} pair and {chosen[1]} folding units a side is the smallest at this M that meets "
-                 f"the target. ")
-    else:
-        text += (f"No A1 at this M meets the target, so the trade takes A1 of {chosen[0]} pair and {chosen[1]} "
-                 f"folding units a side, with the least sigma. ")
-    text += note
-    report.say(text)
+    report.say("A2's offset is that of the whole drawn op-amp, its bias branch fed by an ideal current of Ip / 2 at "
+               "each temperature, as its bias copy on the Ip line feeds it, and its output held at the line's level. "
+               "The runs at 27 and -40 C are `montecarlo/a2_T`. The VCE equaliser adds no term, because its "
+               "mismatch moves only Q2's VCE.")
     report.say()
     return worst_name, worst_total
 
@@ -704,7 +619,7 @@ def report_mismatch(report, study, limits):
 def report_area(report, study, limits):
     """The per-part area estimate; returns the total in um2."""
     densities = study.densities
-    parts = area_parts(study, densities, study.a1)
+    parts = area_parts(study, densities)
     report.say("## Area")
     report.say()
     report.table(["Part", "um2"], [[name, fmt(value, 0)] for name, value in parts.items()]
@@ -715,10 +630,10 @@ def report_area(report, study, limits):
     report.say("Each part is a structure of fixed + leaves x area a leaf, with a dummy at both ends of every row, "
                "from the bounding boxes of the built GDS files in `build/gds` (ring included). Two built sizes give "
                "the fixed part and the part a leaf; the pair has one built size, so its area a leaf is the mean, "
-               "ring included. The op-amp units are counted from the drawn op-amps (`build/netlist`), and the "
+               "ring included. A2's units are counted from the drawn A2 (`build/netlist/a2.spice`). The VCE "
+               "equaliser's units share one nmos structure with A2's, and the "
                f"{STARTUP_NMOS_UNITS} start-up units are planned until the start-up circuit is drawn. No capacitor "
-               "is counted beyond the gate lines, because both loops meet 45 degrees and 10 dB on their lines alone "
-               "(`doc/opamps.md`). Routing is taken as "
+               "is counted beyond the gate lines. Routing is taken as "
                f"{int(ROUTING_SHARE * 100)} % of the structures. Target {AREA_TARGET_UM2} um2, limit "
                f"{limit_text(limits.area)} um2, stretch row {limit_text(limits.area_stretch)} um2.")
     report.say()
@@ -745,8 +660,8 @@ def report_budgets(report, worst, sigma, area, limits):
          "meets" if worst.caught else "misses"],
     ])
     report.say("Each estimate is taken from the section above it. These are first-order figures from the sizing "
-               "decks, with ideal amplifiers and bias; the reference's own benches on the extracted layout decide the "
-               "rows.")
+               "decks, with an ideal follower, mirror and bias; the reference's own benches on the extracted layout "
+               "decide the rows.")
     report.say()
 
 
@@ -772,9 +687,9 @@ def figures(study):
 
 
 def tcl_dict(study):
-    choice, arguments = study.choice, study.arguments
-    pair, fold = study.a1
-    a2 = study.amplifiers["a2"]
+    choice, arguments, a2 = study.choice, study.arguments, study.a2
+    diode, cascode = design.EQUALISER["diode"], design.EQUALISER["cascode"]
+    width, length = design.EQUALISER_UNIT
 
     def pairs(units):
         return " ".join(f"{key.replace(' ', '_').replace('-', '_').lower()} {value}" for key, value in units.items())
@@ -789,7 +704,8 @@ def tcl_dict(study):
         "    npn_unit {nx 1} line_unit {w 4 l 20} pair_unit {w 16 l 4} fold_unit {w 4 l 20} \\\n"
         f"    ip_line {{{pairs(choice.ip_line())}}} \\\n"
         f"    in_line {{{pairs(choice.in_line())}}} \\\n"
-        f"    a1 {{pair {pair} fold {fold}}} a2 {{pair {a2.pair} fold {a2.fold}}}\n")
+        f"    equaliser {{diode {diode} cascode {cascode}}} equaliser_unit {{w {width:g} l {length:g}}} \\\n"
+        f"    a2 {{pair {a2.pair} fold {a2.fold}}}\n")
 
 
 def write_outputs(report, study):

@@ -61,9 +61,9 @@ def mismatch_terms(point):
     """Each contribution to sigma(VREF) in mV at one temperature.
 
     point holds Gp, Gn, dVBE and VBE of Q1 in V, the temperature, N and M,
-    the op-amp offsets in mV, the core mirror error and the output copy
-    errors in %, the a Ip (R2 + R3) and b In R3 shares of VREF in V, and the
-    per-strip resistor mismatch in % with the strip counts."""
+    A2's offset in mV, the core mirror error and the output copy errors in
+    %, the a Ip (R2 + R3) and b In R3 shares of VREF in V, and the per-strip
+    resistor mismatch in % with the strip counts."""
     gp, gn = finite("Gp", point["gp"]), finite("Gn", point["gn"])
     delta = finite("dVBE", point["delta_vbe"])
     if delta <= 0:
@@ -96,7 +96,6 @@ def mismatch_terms(point):
     return {
         "npn Q1": q1_gain * area / math.sqrt(m) * 1e3,
         "npn Q2": q2_gain * area / math.sqrt(n * m) * 1e3,
-        "A1 offset": gp * finite("A1 offset", point["a1_mv"]),
         "core mirror": q1_gain * core * 1e3,
         "output mirrors": math.hypot(point["copy_p"] * finite("a copy %", point["a_copy_pct"]) / 100,
                                      point["copy_n"] * finite("b copy %", point["b_copy_pct"]) / 100) * 1e3,

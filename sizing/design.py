@@ -22,10 +22,13 @@ HBT_CORNERS = ("typ", "bcs", "wcs")
 
 STARTUP_LEAK_UA = 0.01
 
-# Gate-line units besides the output copies: the core mirror and one bias copy
-# into each op-amp
-IP_LINE_FIXED = {"MP1": 2, "MP2": 2, "A1 bias": 1, "A2 bias": 1}
+# Gate-line units besides the output copies: the core mirror and A2's bias copy
+IP_LINE_FIXED = {"MP1": 2, "MP2": 2, "A2 bias": 1}
 IN_LINE_FIXED = {"MP3": 2}
+
+# VCE equaliser of nmos 4/20 units, in series with the core's branches
+EQUALISER = {"diode": 2, "cascode": 2}
+EQUALISER_UNIT = (4, 20)
 
 VREF_MAX = bound(read_limits(), "vref_max", "max")
 
@@ -44,11 +47,11 @@ def thermal_voltage(celsius):
 
 
 def vref_curve(core, weight_p, weight_n):
-    return weight_p * core.delta_vbe + weight_n * core.vbe
+    return weight_p * core.ptat + weight_n * core.vbe
 
 
 def worst_drift(cores, ratio):
-    """Worst box drift of delta_vbe x ratio + vbe over the given cores."""
+    """Worst box drift of ptat x ratio + vbe over the given cores."""
     return max(drift_ppm(core.temperatures, vref_curve(core, ratio, 1.0)) for core in cores)
 
 
@@ -57,7 +60,7 @@ def solve_weights(cores, vref, typical):
     result = minimize_scalar(lambda ratio: worst_drift(cores, ratio), bounds=(0.0, 40.0), method="bounded",
                              options={"xatol": 1e-6})
     ratio = float(result.x)
-    bandgap = ratio * typical.at("delta_vbe", 27) + typical.at("vbe", 27)
+    bandgap = ratio * typical.at("ptat", 27) + typical.at("vbe", 27)
     if vref >= bandgap:
         raise SizingError(f"VREF of {vref:.3f} V is not below the extrapolated bandgap of {bandgap:.3f} V")
     weight_n = vref / bandgap
@@ -75,7 +78,7 @@ def first_order_drift(vbe_points, delta_slope, is_factors, vref=0.7):
     class Curve:
         temperatures: np.ndarray
         vbe: np.ndarray
-        delta_vbe: np.ndarray
+        ptat: np.ndarray
 
         def at(self, name, temperature):
             return float(np.interp(temperature, self.temperatures, getattr(self, name)))
@@ -146,7 +149,6 @@ def realise(weight_p, weight_n, typical, unit_ohms, r1_units, leg, fault_cores, 
     above the VREF limit by fault_margin at every corner, and the least area
     and current."""
     vbe = typical.at("vbe", 27)
-    delta = typical.at("delta_vbe", 27)
     ip = typical.at("ip", 27)
     best = None
     for a_units in range(1, 9):
@@ -164,14 +166,14 @@ def realise(weight_p, weight_n, typical, unit_ohms, r1_units, leg, fault_cores, 
                     choice = Choice(r1_units, leg, r2, r3, rn, a_units, b_units)
                     error_p = abs(choice.weight_p() / weight_p - 1)
                     error_n = abs(choice.weight_n() / weight_n - 1)
-                    split = (b * vbe / (rn * unit_ohms)) / (a * delta / (r1_units * unit_ohms))
+                    split = (b * vbe / (rn * unit_ohms)) / (a * ip)
                     if error_p > 0.01 or error_n > 0.004 or not split_span[0] <= split <= split_span[1]:
                         continue
                     if min(faulted_peak(choice, core, curve) for core, curve in fault_cores) < VREF_MAX + fault_margin:
                         continue
 
-                    # strip and copy area, each microamp of supply taken as 300 um2; the
-                    # op-amps' share is the same for every choice, so it is left out here
+                    # strip and copy area, each microamp of supply taken as 300 um2; A2's
+                    # share is the same for every choice, so it is left out here
                     inn = vbe / (rn * unit_ohms)
                     supply = supply_current(choice, ip, inn) * 1e6
                     area = (r1_units + leg + r2 + r3 + rn) * strip_um2 + (a_units + b_units) * unit_um2
@@ -192,7 +194,8 @@ def branch_currents(choice, core, unit_ohms_curve):
 
 
 def supply_current(choice, ip, inn, opamp_share=0.0):
-    """Supply current in A; opamp_share is both op-amps with their bias copies, in units of Ip."""
+    """Supply current in A; opamp_share is A2 with its bias copy, in units of Ip. The VCE
+    equaliser sits in series with the core's branches and draws nothing of its own."""
     copies = 2 + choice.a + choice.c + opamp_share
     return copies * ip + (1 + choice.b + choice.d) * inn + STARTUP_LEAK_UA * 1e-6
 

@@ -24,7 +24,7 @@ class Resistor:
 
 @dataclass
 class Core:
-    """Q1, Q2 and R1 of the PTAT core at one corner."""
+    """Q1, Q2 and R1 of the PTAT core at one corner; ptat is Ip x R1."""
     hbt: str
     res: str
     temperatures: np.ndarray
@@ -32,6 +32,7 @@ class Core:
     delta_vbe: np.ndarray
     ip: np.ndarray
     vbe_fixed: np.ndarray
+    ptat: np.ndarray
 
     def at(self, name, temperature):
         return float(np.interp(temperature, self.temperatures, getattr(self, name)))
@@ -106,54 +107,72 @@ def check_core(n, m, r1_units, leg):
         raise ValueError(f"R1 of {r1_units} strips leaves no shared R1' above legs of {leg} strips")
 
 
-def ideal_loop(prefix=""):
-    """Ideal amplifier holding a at b and the ideal mirror that feeds Ip into both."""
+def ideal_cell(prefix=""):
+    """Ideal forms of the VCE equaliser and of MP1 and MP2: a follower holds
+    Q2's collectors at Q1's node through the sense source of Ip, and a 1:1
+    mirror feeds Ip into Q1's node.
+
+    The mirror senses Ip into the node mirror (1 V a uA) and drives Q1's node
+    from it, so that the .nodeset can start the cell. With an F source in
+    their place every sweep fell into the zero-current state."""
     return [
-        f"E{prefix}amp {prefix}control 0 {prefix}a {prefix}b 1e6",
-        f"G{prefix}mirror1 0 {prefix}a {prefix}control 0 1e-6",
-        f"G{prefix}mirror2 0 {prefix}b {prefix}control 0 1e-6",
-        f"V{prefix}ip {prefix}b {prefix}r1top 0",
+        f"E{prefix}follow {prefix}hold 0 {prefix}a 0 1",
+        f"V{prefix}ip {prefix}hold {prefix}q2c 0",
+        f"H{prefix}sense {prefix}mirror 0 V{prefix}ip 1e6",
+        f"G{prefix}mirror 0 {prefix}a {prefix}mirror 0 1e-6",
     ]
 
 
+def units(name, terminals, count):
+    return [f"X{name}_{index} {terminals} npn13G2 Nx=1" for index in range(count)]
+
+
 def diodes(name, node, count):
-    return [f"X{name}_{index} {node} {node} 0 0 npn13G2 Nx=1" for index in range(count)]
+    return units(name, f"{node} {node} 0 0", count)
 
 
 def core_lines(n, m, resistor, r1_units, leg, prefix=""):
-    """Q1 and the split Q2 held at Ip = dVBE / R1 by an ideal amplifier and
-    mirror. R1' = R1 - leg / 2 sits above one leg for each half of Q2, and
-    every unit of Q1 and Q2 is its own instance."""
+    """Q1 and the split Q2 of the self-biased cell in ideal form. Q1's units
+    sit diode-connected on node a, which carries Q1's collector current and
+    every base current. Each half of Q2 has its emitters on its own leg above
+    the shared R1' = R1 - leg / 2, and every unit is its own instance."""
     check_core(n, m, r1_units, leg)
+    half = n * m // 2
     return [
-        *ideal_loop(prefix),
-        *strip_chain(f"{prefix}R1S", f"{prefix}r1top", f"{prefix}mid", r1_units - leg // 2, resistor),
-        *strip_chain(f"{prefix}LEGA", f"{prefix}mid", f"{prefix}q2a", leg, resistor),
-        *strip_chain(f"{prefix}LEGB", f"{prefix}mid", f"{prefix}q2b", leg, resistor),
-        f".nodeset v({prefix}a)=0.62 v({prefix}b)=0.62 v({prefix}q2a)=0.57 v({prefix}q2b)=0.57 v({prefix}control)=1",
+        *ideal_cell(prefix),
         *diodes(f"{prefix}Q1", f"{prefix}a", m),
-        *diodes(f"{prefix}Q2A", f"{prefix}q2a", n * m // 2),
-        *diodes(f"{prefix}Q2B", f"{prefix}q2b", n * m // 2),
+        *units(f"{prefix}Q2A", f"{prefix}q2c {prefix}a {prefix}q2ea 0", half),
+        *units(f"{prefix}Q2B", f"{prefix}q2c {prefix}a {prefix}q2eb 0", half),
+        *strip_chain(f"{prefix}LEGA", f"{prefix}q2ea", f"{prefix}mid", leg, resistor),
+        *strip_chain(f"{prefix}LEGB", f"{prefix}q2eb", f"{prefix}mid", leg, resistor),
+        f"V{prefix}ie {prefix}mid {prefix}r1top 0",
+        *strip_chain(f"{prefix}R1S", f"{prefix}r1top", "0", r1_units - leg // 2, resistor),
+        f".nodeset v({prefix}a)=0.62 v({prefix}hold)=0.62 v({prefix}q2c)=0.62 v({prefix}q2ea)=0.055 "
+        f"v({prefix}q2eb)=0.055 v({prefix}mirror)=0.9",
     ]
 
 
 def unsplit_lines(n, m, resistor, r1_units, prefix):
-    """The same core with Q2 as one group under R1 of r1_units strips."""
+    """The same cell with Q2 as one group above R1 of r1_units strips."""
     return [
-        *ideal_loop(prefix),
-        *strip_chain(f"{prefix}R1", f"{prefix}r1top", f"{prefix}q2", r1_units, resistor),
-        f".nodeset v({prefix}a)=0.62 v({prefix}b)=0.62 v({prefix}q2)=0.57 v({prefix}control)=1",
+        *ideal_cell(prefix),
         *diodes(f"{prefix}Q1", f"{prefix}a", m),
-        *diodes(f"{prefix}Q2", f"{prefix}q2", n * m),
+        *units(f"{prefix}Q2", f"{prefix}q2c {prefix}a {prefix}q2e 0", n * m),
+        *strip_chain(f"{prefix}R1", f"{prefix}q2e", "0", r1_units, resistor),
+        f".nodeset v({prefix}a)=0.62 v({prefix}hold)=0.62 v({prefix}q2c)=0.62 v({prefix}q2e)=0.055 "
+        f"v({prefix}mirror)=0.9",
     ]
 
 
+TRACES = ["v(a)", "v(q2ea)", "v(q2eb)", "i(vip)", "i(vie)", "v(fixed)"]
+
+
 def core_run(n, m, resistor, r1_units, leg, hbt, res, folder):
-    """Split PTAT core with an ideal amplifier and mirror, and a lone unit at 1 uA."""
+    """Split self-biased cell in ideal form, and a lone unit at 1 uA."""
     check_core(n, m, r1_units, leg)
     name = f"core_n{n}_m{m}_{hbt}_{res}"
     lines = [
-        "* PTAT core, ideal amplifier and mirror",
+        "* PTAT core, self-biased cell with an ideal follower and mirror",
         f".lib cornerHBT.lib hbt_{hbt}",
         f".lib cornerRES.lib res_{res}",
         *core_lines(n, m, resistor, r1_units, leg),
@@ -161,18 +180,20 @@ def core_run(n, m, resistor, r1_units, leg, hbt, res, folder):
         "XQfixed fixed fixed 0 0 npn13G2 Nx=1",
         ".control",
         "set num_threads=1",
-        *sweep_lines(["v(a)", "v(q2a)", "v(q2b)", "i(vip)", "v(fixed)"], name),
+        *sweep_lines(TRACES, name),
         ".endc",
         ".end",
     ]
     run("\n".join(lines) + "\n", folder, name)
-    axis, (vbe, vq2a, vq2b, ip, fixed) = read_both(folder, name, ["v(a)", "v(q2a)", "v(q2b)", "i(vip)", "v(fixed)"])
-    ip = np.abs(ip)
-    if np.min(ip) < 1e-8:
+    axis, (vbe, vq2a, vq2b, ip, emitter, fixed) = read_both(folder, name, TRACES)
+    if np.min(ip) < 1e-8 or np.min(emitter) < 1e-8:
         raise SimulationError(f"{name} fell into its zero-current state")
     if np.max(np.abs(vq2a - vq2b)) > 1e-6:
         raise SimulationError(f"{name}: the two halves of Q2 sit {np.max(np.abs(vq2a - vq2b)) * 1e6:.1f} uV apart")
-    return Core(hbt, res, axis, vbe, vbe - vq2a, ip, fixed)
+
+    # Ip is Q2's collector current and R1 carries its emitter current, so
+    # the PTAT voltage that a copy of Ip scales is dVBE x Ip / IE
+    return Core(hbt, res, axis, vbe, vq2a, ip, fixed, vq2a * ip / emitter)
 
 
 def split_run(n, m, resistor, r1_units, leg, folder):
@@ -180,7 +201,7 @@ def split_run(n, m, resistor, r1_units, leg, folder):
     check_core(n, m, r1_units, leg)
     name = f"split_n{n}_m{m}"
     lines = [
-        "* split and unsplit PTAT cores, ideal amplifiers and mirrors",
+        "* split and unsplit PTAT cores, ideal followers and mirrors",
         ".lib cornerHBT.lib hbt_typ",
         ".lib cornerRES.lib res_typ",
         *core_lines(n, m, resistor, r1_units, leg, prefix="s"),
@@ -193,7 +214,6 @@ def split_run(n, m, resistor, r1_units, leg, folder):
     ]
     run("\n".join(lines) + "\n", folder, name)
     axis, (split, unsplit) = read_both(folder, name, ["i(vsip)", "i(vuip)"])
-    split, unsplit = np.abs(split), np.abs(unsplit)
     if min(np.min(split), np.min(unsplit)) < 1e-8:
         raise SimulationError(f"{name}: a core fell into its zero-current state")
     return axis, split, unsplit

@@ -429,7 +429,7 @@ def input_stage_offset(pair_units, fold_units, tail_ua, celsius, folder, seeds=S
 
 # finished op-amps
 
-AMPLIFIERS = ("a1", "a2")
+AMPLIFIERS = ("a2",)
 OPAMP_PORTS = ("inp", "inn", "out", "ibias", "vdd", "vss")
 OPAMP_MARGIN_GROUPS = {"pair": ("MPA", "MPB"), "fold": ("MNFA", "MNFB"), "cascode": ("MNCA", "MNCB"),
                        "load": ("MPLA", "MPLB")}
@@ -438,8 +438,8 @@ OPAMP_DEVICES = {"sg13_hv_pmos": "pmos", "sg13_hv_nmos": "nmos"}
 
 LOOP_SWING_V = 1.0
 
-# bias of both op-amps, Ip / 2, at the temperatures where the sizing gives it
-OPAMP_BIAS_UA = {27.0: 0.445, 125.0: 0.583}
+# bias of A2, Ip / 2, at the temperatures where the sizing gives it
+OPAMP_BIAS_UA = {27.0: 0.444, 125.0: 0.594}
 OPAMP_NETLIST = pathlib.Path(__file__).resolve().parent.parent / "benches" / "opamps_reference.inc"
 
 
@@ -933,10 +933,10 @@ def timed(work, *arguments, **keywords):
     return result, time.monotonic() - start
 
 
-def report(run_dir, celsius, opamp_netlist=OPAMP_NETLIST):
-    """Run every figure once, three ngspice runs at a time, and print it."""
+def report(run_dir, celsius, opamp_netlist=OPAMP_NETLIST, jobs=3):
+    """Run every figure once, jobs ngspice runs at a time, and print it."""
     run_dir = pathlib.Path(run_dir)
-    with ThreadPoolExecutor(3) as pool:
+    with ThreadPoolExecutor(jobs) as pool:
         opamps = []
         if celsius in OPAMP_BIAS_UA:
             opamps = [pool.submit(timed, opamp_offset, opamp_netlist, amplifier, OPAMP_BIAS_UA[celsius], celsius,
@@ -974,7 +974,7 @@ def report(run_dir, celsius, opamp_netlist=OPAMP_NETLIST):
                   f"{capacitance:.4f} pF  ({seconds:.2f} s)")
 
         if not opamps:
-            print(f"op-amps: their bias is given only at {' and '.join(f'{t:g}' for t in OPAMP_BIAS_UA)} C")
+            print(f"a2: its bias is given only at {' and '.join(f'{t:g}' for t in OPAMP_BIAS_UA)} C")
         for future in opamps:
             (offset, operating), seconds = future.result()
             print(f"op-amp {operating.amplifier} from {opamp_netlist}, {operating.bias_ua:g} uA bias")
@@ -994,9 +994,12 @@ def main():
                         help="folder that holds one subfolder per ngspice run")
     parser.add_argument("--celsius", type=float, default=HOT_C, help="temperature of the Monte Carlo runs")
     parser.add_argument("--opamp-netlist", type=pathlib.Path, default=OPAMP_NETLIST,
-                        help="netlist that holds the subcircuits a1 and a2")
+                        help="netlist that holds the subcircuit a2")
+    parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at a time, each on one thread")
     arguments = parser.parse_args()
-    report(arguments.run_dir, arguments.celsius, arguments.opamp_netlist)
+    if arguments.jobs < 1:
+        sys.exit(f"montecarlo: --jobs must be 1 or more, not {arguments.jobs}")
+    report(arguments.run_dir, arguments.celsius, arguments.opamp_netlist, arguments.jobs)
 
 
 if __name__ == "__main__":

@@ -4,7 +4,6 @@ import math
 import re
 import shutil
 import time
-from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -26,7 +25,7 @@ SIGMA_TOLERANCE = 0.30
 SUPPLY_TOLERANCE = 0.10
 
 # supply current over Ip, with Ip twice the bias: bias, tail bias branch, tail and both load branches
-SUPPLY_OVER_IP = {"a1": 0.5 + 0.25 + 1.0 + 2 * 0.5, "a2": 0.5 + 0.1 + 0.1 + 2 * 0.25}
+SUPPLY_OVER_IP = {"a2": 0.5 + 0.1 + 0.1 + 2 * 0.25}
 
 
 def sigma_vt(coefficient, units, unit):
@@ -53,23 +52,20 @@ def run(*arguments, **keywords):
     return offset, operating
 
 
-def both(work):
-    with ThreadPoolExecutor(2) as pool:
-        return dict(zip(montecarlo.AMPLIFIERS, pool.map(work, montecarlo.AMPLIFIERS)))
-
-
 @pytest.fixture(scope="module")
 def hot_runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("opamp_hot")
-    print(f"a1 and a2 at 125 C, tt, {HOT_BIAS_UA:g} uA bias, {montecarlo.SEEDS} seeds")
-    return both(lambda amplifier: run(REFERENCE, amplifier, HOT_BIAS_UA, 125.0, folder / amplifier))
+    print(f"{', '.join(montecarlo.AMPLIFIERS)} at 125 C, tt, {HOT_BIAS_UA:g} uA bias, {montecarlo.SEEDS} seeds")
+    return {amplifier: run(REFERENCE, amplifier, HOT_BIAS_UA, 125.0, folder / amplifier)
+            for amplifier in montecarlo.AMPLIFIERS}
 
 
 @pytest.fixture(scope="module")
 def room_runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("opamp_room")
-    print(f"a1 and a2 at 27 C, tt, {ROOM_BIAS_UA:g} uA bias, 2 seeds")
-    return both(lambda amplifier: run(REFERENCE, amplifier, ROOM_BIAS_UA, 27.0, folder / amplifier, seeds=2))
+    print(f"{', '.join(montecarlo.AMPLIFIERS)} at 27 C, tt, {ROOM_BIAS_UA:g} uA bias, 2 seeds")
+    return {amplifier: run(REFERENCE, amplifier, ROOM_BIAS_UA, 27.0, folder / amplifier, seeds=2)
+            for amplifier in montecarlo.AMPLIFIERS}
 
 
 # offset and supply against hand values
@@ -108,9 +104,9 @@ def test_every_group_saturated_and_output_on_target(room_runs, amplifier):
 
 
 def test_xschem_names_and_port_order_give_the_same_samples(tmp_path):
-    print("a1 from the reference and from its xschem form, 27 C, 3 seeds")
-    reference, _ = run(REFERENCE, "a1", ROOM_BIAS_UA, 27.0, tmp_path / "reference", seeds=3)
-    xschem, _ = run(XSCHEM, "a1", ROOM_BIAS_UA, 27.0, tmp_path / "xschem", seeds=3)
+    print("a2 from the reference and from its xschem form, 27 C, 3 seeds")
+    reference, _ = run(REFERENCE, "a2", ROOM_BIAS_UA, 27.0, tmp_path / "reference", seeds=3)
+    xschem, _ = run(XSCHEM, "a2", ROOM_BIAS_UA, 27.0, tmp_path / "xschem", seeds=3)
     copy = (tmp_path / "xschem" / XSCHEM.name).read_text()
     assert "[" not in copy and "XMPA_2 fa inp tail vdd" in copy
     assert xschem.samples == pytest.approx(reference.samples, abs=1e-5)
@@ -142,32 +138,42 @@ def test_bracketed_names_are_rewritten_and_nets_kept():
     assert renamed == [("XMPA[2]", "XMPA_2")]
 
 
-def test_unknown_amplifier_is_refused():
-    with pytest.raises(ValueError, match="op-amp 'a3' is not one of a1, a2"):
-        montecarlo.opamp_offset(REFERENCE, "a3", ROOM_BIAS_UA, 27.0, "unused")
+@pytest.mark.parametrize("amplifier", ["a3", "a1"])
+def test_unknown_amplifier_is_refused(amplifier):
+    with pytest.raises(ValueError, match=f"op-amp '{amplifier}' is not one of a2$"):
+        montecarlo.opamp_offset(REFERENCE, amplifier, ROOM_BIAS_UA, 27.0, "unused")
 
 
 def test_missing_netlist_is_refused(tmp_path):
     with pytest.raises(FileNotFoundError, match="no netlist"):
-        montecarlo.opamp_offset(tmp_path / "a1.spice", "a1", ROOM_BIAS_UA, 27.0, tmp_path / "run")
+        montecarlo.opamp_offset(tmp_path / "a2.spice", "a2", ROOM_BIAS_UA, 27.0, tmp_path / "run")
     assert not (tmp_path / "run").exists()
 
 
 def test_netlist_without_the_subcircuit_is_refused(tmp_path):
+    path = tmp_path / "other.spice"
+    path.write_text("* no op-amp\n.subckt other inp inn out ibias vdd vss\n.ends\n")
     with pytest.raises(ValueError, match="no subcircuit a2"):
-        montecarlo.opamp_offset(WITHOUT_PAIR, "a2", ROOM_BIAS_UA, 27.0, tmp_path / "run")
+        montecarlo.opamp_offset(path, "a2", ROOM_BIAS_UA, 27.0, tmp_path / "run")
     assert not (tmp_path / "run").exists()
 
 
 def test_netlist_without_a_group_is_refused(tmp_path):
-    with pytest.raises(ValueError, match="subcircuit a1 has no instance of group MPA$"):
-        montecarlo.opamp_offset(WITHOUT_PAIR, "a1", ROOM_BIAS_UA, 27.0, tmp_path / "run")
+    with pytest.raises(ValueError, match="subcircuit a2 has no instance of group MPA$"):
+        montecarlo.opamp_offset(WITHOUT_PAIR, "a2", ROOM_BIAS_UA, 27.0, tmp_path / "run")
     assert not (tmp_path / "run").exists()
 
 
-def edited(tmp_path, old, new):
-    """The reference netlist with one edit."""
+def reference_a2():
+    """The a2 subcircuit of the reference netlist, alone."""
     text = REFERENCE.read_text()
+    start = text.index(".subckt a2 ")
+    return text[start:text.index(".ends", start) + len(".ends")] + "\n"
+
+
+def edited(tmp_path, old, new):
+    """The reference a2 with one edit."""
+    text = reference_a2()
     assert old in text
     path = tmp_path / "edited.spice"
     path.write_text(text.replace(old, new, 1))
@@ -175,41 +181,40 @@ def edited(tmp_path, old, new):
 
 
 @pytest.mark.parametrize("old,new,reason", [
-    (".subckt a1 inp inn out ibias vdd vss", ".subckt a1 inp inn out ibias vdd",
+    (".subckt a2 inp inn out ibias vdd vss", ".subckt a2 inp inn out ibias vdd",
      "has ports inp inn out ibias vdd, not inp inn out ibias vdd vss"),
-    (".subckt a1 inp inn out ibias vdd vss", ".subckt a1 inp inn out ibias vdd vss bulk",
+    (".subckt a2 inp inn out ibias vdd vss", ".subckt a2 inp inn out ibias vdd vss bulk",
      "has ports inp inn out ibias vdd vss bulk"),
     ("XMPA_2 fa inp tail vdd sg13_hv_pmos w=16u l=4u ng=2", "XMPA_2 fa inp tail vdd sg13_hv_pmos w=16u l=4u ng=2 m=2",
      "XMPA_2 carries m=2"),
     ("XMNFB_1 fb vbn vss vss sg13_hv_nmos", "XMNFB_1 fb vbn vss vss sg13_lv_nmos", "XMNFB_1 of group MNFB is not"),
     ("XMPLB_1 out da vdd vdd sg13_hv_pmos", "XMPLB_1 out da vdd", "XMPLB_1 of group MPLB is not"),
-    ("XMPA_3 fa inp", "XMPA[2] fa inp", "XMPA_2 of a1 appears twice, after bracketed names were rewritten"),
-    ("XMPLB_1 out da vdd vdd sg13_hv_pmos w=4u l=20u ng=2\n.ends", "XMPLB_1 out da vdd vdd sg13_hv_pmos w=4u l=20u ng=2",
-     "subcircuit a1 has no .ends before the next .subckt"),
-    (".subckt a2 ", ".subckt A1 ", "subcircuit a1 is defined twice"),
+    ("XMPA_1 fa inp", "XMPA[2] fa inp", "XMPA_2 of a2 appears twice, after bracketed names were rewritten"),
+    (".ends", ".subckt spare inp inn out ibias vdd vss\n.ends", "subcircuit a2 has no .ends before the next .subckt"),
+    (".ends", ".ends\n.subckt A2 inp inn out ibias vdd vss\n.ends", "subcircuit a2 is defined twice"),
 ])
 def test_bad_netlist_is_refused(tmp_path, old, new, reason):
     with pytest.raises(ValueError, match=re.escape(reason)) as caught:
-        montecarlo.opamp_offset(edited(tmp_path, old, new), "a1", ROOM_BIAS_UA, 27.0, tmp_path / "run")
+        montecarlo.opamp_offset(edited(tmp_path, old, new), "a2", ROOM_BIAS_UA, 27.0, tmp_path / "run")
     print(caught.value)
     assert not (tmp_path / "run").exists()
 
 
 def test_subcircuit_without_ends_is_refused(tmp_path):
     path = tmp_path / "open.spice"
-    path.write_text(REFERENCE.read_text().split(".subckt a2")[0].replace(".ends", ""))
-    with pytest.raises(ValueError, match="subcircuit a1 has no .ends"):
-        montecarlo.read_opamp(path, "a1")
+    path.write_text(reference_a2().replace(".ends", ""))
+    with pytest.raises(ValueError, match="subcircuit a2 has no .ends"):
+        montecarlo.read_opamp(path, "a2")
 
 
 def test_accepted_unit_multiplier_of_one(tmp_path):
     path = edited(tmp_path, "XMPA_2 fa inp tail vdd sg13_hv_pmos w=16u l=4u ng=2",
                   "XMPA_2 fa inp tail vdd sg13_hv_pmos w=16u l=4u ng=2 m=1")
-    assert len(montecarlo.read_opamp(path, "a1").groups["MPA"]) == 4
+    assert len(montecarlo.read_opamp(path, "a2").groups["MPA"]) == 2
 
 
 def test_margin_lines_take_every_unit_of_each_group():
-    opamp = montecarlo.read_opamp(REFERENCE, "a1")
+    opamp = montecarlo.read_opamp(REFERENCE, "a2")
     lines = montecarlo.opamp_margin_lines(opamp)
     for group, prefixes in montecarlo.OPAMP_MARGIN_GROUPS.items():
         members = [instance for prefix in prefixes for instance, _ in opamp.groups[prefix]]
@@ -223,12 +228,12 @@ def test_margin_lines_take_every_unit_of_each_group():
 @pytest.mark.parametrize("bias_ua", [0.0, -0.445])
 def test_bias_of_zero_or_below_is_refused(bias_ua):
     with pytest.raises(ValueError, match="bias current must be above 0 uA"):
-        montecarlo.opamp_offset(REFERENCE, "a1", bias_ua, 27.0, "unused")
+        montecarlo.opamp_offset(REFERENCE, "a2", bias_ua, 27.0, "unused")
 
 
 def test_unknown_corner_is_refused():
     with pytest.raises(ValueError, match="MOS corner 'nokit' is not one of"):
-        montecarlo.opamp_offset(REFERENCE, "a1", ROOM_BIAS_UA, 27.0, "unused", corner="nokit")
+        montecarlo.opamp_offset(REFERENCE, "a2", ROOM_BIAS_UA, 27.0, "unused", corner="nokit")
 
 
 # results and failures
@@ -250,7 +255,7 @@ GOOD = {"offset.result": "opamp_offset_good.txt", "point.result": "opamp_point_g
 
 def test_good_result_files_are_read(tmp_path, monkeypatch):
     monkeypatch.setattr(montecarlo, "simulate", fake_simulate(GOOD))
-    offset, operating = montecarlo.opamp_offset(REFERENCE, "a1", HOT_BIAS_UA, 125.0, tmp_path, seeds=3)
+    offset, operating = montecarlo.opamp_offset(REFERENCE, "a2", HOT_BIAS_UA, 125.0, tmp_path, seeds=3)
     print(offset, operating, sep="\n")
     assert offset.samples == [0.41, -0.72, 0.15]
     assert operating.supply_ua == pytest.approx(3.21023)
@@ -269,7 +274,7 @@ def test_good_result_files_are_read(tmp_path, monkeypatch):
 def test_bad_result_file_is_refused(tmp_path, monkeypatch, result, case, reason):
     monkeypatch.setattr(montecarlo, "simulate", fake_simulate(dict(GOOD, **{result: case})))
     with pytest.raises(SimulationError, match=re.escape(reason)) as caught:
-        montecarlo.opamp_offset(REFERENCE, "a1", HOT_BIAS_UA, 125.0, tmp_path, seeds=3)
+        montecarlo.opamp_offset(REFERENCE, "a2", HOT_BIAS_UA, 125.0, tmp_path, seeds=3)
     print(caught.value)
 
 
@@ -283,7 +288,7 @@ def test_failed_run_is_retried_once_with_the_tail_started(tmp_path, monkeypatch)
         fake_simulate(GOOD)(lines, folder, name, results)
 
     monkeypatch.setattr(montecarlo, "simulate", simulate)
-    montecarlo.opamp_offset(REFERENCE, "a1", HOT_BIAS_UA, 125.0, tmp_path, seeds=3)
+    montecarlo.opamp_offset(REFERENCE, "a2", HOT_BIAS_UA, 125.0, tmp_path, seeds=3)
     starts = [[line for line in deck if line.startswith(".nodeset")] for deck in decks]
     print(starts)
     assert starts == [[], [".nodeset v(xamp.tail)=1.270"], []]
@@ -292,6 +297,6 @@ def test_failed_run_is_retried_once_with_the_tail_started(tmp_path, monkeypatch)
 def test_live_ngspice_error_is_refused(tmp_path):
     path = edited(tmp_path, "XMPD_1 vbp vbp vdd vdd sg13_hv_pmos", "XMPD_1 vbp vbp vdd vdd nokit_pmos")
     with pytest.raises(SimulationError) as caught:
-        montecarlo.opamp_offset(path, "a1", ROOM_BIAS_UA, 27.0, tmp_path / "run", seeds=2)
+        montecarlo.opamp_offset(path, "a2", ROOM_BIAS_UA, 27.0, tmp_path / "run", seeds=2)
     print(caught.value)
     assert str(tmp_path / "run") in str(caught.value)

@@ -179,8 +179,9 @@ def test_every_unit_is_its_own_instance():
     assert len(group("XQ1_")) == 16
     assert len(group("XQ2A_")) == len(group("XQ2B_")) == 64
     assert all(line.endswith(" npn13G2 Nx=1") for line in group("XQ"))
-    assert {line.split()[1] for line in group("XQ2A_")} == {"q2a"}
-    assert {line.split()[1] for line in group("XQ2B_")} == {"q2b"}
+    assert {tuple(line.split()[1:5]) for line in group("XQ1_")} == {("q1", "q1", "0", "0")}
+    assert {tuple(line.split()[1:5]) for line in group("XQ2A_")} == {("q2c", "q1", "q2ea", "0")}
+    assert {tuple(line.split()[1:5]) for line in group("XQ2B_")} == {("q2c", "q1", "q2eb", "0")}
     strips = {"XR1S_": 10, "XLEGA_": 2, "XLEGB_": 2, "XRN_": 61, "XR2_": 80, "XR3_": 41}
     for prefix, count in strips.items():
         assert len(group(prefix)) == count, prefix
@@ -193,9 +194,9 @@ def test_every_unit_is_its_own_instance():
         assert all(chain[index][2] == chain[index + 1][1] for index in range(len(chain) - 1))
         return chain[0][1], chain[-1][2]
 
-    assert ends("XR1S_") == ("top", "middle")
-    assert ends("XLEGA_") == ("middle", "q2a")
-    assert ends("XLEGB_") == ("middle", "q2b")
+    assert ends("XLEGA_") == ("q2ea", "middle")
+    assert ends("XLEGB_") == ("q2eb", "middle")
+    assert ends("XR1S_") == ("middle", "0")
     assert ends("XRN_") == ("rntop", "0")
     assert ends("XR2_") == ("vref", "mid")
     assert ends("XR3_") == ("mid", "0")
@@ -373,18 +374,18 @@ def test_missing_or_empty_sizing_dict_cannot_be_checked(tmp_path, name, text, re
 
 
 FIGURE_CASES = [
-    ("no_header", "name,value,unit\n", "", "header is vref_m40,0.699307453,V, not name,value,unit"),
+    ("no_header", "name,value,unit\n", "", "header is vref_m40,0.698582355,V, not name,value,unit"),
     ("other_header", "name,value,unit", "name,value", "header is name,value, not name,value,unit"),
-    ("missing_row", "vref_125,0.69985505,V\n", "", "has no figure vref_125"),
-    ("repeated_row", "ip_27,0.958970563,uA\n", "ip_27,0.958970563,uA\nip_27,0.958970563,uA\n",
+    ("missing_row", "vref_125,0.700792263,V\n", "", "has no figure vref_125"),
+    ("repeated_row", "ip_27,0.954731328,uA\n", "ip_27,0.954731328,uA\nip_27,0.954731328,uA\n",
      "figure ip_27 is given twice"),
-    ("nan", "in_27,1.85613812", "in_27,nan", "in_27 is nan, not a finite number"),
-    ("inf", "iref_125,1.62307938", "iref_125,-inf", "iref_125 is -inf, not a finite number"),
-    ("two_points", "iref_27,1.64729698", "iref_27,1.6.4", "iref_27 is 1.6.4, not a number"),
-    ("underscore", "in_m40,2.19847856", "in_m40,2_19", "in_m40 is 2_19, not a number"),
-    ("empty_value", "npn_125,5.83217512", "npn_125,", "npn_125 is empty, not a number"),
-    ("wrong_unit", "vref_27,0.699862623,V", "vref_27,699.862623,mV", "vref_27 is in mV, not V"),
-    ("short_row", "ip_m40,0.742243363,uA", "ip_m40,0.742243363", "does not parse as name,value,unit"),
+    ("nan", "in_27,1.85557716", "in_27,nan", "in_27 is nan, not a finite number"),
+    ("inf", "iref_125,1.6252859", "iref_125,-inf", "iref_125 is -inf, not a finite number"),
+    ("two_points", "iref_27,1.64383708", "iref_27,1.6.4", "iref_27 is 1.6.4, not a number"),
+    ("underscore", "in_m40,2.19819725", "in_m40,2_19", "in_m40 is 2_19, not a number"),
+    ("empty_value", "npn_125,5.83303552", "npn_125,", "npn_125 is empty, not a number"),
+    ("wrong_unit", "vref_27,0.698398521,V", "vref_27,698.398521,mV", "vref_27 is in mV, not V"),
+    ("short_row", "ip_m40,0.74013405,uA", "ip_m40,0.74013405", "does not parse as name,value,unit"),
     ("late_comment", "npn_125,", "# late\nnpn_125,", "does not parse as name,value,unit"),
 ]
 

@@ -180,7 +180,7 @@ class FakeCore:
     def __init__(self, slope):
         self.temperatures = np.array(BENCH)
         self.vbe = 0.6 + slope * (self.temperatures - 27)
-        self.delta_vbe = np.zeros(len(BENCH))
+        self.ptat = np.zeros(len(BENCH))
 
 
 def test_worst_drift_is_the_larger_either_way():
@@ -218,7 +218,7 @@ def test_vbe_slope_tells_the_bias_modes_apart(tmp_path):
 
 def test_vref_above_the_bandgap_is_refused():
     core = FakeCore(-1.4e-3)
-    core.delta_vbe = 0.0535 * (core.temperatures + 273.15) / 300.15
+    core.ptat = 0.0535 * (core.temperatures + 273.15) / 300.15
     core.at = lambda name, temperature: float(np.interp(temperature, core.temperatures, getattr(core, name)))
     with pytest.raises(design.SizingError, match="not below the extrapolated bandgap"):
         design.solve_weights([core], 1.3, core)
@@ -246,6 +246,31 @@ def test_split_core_holds_every_unit_on_its_own_line():
     assert not any(" m=" in line.lower() for line in lines)
     assert all(line.endswith("Nx=1") for line in lines if line.startswith("XQ"))
 
+    # Q1 diode-connected, Q2's bases on Q1 and its emitters on their own legs
+    def terminals(prefix):
+        return {tuple(line.split()[1:5]) for line in lines if line.startswith(prefix)}
+
+    assert terminals("XQ1_") == {("a", "a", "0", "0")}
+    assert terminals("XQ2A_") == {("q2c", "a", "q2ea", "0")}
+    assert terminals("XQ2B_") == {("q2c", "a", "q2eb", "0")}
+
+    # follow each strip chain from end to end
+    def ends(prefix):
+        chain = [line.split() for line in lines if line.startswith(prefix)]
+        assert all(chain[index][2] == chain[index + 1][1] for index in range(len(chain) - 1))
+        return chain[0][1], chain[-1][2]
+
+    assert ends("XLEGA_") == ("q2ea", "mid")
+    assert ends("XLEGB_") == ("q2eb", "mid")
+    assert ends("XR1S_") == ("r1top", "0")
+
+    # the follower holds q2c at a through Vip, and the mirror feeds Ip into a
+    assert "Efollow hold 0 a 0 1" in lines
+    assert "Vip hold q2c 0" in lines
+    assert "Vie mid r1top 0" in lines
+    assert "Hsense mirror 0 Vip 1e6" in lines
+    assert "Gmirror 0 a mirror 0 1e-6" in lines
+
 
 @pytest.mark.parametrize("n,m,r1,leg,message", [
     (7, 1, 6, 2, "cannot be split into two equal halves"),
@@ -259,6 +284,23 @@ def test_split_core_refuses_what_it_cannot_build(n, m, r1, leg, message):
 
     with pytest.raises(ValueError, match=message):
         core_lines(n, m, Resistor(0.5, 20), r1, leg)
+
+
+def test_ptat_is_ip_times_r1(tmp_path):
+    from sizing.devices import resistor_run
+
+    # R1 of 6 strips from a strip run at the same corner, against dVBE x Ip / IE from the core
+    strip = resistor_run(Resistor(0.5, 20), "typ", tmp_path / "strip")
+    core = core_run(8, 2, strip, 6, 2, "typ", "typ", tmp_path / "core")
+    hand = core.ip * 6 * strip.ohms
+    for temperature in (-40, 27, 125):
+        index = list(core.temperatures).index(temperature)
+        print(f"{temperature} C: ptat {core.ptat[index] * 1e3:.4f} mV, Ip R1 {hand[index] * 1e3:.4f} mV, "
+              f"dVBE {core.delta_vbe[index] * 1e3:.4f} mV")
+    assert np.max(np.abs(core.ptat / hand - 1)) < 1e-4
+
+    # Ip is Q2's collector current, a little below its emitter current in R1 at 27 C
+    assert 0.99 < core.at("ptat", 27) / core.at("delta_vbe", 27) < 1.0
 
 
 def test_split_core_gives_the_ip_of_an_unsplit_one(tmp_path):
@@ -284,11 +326,11 @@ def test_plate_capacitance_against_hand_value(tmp_path):
 
 def test_supply_current_against_hand_value():
     choice = design.Choice(6, 2, 20, 13, 29, 2, 3, 2, 1)
-    # copies of Ip: core 2, a 1, c 1 and the op-amps with their bias copies 3.95; of In: MP3 1, b 1.5, d 0.5
-    expected = (2 + 1 + 1 + 3.95) * 0.9e-6 + (1 + 1.5 + 0.5) * 2.0e-6 + 0.01e-6
-    assert design.supply_current(choice, 0.9e-6, 2.0e-6, 3.95) == pytest.approx(expected, rel=1e-12)
+    # copies of Ip: MP1 and MP2 2, a 1, c 1 and A2 with its bias copy 1.2; of In: MP3 1, b 1.5, d 0.5
+    expected = (2 + 1 + 1 + 1.2) * 0.9e-6 + (1 + 1.5 + 0.5) * 2.0e-6 + 0.01e-6
+    assert design.supply_current(choice, 0.9e-6, 2.0e-6, 1.2) == pytest.approx(expected, rel=1e-12)
 
-    # the op-amps' share is left out only where it is the same for every choice
+    # A2's share is left out only where it is the same for every choice
     without = (2 + 1 + 1) * 0.9e-6 + (1 + 1.5 + 0.5) * 2.0e-6 + 0.01e-6
     assert design.supply_current(choice, 0.9e-6, 2.0e-6) == pytest.approx(without, rel=1e-12)
 
@@ -313,50 +355,33 @@ def test_failed_ngspice_run_fails(tmp_path):
         run("* a deck with an unknown model\nX1 a 0 nokit_device\n.op\n.end\n", tmp_path, "broken")
 
 
-# the drawn op-amps as the sizing reads them
+# the drawn A2 as the sizing reads it
 
-DRAWN_A1 = pathlib.Path(__file__).parent / "cases" / "montecarlo_sizing" / "opamp_xschem.spice"
+DRAWN_A2 = pathlib.Path(__file__).parent / "cases" / "montecarlo_sizing" / "opamp_xschem.spice"
 
 
-def test_drawn_a1_counts_tail_and_units():
+def test_drawn_a2_counts_and_units():
     from sizing.__main__ import read_drawn
 
-    drawn = read_drawn("a1", DRAWN_A1)
-    print(f"drawn a1: {drawn.groups}")
-    assert (drawn.pair, drawn.fold) == (4, 8)
-    # Ip / 2 into MNB of 4, MNT of 2 into MPD of 1, MPT of 4: 0.5 x 2 / 4 x 4 = 1 Ip
-    assert drawn.tail_share() == pytest.approx(1.0)
-    assert drawn.units() == {"nmos 4/20": 25, "pmos 16/4": 13, "pmos 4/20": 2}
-    assert drawn.units(2, 1) == {"nmos 4/20": 11, "pmos 16/4": 9, "pmos 4/20": 2}
+    drawn = read_drawn("a2", DRAWN_A2)
+    print(f"drawn a2: {drawn.groups}")
+    assert (drawn.pair, drawn.fold) == (2, 3)
+    # MNS 2, MNB 5, MNT 1, MNFA and MNFB 3 each, MNCA and MNCB; MPD, MPT, MPA and MPB 2 each; MPLA and MPLB
+    assert drawn.units() == {"nmos 4/20": 16, "pmos 16/4": 6, "pmos 4/20": 2}
 
 
 def test_drawn_op_amp_refusals(tmp_path):
-    from sizing.__main__ import read_amplifiers, read_drawn
+    from sizing.__main__ import read_a2, read_drawn
 
-    text = DRAWN_A1.read_text()
+    text = DRAWN_A2.read_text()
     mixed = tmp_path / "mixed.spice"
     mixed.write_text(text.replace("XMNB_1 vbn vbn vss vss sg13_hv_nmos w=4u l=20u",
                                   "XMNB_1 vbn vbn vss vss sg13_hv_nmos w=4u l=10u", 1))
     with pytest.raises(design.SizingError, match="mixes unit sizes"):
-        read_drawn("a1", mixed)
+        read_drawn("a2", mixed)
     resistor = tmp_path / "resistor.spice"
     resistor.write_text(text.replace(".ends", "XR1 vbn vss vss rppd w=0.5e-6 l=20e-6\n.ends", 1))
     with pytest.raises(design.SizingError, match="not a unit of the kit's hv MOS"):
-        read_drawn("a1", resistor)
+        read_drawn("a2", resistor)
     with pytest.raises(design.SizingError, match="run make netlists"):
-        read_amplifiers(tmp_path / "none")
-    tailless = tmp_path / "tailless.spice"
-    tailless.write_text("".join(line for line in text.splitlines(keepends=True) if not line.startswith("XMPT")))
-    with pytest.raises(design.SizingError, match="has no MPT, so its tail is unknown"):
-        read_drawn("a1", tailless).tail_share()
-
-
-def test_trade_note_names_a_drawn_a1_that_differs():
-    from sizing.__main__ import read_drawn, trade_note
-
-    drawn = read_drawn("a1", DRAWN_A1)
-    assert trade_note((4, 8), drawn) == "The drawn A1 (opamp_xschem.spice) has these counts."
-    for chosen in ((8, 4), (4, 4), (8, 8)):
-        note = trade_note(chosen, drawn)
-        print(note)
-        assert "has 4 and 8" in note and "redraw xschem/a1.sch" in note
+        read_a2(tmp_path / "none")

@@ -94,7 +94,7 @@ def test_verdict_refuses_garbled_budgets(value, target, limit, message):
 
 def point(**changes):
     values = {
-        "gp": 5.4, "gn": 0.64, "celsius": 125, "n": 8, "m": 16, "delta_vbe": 0.0735, "a1_mv": 0.4, "a2_mv": 0.9,
+        "gp": 5.4, "gn": 0.64, "celsius": 125, "n": 8, "m": 16, "delta_vbe": 0.0735, "a2_mv": 0.9,
         "core_mirror_pct": 0.3, "a_copy_pct": 0.4, "b_copy_pct": 0.5, "copy_p": 0.3, "copy_n": 0.4,
         "strip_pct": 0.6, "strips": {"r1": 5, "r2": 40, "r3": 15, "rn": 20}, "share_p": 0.3, "share_n": 0.4,
     }
@@ -121,7 +121,6 @@ def test_other_terms_against_hand_values():
     terms = budgets.mismatch_terms(point())
     vt = 8.617333262e-5 * 398.15
     q1_gain = vt * (5.4 + 0.64 + 0.64 * vt / 0.0735)
-    assert terms["A1 offset"] == pytest.approx(5.4 * 0.4)
     assert terms["A2 offset"] == pytest.approx(0.64 * 0.9)
     assert terms["core mirror"] == pytest.approx(q1_gain * 0.003 * 1e3)
     assert terms["output mirrors"] == pytest.approx(math.hypot(0.3 * 0.004, 0.4 * 0.005) * 1e3)
@@ -137,7 +136,7 @@ def test_other_terms_against_hand_values():
     ({"n": 1}, "N must be 2 or more"),
     ({"m": 0}, "M 1 or more"),
     ({"delta_vbe": 0.0}, "not above zero"),
-    ({"a1_mv": math.nan}, "A1 offset is nan"),
+    ({"a2_mv": math.nan}, "A2 offset is nan"),
     ({"strip_pct": None}, "strip % is None"),
     ({"strips": {"r1": 0, "r2": 40, "r3": 15, "rn": 20}}, "r1 of 0 strips"),
 ])
@@ -151,6 +150,12 @@ def test_mismatch_terms_need_every_input():
     del values["a2_mv"]
     with pytest.raises(KeyError):
         budgets.mismatch_terms(values)
+
+
+def test_no_term_of_a1():
+    terms = budgets.mismatch_terms(point())
+    print(list(terms))
+    assert list(terms) == ["npn Q1", "npn Q2", "core mirror", "output mirrors", "resistor ratios", "A2 offset"]
 
 
 def test_one_unit_q1_gives_about_15_mv():

@@ -3,12 +3,14 @@
 import itertools
 import math
 import re
+import subprocess
+import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from conftest import CASES
+from conftest import CASES, ROOT
 from sizing import montecarlo
 from sizing.montecarlo import SimulationError, Spread
 from sizing.ngspice import KIT
@@ -182,6 +184,16 @@ def test_common_mode_by_temperature(celsius, vcm):
     assert montecarlo.common_mode(celsius) == pytest.approx(vcm, abs=1e-12)
 
 
+@pytest.mark.parametrize("jobs", ["0", "-1"])
+def test_jobs_below_one_are_refused(tmp_path, jobs):
+    result = subprocess.run([sys.executable, "-m", "sizing.montecarlo", "--jobs", jobs, "--run-dir", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    print(result.stderr)
+    assert result.returncode != 0
+    assert f"--jobs must be 1 or more, not {jobs}" in result.stderr
+    assert not list(tmp_path.iterdir())
+
+
 def test_unknown_corner_is_refused(tmp_path):
     with pytest.raises(ValueError, match="MOS corner 'nokit' is not one of"):
         montecarlo.gate_capacitance(27.0, 1.0, tmp_path, corner="nokit")
@@ -277,7 +289,7 @@ def test_every_device_saturated_at_every_corner(tmp_path):
 
     start = time.monotonic()
     least = {}
-    with ThreadPoolExecutor(3) as pool:
+    with ThreadPoolExecutor(2) as pool:
         for case, found in pool.map(margins, STAGES):
             for group, margin in found.items():
                 if group not in least or margin < least[group][0]:

@@ -8,7 +8,7 @@ SIZING = ROOT / "sizing" / "ferntile_sizing.tcl"
 
 # sizing keys naming a unit, and the device each is of
 UNIT_KEYS = {"unit": "rppd", "npn_unit": "npn13G2", "line_unit": "sg13_hv_pmos", "pair_unit": "sg13_hv_pmos",
-             "fold_unit": "sg13_hv_nmos"}
+             "fold_unit": "sg13_hv_nmos", "equaliser_unit": "sg13_hv_nmos"}
 
 
 def tcl(script):
@@ -73,32 +73,36 @@ def implied_structures():
     n, m = int(values["n"]), int(values["m"])
     weight = {key: int(values[key].split()[0]) for key in ("a", "b", "c", "d")}
     lines = {**pairs(values["ip_line"]), **{f"in_{key}": value for key, value in pairs(values["in_line"]).items()}}
-    a1 = pairs(values["a1"])
+    a2 = pairs(values["a2"])
+    equaliser = pairs(values["equaliser"])
     npn_rows = 12
     return {
         "vref_npn": f"""dict create device npn13G2 unit {{nx 1}} \\
     groups {{Q1 {m} QA {n * m // 2} QB {n * m // 2}}} pattern common_centroid rows {npn_rows} dummies 1 \\
-    nets {{Q1 {{c q1 b q1 e vss}} QA {{c qa b qa e vss}} QB {{c qb b qb e vss}}}} ring vss""",
+    nets {{Q1 {{c q1 b q1 e vss}} QA {{c q2c b q1 e q2ea}} QB {{c q2c b q1 e q2eb}}}} ring vss""",
         "vref_resistors": f"""dict create device rppd unit {{{values['unit']}}} \\
-    groups {{RS {values['r1_shared']} LA {values['leg']} LB {values['leg']} R2 {values['r2']} R3 {values['r3']} \\
+    groups {{LA {values['leg']} LB {values['leg']} RS {values['r1_shared']} R2 {values['r2']} R3 {values['r3']} \\
     RN {values['rn']}}} pattern interdigitated dummies 1 \\
-    nets {{RS {{a top b mid}} LA {{a mid b qa}} LB {{a mid b qb}} R2 {{a vref b r3top}} R3 {{a r3top b vss}} \\
-    RN {{a rntop b vss}}}} ring vss""",
+    nets {{LA {{a q2ea b middle}} LB {{a q2eb b middle}} RS {{a middle b vss}} R2 {{a vref b r3top}} \\
+    R3 {{a r3top b vss}} RN {{a rntop b vss}}}} ring vss""",
         "vref_lines": "dict create device sg13_hv_pmos unit {w 4 l 20} \\\n    groups {"
         + " ".join(f"{key.upper()} {value}" for key, value in lines.items() if value) + "} "
         "pattern common_centroid rows 2 dummies 1 \\\n    nets {"
         + " ".join(f"{key.upper()} {{d {key} g {'ngate' if key.startswith('in_') else 'pgate'} s vdd}}"
                    for key, value in lines.items() if value) + "} ring vdd",
-        "vref_a1_pair": f"""dict create device sg13_hv_pmos unit {{w 16 l 4}} \\
-    groups {{A {a1['pair']} B {a1['pair']}}} pattern ABBA dummies 1 \\
+        "vref_a2_pair": f"""dict create device sg13_hv_pmos unit {{w 16 l 4}} \\
+    groups {{A {a2['pair']} B {a2['pair']}}} pattern ABBA dummies 1 \\
     nets {{A {{d fa g inp s tail}} B {{d fb g inn s tail}}}} ring vdd""",
-        "vref_a1_folding": f"""dict create device sg13_hv_nmos unit {{w 4 l 20}} \\
-    groups {{A {a1['fold']} B {a1['fold']}}} pattern ABBA dummies 1 \\
+        "vref_a2_folding": f"""dict create device sg13_hv_nmos unit {{w 4 l 20}} \\
+    groups {{A {a2['fold']} B {a2['fold']}}} pattern ABBA dummies 1 \\
     nets {{A {{d fa g nbias s vss}} B {{d fb g nbias s vss}}}} ring vss""",
+        "vref_equaliser": f"""dict create device sg13_hv_nmos unit {{{values['equaliser_unit']}}} \\
+    groups {{D {equaliser['diode']} C {equaliser['cascode']}}} pattern interdigitated dummies 1 \\
+    nets {{D {{d eqg g eqg s q1}} C {{d ipline g eqg s q2c}}}} ring vss""",
     }
 
 
-IMPLIED = ["vref_npn", "vref_resistors", "vref_lines", "vref_a1_pair", "vref_a1_folding"]
+IMPLIED = ["vref_npn", "vref_resistors", "vref_lines", "vref_a2_pair", "vref_a2_folding", "vref_equaliser"]
 
 
 @pytest.mark.xfail(reason="listed miss: the tiler does not yet accept the reference's own structures at their "

@@ -165,13 +165,32 @@ The tiled array is 1.70 times larger. Its six dummies (one at each end of the th
 
 ## Sizing
 
-The reference is sized by the Python package in `sizing/` (`make sizing`). It runs ngspice operating points of npn13G2 from −40 to 125 C in 1 C steps, with Q1 (M units) held at the PTAT current Ip = ΔVBE / R1 by an ideal amplifier and mirror in its own deck, at tt and both HBT corners and at every resistor corner of the specification. Q2 is split in two halves of N M / 2 units, each with its own collector node at the foot of a leg of two strips, under a shared R1' = R1 − 1 strip, and every unit is its own instance. Every ratio resistor is the rppd strip of 0.5 by 20 um (`rppd_w0p5_l20`), and every MOS unit is one that has a leaf. The sizing chooses the PTAT and CTAT weights that make the worst box drift over tt and both HBT corners least, sets the level to 0.700 V, finds whole strip counts and mirror weights that meet those weights, give r = b In / a Ip between 3 and 4 and catch the R2 +15 % fault at every corner, and picks the IREF weights. It then runs a 40-seed Monte Carlo of every mismatch term (`sizing/montecarlo.py`, below), trades A1's pair and folding sources against M, estimates the area from the built structures in `build/gds` (`sizing/area.py`, so `make sizing` builds them first), and prints every budget. Its results are `doc/sizing.md`, `sizing/ferntile_sizing.tcl`, the Tcl dict that the reference's structures will read, and `sizing/ferntile_figures.csv`, the figures that the second simulation checks. All three are generated and committed; `make test` runs the sizing again (`make sizing-check`) and fails if any differs. The run takes about 2 minutes on 8 cores (`--jobs` sets the ngspice runs at a time).
+The reference is sized by the Python package in `sizing/` (`make sizing`). Its core is the self-biased cell. Q1 (M units) is diode-connected on node `q1`, and Q2's two halves of N M / 2 units have their bases on `q1`, their collectors on `q2c` and each half's emitters on its own leg of two strips above the shared R1' = R1 − 1 strip to ground. MP1 and MP2 on the Ip line force equal currents into both sides, and an nmos VCE equaliser holds `q2c` near VBE of Q1 (a diode between MP1 and Q1, and a cascode above Q2 gated by it). In the sizing's decks the equaliser is an ideal follower that holds `q2c` at the voltage of `q1` through a 0 V source that senses Ip, and MP1 and MP2 are an ideal 1:1 mirror that feeds Ip into `q1`. Node `q1` therefore carries Q1's collector current and every base current, as MP1 does in the cell, and Ip is Q2's collector current, which MP2 carries. R1 carries Q2's emitter current, so the PTAT voltage that the copies of Ip scale is Ip R1, which the decks take as ΔVBE × Ip / IE. It lies 0.23 % below ΔVBE at 27 C and 0.60 % above it at 125 C, where Q2's collector also takes its leakage to the substrate. Every unit is its own instance.
+
+The package runs ngspice operating points from −40 to 125 C in 1 C steps at tt, both HBT corners and every resistor corner of the specification. Each sweep starts at 27 C from a `.nodeset` and goes outward, and a run whose Ip falls below 10 nA anywhere has fallen into the cell's zero-current state and stops the sizing. Every ratio resistor is the rppd strip of 0.5 by 20 um (`rppd_w0p5_l20`), and every MOS unit is one that has a leaf. The sizing chooses the PTAT and CTAT weights that make the worst box drift over tt and both HBT corners least, sets the level to 0.700 V, finds whole strip counts and mirror weights that meet those weights, give r = b In / a Ip between 3 and 4 and catch the R2 +15 % fault at every corner, and picks the IREF weights. It then runs a 40-seed Monte Carlo of every mismatch term (`sizing/montecarlo.py`, below) with the drawn A2 (`build/netlist/a2.spice`) for its offset and supply, estimates the area from the built structures in `build/gds` (`sizing/area.py`, so `make sizing` builds them first), and prints every budget. The equaliser is two diode and two cascode units of nmos 4/20. It is counted in the area, and it draws no supply current of its own, because it sits in series with MP1 and MP2. Its results are `doc/sizing.md`, `sizing/ferntile_sizing.tcl`, the Tcl dict that `benches/core.py` and the reference's structures read, and `sizing/ferntile_figures.csv`, the figures that the second simulation checks. All three are generated and committed, and `make test` runs the sizing again (`make sizing-check`) and fails if any differs. `build/venv/bin/python -m sizing --jobs 2` took 37 s of wall time on this machine (`--jobs` sets the ngspice runs at a time, each on one thread).
+
+That run gave these counts and budgets. The report "Reference sizing" holds every table behind them.
+
+| Figure | Value |
+|---|---|
+| N, M | 8, 16 |
+| R1, R1', leg, R2, R3, Rn (strips) | 6, 5, 2, 20, 13, 48 |
+| a, b, c, d (units over 2) | 2, 5, 1, 1 |
+| Gp, Gn (built) | 5.500, 0.6771 |
+| Ip at −40, 27 and 125 C (tt) | 0.688, 0.887 and 1.187 uA |
+| VREF at 27 C (tt) | 0.7000 V |
+| worst box drift | 47.4 ppm/C (fs_hbtbcs_reswcs), against a design target of 40 and a limit of 50 |
+| worst supply current | 10.08 uA (sf_hbtwcs_resbcs at 125 C) |
+| sigma(VREF) | 6.23 mV at 125 C |
+| area | 33275 um² |
+
+At every corner VREF falls to its least between 95 and 101 C and climbs again up to 125 C, because Ip R1 grows faster than ΔVBE there as Q2's leakage to the substrate flows through MP2 into every copy of Ip.
 
 The box method (`sizing/boxmethod.py`) is the drift of the specification: (Vmax − Vmin) / (V27 × 165 C) × 10^6. It refuses a sweep that does not reach both −40 and 125 C, runs past either, lacks exactly one point at 27 C, repeats a temperature, has fewer than the 166 points of a 1 C step, gives other than one finite number for each temperature or has zero at 27 C. The order of the points does not change the result.
 
 ### Second simulation
 
-`make second-simulation` simulates the committed counts in `sizing/ferntile_sizing.tcl` with decks that share no code with the sizing, and compares the result with the sizing's figures in `sizing/ferntile_figures.csv`. `benches/second_simulation.py` reads the dict through `benches/sizing_dict.tcl`, which runs it in a Tcl sandbox that allows exactly one `dict create` and nothing else. It writes every npn unit, every strip and the four mirror weights into `reference_parts.inc` in the run folder (`build/second_simulation`), where two hand-written decks include it. `benches/reference_ideal.sp` holds Q1, the two halves of Q2 with their legs, Rn, R2 and R3 around ideal amplifiers and mirrors, and it prints VREF, Ip, In, IREF, VBE(Q1) and ΔVBE at −40, 27 and 125 C (tt). `benches/reference_ideal_mc.sp` is the same circuit with `hbt_typ_mismatch` at 125 C, and it prints VREF for seeds 1 to 40. Both decks run at once, on one thread each, and together they take about 10 s of wall time.
+`make second-simulation` simulates the committed counts in `sizing/ferntile_sizing.tcl` with decks that share no code with the sizing, and compares the result with the sizing's figures in `sizing/ferntile_figures.csv`. `benches/second_simulation.py` reads the dict through `benches/sizing_dict.tcl`, which runs it in a Tcl sandbox that allows exactly one `dict create` and nothing else. It writes every npn unit, every strip and the four mirror weights into `reference_parts.inc` in the run folder (`build/second_simulation`), where two hand-written decks include it. `benches/reference_ideal.sp` holds the self-biased cell in ideal form with Rn, R2 and R3, and it prints VREF, Ip, In, IREF, VBE(Q1) and ΔVBE at −40, 27 and 125 C (tt). `benches/reference_ideal_mc.sp` is the same circuit with `hbt_typ_mismatch` at 125 C, and it prints VREF and Ip for seeds 1 to 40. Both decks run at once, on one thread each, and together they took 4.3 s of wall time.
 
 | Comparison | Against | Tolerance |
 |---|---|---|
@@ -182,9 +201,11 @@ The box method (`sizing/boxmethod.py`) is the drift of the specification: (Vmax 
 
 The hand value of the npn terms is VT (Gp + Gn + Gn VT / ΔVBE) × 10 % / sqrt(M) for Q1 and VT (Gp + Gn VT / ΔVBE) × 10 % / sqrt(N M) for Q2 at 125 C, with Gp and Gn taken from the counts and ΔVBE from the deck. The script prints one table row for each comparison and a last line that names every failing figure and the worst one. It exits 0 when every comparison passes and 1 when any fails. It exits 2 when it cannot check, for example on a dict or figures file that is missing or garbled, a figure that is missing, repeated or not finite, an ngspice error, a missing result line, a core that stayed at zero current or a Monte Carlo whose mean Ip shows that it did not run at 125 C. You can compare another figures file with an earlier run without running ngspice again by giving `--simulated RUN_DIR`. The results in that folder are refused unless they were made from the same counts.
 
-A1 is modelled with an output that swings only from 0 to 5 V, because an ideal amplifier of linear gain left the core in its zero-current state at −40 and 125 C in spite of the `.nodeset`. Even so, an operating point at 125 C alone fell to zero current for one set of counts, so `reference_ideal.sp` takes an operating point at 27 C and sweeps out to 125 C and to −40 C from there, each point starting from the last. The Monte Carlo deck reaches 125 C by a sweep from 27 C in two steps, because an operating point at 125 C needs gmin stepping for every seed and takes about six times longer.
+On the committed sizing every figure agrees to the printed 0.001 mV and 0.01 %, and the 40 seeds read 5.23 mV against the hand value of 5.84 mV (−10.5 %), in `build/venv/bin/python benches/second_simulation.py --run-dir build/second_simulation`.
 
-`tests/test_second_simulation.py` plants the faults `tests/faults/sizing_q2_n_minus_1.patch` and `tests/faults/sizing_npn_over_m.patch` in a copy of the tree, runs the faulted sizing there, and requires the second simulation to fail on a named comparison.
+The decks model MP1 as a behavioural source that copies Ip into `q1` but never sinks current, as a pmos mirror cannot. A copy that could sink let the cell settle with `q1` at −0.42 V, fed through the collector-substrate diodes. The zero-current state is a solution as well, so the source adds a start-up term of 1 uA at zero current, whose tanh reaches 1 exactly in double precision above 0.3 uA and leaves nothing of it in the live state. `reference_ideal.sp` takes an operating point at 27 C and sweeps out to 125 C and to −40 C from there, each point starting from the last. The Monte Carlo deck reaches 125 C by a sweep from 27 C in two steps, because an operating point at 125 C needs gmin stepping for every seed and takes about six times longer. The sizing's own decks write the mirror as a current-controlled voltage on a node of its own that drives a transconductance into Q1's node, so that their `.nodeset` can start the cell, and the sizing stops on any sweep point whose Ip is below 10 nA.
+
+`tests/test_second_simulation.py` plants the faults `tests/faults/sizing_q2_n_minus_1.patch` and `tests/faults/sizing_npn_over_m.patch` in a copy of the tree, runs the faulted sizing there, and requires the second simulation to fail on a named comparison (`ip_27` and `npn_q1_125`). The case figures in `tests/cases/second_simulation` are written by `tests/cases/make_second_simulation_figures.py` from the sizing's own core deck.
 
 ### Monte Carlo of the units and the op-amp input stage
 
@@ -198,9 +219,9 @@ A1 is modelled with an output that swings only from 0 to 5 V, because an ideal a
 | `gate_capacitance(celsius, unit_current_ua, folder)` | the gate capacitance in pF of a pmos 4/20 unit biased as a line copy |
 | `unit_point(device, unit_current_ua, celsius, folder)` | VGS, gm/I and vdsat of one diode-connected 4/20 unit |
 | `plate_capacitance(folder)` | the capacitance in pF of one 8 by 8 um cap_cmim plate at 27 C |
-| `opamp_offset(netlist, amplifier, bias_ua, celsius, folder)` | a `Spread` of the input offset of op-amp `a1` or `a2` in mV and an `OpampPoint` from a run without mismatch |
+| `opamp_offset(netlist, amplifier, bias_ua, celsius, folder)` | a `Spread` of the input offset of op-amp `a2` in mV and an `OpampPoint` from a run without mismatch |
 
-The input stage is the first stage of a folded cascode with a pmos pair of 16/4 units (bulk on VDD), nmos 4/20 folding sources and cascodes and a low-voltage cascoded pmos 4/20 load. Its bias comes from replicas on ideal sources, and an ideal loop holds the output at VDD less the VSG of a line unit at 1 uA with the inputs at VBE (0.76, 0.60 and 0.52 V at −40, 27 and 125 C). A copy without mismatch runs in the same deck and gives the operating point. A run that finds no operating point for some seed is run once more with the tail node started one VSG (0.75 V) above the inputs, which one seed of a stage of 4 pair and 8 folding units at 0.48 uA and −40 C needs; a start on every run made seeds of other stages fail. `build/venv/bin/python -m sizing.montecarlo` prints every figure at 125 C:
+The input stage is the first stage of a folded cascode with a pmos pair of 16/4 units (bulk on VDD), nmos 4/20 folding sources and cascodes and a low-voltage cascoded pmos 4/20 load. Its bias comes from replicas on ideal sources, and an ideal loop holds the output at VDD less the VSG of a line unit at 1 uA with the inputs at VBE (0.76, 0.60 and 0.52 V at −40, 27 and 125 C). A copy without mismatch runs in the same deck and gives the operating point. A run that finds no operating point for some seed is run once more with the tail node started one VSG (0.75 V) above the inputs, which one seed of a stage of 4 pair and 8 folding units at 0.48 uA and −40 C needs; a start on every run made seeds of other stages fail. `build/venv/bin/python -m sizing.montecarlo --jobs 2` prints every figure at 125 C (`--jobs` sets the ngspice runs at a time, 3 unless given):
 
 | Run (125 C, tt, 40 seeds) | Sigma | Mean |
 |---|---|---|
@@ -216,7 +237,7 @@ The stage draws 2.00 uA from VDD at a 1 uA tail (the tail and both load sides), 
 
 #### Finished op-amps
 
-`opamp_offset` runs one finished op-amp subcircuit (`.subckt a1 inp inn out ibias vdd vss`, the same for `a2`) from the netlist file that you give it. The reference netlist of both is `benches/opamps_reference.inc`, and the xschem netlists in `build/netlist` can be given in its place. An ideal current of `bias_ua` is pushed into `ibias`, `inn` sits at the common mode, and an ideal loop drives `inp` until `out` sits at the gate voltage of a pmos 4/20 diode fed `bias_ua`, the level of the gate line. The bias, the target diode and the loop sit on a rail of their own. The Monte Carlo run uses `mos_{corner}_mismatch`, and a second run with `mos_{corner}` gives the operating point:
+`opamp_offset` runs the finished op-amp subcircuit `.subckt a2 inp inn out ibias vdd vss` from the netlist file that you give it, and it refuses any other name. The reference netlist is `benches/opamps_reference.inc`, and the xschem netlist `build/netlist/a2.spice` can be given in its place. An ideal current of `bias_ua` is pushed into `ibias`, `inn` sits at the common mode, and an ideal loop drives `inp` until `out` sits at the gate voltage of a pmos 4/20 diode fed `bias_ua`, the level of the gate line. The bias, the target diode and the loop sit on a rail of their own. The Monte Carlo run uses `mos_{corner}_mismatch`, and a second run with `mos_{corner}` gives the operating point:
 
 | `OpampPoint` field | Meaning |
 |---|---|
@@ -228,14 +249,13 @@ The stage draws 2.00 uA from VDD at a 1 uA tail (the tail and both load sides), 
 
 The device groups are found by the prefix of each instance name, so the netlist must hold every group above, each unit as its own instance of `sg13_hv_pmos` or `sg13_hv_nmos`. The ports may come in any order. ngspice cannot address the operating point of an instance whose name holds brackets (`XMPA[2]`), so the copy of the netlist in the run folder has every such name rewritten with an underscore (`XMPA_2`), which changes no connection. The loop drives `inp` through a tanh that keeps it within 1 V of the common mode. A linear loop let one `a2` seed at 125 C settle with `inp` near 60 V.
 
-At 125 C (the default) and at `--celsius 27`, `python -m sizing.montecarlo` also reports both op-amps, with a bias of 0.583 and 0.445 uA. `--opamp-netlist` names another netlist. These figures are at 125 C and tt (40 seeds):
+At 125 C (the default) and at `--celsius 27`, `python -m sizing.montecarlo` also reports A2, with a bias of 0.594 and 0.444 uA, which is Ip / 2 of the sizing. `--opamp-netlist` names another netlist. These figures are at 125 C and tt (40 seeds, the run above):
 
 | Op-amp | Sigma | Hand value | Mean | Supply | Supply by hand |
 |---|---|---|---|---|---|
-| `a1` | 0.551 mV | 0.613 mV | −0.192 mV | 3.210 uA | 3.207 uA (2.75 Ip) |
-| `a2` | 1.831 mV | 2.149 mV | +0.233 mV | 1.401 uA | 1.399 uA (1.2 Ip) |
+| `a2` | 1.824 mV | 2.140 mV | +0.232 mV | 1.427 uA | 1.426 uA (1.2 Ip) |
 
-The hand value is sqrt(2) times the sum in quadrature of sigma(VT) of one side's pair, (gm_fold / gm_pair) times that of its folding sources and (gm_load / gm_pair) times that of one load unit, with sigma(VT) taken as 4.5 mV um (pmos) and 7 mV um (nmos) over sqrt(W L) of the side. `tests/test_opamp_offset.py` accepts a sigma within 30 % of it, and a supply current at tt and 27 C within 10 % of the branch sum (2.75 Ip for `a1`, 1.2 Ip for `a2`, with Ip twice the bias).
+The hand value is sqrt(2) times the sum in quadrature of sigma(VT) of one side's pair, (gm_fold / gm_pair) times that of its folding sources and (gm_load / gm_pair) times that of one load unit, with sigma(VT) taken as 4.5 mV um (pmos) and 7 mV um (nmos) over sqrt(W L) of the side. `tests/test_opamp_offset.py` accepts a sigma within 30 % of it, and a supply current at tt and 27 C within 10 % of the branch sum (1.2 Ip, with Ip twice the bias).
 
 ## Op-amp schematics
 
