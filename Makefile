@@ -48,6 +48,7 @@ test: all
 	$(MAKE) sizing-check
 	$(MAKE) loop
 	$(MAKE) slew
+	$(MAKE) core
 	$(MAKE) second-simulation
 	$(MAKE) montecarlo
 	$(MAKE) npn-area

@@ -2,7 +2,7 @@
 
 The core is a self-biased PTAT cell. The pmos mirror of the Ip line forces equal currents into Q1 (16 units) and Q2 (two halves of 64 units), whose bases are tied on `q1`. Each half of Q2 has its emitter on a leg of 2 rppd strips above the shared R1' of 5 strips, so ΔVBE across R1 sets Ip. MP2 is the Ip line's diode and carries Q2's collector current. An nmos VCE equaliser holds Q2's collector near VBE of Q1: MP1 feeds an nmos diode, which feeds Q1 and every base, and an nmos cascode gated by that diode sits between MP2 and Q2's collector `q2c`. Without it Q2 would sit near the Ip line, above the model's `vce_max`. The Ip line also feeds the a copy (into R2 + R3, which gives VREF), the c copy (IREF) and A2's bias copy. A2 copies VBE of Q1 onto the top of Rn, and its output, the In line, drives MP3 (into Rn) and the b and d copies. Every count comes from the sizing dict, and every unit is its own instance.
 
-The figures below come from one run of `make core-tables` on this machine (ngspice-45), with kit devices for every part of the core and the drawn A2 (`build/netlist/a2.spice`), at 3.3 V. That run recorded every figure in `doc/core_corners.csv`, and the first line of the table names the core that it was run on.
+The figures below come from one run of `make core-tables` on this machine (ngspice-45), with kit devices for every part of the core and the drawn A2 (`build/netlist/a2.spice`), at 3.3 V. That run recorded every figure in `doc/core_corners.csv`, and the first line of the table names the core that it was run on. The tables and the lines between the marks below are written by `scripts/core_doc.py` from `doc/core_corners.csv` and `doc/core_loop.csv`, so you rerun it after `make core-tables` or `make opamp-tables`.
 
 ## Reaching the operating state
 
@@ -21,42 +21,51 @@ Ip is the current of MP1's copy, which feeds Q1. Every swept point whose Ip is b
 
 `make core-tables` gave these figures, with the drift by the box method over −40 to 125 C. The supply is the largest current drawn from VDD over the sweep, IREF included.
 
+<!-- table corners -->
 | Corner | VREF at 27 C (V) | Max (V) | Min (V) | Box drift (ppm/C) | Supply (uA) | IREF at 27 C (uA) | IREF drift (ppm/C) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.6978 | 0.7003 | 0.6962 | 35.4 | 10.61 | 1.874 | 111.7 |
-| ss_hbtwcs_reswcs | 0.7005 | 0.7040 | 0.6992 | 41.6 | 9.69 | 1.711 | 119.2 |
-| ff_hbtbcs_resbcs | 0.6961 | 0.6978 | 0.6943 | 30.4 | 11.74 | 2.075 | 106.3 |
-| sf_hbtwcs_resbcs | 0.7041 | 0.7077 | 0.7033 | 38.0 | 11.85 | 2.096 | 127.3 |
-| fs_hbtbcs_reswcs | 0.6925 | 0.6941 | 0.6899 | 36.5 | 9.60 | 1.694 | 98.0 |
+| tt | 0.7005 | 0.7023 | 0.6984 | 33.5 | 9.00 | 1.040 | 191.0 |
+| ss_hbtwcs_reswcs | 0.7033 | 0.7061 | 0.7015 | 39.6 | 8.23 | 0.950 | 184.3 |
+| ff_hbtbcs_resbcs | 0.6989 | 0.7000 | 0.6965 | 29.8 | 9.95 | 1.151 | 195.5 |
+| sf_hbtwcs_resbcs | 0.7069 | 0.7099 | 0.7059 | 33.6 | 10.08 | 1.164 | 167.9 |
+| fs_hbtbcs_reswcs | 0.6953 | 0.6972 | 0.6921 | 44.6 | 8.12 | 0.939 | 211.8 |
+<!-- end -->
 
-Worst box drift: 41.6 ppm/C at ss_hbtwcs_reswcs (make core-tables).
+<!-- table worst -->
+Worst box drift: 44.6 ppm/C at fs_hbtbcs_reswcs (make core-tables).
+<!-- end -->
 
-Only ss_hbtwcs_reswcs reads over 40 ppm/C. The lowest Ip of every sweep is 0.775 to 0.777 of its value at 27 C, at −40 C.
+<!-- table over -->
+Over the 40 ppm/C design target: fs_hbtbcs_reswcs (44.64 ppm/C). The lowest Ip of every sweep is 0.775 to 0.777 of its value at 27 C.
+<!-- end -->
 
 ## Margins
 
-Q2's VCE is taken from `q2c` to each half's emitter, and both halves agree within 0.1 mV. The bench fails on a VCE outside 0.2 V to the `vce_max` of the kit's npn13G2 model (1.6 V), which it reads from the kit's HBT model file. Its base-collector voltage lies between −0.30 and −0.64 mV at every point. These figures are from `make core-tables`:
+Q2's VCE is taken from `q2c` to each half's emitter, and both halves agree within 0.1 mV. The bench fails on a VCE outside 0.2 V to the `vce_max` of the kit's npn13G2 model (1.6 V), which it reads from the kit's HBT model file. Its base-collector voltage stays within 1 mV of zero at every point (the `vbc_v` rows of the table). These figures are from `make core-tables`:
 
+<!-- table vce -->
 | Corner | VCE of Q2 at −40 C (V) | 27 C (V) | 125 C (V) | Ip at −40 / 27 / 125 C (uA) | In at −40 / 27 / 125 C (uA) |
 |---|---|---|---|---|---|
-| tt | 0.651 | 0.534 | 0.355 | 0.689 / 0.888 / 1.189 | 2.340 / 1.971 / 1.410 |
-| ss_hbtwcs_reswcs | 0.655 | 0.540 | 0.363 | 0.626 / 0.806 / 1.079 | 2.143 / 1.811 / 1.305 |
-| ff_hbtbcs_resbcs | 0.649 | 0.531 | 0.351 | 0.765 / 0.987 / 1.321 | 2.587 / 2.175 / 1.549 |
-| sf_hbtwcs_resbcs | 0.659 | 0.545 | 0.370 | 0.763 / 0.983 / 1.312 | 2.627 / 2.226 / 1.616 |
-| fs_hbtbcs_reswcs | 0.644 | 0.526 | 0.344 | 0.628 / 0.810 / 1.086 | 2.110 / 1.768 / 1.249 |
+| tt | 0.651 | 0.534 | 0.355 | 0.689 / 0.888 / 1.189 | 1.414 / 1.191 / 0.852 |
+| ss_hbtwcs_reswcs | 0.655 | 0.540 | 0.363 | 0.626 / 0.806 / 1.079 | 1.295 / 1.094 / 0.788 |
+| ff_hbtbcs_resbcs | 0.649 | 0.531 | 0.351 | 0.765 / 0.987 / 1.321 | 1.563 / 1.314 / 0.936 |
+| sf_hbtwcs_resbcs | 0.659 | 0.545 | 0.370 | 0.763 / 0.983 / 1.312 | 1.587 / 1.345 / 0.977 |
+| fs_hbtbcs_reswcs | 0.644 | 0.526 | 0.344 | 0.628 / 0.810 / 1.086 | 1.275 / 1.068 / 0.755 |
+<!-- end -->
 
 Every MOS device of the core and of A2 is checked for vds − vdsat of 0 or more. The table gives the least over the five corners for each group, with the MOS part of the corner where it occurs. Core groups are named by the line and copy, A2's by the instance names of its schematic.
 
+<!-- table margins -->
 | Group | −40 C (V) | 27 C (V) | 125 C (V) |
 |---|---|---|---|
 | IP_MP1 | 1.337 (sf) | 1.401 (sf) | 1.501 (sf) |
 | IP_MP2 | 0.769 (ff) | 0.732 (ff) | 0.669 (ff) |
 | IP_A2_BIAS | 1.381 (ss) | 1.392 (ss) | 1.405 (sf) |
-| IP_A | 2.370 (sf) | 2.305 (sf) | 2.200 (sf) |
+| IP_A | 2.367 (sf) | 2.302 (sf) | 2.198 (sf) |
 | IP_C | 2.073 (sf) | 2.009 (sf) | 1.907 (sf) |
-| IN_MP3 | 2.211 (sf) | 2.288 (sf) | 2.429 (sf) |
-| IN_B | 2.349 (sf) | 2.366 (sf) | 2.413 (sf) |
-| IN_D | 1.912 (sf) | 1.887 (sf) | 1.872 (sf) |
+| IN_MP3 | 2.290 (sf) | 2.369 (sf) | 2.508 (sf) |
+| IN_B | 2.425 (sf) | 2.444 (sf) | 2.490 (sf) |
+| IN_D | 1.991 (sf) | 1.969 (sf) | 1.951 (sf) |
 | EQ_DIODE | 0.756 (ff) | 0.690 (ff) | 0.577 (ff) |
 | EQ_CASCODE | 1.342 (ss) | 1.387 (ss) | 1.456 (ss) |
 | A2.MNS | 0.718 (ff) | 0.659 (ff) | 0.558 (ff) |
@@ -69,21 +78,52 @@ Every MOS device of the core and of A2 is checked for vds − vdsat of 0 or more
 | A2.MNFA | 0.521 (ff) | 0.455 (ff) | 0.345 (ff) |
 | A2.MNCA | 1.447 (ss) | 1.465 (ss) | 1.507 (ss) |
 | A2.MNFB | 0.520 (ff) | 0.455 (ff) | 0.345 (ff) |
-| A2.MNCB | 1.092 (ss) | 1.143 (ss) | 1.283 (ss) |
+| A2.MNCB | 1.218 (ss) | 1.277 (ss) | 1.421 (ss) |
 | A2.MPLA | 0.723 (ff) | 0.672 (ff) | 0.584 (ff) |
-| A2.MPLB | 1.092 (ff) | 1.005 (ff) | 0.810 (ff) |
+| A2.MPLB | 0.960 (ff) | 0.865 (ff) | 0.666 (ff) |
+<!-- end -->
 
-The least margin of all is A2's tail diode MPD, 0.296 V at ff_hbtbcs_resbcs and 125 C.
+<!-- table least -->
+The least margin of all is A2.MPD, 0.296 V at ff_hbtbcs_resbcs and 125 C.
+<!-- end -->
+
+## Loop gain
+
+The cell's loop is broken where the equaliser cascode feeds MP2's diode, with Middlebrook's double injection between the cascode's drain and the Ip line (`benches/loop_cell.sp`). The loop is positive feedback, and its gain must stay below 1 at every frequency. By hand the DC gain is 1 / (1 + ln N) = 0.3247 for N = 8, and `tests/test_loop_bench.py` holds the gain at tt and 27 C within 10 % of it. These figures are from `make opamp-tables`, which runs each point from a nodeset of its own Ip line pull at the same corner and temperature:
+
+<!-- table loop -->
+| Corner | T (C) | DC gain | Largest | Falls 3 dB by (kHz) | Ip line (V) | ΔVBE (mV) | VCE of Q2 (V) |
+|---|---|---|---|---|---|---|---|
+| tt | -40 | 0.3255 | 0.3255 | 414.18 | 2.2653 | 42.232 | 0.6510 |
+| tt | 27 | 0.3258 | 0.3258 | 401.98 | 2.2420 | 54.944 | 0.5342 |
+| tt | 125 | 0.3231 | 0.3231 | 387.04 | 2.2109 | 74.313 | 0.3554 |
+| ss_hbtwcs_reswcs | -40 | 0.3259 | 0.3259 | 416.56 | 2.2228 | 42.196 | 0.6552 |
+| ss_hbtwcs_reswcs | 27 | 0.3265 | 0.3265 | 402.42 | 2.2033 | 54.868 | 0.5396 |
+| ss_hbtwcs_reswcs | 125 | 0.3237 | 0.3237 | 388.67 | 2.1783 | 74.195 | 0.3626 |
+| ff_hbtbcs_resbcs | -40 | 0.3252 | 0.3252 | 415.33 | 2.3057 | 42.254 | 0.6485 |
+| ff_hbtbcs_resbcs | 27 | 0.3254 | 0.3254 | 404.77 | 2.2780 | 54.991 | 0.5310 |
+| ff_hbtbcs_resbcs | 125 | 0.3228 | 0.3228 | 388.87 | 2.2401 | 74.373 | 0.3510 |
+| sf_hbtwcs_resbcs | -40 | 0.3258 | 0.3258 | 449.56 | 2.2774 | 42.201 | 0.6592 |
+| sf_hbtwcs_resbcs | 27 | 0.3264 | 0.3264 | 434.23 | 2.2498 | 54.874 | 0.5448 |
+| sf_hbtwcs_resbcs | 125 | 0.3243 | 0.3243 | 418.03 | 2.2118 | 74.146 | 0.3697 |
+| fs_hbtbcs_reswcs | -40 | 0.3252 | 0.3252 | 383.63 | 2.2511 | 42.250 | 0.6445 |
+| fs_hbtbcs_reswcs | 27 | 0.3254 | 0.3254 | 373.66 | 2.2317 | 54.986 | 0.5257 |
+| fs_hbtbcs_reswcs | 125 | 0.3223 | 0.3223 | 360.09 | 2.2066 | 74.423 | 0.3439 |
+<!-- end -->
+
+The gain falls monotonically with frequency, so its largest value is its DC value at every point. A2's loop on this core is in `doc/opamps.md`.
 
 ## Zero state
 
 These runs are shown and gate nothing. At −40 C, an `op` from a nodeset taken at tt and 27 C lands in the zero state at all three corners tried. A DC sweep of temperature from −40 C upward with no start found the operating state at its first point at all three, so it never sat in the zero state. This differs from finding 39 of the shared design review, which saw such a sweep stay in the zero state up to about 60 C. The figures are from `make core-tables`:
 
+<!-- table states -->
 | Corner | −40 C from the tt 27 C nodeset: Ip (nA) | V(q1) (V) | Ip line (V) | Rising sweep at −40 C: Ip (nA) | V(q1) (V) | Ip line (V) |
 |---|---|---|---|---|---|---|
 | tt | 0.158 | 0.4705 | 2.722 | 689.0 | 0.6929 | 2.265 |
 | ss_hbtwcs_reswcs | 0.160 | 0.4770 | 2.672 | 626.1 | 0.6971 | 2.223 |
 | ff_hbtbcs_resbcs | 0.156 | 0.4657 | 2.772 | 765.3 | 0.6904 | 2.306 |
+<!-- end -->
 
 The sweep counts as out of the zero state at the first temperature where Ip reaches half of its value at 27 C in that corner's own sweep.
 

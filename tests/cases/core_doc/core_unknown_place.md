@@ -1,0 +1,20 @@
+# Core
+
+<!-- table corners -->
+<!-- end -->
+<!-- table worst -->
+<!-- end -->
+<!-- table over -->
+<!-- end -->
+<!-- table vce -->
+<!-- end -->
+<!-- table margins -->
+<!-- end -->
+<!-- table least -->
+<!-- end -->
+<!-- table states -->
+<!-- end -->
+<!-- table loop -->
+<!-- end -->
+<!-- table weather -->
+<!-- end -->
