@@ -72,6 +72,17 @@ opamp-tables: netlists $(VENV)/done
 	$(PYTHON) benches/loop.py --points all --run-dir build/loop_all --table doc/opamps_loop.csv
 	$(PYTHON) benches/slew.py --points all --run-dir build/slew_all --table doc/opamps_slew.csv
 
+# whole-core Monte Carlo beside the core with A1 (doc/core_montecarlo.md), and
+# line and PSRR at tt and 27 C; outside CI
+.PHONY: core-montecarlo core-line
+
+core-montecarlo: netlists $(VENV)/done
+	$(PYTHON) studies/core_montecarlo.py --jobs 2 --run-dir build/core_montecarlo \
+	    --csv doc/core_montecarlo.csv --doc doc/core_montecarlo.md
+
+core-line: netlists $(VENV)/done
+	$(PYTHON) studies/core_line.py --run-dir build/core_line
+
 # own checks, on every accepted size
 QUERY := tclsh tiler/query.tcl
 EACH = status=0; for name in $(STRUCTURES); do
