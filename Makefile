@@ -85,6 +85,17 @@ core: netlists $(VENV)/done
 core-tables: netlists $(VENV)/done
 	$(PYTHON) benches/corners.py --corners all --states --run-dir build/core_all --table doc/core_corners.csv --jobs 2
 
+# whole-core Monte Carlo beside the core with A1 (doc/core_montecarlo.md), and
+# line and PSRR at tt and 27 C; outside CI
+.PHONY: core-montecarlo core-line
+
+core-montecarlo: netlists $(VENV)/done
+	$(PYTHON) studies/core_montecarlo.py --jobs 2 --run-dir build/core_montecarlo \
+	    --csv doc/core_montecarlo.csv --doc doc/core_montecarlo.md
+
+core-line: netlists $(VENV)/done
+	$(PYTHON) studies/core_line.py --run-dir build/core_line
+
 # own checks, on every accepted size
 QUERY := tclsh tiler/query.tcl
 EACH = status=0; for name in $(STRUCTURES); do
