@@ -176,19 +176,18 @@ Findings 18 and 21 wait for the reference's own structures.
        8.8 mV, and a true 7.5 mV reads above 8 mV from 40 samples one time
        in four.
      - high
-     - Design target 6.8 mV at 125 C, M = 16, every term simulated, A1
-       traded against M in area.
+     - Design target 6.8 mV at 125 C, M = 16, every term simulated. A1
+       later left the design (finding 36).
      - ``make sizing`` lists every term at −40, 27 and 125 C in
-       ``doc/sizing.md`` (section "Mismatch"), each op-amp offset, mirror
-       and strip figure from a 40-seed Monte Carlo of
-       ``sizing/montecarlo.py``, and the trade of A1 against M (section "A1
-       against M"). ``tests/test_sizing_montecarlo.py`` compares each kind
-       of figure with a hand value, and
+       ``doc/sizing.md`` (section "Mismatch"), A2's offset, the mirror
+       and strip figures from a 40-seed Monte Carlo of
+       ``sizing/montecarlo.py``. ``tests/test_sizing_montecarlo.py``
+       compares each kind of figure with a hand value, and
        ``tests/test_sizing_budgets.py`` gives the sum and the verdicts.
-       ``make sizing-check`` reruns it. With the drawn op-amps' offsets
-       the estimate is 6.885 mV (run S2 in ``doc/opamps.md``), over the
-       6.8 mV target (``sizing:sigma_budget``), and the row stays open
-       until the reference's own 40-sample bench runs
+       ``make sizing-check`` reruns it. With A1 gone and the drawn A2's
+       offset the estimate is 6.232 mV at 125 C, and the whole-core Monte
+       Carlo (``make core-montecarlo``, ``doc/core.md``) pools to 6.25 mV.
+       The row stays open until the reference's own 40-sample bench runs
        (``ferntile:spec:mismatch``).
    * - 13
      - The sizing names an rppd strip of 0.5 by 10 um and small MOS units
@@ -232,9 +231,9 @@ Findings 18 and 21 wait for the reference's own structures.
      - Superseded by finding 22: no Miller capacitor remains, so there is
        no right-half-plane zero.
      - ``benches/loop_a2.sp`` with ``benches/loop.py``: A2 reaches
-       57.8 degrees and 16.0 dB or more at every corner at −40, 27 and
-       125 C (run T1, ``doc/opamps.md``); ``make loop`` reruns tt and the
-       worst point in ``make test``.
+       54.2 degrees and 13.9 dB or more on the self-biased core at every
+       corner at −40, 27 and 125 C (run T3, ``doc/opamps.md``);
+       ``make loop`` reruns tt and the worst points in ``make test``.
    * - 17
      - Two legs of 2 R1 for the halves of Q2 add 33 strips.
      - high
@@ -275,8 +274,9 @@ Review of the compensation budget
 ---------------------------------
 
 Finding 16 above is superseded by this review. Each figure below names the
-run that made it: T1 is ``make opamp-tables`` and S2 is ``make sizing``,
-both in ``doc/opamps.md``.
+run that made it: T1 and T3 are ``make opamp-tables`` (T3 on the
+self-biased core) and S2 and S4 are ``make sizing`` (S4 after A1 left),
+all in ``doc/opamps.md``.
 
 .. list-table::
    :header-rows: 1
@@ -293,32 +293,37 @@ both in ``doc/opamps.md``.
      - high
      - Single-stage folded cascodes whose output node is the gate line, so
        the line is the dominant pole and no Miller capacitor is used.
-     - ``benches/loop_a1.sp`` and ``benches/loop_a2.sp`` break each loop
-       at the op-amp output with a double injection on the kit-device
-       core. Run T1 at every corner at −40, 27 and 125 C: A1 67.3 degrees
-       and 22.7 dB or more, A2 57.8 and 16.0. ``make loop`` in
+     - ``benches/loop_a2.sp`` breaks A2's loop at its output with a
+       double injection on the kit-device core, each run started from a
+       nodeset of its own Ip line pull. Run T3 at every corner at −40, 27
+       and 125 C: 54.2 degrees and 13.9 dB or more (A1 read 67.3 degrees
+       and 22.7 dB in run T1 before it left the design).
+       ``benches/loop_cell.sp`` breaks the cell's own loop where the
+       cascode feeds MP2's diode: at most 0.3265. ``make loop`` in
        ``make test`` runs tt and the worst points and fails below 45
-       degrees or 10 dB. ``tests/test_loop_bench.py`` checks the double
-       injection against a loop of ideal elements.
+       degrees or 10 dB or at a cell gain of 1.
+       ``tests/test_loop_bench.py`` checks the double injection against
+       loops of ideal elements.
    * - 23
      - A lower tail current raises A1's offset through its load, and
        sigma(VREF) from 6.73 to about 7.4 mV.
      - medium
      - A1 runs at a tail of Ip, ten times A2's, and each offset comes
        from a Monte Carlo of the drawn op-amp at its own currents.
-     - ``make sizing`` (run S2) runs 40 seeds of each whole drawn op-amp
-       at −40, 27 and 125 C: A1 0.537 mV and A2 1.827 mV at 125 C, which
-       give sigma(VREF) of 6.885 mV, over the 6.8 mV target
-       (``sizing:sigma_budget``). ``tests/test_opamp_offset.py`` compares
-       each offset with a hand value within 30 %.
+     - Superseded by finding 36: A1 left the design. ``make sizing``
+       (run S4) runs 40 seeds of the whole drawn A2 at −40, 27 and 125 C:
+       1.826 mV at 125 C, a term of 1.24 mV through Gn.
+       ``tests/test_opamp_offset.py`` compares the offset with a hand value
+       within 30 %.
    * - 24
      - A second stage whose gm buys a seven-fold cut of the capacitors
        takes the supply to about 27.7 uA.
      - medium
      - No second stage.
-     - Run S2 takes both drawn op-amps' supply at sf_hbtwcs_resbcs and
-       125 C (A1 3.615 uA, A2 1.577 uA with their bias copies) into the
-       supply table: worst 15.31 uA against the 16 uA target.
+     - Run S4 takes the drawn A2's supply at sf_hbtwcs_resbcs and 125 C
+       (1.574 uA with its bias copy) into the supply table: worst
+       10.08 uA against the 16 uA target, as the kit-device core draws in
+       ``make core-tables``.
    * - 25
      - With a 9.3 pF Miller capacitor and a 0.40 uA tail, A2 needs about
        31 us to bring the In line down from VDD at −40 C.
@@ -326,7 +331,7 @@ both in ``doc/opamps.md``.
      - No Miller capacitor, and the start-up circuit also pulls the In
        line wherever A2 alone takes more than 30 us.
      - ``benches/slew_a2.sp`` releases the In line from VDD with the core
-       live: 22.3 us or less at every corner at −40 C (run T1), so A2
+       live: 25.4 us or less at every corner at −40 C (run T3), so A2
        alone meets 30 us. ``make slew`` reruns tt and ss_hbtwcs_reswcs
        at −40 C. The start-up benches are not built yet
        (``benches:startup_release``).
@@ -340,3 +345,60 @@ both in ``doc/opamps.md``.
        T1), so no capacitor is added, and the sizing's area (run S2)
        counts none. The area is still over the limit
        (``ferntile:spec:area``).
+
+Study of a core without A1
+--------------------------
+
+A1 left the design, and the self-biased cell with its VCE equaliser is the
+core (``doc/core.md``). The figures below name their runs, all recorded in
+``doc/core.md``: ``make core-tables``, ``make opamp-tables`` (run T3) and
+``make core-montecarlo``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - A1's offset reaches VREF with a gain of about 5.8, about 3.7 mV of
+       the whole core's sigma(VREF) at 125 C, and A1 takes about
+       10000 um².
+     - high
+     - The self-biased cell replaces A1, and A2 is the block's one op-amp.
+     - ``make core-montecarlo``: the new core pools to 6.25 mV at 125 C
+       and tt over seeds 1 to 120 (sets of 40: 5.93, 7.09 and 5.64 mV),
+       against 7.61 mV for the core with A1 on the same seeds, with no
+       sample in the zero state. ``make core-tables`` runs the new core
+       at the five corners, and ``make core`` reruns tt and the worst
+       corner in ``make test``.
+   * - 37
+     - Without an equaliser Q2 runs above the model's ``vce_max``; with
+       it, Q2's collector leakage flows through MP2 into every copy at
+       125 C.
+     - medium
+     - The equaliser is part of the cell. The leakage path is the
+       subject of finding 38.
+     - ``make core`` checks Q2's VCE against 0.2 V and the npn13G2
+       ``vce_max`` read from the kit's model file at −40, 27 and 125 C,
+       at tt and at the corner of highest drift, and fails outside it.
+       ``make core-tables`` read 0.344 to 0.659 V at the five corners.
+   * - 39
+     - A nodeset from tt and 27 C lands in the zero state at −40 C, and
+       a DC bench that starts there reads a wrong VREF.
+     - high
+     - Every bench reaches its operating state inside its own analysis:
+       a pull on the Ip line stepped to zero inside one DC analysis, or a
+       nodeset taken from such a pull at the same corner and temperature.
+       A swept point whose Ip is below half its value fails. The start-up
+       circuit is not built yet.
+     - ``make core-tables`` shows the op from the tt 27 C nodeset in the
+       zero state at −40 C at tt, ss and ff (Ip 0.16 nA). A rising sweep
+       from −40 C with no start was live at its first point at all three,
+       which differs from the finding. ``benches/corners.py``,
+       ``benches/state.py`` and ``studies/core_montecarlo.py`` fail or
+       name every point or sample below half its Ip. Not built yet:
+       ``benches:startup_release``, ``ferntile:spec:startup``.

@@ -199,10 +199,24 @@ def fill_marks(doc, tables):
     return text
 
 
-def render(doc, corners, loop):
+def montecarlo_block(path):
+    """The set table and the pooled line of the generated Monte Carlo report."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise DocError(f"no Monte Carlo report {path}")
+    lines = path.read_text().splitlines()
+    rows = [line for line in lines if line.startswith("|")]
+    pooled = [line for line in lines if line.startswith("Pooled sigma:")]
+    if len(rows) < 3 or len(pooled) != 1:
+        raise DocError(f"{path} holds no set table or not exactly one line that begins 'Pooled sigma:'")
+    return "\n".join(rows) + "\n\n" + pooled[0] + " (make core-montecarlo).\n"
+
+
+def render(doc, corners, loop, montecarlo):
     values = corner_values(read_rows(corners))
     tables = {"corners": corners_table(values), "worst": worst_line(values), "over": over_line(values), "vce": vce_table(values),
-              "margins": margin_table(values), "least": least_line(values), "states": states_table(values), "loop": loop_table(loop)}
+              "margins": margin_table(values), "least": least_line(values), "states": states_table(values), "loop": loop_table(loop),
+              "montecarlo": montecarlo_block(montecarlo)}
     return fill_marks(doc, tables)
 
 
@@ -211,12 +225,13 @@ def main():
     parser.add_argument("--doc", default=str(ROOT / "doc" / "core.md"))
     parser.add_argument("--corners", default=str(ROOT / "doc" / "core_corners.csv"))
     parser.add_argument("--loop", default=str(ROOT / "doc" / "core_loop.csv"))
+    parser.add_argument("--montecarlo", default=str(ROOT / "doc" / "core_montecarlo.md"))
     parser.add_argument("--opamps", default=str(ROOT / "doc" / "opamps.md"))
     parser.add_argument("--opamps-loop", default=str(ROOT / "doc" / "opamps_loop.csv"))
     parser.add_argument("--opamps-slew", default=str(ROOT / "doc" / "opamps_slew.csv"))
     arguments = parser.parse_args()
     try:
-        texts = {arguments.doc: render(arguments.doc, arguments.corners, arguments.loop),
+        texts = {arguments.doc: render(arguments.doc, arguments.corners, arguments.loop, arguments.montecarlo),
                  arguments.opamps: render_opamps(arguments.opamps, arguments.opamps_loop, arguments.opamps_slew)}
     except DocError as error:
         print(f"core_doc: {error}")

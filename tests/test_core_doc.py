@@ -13,8 +13,8 @@ import core_doc  # noqa: E402
 CASE = CASES / "core_doc"
 
 
-def render(corners, doc="core.md", loop="loop.csv"):
-    return core_doc.render(CASE / doc, CASE / corners, CASE / loop)
+def render(corners, doc="core.md", loop="loop.csv", montecarlo="montecarlo.md"):
+    return core_doc.render(CASE / doc, CASE / corners, CASE / loop, CASE / montecarlo)
 
 
 @pytest.mark.parametrize("case,corner,drift", [
@@ -45,7 +45,8 @@ def test_least_margin_over_corners_and_temperatures():
 def test_tables_are_filled_between_marks():
     text = render("worst_first.csv")
     assert "| tt | 27 | 0.3258 | 0.3258 | 342.7 | 2.2420 | 54.94 | 0.534 |" in text
-    assert text.count("<!-- end -->") == 8
+    assert text.count("<!-- end -->") == 9
+    assert "Pooled sigma: 6.25 mV at 125 C and tt, seeds 1-120 (make core-montecarlo)." in text
 
 
 @pytest.mark.parametrize("corners,doc,loop,reason", [
@@ -66,4 +67,10 @@ def test_missing_figure_fails(tmp_path):
     cut.write_text("\n".join(line for line in lines if "fs_hbtbcs_reswcs,,vref_max_v" not in line) + "\n")
     shutil.copy(CASE / "loop.csv", tmp_path / "loop.csv")
     with pytest.raises(core_doc.DocError, match="no figure sweep fs_hbtbcs_reswcs  vref_max_v"):
-        core_doc.render(CASE / "core.md", cut, tmp_path / "loop.csv")
+        core_doc.render(CASE / "core.md", cut, tmp_path / "loop.csv", CASE / "montecarlo.md")
+
+
+@pytest.mark.parametrize("report", ["montecarlo_no_pooled.md", "montecarlo_two_pooled.md", "no_such.md"])
+def test_monte_carlo_report_without_one_pooled_line_fails(report):
+    with pytest.raises(core_doc.DocError):
+        render("worst_first.csv", montecarlo=report)

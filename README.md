@@ -284,7 +284,16 @@ make core          # tt and the corner of highest drift in doc/core_corners.csv
 make core-tables   # every corner and the zero-state runs, into doc/core_corners.csv; outside CI
 ```
 
-`make core` fails on a swept Ip below half of its 27 C value, a sweep that does not hold exactly −40 to 125 C in 1 C steps, a VCE of Q2 outside 0.2 V to the `vce_max` that it reads from the kit's npn13G2 model, and a MOS device out of saturation. It also fails when it cannot check, for example on a failed ngspice run, a raw file that does not parse or a table written from another core. After any change of the sizing dict or of A2, run `make core-tables` again. `doc/core.md` gives the cell, its states and the tables.
+`make core` fails on a swept Ip below half of its 27 C value, a sweep that does not hold exactly −40 to 125 C in 1 C steps, a VCE of Q2 outside 0.2 V to the `vce_max` that it reads from the kit's npn13G2 model, and a MOS device out of saturation. It also fails when it cannot check, for example on a failed ngspice run, a raw file that does not parse or a table written from another core. After any change of the sizing dict or of A2, run `make core-tables` again.
+
+Two studies run outside CI on the same core:
+
+```
+make core-montecarlo   # whole core with kit mismatch: 3 sets of 40 seeds at 125 C, one at -40 and 27 C, beside the core with A1
+make core-line         # VREF from 3.0 to 3.6 V and PSRR at 1 kHz, tt and 27 C
+```
+
+`studies/core_montecarlo.py` writes `doc/core_montecarlo.md` and `doc/core_montecarlo.csv`. A sample left in the zero state or with no operating point is named by its seed and counted, never dropped. After any of these runs, `scripts/core_doc.py` fills the tables of `doc/core.md` and `doc/opamps.md` from the recorded files. `doc/core.md` gives the cell, its states and every table.
 
 ## Folders
 

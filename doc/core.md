@@ -2,7 +2,7 @@
 
 The core is a self-biased PTAT cell. The pmos mirror of the Ip line forces equal currents into Q1 (16 units) and Q2 (two halves of 64 units), whose bases are tied on `q1`. Each half of Q2 has its emitter on a leg of 2 rppd strips above the shared R1' of 5 strips, so ΔVBE across R1 sets Ip. MP2 is the Ip line's diode and carries Q2's collector current. An nmos VCE equaliser holds Q2's collector near VBE of Q1: MP1 feeds an nmos diode, which feeds Q1 and every base, and an nmos cascode gated by that diode sits between MP2 and Q2's collector `q2c`. Without it Q2 would sit near the Ip line, above the model's `vce_max`. The Ip line also feeds the a copy (into R2 + R3, which gives VREF), the c copy (IREF) and A2's bias copy. A2 copies VBE of Q1 onto the top of Rn, and its output, the In line, drives MP3 (into Rn) and the b and d copies. Every count comes from the sizing dict, and every unit is its own instance.
 
-The figures below come from one run of `make core-tables` on this machine (ngspice-45), with kit devices for every part of the core and the drawn A2 (`build/netlist/a2.spice`), at 3.3 V. That run recorded every figure in `doc/core_corners.csv`, and the first line of the table names the core that it was run on. The tables and the lines between the marks below are written by `scripts/core_doc.py` from `doc/core_corners.csv` and `doc/core_loop.csv`, so you rerun it after `make core-tables` or `make opamp-tables`.
+The figures below come from one run of `make core-tables` on this machine (ngspice-45), with kit devices for every part of the core and the drawn A2 (`build/netlist/a2.spice`), at 3.3 V. That run recorded every figure in `doc/core_corners.csv`, and the first line of the table names the core that it was run on. The tables and the lines between the marks below are written by `scripts/core_doc.py` from `doc/core_corners.csv`, `doc/core_loop.csv` and `doc/core_montecarlo.md`, so you rerun it after `make core-tables`, `make opamp-tables` or `make core-montecarlo`.
 
 ## Reaching the operating state
 
@@ -112,6 +112,29 @@ The cell's loop is broken where the equaliser cascode feeds MP2's diode, with Mi
 <!-- end -->
 
 The gain falls monotonically with frequency, so its largest value is its DC value at every point. A2's loop on this core is in `doc/opamps.md`.
+
+## Whole-core Monte Carlo
+
+`make core-montecarlo` (`studies/core_montecarlo.py`) runs the whole core at the sizing's counts with the kit's mismatch libraries on every device, the drawn A2 included, and writes `doc/core_montecarlo.md`. Each sample reaches its operating state by the pull on the Ip line stepped to zero inside one DC analysis. A sample left in the zero state or with no operating point is named by its seed and counted, never dropped. The core with A1, as sized before A1 left the design, runs the same seeds at 125 C in the same run, as a comparison only. From that recorded run:
+
+<!-- table montecarlo -->
+| Core | Corner | Temperature (C) | Seeds | Live samples | Sigma (mV) | Mean VREF (V) | Ip without mismatch (uA) | Zero state | No operating point |
+|---|---|---|---|---|---|---|---|---|---|
+| self-biased cell | tt | 125 | 1-40 | 40 | 5.929 | 0.70281 | 1.1876 | none | none |
+| self-biased cell | tt | 125 | 41-80 | 40 | 7.091 | 0.70219 | 1.1876 | none | none |
+| self-biased cell | tt | 125 | 81-120 | 40 | 5.643 | 0.70263 | 1.1876 | none | none |
+| self-biased cell | tt | -40 | 1-40 | 40 | 3.821 | 0.70189 | 0.6886 | none | none |
+| self-biased cell | tt | 27 | 1-40 | 40 | 4.650 | 0.70101 | 0.8874 | none | none |
+| core with A1 | tt | 125 | 1-40 | 40 | 7.756 | 0.69784 | 1.1835 | none | none |
+| core with A1 | tt | 125 | 41-80 | 39 | 7.439 | 0.69885 | 1.1835 | none | 47 |
+| core with A1 | tt | 125 | 81-120 | 40 | 7.625 | 0.69737 | 1.1835 | none | none |
+
+Pooled sigma: 6.25 mV at 125 C and tt, seeds 1-120, 120 live samples in 3 sets of 40 seeds (make core-montecarlo).
+<!-- end -->
+
+## Line and PSRR
+
+`make core-line` (`studies/core_line.py`, run L1 on this machine) sweeps VDD from 3.0 to 3.6 V at tt and 27 C and runs an AC analysis on VDD, each from a nodeset taken from a pull at the same corner, temperature and supply. VREF moved by +0.237 mV (+0.395 mV/V), and the PSRR at 1 kHz was 68.6 dB, inside the stretch rows of 2 mV and 50 dB. The Ip line has no cascode, so no cascode bias branch is needed.
 
 ## Zero state
 

@@ -8,15 +8,15 @@ The core with A1, as sized at commit 8776ae9 and with A1's reference netlist, ru
 
 | Core | Corner | Temperature (C) | Seeds | Live samples | Sigma (mV) | Mean VREF (V) | Ip without mismatch (uA) | Zero state | No operating point |
 |---|---|---|---|---|---|---|---|---|---|
-| self-biased cell | tt | 125 | 1-40 | 40 | 5.791 | 0.70036 | 1.1876 | none | none |
-| self-biased cell | tt | 125 | 41-80 | 40 | 7.360 | 0.70080 | 1.1876 | none | none |
-| self-biased cell | tt | 125 | 81-120 | 40 | 5.701 | 0.70077 | 1.1876 | none | none |
-| self-biased cell | tt | -40 | 1-40 | 40 | 3.704 | 0.69825 | 0.6886 | none | none |
-| self-biased cell | tt | 27 | 1-40 | 40 | 4.512 | 0.69784 | 0.8874 | none | none |
+| self-biased cell | tt | 125 | 1-40 | 40 | 5.929 | 0.70281 | 1.1876 | none | none |
+| self-biased cell | tt | 125 | 41-80 | 40 | 7.091 | 0.70219 | 1.1876 | none | none |
+| self-biased cell | tt | 125 | 81-120 | 40 | 5.643 | 0.70263 | 1.1876 | none | none |
+| self-biased cell | tt | -40 | 1-40 | 40 | 3.821 | 0.70189 | 0.6886 | none | none |
+| self-biased cell | tt | 27 | 1-40 | 40 | 4.650 | 0.70101 | 0.8874 | none | none |
 | core with A1 | tt | 125 | 1-40 | 40 | 7.756 | 0.69784 | 1.1835 | none | none |
 | core with A1 | tt | 125 | 41-80 | 39 | 7.439 | 0.69885 | 1.1835 | none | 47 |
 | core with A1 | tt | 125 | 81-120 | 40 | 7.625 | 0.69737 | 1.1835 | none | none |
 
-Pooled sigma: 6.33 mV at 125 C and tt, seeds 1-120, 120 live samples in 3 sets of 40 seeds
+Pooled sigma: 6.25 mV at 125 C and tt, seeds 1-120, 120 live samples in 3 sets of 40 seeds
 
 The core with A1 pools to 7.61 mV over the same seeds. A pooled sigma is the root of the sets' variances weighted by their degrees of freedom.

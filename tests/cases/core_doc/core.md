@@ -16,3 +16,5 @@
 <!-- end -->
 <!-- table loop -->
 <!-- end -->
+<!-- table montecarlo -->
+<!-- end -->

@@ -14,3 +14,5 @@
 <!-- end -->
 <!-- table states -->
 <!-- end -->
+<!-- table montecarlo -->
+<!-- end -->

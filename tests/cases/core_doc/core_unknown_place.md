@@ -16,5 +16,7 @@
 <!-- end -->
 <!-- table loop -->
 <!-- end -->
+<!-- table montecarlo -->
+<!-- end -->
 <!-- table weather -->
 <!-- end -->
