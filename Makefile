@@ -84,7 +84,7 @@ check-centroid: structures $(VENV)/done
 	@$(EACH) $(PYTHON) checks/centroid.py build/reports/$$name.centroid $(DONE)
 
 check-dummies: structures $(VENV)/done
-	@$(EACH) $(PYTHON) checks/dummies.py build/ext/$${name}_flat.ext $(DONE)
+	@$(EACH) $(PYTHON) checks/dummies.py build/ext/$${name}_flat.ext --dict structures/$$name.tcl $(DONE)
 
 check-ring: structures $(VENV)/done
 	@$(EACH) device=$$($(QUERY) structures/$$name.tcl device) && net=$$($(QUERY) structures/$$name.tcl ring) && \

@@ -6,6 +6,7 @@
 set accepted {
     {device sg13_hv_pmos unit {w 4 l 20} groups {A 2 B 2} pattern ABBA dummies 1}
     {device sg13_hv_nmos unit {w 4 l 20} groups {A 2 B 4} pattern interdigitated dummies 1}
+    {device sg13_hv_nmos unit {w 4 l 20} groups {A 2 B 4} pattern interdigitated dummies 2}
     {device sg13_hv_pmos unit {w 16 l 4} groups {A 2 B 2} pattern ABBA dummies 1}
     {device sg13_hv_pmos unit {w 4 l 20} groups {A 4 B 4} pattern common_centroid rows 2 dummies 1}
     {device sg13_hv_nmos unit {w 4 l 20} groups {A 4 B 8} pattern common_centroid rows 2 dummies 1}

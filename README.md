@@ -87,6 +87,7 @@ Resistor ends and capacitor plates may sit on the ring net, because R3 and Rn en
 |---|---|---|---|---|---|
 | `pmos_mirror` | pmos | 4 / 20 | A 2, B 2 | ABBA | D A B B A D |
 | `nmos_mirror` | nmos | 4 / 20 | A 2, B 4 | interdigitated | D B A B B A B D |
+| `nmos_mirror_d2` | nmos | 4 / 20 | A 2, B 4 | interdigitated | D D B A B B A B D D, two dummies at each end |
 | `pmos_pair` | pmos | 16 / 4 | A 2, B 2 | ABBA | D A B B A D, dummies on the tail |
 | `pmos_mirror_cc` | pmos | 4 / 20 | A 4, B 4 | common_centroid, 2 rows | D A B B A D over D B A A B D |
 | `nmos_mirror_cc` | nmos | 4 / 20 | A 4, B 8 | common_centroid, 2 rows | D B A B B A B D, twice |
@@ -117,7 +118,7 @@ Pmos structures get an n+ well ring in one NWell, and nmos, resistor and capacit
 | Check | Reads | Passes when |
 |---|---|---|
 | `checks/centroid.py` | the centroid report | every pair of group centroids lies within 5 nm (the larger of the x and y offsets) |
-| `checks/dummies.py` | Magic's extraction of the flattened layout | the first and last device of every row are dummies (gate and both diffusions on one net; for an npn, base and collector on the ring net, because Magic leaves the npn13G2 emitter unconnected) |
+| `checks/dummies.py` | Magic's extraction of the flattened layout and the structure's dict | every row ends at both sides in exactly as many dummies as the dict's `dummies` asks, each a whole leaf (a MOS dummy leaf extracts as two fingers), the rows and the units between the dummies are as many as the dict gives, and no dummy stands inside a row. A dummy has its gate and both diffusions on one net; an npn dummy has base and collector on the ring net, because Magic leaves the npn13G2 emitter unconnected |
 | `checks/ring.py` | the GDS | one closed diffusion loop under one closed Metal1 loop encloses every device, with no contact gap over 0.43 um along it, with the right implant and well, and with a Metal1 label of the ring net; for an npn array, the merged ring mesh has one hole per unit |
 | `checks/pitch.py` | the built `.mag` and the GDS | in every row the leaves sit on consecutive multiples of the pitch, and the row's diffusion is one strip of n × pitch + 0.38 um; npn rows sit on 5.8 um, 6.21 um apart, and their ring diffusion is one merged polygon |
 | `checks/kit_rules.py` | the GDS | two of the kit's rules, with the worst margin of each: LU.b (every part of an N+ area outside NWell within 20 um of a contacted substrate tie) and wide-metal spacing (Metal1 0.22 um beside a line wider than 0.3 um over a run above 1 um, Metal2 to Metal5 0.24 um beside a line wider than 0.39 um, 0.6 um where width and run both pass 10 um, TopMetal2 5 um beside a line wider than 5 um over a run above 50 um) |
@@ -128,7 +129,7 @@ The kit rules script measures N+ areas and substrate ties as the kit's deck deri
 
 | Structure | LU.b margin | Wide-metal margin |
 |---|---|---|
-| nmos_mirror | 16.650 um | 0.510 um (Metal1) |
+| nmos_mirror, nmos_mirror_d2 | 16.650 um | 0.510 um (Metal1) |
 | nmos_mirror_cc | 15.550 um | 0.510 um (Metal1) |
 | npn_m1, npn_m12 | 17.900 um | 0.475 um (Metal2) |
 | pmos_mirror, pmos_mirror_cc, pmos_pair | no N+ outside NWell | 1.130 um (Metal1) |
@@ -139,7 +140,7 @@ The kit rules script measures N+ areas and substrate ties as the kit's deck deri
 
 The contact gap limit of the ring check sits between the widest gap that Magic leaves where two contact tiles meet (0.35 um) and the gap of one missing contact (0.52 um).
 
-Four faults in `signoff/ferntile.toml` show that the checks can fail. `tests/faults/ring_segment.patch` makes the ring builder leave out one side of every ring, which the ring check must catch. `tests/faults/off_centroid.patch` swaps one A unit of `pmos_mirror` with the B unit beside it in the layout only, which the centroid check must catch while LVS still matches. The `rppd_spacing` fault patches the ladder tiler so that rppd strips stand 0.1 um apart, below the kit's GatPoly space of 0.18 um, which the kit's DRC must catch. The `n_array_unit` fault deletes one Q2 unit from the built `npn_m12` layout in a build step (`tests/faults/drop_q2_unit.py`) while the netlist keeps all 96, which LVS must catch. Sign-off's LVS merges parallel npn13G2 units into one device with an emitter count and compares the counts (95 against 96 here), and it accepts other sizes within 1 %, which is why Q2 stays below 100 units. The design review table, with the test or run that covers each finding, is in `doc/design_review.rst`.
+Five faults in `signoff/ferntile.toml` show that the checks can fail. `tests/faults/ring_segment.patch` makes the ring builder leave out one side of every ring, which the ring check must catch. `tests/faults/off_centroid.patch` swaps one A unit of `pmos_mirror` with the B unit beside it in the layout only, which the centroid check must catch while LVS still matches. `tests/faults/dummy_short.patch` leaves out the outer left dummy of every row of `nmos_mirror_d2` in the layout only, so that the left end holds one dummy where the dict asks two, which the dummies check must catch (sign-off's LVS drops shorted dummies, so it cannot). The `rppd_spacing` fault patches the ladder tiler so that rppd strips stand 0.1 um apart, below the kit's GatPoly space of 0.18 um, which the kit's DRC must catch. The `n_array_unit` fault deletes one Q2 unit from the built `npn_m12` layout in a build step (`tests/faults/drop_q2_unit.py`) while the netlist keeps all 96, which LVS must catch. Sign-off's LVS merges parallel npn13G2 units into one device with an emitter count and compares the counts (95 against 96 here), and it accepts other sizes within 1 %, which is why Q2 stays below 100 units. The design review table, with the test or run that covers each finding, is in `doc/design_review.rst`.
 
 ## npn mismatch
 
