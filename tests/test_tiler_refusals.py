@@ -205,7 +205,7 @@ def test_accepted_dict_builds_and_passes_every_check(case, build):
     kind = ring_kind(query(structure, "device"))
     checks = [
         ["centroid.py", build / "reports" / f"{case}.centroid"],
-        ["dummies.py", build / "ext" / f"{case}_flat.ext"],
+        ["dummies.py", build / "ext" / f"{case}_flat.ext", "--dict", structure],
         ["ring.py", build / "gds" / f"{case}.gds", "--cell", case, "--net", query(structure, "ring"), "--kind", kind],
         ["pitch.py", build / "mag" / f"{case}.mag", build / "gds" / f"{case}.gds"],
         ["kit_rules.py", build / "gds" / f"{case}.gds", "--cell", case],
