@@ -29,6 +29,10 @@ IN_LINE_DRAINS = {"mp3": "rntop", "b": "mid", "d": "iref"}
 # VCE equaliser: the diode between MP1 and Q1, and the cascode above Q2
 EQUALISER = {"diode": "eqg eqg q1 0", "cascode": "ipline eqg q2c 0"}
 
+# Leakage feed: unused npn collectors leak into a pmos diode, whose copies
+# supply the leakage of Q2 and Q1 from outside the core mirror
+FEED = {"cells": "feed feed feed 0", "diode": "feed feed vdd vdd", "q2": "q2c feed vdd vdd", "q1": "q1 feed vdd vdd"}
+
 COUNT_KEYS = ("n", "m", "r1_shared", "leg", "r2", "r3", "rn")
 WHOLE = re.compile(r"^[1-9][0-9]*$")
 NODE = re.compile(r"^[a-z][a-z0-9_]*$")
@@ -52,6 +56,8 @@ class Counts:
     in_line: dict
     equaliser: dict
     equaliser_unit: tuple
+    feed: dict = None
+    feed_unit: tuple = None
 
 
 def whole(text, where):
@@ -78,7 +84,7 @@ def line_counts(words, drains, where):
 
 def read_counts(path=SIZING):
     """Core counts and line copies from the sizing dict."""
-    keys = COUNT_KEYS + ("unit", "ip_line", "in_line", "equaliser", "equaliser_unit")
+    keys = COUNT_KEYS + ("unit", "ip_line", "in_line", "equaliser", "equaliser_unit", "feed", "feed_unit")
     try:
         result = subprocess.run(["tclsh", str(DICT_READER), str(path), *keys], capture_output=True, text=True,
                                 stdin=subprocess.DEVNULL)
@@ -102,8 +108,10 @@ def read_counts(path=SIZING):
     ip_line = line_counts(values["ip_line"], IP_LINE_DRAINS, f"{path}: ip_line")
     in_line = line_counts(values["in_line"], IN_LINE_DRAINS, f"{path}: in_line")
     equaliser = line_counts(values["equaliser"], EQUALISER, f"{path}: equaliser")
+    feed = line_counts(values["feed"], FEED, f"{path}: feed")
     return Counts(**counts, strip=unit, ip_line=ip_line, in_line=in_line, equaliser=equaliser,
-                  equaliser_unit=unit_size(values, "equaliser_unit", path))
+                  equaliser_unit=unit_size(values, "equaliser_unit", path), feed=feed,
+                  feed_unit=unit_size(values, "feed_unit", path))
 
 
 def unit_size(values, key, path):
@@ -159,6 +167,13 @@ def core_text(counts, cascode_drain="ipline"):
     terminals = dict(EQUALISER, cascode=EQUALISER["cascode"].replace("ipline", cascode_drain, 1))
     for name, count in counts.equaliser.items():
         lines += units(f"EQ_{name.upper()}", count, terminals[name], f"sg13_hv_nmos w={w}u l={l}u ng=2")
+
+    # leakage feed
+    if counts.feed:
+        w, l = counts.feed_unit
+        for name, count in counts.feed.items():
+            device = NPN_UNIT if name == "cells" else f"sg13_hv_pmos w={w}u l={l}u ng=2"
+            lines += units(f"FEED_{name.upper()}", count, FEED[name], device)
     return "\n".join(lines) + "\n"
 
 
