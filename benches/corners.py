@@ -32,6 +32,7 @@ HOT_C = 125
 GRID = np.arange(COLD_C, HOT_C + 1, 1.0)
 GRID_TOLERANCE_C = 1e-6
 PULL_END_A = 1e-12
+PULL_POINTS = round(cell.PULL_UA / cell.PULL_STEP_UA) + 1
 POINT_TEMPERATURES = core.TEMPERATURES
 
 # limits
@@ -278,17 +279,7 @@ def complaints(log):
 def simulate(folder, text, environment=None):
     """Run one deck in its own folder with one thread and read its raw file."""
     (folder / "bench.sp").write_text(text)
-    environment = dict(environment or os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, env=environment, capture_output=True,
-                                text=True, stdin=subprocess.DEVNULL)
-    except OSError as error:
-        raise BenchError(f"cannot start ngspice: {error}")
-    log = result.stdout + result.stderr
-    (folder / "bench.txt").write_text(log)
-    found = complaints(log)
-    if result.returncode != 0 or found:
-        raise BenchError(f"{folder}: ngspice failed: {(found or ['exit ' + str(result.returncode)])[0]}")
+    run_log(folder, environment)
     return read_raw(folder / "bench.raw")
 
 
@@ -495,23 +486,94 @@ def point_rows(point):
 
 # corner and state runs
 
+def pull_loop_deck(all_devices, temperatures):
+    """One pull to the operating state at every temperature, each its own DC
+    analysis, with the last point's figures echoed as one line."""
+    ip = " + ".join(f"{device.parameter('ids')}[n]" for device in all_devices if device.group == IP_GROUP)
+    saves = ["v(vref)", "i(vdd)", "i(viref)"] + current_saves(all_devices, IP_GROUP)
+    lines = cell.head("Whole core pulled at every temperature")
+    lines += [".save " + " ".join(saves),
+              ".control",
+              "set num_threads=1",
+              "option numdgt=9",
+              f"foreach celsius {' '.join(f'{celsius:g}' for celsius in temperatures)}",
+              "  option temp=$celsius",
+              f"  {cell.PULL_SWEEP}",
+              "  let n = length(v(vref)) - 1",
+              "  let vref_last = v(vref)[n]",
+              "  let iref_last = i(viref)[n]",
+              "  let supply_last = -i(vdd)[n]",
+              f"  let ip_last = {ip}",
+              "  let points = n + 1",
+              "  echo pulled $celsius $&vref_last $&iref_last $&supply_last $&ip_last $&points",
+              "end",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_pulled(log, corner, where):
+    """The sweep from the echoed lines of a pull loop, one line a temperature:
+    temperature, VREF, IREF, supply, Ip and the pull's point count."""
+    rows = []
+    for line in log.splitlines():
+        if not line.startswith("pulled"):
+            continue
+        fields = line.split()
+        try:
+            values = [float(field) for field in fields[1:]]
+        except ValueError:
+            raise BenchError(f"{where}: line does not parse: {line.strip()}")
+        if len(values) != 6 or not np.all(np.isfinite(values)):
+            raise BenchError(f"{where}: line does not hold six finite figures: {line.strip()}")
+        if values[5] != PULL_POINTS:
+            raise BenchError(f"{where}: the pull at {values[0]:g} C stopped after {values[5]:g} of its "
+                             f"{PULL_POINTS} points, before the pull reached zero")
+        rows.append(values)
+    if not rows:
+        raise BenchError(f"{where}: no pulled point")
+    rows = np.array(rows)
+    order = np.argsort(rows[:, 0])
+    rows = rows[order]
+    return Sweep(corner, rows[:, 0], rows[:, 1], rows[:, 2], rows[:, 3], rows[:, 4])
+
+
 def run_corner(corner, run_dir, counts, netlist, all_devices, vce_max):
-    """Pull at 125 C, sweep down from its nodeset, and pull at 27 and -40 C."""
+    """A pull at every temperature from -40 to 125 C, and the points at -40, 27 and 125 C."""
     base = pathlib.Path(run_dir) / corner
     points = {}
-    for celsius in (HOT_C,) + tuple(t for t in POINT_TEMPERATURES if t != HOT_C):
+    for celsius in POINT_TEMPERATURES:
         folder = fresh(base / f"pull_{celsius}", counts, corner, celsius, netlist)
         vectors = simulate(folder, pull_deck(all_devices))
         points[celsius] = read_point(vectors, all_devices, corner, celsius, folder)
         print(f"core: {corner} {celsius} C pulled, Ip {points[celsius].ip * 1e6:.4f} uA", flush=True)
-        if celsius == HOT_C:
-            nodeset = nodeset_text(vectors, folder / "bench.raw")
-            folder = fresh(base / "sweep", counts, corner, HOT_C, netlist)
-            (folder / "nodeset.inc").write_text(nodeset)
-            sweep = read_sweep(simulate(folder, sweep_deck(all_devices, HOT_C, COLD_C, -1, True)), all_devices,
-                               corner, folder)
-            print(f"core: {corner} swept {HOT_C} to {COLD_C} C from the nodeset", flush=True)
+
+    # The feed of Q2's leakage runs at nanoamperes, so a DC sweep of
+    # temperature can carry a feed node off by some millivolts from one step
+    # to the next and read VREF about 1 mV off. A pull of its own at every
+    # temperature does not depend on the point before.
+    folder = fresh(base / "sweep", counts, corner, HOT_C, netlist)
+    (folder / "bench.sp").write_text(pull_loop_deck(all_devices, GRID))
+    log = run_log(folder)
+    sweep = read_pulled(log, corner, folder)
+    print(f"core: {corner} pulled at every temperature from {COLD_C} to {HOT_C} C", flush=True)
     return sweep, [points[celsius] for celsius in POINT_TEMPERATURES]
+
+
+def run_log(folder, environment=None):
+    """Run the deck of a folder with one thread and return its log."""
+    environment = dict(environment or os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, env=environment, capture_output=True,
+                                text=True, stdin=subprocess.DEVNULL)
+    except OSError as error:
+        raise BenchError(f"cannot start ngspice: {error}")
+    log = result.stdout + result.stderr
+    (folder / "bench.txt").write_text(log)
+    found = complaints(log)
+    if result.returncode != 0 or found:
+        raise BenchError(f"{folder}: ngspice failed: {(found or ['exit ' + str(result.returncode)])[0]}")
+    return log
 
 
 @dataclass

@@ -344,3 +344,43 @@ def test_leaves_zero():
     dead = np.where(GRID < 61, 0.2e-9, ip)
     assert corners.leaves_zero(GRID, dead, at_27) == 61.0
     assert corners.leaves_zero(GRID, np.full(len(GRID), 0.2e-9), at_27) is None
+
+
+# pulls at every temperature, read from the echoed lines
+
+def pulled_lines(temperatures, points=5):
+    return "\n".join(f"pulled {celsius:g} 0.70{index % 10} 1.0e-06 9.0e-06 8.8e-07 {points}"
+                     for index, celsius in enumerate(temperatures))
+
+
+def test_pulled_lines_give_the_sweep_in_order():
+    sweep = corners.read_pulled("noise\n" + pulled_lines([27, -40, 125]), "tt", "case")
+    assert list(sweep.temperatures) == [-40, 27, 125]
+    assert list(sweep.vref) == [0.701, 0.700, 0.702]
+    assert corners.grid_misses(sweep.temperatures)
+
+
+def test_pulled_lines_on_the_grid_pass_the_grid_check():
+    sweep = corners.read_pulled(pulled_lines(corners.GRID), "tt", "case")
+    assert corners.grid_misses(sweep.temperatures) == []
+
+
+@pytest.mark.parametrize("text,reason", [
+    ("", "no pulled point"),
+    ("pulled 27 0.70 1e-06 9e-06 8.8e-07", "six finite figures"),
+    ("pulled 27 0.70 1e-06 9e-06 nan 5", "six finite figures"),
+    ("pulled 27 0.70 1e-06 9e-06 word 5", "does not parse"),
+    ("pulled 27 0.70 1e-06 9e-06 8.8e-07 4", "stopped after 4 of its 5 points"),
+])
+def test_pulled_lines_refused(text, reason):
+    with pytest.raises(corners.BenchError, match=reason):
+        corners.read_pulled(text, "tt", "case")
+
+
+def test_pull_loop_deck_pulls_at_every_temperature():
+    devices = [corners.Device(path, "IP_MP1", "sg13_hv_pmos") for path in ("xip_mp1_1", "xip_mp1_2")]
+    text = corners.pull_loop_deck(devices, [-40, 27, 125])
+    assert "let ip_last = @n.xip_mp1_1.nsg13_hv_pmos[ids][n] + @n.xip_mp1_2.nsg13_hv_pmos[ids][n]" in text
+    assert "foreach celsius -40 27 125" in text
+    assert "option temp=$celsius" in text
+    assert text.count(corners.cell.PULL_SWEEP) == 1
