@@ -96,6 +96,13 @@ core-montecarlo: netlists $(VENV)/done
 core-line: netlists $(VENV)/done
 	$(PYTHON) studies/core_line.py --run-dir build/core_line
 
+.PHONY: leakage
+
+# Q2's collector leakage and the feeds that close it, into doc/core_leakage.csv and .md; outside CI
+leakage: netlists $(VENV)/done build/gds/npn_m1.gds build/gds/npn_m12.gds build/gds/pmos_mirror.gds \
+    build/gds/pmos_mirror_cc.gds build/gds/rppd_narrow_1to1.gds build/gds/rppd_narrow_1to4.gds
+	$(PYTHON) studies/leakage.py --run-dir build/leakage --table doc/core_leakage.csv --doc doc/core_leakage.md --jobs 2
+
 # own checks, on every accepted size
 QUERY := tclsh tiler/query.tcl
 EACH = status=0; for name in $(STRUCTURES); do
