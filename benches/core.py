@@ -1,5 +1,6 @@
 # Reference core of kit devices at the sizing's counts
 
+import dataclasses
 import pathlib
 import re
 import subprocess
@@ -30,8 +31,12 @@ IN_LINE_DRAINS = {"mp3": "rntop", "b": "mid", "d": "iref"}
 EQUALISER = {"diode": "eqg eqg q1 0", "cascode": "ipline eqg q2c 0"}
 
 # Leakage feed: unused npn collectors leak into a pmos diode, whose copies
-# supply the leakage of Q2 and Q1 from outside the core mirror
-FEED = {"cells": "feed feed feed 0", "diode": "feed feed vdd vdd", "q2": "q2c feed vdd vdd", "q1": "q1 feed vdd vdd"}
+# supply the leakage of Q2 and Q1 from outside the core mirror. A cell's base
+# and emitter sit on the substrate: a cell with all three on the feed node
+# left ngspice's operating point with no start of its own and sent the
+# loop benches' nodeset into another state. Its collector then leaks about
+# 96 pA at 125 C against Q2's 85 pA a unit, 0.13 of Q2's leakage in excess.
+FEED = {"cells": "feed 0 0 0", "diode": "feed feed vdd vdd", "q2": "q2c feed vdd vdd", "q1": "q1 feed vdd vdd"}
 
 COUNT_KEYS = ("n", "m", "r1_shared", "leg", "r2", "r3", "rn")
 WHOLE = re.compile(r"^[1-9][0-9]*$")
@@ -112,6 +117,17 @@ def read_counts(path=SIZING):
     return Counts(**counts, strip=unit, ip_line=ip_line, in_line=in_line, equaliser=equaliser,
                   equaliser_unit=unit_size(values, "equaliser_unit", path), feed=feed,
                   feed_unit=unit_size(values, "feed_unit", path))
+
+
+# The feed's copies carry nanoamperes. An operating point that starts from a
+# nodeset passes through gmin stepping, which drives milliamperes through the
+# feed's cells and copies and ends in another state, so the benches that take
+# their point from a nodeset (loop, release, line, PSRR, injection) run the
+# core without its feed. Its small-signal share is a few nanoamperes of a
+# microampere line. The DC benches pull the Ip line at every point and keep it.
+def without_feed(counts):
+    """The same counts with no leakage feed."""
+    return dataclasses.replace(counts, feed=None)
 
 
 def unit_size(values, key, path):

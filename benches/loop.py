@@ -512,7 +512,7 @@ def main():
     try:
         loops = parse_loops(arguments.loops)
         points = parse_points(arguments.points)
-        counts = core.read_counts(arguments.sizing)
+        counts = core.without_feed(core.read_counts(arguments.sizing))
         pair_count = pair_units(pathlib.Path(arguments.netlists) / A2_NETLIST, "a2") if "a2" in loops else None
         if arguments.jobs < 1:
             raise LoopError(f"--jobs {arguments.jobs} is not 1 or more")

@@ -102,7 +102,7 @@ def main():
 
     try:
         points = loop.parse_points(arguments.points)
-        counts = core.read_counts(arguments.sizing)
+        counts = core.without_feed(core.read_counts(arguments.sizing))
         if arguments.jobs < 1:
             raise SlewError(f"--jobs {arguments.jobs} is not 1 or more")
     except (SlewError, loop.LoopError, core.CoreError) as error:

@@ -384,3 +384,22 @@ def test_pull_loop_deck_pulls_at_every_temperature():
     assert "foreach celsius -40 27 125" in text
     assert "option temp=$celsius" in text
     assert text.count(corners.cell.PULL_SWEEP) == 1
+
+
+# leakage feed in the core text
+
+def test_core_text_holds_the_feed_and_drops_it_on_request():
+    counts = core.read_counts()
+    text = core.core_text(counts)
+    assert sum(line.startswith("XFEED_CELLS_") for line in text.splitlines()) == counts.feed["cells"]
+    assert sum(line.startswith("XFEED_Q2_") for line in text.splitlines()) == counts.feed["q2"]
+    assert all(line.split()[1:5] == ["feed", "0", "0", "0"] for line in text.splitlines() if line.startswith("XFEED_CELLS_"))
+    assert "XFEED_" not in core.core_text(core.without_feed(counts))
+
+
+def test_sizing_dict_without_feed_refused(tmp_path):
+    text = core.SIZING.read_text()
+    cut = tmp_path / "sizing.tcl"
+    cut.write_text("\n".join(line for line in text.splitlines() if "feed {" not in line) + "\n")
+    with pytest.raises(core.CoreError, match="feed"):
+        core.read_counts(cut)

@@ -764,7 +764,7 @@ def test_loop_off_the_pull_state_refused(tmp_path, monkeypatch, share):
 
     monkeypatch.setattr(loop, "read_point", moved)
     with pytest.raises(state.StateError, match="zero state" if share < 0.5 else "from the pull's") as error:
-        loop.run_point("cell", "tt", 27, tmp_path, NETLISTS, core.read_counts(SIZING))
+        loop.run_point("cell", "tt", 27, tmp_path, NETLISTS, core.without_feed(core.read_counts(SIZING)))
     print(error.value)
 
 
@@ -778,7 +778,7 @@ def test_release_through_the_zero_state_refused(tmp_path, monkeypatch):
 
     monkeypatch.setattr(slew, "read_slew", dipped)
     with pytest.raises(state.StateError, match="least point carries .* the zero state") as error:
-        slew.run_release("tt", 27, tmp_path, NETLISTS, core.read_counts(SIZING))
+        slew.run_release("tt", 27, tmp_path, NETLISTS, core.without_feed(core.read_counts(SIZING)))
     print(error.value)
 
 

@@ -1,4 +1,4 @@
-# Sizing dict of the self-biased core, its VCE equaliser and A2
+# Sizing dict of the self-biased core, its VCE equaliser, its leakage feed and A2
 dict create n 8 m 16 unit {w 0.5 l 20} \
     r1 6 r1_shared 5 leg 2 r2 20 r3 13 rn 29 \
     a {2 2} b {3 2} \
@@ -7,4 +7,5 @@ dict create n 8 m 16 unit {w 0.5 l 20} \
     ip_line {mp1 2 mp2 2 a2_bias 1 a 2 c 2} \
     in_line {mp3 2 b 3 d 1} \
     equaliser {diode 2 cascode 2} equaliser_unit {w 4 l 20} \
+    feed {cells 16 diode 1 q2 8 q1 1} feed_unit {w 4 l 20} \
     a2 {pair 2 fold 3}
