@@ -188,7 +188,7 @@ def main():
     arguments = parser.parse_args()
     run_dir = arguments.run_dir
     try:
-        counts = core.read_counts()
+        counts = core.without_feed(core.read_counts())
 
         # take the operating state at both supplies
         starts = {}
