@@ -70,14 +70,14 @@ MISS_KINDS = {
 }
 
 # Each attempt's feed and its change of strips against the sizing dict.
-# Attempt 2 is the dict's own feed. With the leakage closed, VREF of the
-# sized core falls towards 125 C at every corner, so attempt 3 adds one
-# strip to R2 on top of attempt 2 to raise the PTAT share of VREF.
+# Attempt 2 is the dict's own feed. A feed cell with its base and emitter on
+# the substrate leaks about 13 % more than a Q2 unit at 125 C, so attempt 3
+# takes 14 cells in place of 16.
 ATTEMPTS = {
     0: (None, {}),
     1: ({"cells": 16, "diode": 1, "q2": 8}, {}),
     2: ("dict", {}),
-    3: ("dict", {"r2": 1}),
+    3: ({"cells": 14, "diode": 1, "q2": 8, "q1": 1}, {}),
 }
 STRIP_KEYS = ("r2", "r3", "rn")
 
@@ -595,10 +595,6 @@ def tilt_text(figures, numbers):
     falling = [corner for corner, value in tilt.items() if value < 0]
     text = (f"With the leakage closed by the feed of attempt 2, VREF at 125 C lies below VREF at −40 C at "
             f"{len(falling)} of the {len(tilt)} corners, by {min(tilt.values()):+.2f} to {max(tilt.values()):+.2f} mV.")
-    if len(falling) == len(tilt) and 3 in numbers:
-        text += (" The PTAT share of VREF is then short, so attempt 3 takes R2 from "
-                 f"{figure(figures, 2, '', None, 'r2_strips'):g} to {figure(figures, 3, '', None, 'r2_strips'):g} "
-                 "strips.")
     return [text, ""]
 
 
@@ -668,7 +664,7 @@ def render(figures, stamp, judgement, table_name="doc/core_leakage.csv"):
     lines += [
         "## Attempts",
         "",
-        "Each attempt changes the feed, and attempt 3 one strip count, in the core's counts. The step is VREF at "
+        "Each attempt changes the feed in the core's counts. The step is VREF at "
         "125 C with the leakage junctions less VREF with every npn's substrate tied to its collector, the feed "
         "cells included, each from a pull of its own.",
         "",

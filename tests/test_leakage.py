@@ -159,7 +159,7 @@ def test_attempts_change_only_the_feed_and_strips(base):
     assert found[0].counts.feed is None
     assert found[1].counts.feed == {"cells": 16, "diode": 1, "q2": 8}
     assert found[2].counts.feed == base.feed
-    assert (found[3].counts.r2, found[3].strips) == (base.r2 + 1, 1)
+    assert (found[3].counts.feed, found[3].strips) == ({"cells": 14, "diode": 1, "q2": 8, "q1": 1}, 0)
     assert (found[2].cells, found[2].pmos) == (16, 10)
 
 
