@@ -87,20 +87,30 @@ def line_counts(words, drains, where):
     return counts
 
 
-def read_counts(path=SIZING):
-    """Core counts and line copies from the sizing dict."""
-    keys = COUNT_KEYS + ("unit", "ip_line", "in_line", "equaliser", "equaliser_unit", "feed", "feed_unit")
+def dict_values(path, keys, optional=False):
+    """Words of each key of the sizing dict; with optional, a missing key gives nothing."""
     try:
         result = subprocess.run(["tclsh", str(DICT_READER), str(path), *keys], capture_output=True, text=True,
                                 stdin=subprocess.DEVNULL)
     except OSError as error:
         raise CoreError(f"cannot start tclsh: {error}")
     if result.returncode != 0:
-        raise CoreError((result.stderr.strip().splitlines() or [f"tclsh exited {result.returncode}"])[0])
+        message = (result.stderr.strip().splitlines() or [f"tclsh exited {result.returncode}"])[0]
+        if optional and message == f"{path} has no key {keys[0]}":
+            return {}
+        raise CoreError(message)
     values = {}
     for line in result.stdout.splitlines():
         key, _, words = line.partition(" ")
         values[key] = words.split()
+    return values
+
+
+def read_counts(path=SIZING):
+    """Core counts and line copies from the sizing dict."""
+    values = dict_values(path, COUNT_KEYS + ("unit", "ip_line", "in_line", "equaliser", "equaliser_unit"))
+    for key in ("feed", "feed_unit"):
+        values.update(dict_values(path, (key,), optional=True))
 
     counts = {}
     for key in COUNT_KEYS:
@@ -113,10 +123,13 @@ def read_counts(path=SIZING):
     ip_line = line_counts(values["ip_line"], IP_LINE_DRAINS, f"{path}: ip_line")
     in_line = line_counts(values["in_line"], IN_LINE_DRAINS, f"{path}: in_line")
     equaliser = line_counts(values["equaliser"], EQUALISER, f"{path}: equaliser")
-    feed = line_counts(values["feed"], FEED, f"{path}: feed")
+    # a dict without a feed is a core without one; a feed needs both keys
+    feed = feed_unit = None
+    if "feed" in values or "feed_unit" in values:
+        feed = line_counts(values.get("feed", []), FEED, f"{path}: feed")
+        feed_unit = unit_size(values, "feed_unit", path)
     return Counts(**counts, strip=unit, ip_line=ip_line, in_line=in_line, equaliser=equaliser,
-                  equaliser_unit=unit_size(values, "equaliser_unit", path), feed=feed,
-                  feed_unit=unit_size(values, "feed_unit", path))
+                  equaliser_unit=unit_size(values, "equaliser_unit", path), feed=feed, feed_unit=feed_unit)
 
 
 # The feed's copies carry nanoamperes. An operating point that starts from a

@@ -7,5 +7,4 @@ dict create n 8 m 16 unit {w 0.5 l 20} \
     ip_line {mp1 2 mp2 2 a2_bias 1 a 2 c 1} \
     in_line {mp3 2 b 5 d 1} \
     equaliser {diode 2 cascode 2} equaliser_unit {w 4 l 20} \
-    feed {cells 16 diode 1 q2 8 q1 1} feed_unit {w 4 l 20} \
     a2 {pair 2 fold 3}

@@ -69,16 +69,16 @@ MISS_KINDS = {
     "apart": "the sweep leaves the pulls",
 }
 
-# Each attempt's feed and its change of strips against the sizing dict.
-# Attempt 2 is the dict's own feed. A feed cell with its base and emitter on
-# the substrate leaks about 13 % more than a Q2 unit at 125 C, so attempt 3
-# takes 14 cells in place of 16.
+# Each attempt's feed and its change of strips against the sizing dict. A
+# feed cell with its base and emitter on the substrate leaks about 13 % more
+# than a Q2 unit at 125 C, so attempt 3 takes 14 cells in place of 16.
 ATTEMPTS = {
     0: (None, {}),
     1: ({"cells": 16, "diode": 1, "q2": 8}, {}),
-    2: ("dict", {}),
+    2: ({"cells": 16, "diode": 1, "q2": 8, "q1": 1}, {}),
     3: ({"cells": 14, "diode": 1, "q2": 8, "q1": 1}, {}),
 }
+FEED_UNIT = ("4", "20")
 STRIP_KEYS = ("r2", "r3", "rn")
 
 
@@ -108,16 +108,16 @@ class Attempt:
 
 
 def attempts(base, chosen=None):
-    """The core's Counts of each attempt, the feed of attempt 2 from the sizing dict."""
-    if not base.feed or "q1" not in base.feed:
-        raise StudyError(f"the sizing dict's feed is {base.feed}, not a feed into q2c and q1")
+    """The core's Counts of each attempt on the sizing dict's core."""
+    if base.feed:
+        raise StudyError(f"the sizing dict already holds a feed {base.feed}; the attempts add their own")
     found = []
     for number, (feed, strips) in ATTEMPTS.items():
         if chosen is not None and number not in chosen:
             continue
-        feed = dict(base.feed) if feed == "dict" else feed
         changes = {key: getattr(base, key) + step for key, step in strips.items()}
-        found.append(Attempt(number, dataclasses.replace(base, feed=feed, **changes), sum(strips.values())))
+        found.append(Attempt(number, dataclasses.replace(base, feed=feed, feed_unit=FEED_UNIT if feed else None,
+                                                         **changes), sum(strips.values())))
     return found
 
 
@@ -158,7 +158,9 @@ def study_text(counts, leakage):
             if emitter in EMITTER_METERS:
                 emitter += "_meter"
             if group == "feed":
-                collector = base = emitter = "feed_cells"
+                collector = "feed_cells"
+                if not leakage:
+                    base = emitter = collector
             substrate = f"sub_{group}" if leakage else collector
             groups.add(group)
             line = cool(" ".join([words[0], collector, base, emitter, substrate, *words[5:]]))
@@ -882,7 +884,7 @@ def study(arguments):
     a2_text = corners.bench_netlist(arguments.netlist.read_text())
     stamp = corners.stamp(core.core_text(base), a2_text)
     vce_max = corners.read_vce_max()
-    areas = leaf_areas(base.feed_unit)
+    areas = leaf_areas(FEED_UNIT)
     a_weight = base.ip_line["a"] / base.ip_line["mp2"]
     say(f"attempts {', '.join(str(attempt.number) for attempt in chosen)} at {', '.join(corner_names)} on "
         f"{arguments.jobs} workers; core {stamp}")

@@ -389,7 +389,7 @@ def test_pull_loop_deck_pulls_at_every_temperature():
 # leakage feed in the core text
 
 def test_core_text_holds_the_feed_and_drops_it_on_request():
-    counts = core.read_counts()
+    counts = core.read_counts(CASES / "benches" / "sizing.tcl")
     text = core.core_text(counts)
     assert sum(line.startswith("XFEED_CELLS_") for line in text.splitlines()) == counts.feed["cells"]
     assert sum(line.startswith("XFEED_Q2_") for line in text.splitlines()) == counts.feed["q2"]
@@ -397,9 +397,19 @@ def test_core_text_holds_the_feed_and_drops_it_on_request():
     assert "XFEED_" not in core.core_text(core.without_feed(counts))
 
 
-def test_sizing_dict_without_feed_refused(tmp_path):
-    text = core.SIZING.read_text()
+def test_sizing_dict_without_feed_is_a_core_without_one():
+    counts = core.read_counts()
+    assert counts.feed is None and "XFEED_" not in core.core_text(counts)
+
+
+@pytest.mark.parametrize("edit,reason", [
+    (lambda line: line.replace("feed {cells 16 diode 1 q2 8 q1 1} ", ""), "feed is , not pairs|has no"),
+    (lambda line: line.replace("q1 1}", "q1 one}"), "not a whole number"),
+    (lambda line: line.replace(" feed_unit {w 4 l 20}", ""), "feed_unit"),
+])
+def test_garbled_feed_refused(tmp_path, edit, reason):
+    text = (CASES / "benches" / "sizing.tcl").read_text()
     cut = tmp_path / "sizing.tcl"
-    cut.write_text("\n".join(line for line in text.splitlines() if "feed {" not in line) + "\n")
-    with pytest.raises(core.CoreError, match="feed"):
+    cut.write_text("\n".join(edit(line) if "feed {" in line else line for line in text.splitlines()) + "\n")
+    with pytest.raises(core.CoreError, match=reason):
         core.read_counts(cut)

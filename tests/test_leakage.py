@@ -158,17 +158,17 @@ def test_attempts_change_only_the_feed_and_strips(base):
     assert sorted(found) == [0, 1, 2, 3]
     assert found[0].counts.feed is None
     assert found[1].counts.feed == {"cells": 16, "diode": 1, "q2": 8}
-    assert found[2].counts.feed == base.feed
+    assert found[2].counts.feed == {"cells": 16, "diode": 1, "q2": 8, "q1": 1}
     assert (found[3].counts.feed, found[3].strips) == ({"cells": 14, "diode": 1, "q2": 8, "q1": 1}, 0)
     assert (found[2].cells, found[2].pmos) == (16, 10)
 
 
 def test_study_copy_meters_every_substrate(base):
-    text = leakage.study_text(base, leakage=True)
+    text = leakage.study_text(leakage.attempts(base)[2].counts, leakage=True)
     q2 = [line for line in text.splitlines() if line.startswith("XQ2A_")]
     assert q2[0].split()[1:5] == ["q2c", "q1", "q2ea_meter", "sub_q2"]
     cells = [line for line in text.splitlines() if line.startswith("XFEED_CELLS_")]
-    assert len(cells) == 16 and cells[0].split()[1:5] == ["feed_cells"] * 3 + ["sub_feed"]
+    assert len(cells) == 16 and cells[0].split()[1:5] == ["feed_cells", "0", "0", "sub_feed"]
     assert all(line.endswith("selft=0") for line in q2 + cells)
     for source in ("Vsub_q1 sub_q1 0 0", "Vsub_q2 sub_q2 0 0", "Vsub_feed sub_feed 0 0", "Vcells feed feed_cells 0",
                    "Vr2 vref r2_meter 0", "Vr3 mid r3_meter 0", leakage.RELTOL):
@@ -176,7 +176,7 @@ def test_study_copy_meters_every_substrate(base):
 
 
 def test_study_copy_holds_the_leakage_off(base):
-    text = leakage.study_text(base, leakage=False)
+    text = leakage.study_text(leakage.attempts(base)[2].counts, leakage=False)
     q1 = [line for line in text.splitlines() if line.startswith("XQ1_")]
     assert q1[0].split()[1:5] == ["q1", "q1", "0", "q1"]
     cells = [line for line in text.splitlines() if line.startswith("XFEED_CELLS_")]
@@ -194,3 +194,8 @@ def test_feed_sigma_by_hand():
 def test_feed_sigma_of_one_seed_fails():
     with pytest.raises(leakage.StudyError, match="give no sigma"):
         leakage.feed_sigma_mv([1e-9], [0.0], 0.5, 2.0)
+
+
+def test_attempts_refuse_a_dict_with_a_feed(base):
+    with pytest.raises(leakage.StudyError, match="already holds a feed"):
+        leakage.attempts(leakage.dataclasses.replace(base, feed={"cells": 16, "diode": 1, "q2": 8, "q1": 1}))
