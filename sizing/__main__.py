@@ -19,6 +19,10 @@ from sizing.devices import Resistor, core_run, resistor_run, slope_mv_per_c, spl
 from sizing.limits import bound, read_limits
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import core as core_bench  # noqa: E402
+import loop as loop_bench  # noqa: E402
+import state as state_bench  # noqa: E402
 
 # Thesis abstract, section 5: slopes of its bipolar pair, for comparison only
 THESIS_SLOPES = {"measured": (97.9, -1.71), "simulated": (126.6, -2.06)}
@@ -34,8 +38,9 @@ AREA_TARGET_UM2 = 25000
 # leg resistor of each Q2 half, strips
 LEG_STRIPS = 2
 
-# Q1 units that the sizing accepts
-M_OPTIONS = (12, 16, 20, 24)
+# Q1 units that the sizing accepts, with each Q2 half under 100 units
+M_OPTIONS = tuple(range(12, 25, 2))
+MOST_HALF_UNITS = 99
 
 # the drawn A2, netlisted by make netlists
 NETLISTS = ROOT / "build" / "netlist"
@@ -45,6 +50,15 @@ STARTUP_NMOS_UNITS = 3
 
 # the corner and temperature of the worst supply current
 SUPPLY_CORNER = ("sf_hbtwcs_resbcs", 125)
+
+# A2's offset bench sits at the operating point of A2's loop bench at this corner
+LOOP_CORNER = "tt"
+
+# The whole-core Monte Carlo of make core-montecarlo ran on the committed dict. Its Ip without
+# mismatch must lie this close to the sizing's Ip at tt, or the table is for other counts.
+WHOLE_CORE = ROOT / "doc" / "core_montecarlo.csv"
+COMMITTED_TCL = ROOT / "sizing" / "ferntile_sizing.tcl"
+WHOLE_CORE_IP_SHARE = 0.02
 
 # Routing between structures, as a share of their sum; the layout's area row decides
 ROUTING_SHARE = 0.25
@@ -119,11 +133,16 @@ def parse_arguments():
     parser.add_argument("--figures", default=str(ROOT / "sizing" / "ferntile_figures.csv"))
     parser.add_argument("--doc", default=str(ROOT / "doc" / "sizing.md"))
     parser.add_argument("--netlists", default=str(NETLISTS), help="folder of the drawn A2's netlist")
+    parser.add_argument("--whole-core", default=str(WHOLE_CORE),
+                        help="table of the whole-core Monte Carlo (make core-montecarlo)")
     arguments = parser.parse_args()
     if arguments.n < 2:
         sys.exit(f"sizing: N must be 2 or more, not {arguments.n}")
     if arguments.m not in M_OPTIONS:
         sys.exit(f"sizing: M must be one of {', '.join(map(str, M_OPTIONS))}, not {arguments.m}")
+    if arguments.n * arguments.m // 2 > MOST_HALF_UNITS:
+        sys.exit(f"sizing: N M / 2 = {arguments.n * arguments.m // 2} units in each Q2 half, more than "
+                 f"{MOST_HALF_UNITS}")
     if arguments.jobs < 1:
         sys.exit(f"sizing: --jobs must be 1 or more, not {arguments.jobs}")
     return arguments
@@ -162,6 +181,7 @@ class Study:
     densities: dict
     a2: object
     runs: dict = field(default_factory=dict)
+    loops: dict = None
     terms: dict = None
     opamp_share: float = None
 
@@ -277,33 +297,83 @@ def measured_densities():
             for kind, names in DENSITY_SOURCES.items()}
 
 
+def loop_points(study):
+    """Operating points of A2's loop bench on the kit-device core at this sizing's counts, by corner and
+    temperature, each from its own Ip line pull."""
+    arguments = study.arguments
+    folder = pathlib.Path(arguments.run_dir) / "loop"
+    folder.mkdir(parents=True, exist_ok=True)
+    dictionary = folder / "ferntile_sizing.tcl"
+    dictionary.write_text(tcl_dict(study))
+    try:
+        counts = core_bench.read_counts(dictionary)
+    except core_bench.CoreError as error:
+        raise design.SizingError(f"the loop bench cannot read this sizing's dict: {error}")
+    points = [(LOOP_CORNER, temperature) for temperature in TEMPERATURES] + [SUPPLY_CORNER]
+    return run_all(arguments.jobs, {point: (loop_point, *point, folder, arguments.netlists, counts)
+                                    for point in points})
+
+
+def loop_point(corner, celsius, folder, netlists, counts):
+    try:
+        point, _ = loop_bench.run_point("a2", corner, celsius, folder, netlists, counts)
+    except (loop_bench.LoopError, state_bench.StateError, core_bench.CoreError) as error:
+        raise design.SizingError(f"A2's loop bench at {corner} and {celsius} C: {error}")
+    print(f"sizing: A2's loop at {corner} and {celsius} C: In line {point['line']:.4f} V, VBE of Q1 "
+          f"{point['vbe']:.4f} V")
+    return point
+
+
 def simulate_mismatch(study):
-    """Monte Carlo runs of every mismatch term, and the unit runs for the gate lines."""
+    """Monte Carlo runs of every mismatch term in sets of seeds, and the unit runs for the gate lines."""
     arguments, choice, typical = study.arguments, study.choice, study.typical
     folder = pathlib.Path(arguments.run_dir) / "montecarlo"
+    size, firsts = montecarlo.SEEDS, montecarlo.seed_sets()
     calls = {}
     for temperature in TEMPERATURES:
         ip = typical.at("ip", temperature) * 1e6
         inn = in_current(study, typical, temperature) * 1e6
-        calls[("strip", temperature)] = (montecarlo.strip_mismatch, study.unit.w, study.unit.l, temperature,
-                                         folder / f"strip_{temperature}")
-        calls[("ip line", temperature)] = (montecarlo.mirror_mismatch, design.MIRROR_BASE,
-                                           {"MP2": design.MIRROR_BASE, "a": choice.a_units}, ip / design.MIRROR_BASE,
-                                           temperature, folder / f"ip_line_{temperature}")
-        calls[("in line", temperature)] = (montecarlo.mirror_mismatch, design.MIRROR_BASE, {"b": choice.b_units},
-                                           inn / design.MIRROR_BASE, temperature, folder / f"in_line_{temperature}")
+        loop = study.loops[(LOOP_CORNER, temperature)]
+        for first in firsts:
+            seeds = f"seeds_{montecarlo.seed_span(first)}"
+            calls[("strip", temperature, first)] = (
+                montecarlo.strip_mismatch, study.unit.w, study.unit.l, temperature,
+                folder / f"strip_{temperature}" / seeds, size, first)
+            calls[("ip line", temperature, first)] = (
+                montecarlo.mirror_mismatch, design.MIRROR_BASE, {"MP2": design.MIRROR_BASE, "a": choice.a_units},
+                ip / design.MIRROR_BASE, temperature, folder / f"ip_line_{temperature}" / seeds, size, "pmos", first)
+            calls[("in line", temperature, first)] = (
+                montecarlo.mirror_mismatch, design.MIRROR_BASE, {"b": choice.b_units}, inn / design.MIRROR_BASE,
+                temperature, folder / f"in_line_{temperature}" / seeds, size, "pmos", first)
+            calls[("a2", temperature, first)] = (
+                montecarlo.opamp_offset, study.a2.netlist, "a2", ip / 2, temperature,
+                folder / f"a2_{temperature}" / seeds, size, LOOP_CORNER, loop["vbe"], loop["line"], first)
         calls[("gate", temperature)] = (montecarlo.gate_capacitance, temperature, ip / design.MIRROR_BASE,
                                         folder / f"gate_{temperature}")
-        calls[("a2", temperature)] = (montecarlo.opamp_offset, study.a2.netlist, "a2", ip / 2, temperature,
-                                      folder / f"a2_{temperature}")
 
-    # the drawn A2's supply at the corner of the worst supply, fed Ip / 2 there
+    # the drawn A2's supply at the corner of the worst supply, fed Ip / 2 there; two seeds, as only
+    # the run without mismatch is read
     corner, celsius = SUPPLY_CORNER
     hot_ip = study.spec_cores[corner].at("ip", celsius) * 1e6
+    loop = study.loops[SUPPLY_CORNER]
     calls["a2 supply"] = (montecarlo.opamp_offset, study.a2.netlist, "a2", hot_ip / 2, celsius,
-                          folder / f"a2_{corner}_{celsius}", montecarlo.SEEDS, design.SPEC_CORNERS[corner][0])
+                          folder / f"a2_{corner}_{celsius}", 2, design.SPEC_CORNERS[corner][0], loop["vbe"],
+                          loop["line"])
     calls["plate"] = (montecarlo.plate_capacitance, folder / "plate")
-    runs = run_all(arguments.jobs, calls)
+    print(f"sizing: {len(calls)} Monte Carlo and unit runs, {arguments.jobs} at a time")
+    found = run_all(arguments.jobs, calls)
+
+    # gather the seed sets of each term, and hold A2's bench at the loop's point
+    runs = {key: value for key, value in found.items() if not (isinstance(key, tuple) and len(key) == 3)}
+    for temperature in TEMPERATURES:
+        loop = study.loops[(LOOP_CORNER, temperature)]
+        for name in ("strip", "ip line", "in line", "a2"):
+            runs[(name, temperature)] = [found[(name, temperature, first)] for first in firsts]
+        for first, (_, operating) in zip(firsts, runs[("a2", temperature)]):
+            montecarlo.check_operating_point(operating, loop["line"], loop["vbe"],
+                                             folder / f"a2_{temperature}" / f"seeds_{montecarlo.seed_span(first)}")
+    montecarlo.check_operating_point(runs["a2 supply"][1], study.loops[SUPPLY_CORNER]["line"],
+                                     study.loops[SUPPLY_CORNER]["vbe"], folder / f"a2_{corner}_{celsius}")
     return runs
 
 
@@ -508,30 +578,34 @@ def report_corners(report, study, limits):
     return worst
 
 
-def copy_errors(ip_line, in_line):
-    """Per-seed errors of MP1 against MP2, of the a copy against MP2 and of
-    the b copy against MP3, in %; MP1 and MP3 are the diode references."""
-    mp2 = np.array(ip_line["MP2"].samples) / 100
-    a_copy = np.array(ip_line["a"].samples) / 100
-    b_copy = np.array(in_line["b"].samples) / 100
-    core = (1 / (1 + mp2) - 1) * 100
-    output = ((1 + a_copy) / (1 + mp2) - 1) * 100
-    return float(np.std(core, ddof=1)), float(np.std(output, ddof=1)), float(np.std(b_copy * 100, ddof=1))
+def copy_errors(ip_lines, in_lines):
+    """Per-seed errors in %, one list a seed set, of MP1 against MP2, of the a
+    copy against MP2 and of the b copy against MP3; MP1 and MP3 are the diode
+    references. The first two share MP2's sample."""
+    core, output, copy_b = [], [], []
+    for ip_line, in_line in zip(ip_lines, in_lines, strict=True):
+        mp2 = np.array(ip_line["MP2"].samples) / 100
+        a_copy = np.array(ip_line["a"].samples) / 100
+        core.append([float(value) for value in (1 / (1 + mp2) - 1) * 100])
+        output.append([float(value) for value in ((1 + a_copy) / (1 + mp2) - 1) * 100])
+        copy_b.append([float(value) for value in in_line["b"].samples])
+    return core, output, copy_b
 
 
-def mismatch_point(study, temperature):
-    """Inputs of the mismatch terms at one temperature."""
+def mismatch_point(study, temperature, m=None):
+    """Inputs of the mismatch terms at one temperature, every simulated one as its seed sets."""
     choice, typical, runs = study.choice, study.typical, study.runs
     core_pct, a_pct, b_pct = copy_errors(runs[("ip line", temperature)], runs[("in line", temperature)])
     ohms = study.strips["typ"].value(temperature)
     ip = typical.at("ip", temperature)
     inn = in_current(study, typical, temperature)
     return {
-        "gp": study.real_p, "gn": study.real_n, "celsius": temperature, "n": study.n, "m": study.m,
-        "delta_vbe": typical.at("delta_vbe", temperature), "a2_mv": runs[("a2", temperature)][0].sigma,
+        "gp": study.real_p, "gn": study.real_n, "celsius": temperature, "n": study.n,
+        "m": study.m if m is None else m, "delta_vbe": typical.at("delta_vbe", temperature),
+        "a2_mv": [offset.samples for offset, _ in runs[("a2", temperature)]],
         "core_mirror_pct": core_pct, "a_copy_pct": a_pct, "b_copy_pct": b_pct,
         "copy_p": choice.a * ip * (choice.r2 + choice.r3) * ohms, "copy_n": choice.b * inn * choice.r3 * ohms,
-        "strip_pct": runs[("strip", temperature)].sigma,
+        "strip_pct": [strip.samples for strip in runs[("strip", temperature)]],
         "strips": {"r1": choice.r1, "r2": choice.r2, "r3": choice.r3, "rn": choice.rn},
         "share_p": study.real_p * typical.at("ptat", temperature),
         "share_n": study.real_n * typical.at("vbe", temperature),
@@ -541,9 +615,10 @@ def mismatch_point(study, temperature):
 KIND_DENSITY = {"pmos 4/20": "pmos", "nmos 4/20": "nmos", "pmos 16/4": "pair"}
 
 
-def area_parts(study, densities):
+def area_parts(study, densities, m=None):
     """Area of every part from the densities of built structures, in um2."""
-    choice, n, m = study.choice, study.n, study.m
+    choice, n = study.choice, study.n
+    m = study.m if m is None else m
     npn_units = (n + 1) * m
     npn_rows = max(1, round(math.sqrt(npn_units * 5.8 / 6.21)))
     strips = choice.r1_shared + 2 * choice.leg + choice.r2 + choice.r3 + choice.rn
@@ -568,52 +643,250 @@ def area_parts(study, densities):
     return parts
 
 
-def report_mismatch(report, study, limits):
-    """The mismatch budget at every temperature; the worst total in mV."""
+def read_whole_core(path):
+    try:
+        return budgets.read_whole_core(path, TEMPERATURES)
+    except budgets.BudgetError as error:
+        raise design.SizingError(f"{error}; run make core-montecarlo")
+
+
+def whole_core_misfits(study, whole):
+    """Reasons why the whole-core table cannot be for this sizing's counts, or none."""
+    misfits = []
+    committed = COMMITTED_TCL.read_text() if COMMITTED_TCL.is_file() else None
+    if tcl_dict(study) != committed:
+        misfits.append(f"this run's dict differs from {COMMITTED_TCL.relative_to(ROOT)}, whose counts the "
+                       "whole-core Monte Carlo ran")
+    for temperature, entry in whole.items():
+        ip = study.typical.at("ip", temperature) * 1e6
+        if abs(entry.nominal_ip_ua / ip - 1) > WHOLE_CORE_IP_SHARE:
+            misfits.append(f"its Ip without mismatch at {temperature} C is {entry.nominal_ip_ua:g} uA, more than "
+                           f"{WHOLE_CORE_IP_SHARE:.0%} from this sizing's {ip:.4f} uA")
+    return misfits
+
+
+def spans(entry):
+    return ", ".join(f"{first}-{last}" for first, last in entry.seeds)
+
+
+def set_headers():
+    return [f"seeds {montecarlo.seed_span(first)}" for first in montecarlo.seed_sets()] + ["pooled"]
+
+
+def report_mismatch(report, study, limits, whole, misfits):
+    """The mismatch budget at every temperature, its seed sets, A2's operating point and the whole core;
+    the worst sigma(VREF) in mV."""
     runs = study.runs
+    compared = not misfits
+    study.terms, study.budget, study.sigma = {}, {}, {}
+    points, term_sets = {}, {}
+    for temperature in TEMPERATURES:
+        point = points[temperature] = mismatch_point(study, temperature)
+        study.terms[temperature] = budgets.mismatch_terms(point)
+        term_sets[temperature] = budgets.mismatch_sets(point)
+        study.budget[temperature] = budgets.root_sum_square(study.terms[temperature])
+        study.sigma[temperature] = (budgets.corrected_sigma(study.budget[temperature], whole[temperature])
+                                    if compared else study.budget[temperature])
+
+    # budget and sigma by temperature
     report.say("## Mismatch")
     report.say()
     rows = []
-    totals = {}
-    study.terms = {}
     for temperature in TEMPERATURES:
-        terms = budgets.mismatch_terms(mismatch_point(study, temperature))
-        study.terms[temperature] = terms
-        totals[f"{temperature} C"] = budgets.root_sum_square(terms)
-        rows.append([f"{temperature} C"] + [fmt(value, 2) for value in terms.values()]
-                    + [fmt(totals[f"{temperature} C"], 2)])
-    report.table(["T"] + list(study.terms[125]) + ["total mV"], rows)
-    worst_name, worst_total = budgets.worst(totals)
-    report.say(f"sigma(VREF), worst temperature: {fmt(worst_total, 3)} mV at {worst_name}, against the design "
-               f"target of {SIGMA_TARGET_MV} mV and the limit of {limit_text(limits.mismatch)} mV. Each simulated "
-               "term is a 40-seed sigma, which spreads about 11 % from run to run of other seeds.")
+        rows.append([f"{temperature} C"] + [fmt(value, 2) for value in study.terms[temperature].values()]
+                    + [fmt(study.budget[temperature], 2),
+                       fmt(whole[temperature].sigma, 2) if compared else "not compared",
+                       fmt(study.sigma[temperature], 2)])
+    report.table(["T"] + list(study.terms[125]) + ["budget mV", "whole core mV", "sigma(VREF) mV"], rows)
+    worst_name, worst_sigma = budgets.worst({f"{temperature} C": study.sigma[temperature]
+                                             for temperature in TEMPERATURES})
+    report.say(f"Each term is in mV at VREF, and the budget adds them in quadrature. sigma(VREF) is the budget where "
+               f"it explains the whole-core Monte Carlo, and the whole-core figure where it does not (section "
+               f"\"Against the whole core\"). The worst is {fmt(worst_sigma, 3)} mV at {worst_name}, against the "
+               f"design target of {SIGMA_TARGET_MV} mV and the limit of {limit_text(limits.mismatch)} mV.")
     report.say()
-    a2, a2_point = runs[("a2", 125)]
-    strip = runs[("strip", 125)]
-    hot = mismatch_point(study, 125)
-    report.table(["Term", "Source", "Figure at 125 C"], [
+
+    # each simulated figure in its four sets
+    report.say("### Seed sets")
+    report.say()
+    rows = []
+    for temperature in TEMPERATURES:
+        point = points[temperature]
+        figures = [
+            ("A2 offset at the input, mV", point["a2_mv"], None),
+            ("core mirror, MP1 against MP2, %", point["core_mirror_pct"], None),
+            ("a copy against MP2, %", point["a_copy_pct"], None),
+            ("core mirror and a copy at VREF, mV", None, "core mirror and a copy"),
+            ("b copy against MP3, %", point["b_copy_pct"], None),
+            ("rppd strip, %", point["strip_pct"], None),
+        ]
+        for name, sets, term in figures:
+            if term:
+                values = [entry[term] for entry in term_sets[temperature]] + [study.terms[temperature][term]]
+            else:
+                values = [budgets.pooled_sigma(name, [samples]) for samples in sets]
+                values.append(budgets.pooled_sigma(name, sets))
+            rows.append([name, f"{temperature} C"] + [fmt(value, 3) for value in values])
+    report.table(["Figure", "T"] + set_headers(), rows)
+    hot = points[125]
+    pooled = {key: [value for samples in hot[key] for value in samples] for key in ("core_mirror_pct", "a_copy_pct")}
+    correlation = float(np.corrcoef(pooled["core_mirror_pct"], pooled["a_copy_pct"])[0, 1])
+    apart = budgets.mismatch_terms(dict(hot, core_mirror_pct=budgets.pooled_sigma("core", hot["core_mirror_pct"]),
+                                        a_copy_pct=budgets.pooled_sigma("a", hot["a_copy_pct"])))
+    size, count = montecarlo.SEEDS, montecarlo.SETS
+    report.say(f"Every simulated figure is a sigma over seeds 1 to {size * count}, run as {count} disjoint sets of "
+               f"{size} (runs `montecarlo/NAME_T/seeds_S`). The pooled figure, the root of the sets' variances "
+               f"weighted by their degrees of freedom, enters the budget. A {size}-seed sigma spreads by about "
+               f"{100 / math.sqrt(2 * (size - 1)):.0f} % and the pooled one by about "
+               f"{100 / math.sqrt(2 * count * (size - 1)):.1f} %.")
+    report.say()
+    report.say(f"The core mirror and the a copy are combined seed by seed, because both errors are taken against "
+               f"the one MP2 of each sample. Each seed's VREF error, VT (Gp + Gn + Gn VT / dVBE) times the core "
+               f"mirror error plus a Ip (R2 + R3) times the a copy error, is formed first, and the sigma of those "
+               f"sums is the term. At 125 C the two errors correlate at {correlation:+.2f}, and the term is "
+               f"{fmt(study.terms[125]['core mirror and a copy'], 3)} mV where the two in quadrature give "
+               f"{fmt(apart['core mirror and a copy'], 3)} mV. Every other term has devices of its own and is "
+               "added in quadrature.")
+    report.say()
+
+    # A2's bench at the loop's point
+    report.say("### A2 at its operating point")
+    report.say()
+    rows = []
+    for temperature in TEMPERATURES:
+        loop = study.loops[(LOOP_CORNER, temperature)]
+        _, operating = runs[("a2", temperature)][0]
+        rows.append([f"{temperature} C", fmt(loop["line"], 4), fmt(operating.output_v, 4), fmt(loop["vbe"], 4),
+                     fmt(operating.vcm, 4), fmt(operating.bias_ua, 3), fmt(study.terms[temperature]["A2 offset"]
+                                                                           / study.real_n, 3)])
+    report.table(["T", "In line, loop V", "A2 output, bench V", "VBE of Q1, loop V", "A2 inputs, bench V",
+                  "A2 bias uA", "A2 offset mV"], rows)
+    corner, celsius = SUPPLY_CORNER
+    report.say(f"A2's offset bench holds its output at the In line's level and its inputs at VBE of Q1, both from "
+               f"the operating point of A2's loop bench (`benches/loop.py` with `benches/loop_a2.sp`) on the "
+               f"kit-device core at this sizing's counts and {LOOP_CORNER}, each from its own Ip line pull (runs "
+               f"`loop/a2_{LOOP_CORNER}_T`). Its bias is Ip / 2 of the run `core_typ_typ`, as the bias copy on the Ip "
+               f"line feeds it, and every unit of the drawn A2 (`build/netlist/a2.spice`, {study.a2.pair} pair and "
+               f"{study.a2.fold} folding units a side) is in the bench. The sizing stops where the bench's output or "
+               f"inputs lie more than {montecarlo.SAME_POINT_V * 1e3:g} mV from the loop's. The supply run at "
+               f"{corner} and {celsius} C sits at the loop's point there (run `loop/a2_{corner}_{celsius}`).")
+    report.say()
+
+    # the budget against the whole core
+    report.say("### Against the whole core")
+    report.say()
+    if compared:
+        rows = []
+        for temperature in TEMPERATURES:
+            entry = whole[temperature]
+            difference = study.budget[temperature] - entry.sigma
+            rows.append([f"{temperature} C", fmt(study.budget[temperature], 2), fmt(entry.sigma, 2), spans(entry),
+                         sum(entry.live), fmt(entry.spread, 2), f"{difference:+.2f}",
+                         "explains" if budgets.explains(study.budget[temperature], entry) else "does not explain"])
+        report.table(["T", "budget mV", "whole core mV", "whole-core seeds", "live samples", "spread mV",
+                      "budget - whole core mV", "verdict"], rows)
+        report.say("The whole-core Monte Carlo (`make core-montecarlo`, table `doc/core_montecarlo.csv`) simulates "
+                   "the self-biased cell with the drawn A2 and the kit's mismatch on every device, at the committed "
+                   "counts and tt. Where it has several sets, its figure is pooled as above. Its spread is the "
+                   "standard error of a sigma, sigma / sqrt(2 k) for k degrees of freedom, and the budget explains "
+                   "the whole core where the two differ by no more than that spread.")
+        report.say()
+        shared = shared_seeds_text(whole)
+        if shared:
+            report.say(shared)
+            report.say()
+        for temperature in TEMPERATURES:
+            if not budgets.explains(study.budget[temperature], whole[temperature]):
+                report.say(missing_term_text(study, temperature, whole[temperature]))
+                report.say()
+    else:
+        report.say("The whole-core Monte Carlo is not compared, because " + "; ".join(misfits) + ". Run "
+                   "`make core-montecarlo` on this sizing's dict and size again. Until then sigma(VREF) is the "
+                   "budget alone, and it is not judged against its target.")
+        report.say()
+
+    # sources of each term
+    a2, a2_point = runs[("a2", 125)][0]
+    report.table(["Term", "Source"], [
         ["npn Q1, Q2", "VT (Gp + Gn + Gn VT / dVBE) x 10 % / sqrt(M), and VT (Gp + Gn VT / dVBE) x 10 % / "
-         "sqrt(N M), with dVBE and VBE from the run `core_typ_typ`", f"{fmt(study.terms[125]['npn Q1'], 2)} and "
-         f"{fmt(study.terms[125]['npn Q2'], 2)} mV"],
-        ["core mirror", "40-seed Monte Carlo of the Ip line (run `montecarlo/ip_line_125`), MP1 against MP2, "
-         "entering as Q1's area does", f"{fmt(hot['core_mirror_pct'], 3)} %"],
-        ["output mirrors", "the same runs, the a copy against MP2 and the b copy against MP3 "
-         "(run `montecarlo/in_line_125`), times a Ip (R2 + R3) and b In R3",
-         f"{fmt(hot['a_copy_pct'], 3)} % and "
-         f"{fmt(hot['b_copy_pct'], 3)} %"],
-        ["resistor ratios", f"40-seed Monte Carlo of two strip leaves (run `montecarlo/strip_125`), each chain of n "
-         "strips taken as sigma / sqrt(n)", f"{fmt(strip.sigma, 3)} % per strip"],
-        ["A2 offset", f"40-seed Monte Carlo of the drawn A2 (`build/netlist/a2.spice`), "
-         f"{study.a2.pair} pair and {study.a2.fold} folding units a side, with its load, bias branch and every "
-         f"current source, fed Ip / 2 = {fmt(a2_point.bias_ua, 3)} uA at 125 C (run `montecarlo/a2_125`), times Gn",
-         f"{fmt(a2.sigma, 3)} mV at the input"],
+         "sqrt(N M), with dVBE and VBE from the run `core_typ_typ`"],
+        ["core mirror and a copy", "Monte Carlo of the Ip line (runs `montecarlo/ip_line_T`), MP1 and the a copy "
+         "against MP2, the first entering as Q1's area does and the second times a Ip (R2 + R3)"],
+        ["b copy", "Monte Carlo of the In line (runs `montecarlo/in_line_T`), the b copy against MP3, times b In R3"],
+        ["resistor ratios", "Monte Carlo of two strip leaves (runs `montecarlo/strip_T`), each chain of n strips "
+         "taken as sigma / sqrt(n)"],
+        ["A2 offset", f"Monte Carlo of the drawn A2 with its load, bias branch and every current source (runs "
+         f"`montecarlo/a2_T`), times Gn"],
     ])
-    report.say("A2's offset is that of the whole drawn op-amp, its bias branch fed by an ideal current of Ip / 2 at "
-               "each temperature, as its bias copy on the Ip line feeds it, and its output held at the line's level. "
-               "The runs at 27 and -40 C are `montecarlo/a2_T`. The VCE equaliser adds no term, because its "
-               "mismatch moves only Q2's VCE.")
+    report.say("The VCE equaliser adds no term, because its mismatch moves only Q2's VCE.")
     report.say()
-    return worst_name, worst_total
+    report_trade(report, study, whole if compared else None)
+    return worst_name, worst_sigma, compared
+
+
+def shared_seeds_text(whole):
+    """A note on temperatures whose whole-core seeds are one set of the pooled temperature's."""
+    pooled = max(whole.values(), key=lambda entry: len(entry.seeds))
+    notes = {}
+    for temperature, entry in whole.items():
+        if len(entry.seeds) == 1 and len(pooled.seeds) > 1 and entry.seeds[0] in pooled.seeds:
+            notes.setdefault(entry.seeds[0], []).append(f"{temperature} C")
+    sentences = []
+    for seeds, names in notes.items():
+        share = pooled.sigmas[pooled.seeds.index(seeds)] / pooled.sigma - 1
+        sentences.append(f"At {' and '.join(names)} the whole core holds seeds {seeds[0]}-{seeds[1]} only, whose set "
+                         f"at {pooled.celsius} C reads {abs(share) * 100:.1f} % {'below' if share < 0 else 'above'} "
+                         f"the pooled figure there. The same seeds draw the same mismatch at every temperature, so "
+                         f"the figures at {' and '.join(names)} share that set's draw.")
+    return " ".join(sentences)
+
+
+def missing_term_text(study, temperature, entry):
+    difference = study.budget[temperature] - entry.sigma
+    side = "above" if difference > 0 else "below"
+    return (f"At {temperature} C the budget lies {fmt(abs(difference), 2)} mV {side} the whole core, "
+            f"{abs(difference) / entry.spread:.1f} times its spread, so some term of the budget is missing or "
+            f"misjudged there, and sigma(VREF) there is the whole-core figure until that term is found.")
+
+
+def report_trade(report, study, whole=None):
+    """sigma(VREF) and area against M, with every other count of this sizing."""
+    report.say("## M")
+    report.say()
+    rows = []
+    for m in M_OPTIONS:
+        if study.n * m // 2 > MOST_HALF_UNITS:
+            continue
+        sigmas = []
+        for temperature in TEMPERATURES:
+            here, there = study.terms[temperature], budgets.mismatch_terms(mismatch_point(study, temperature, m))
+            rest = study.sigma[temperature] ** 2 - here["npn Q1"] ** 2 - here["npn Q2"] ** 2
+            sigmas.append(math.sqrt(max(0.0, rest + there["npn Q1"] ** 2 + there["npn Q2"] ** 2)))
+            if temperature == 125:
+                hot = there
+        area = sum(area_parts(study, study.densities, m).values())
+        rows.append([m, study.n * m // 2, fmt(hot["npn Q1"], 2), fmt(hot["npn Q2"], 2)]
+                    + [fmt(value, 2) for value in sigmas] + [fmt(area, 0)])
+    report.table(["M", "units a Q2 half", "npn Q1 125 C mV", "npn Q2 125 C mV", "sigma(VREF) -40 C mV",
+                  "sigma(VREF) 27 C mV", "sigma(VREF) 125 C mV", "area um2"], rows)
+    meeting = [row for row in rows if max(float(cell) for cell in row[4:7]) <= SIGMA_TARGET_MV]
+    if meeting:
+        least = meeting[0]
+        margin = 1 - max(float(cell) for cell in least[4:7]) / SIGMA_TARGET_MV
+        verdict = (f"The least M whose sigma(VREF) meets the design target of {SIGMA_TARGET_MV} mV at every "
+                   f"temperature is {least[0]} ({least[6]} mV at 125 C, {least[7]} um2), {margin * 100:.1f} % "
+                   f"under the target.")
+        if whole and margin < whole[125].spread / whole[125].sigma:
+            verdict += (f" That margin lies inside the whole-core figure's own spread of "
+                        f"{whole[125].spread / whole[125].sigma * 100:.1f} % at 125 C.")
+    else:
+        verdict = f"No M here meets the design target of {SIGMA_TARGET_MV} mV at every temperature."
+    report.say(f"Rows at another M keep this sizing's counts, weights and every other term, and change only the "
+               f"npn terms and the npn array, so they show the direction of the trade. Where sigma(VREF) is the "
+               f"whole-core figure, the row puts its own npn terms in place of the budget's within it. A sizing run "
+               f"at that M (`python -m sizing --m M`) chooses every count again. M is {study.m}, and each Q2 half "
+               f"must stay under {MOST_HALF_UNITS + 1} units. " + verdict.strip())
+    report.say()
 
 
 def report_area(report, study, limits):
@@ -648,7 +921,9 @@ def report_budgets(report, worst, sigma, area, limits):
          f"{SUPPLY_TARGET_UA} uA", f"{limit_text(limits.idd)} uA",
          budgets.verdict(worst.supply[1], SUPPLY_TARGET_UA, limits.idd)],
         ["sigma(VREF), worst temperature", f"{fmt(sigma[1], 3)} mV ({sigma[0]})", f"{SIGMA_TARGET_MV} mV",
-         f"{limit_text(limits.mismatch)} mV", budgets.verdict(sigma[1], SIGMA_TARGET_MV, limits.mismatch)],
+         f"{limit_text(limits.mismatch)} mV",
+         budgets.verdict(sigma[1], SIGMA_TARGET_MV, limits.mismatch) if sigma[2]
+         else "not judged, the whole core is not compared"],
         ["box drift, worst corner", f"{fmt(worst.drift[1], 1)} ppm/C ({worst.drift[0]})", f"{DRIFT_TARGET_PPM} ppm/C",
          f"{limit_text(limits.drift)} ppm/C", budgets.verdict(worst.drift[1], DRIFT_TARGET_PPM, limits.drift)],
         ["area", fmt(area, 0) + " um2", f"{AREA_TARGET_UM2} um2", f"{limit_text(limits.area)} um2",
@@ -727,18 +1002,27 @@ def write_outputs(report, study):
 def main():
     arguments = parse_arguments()
     limits = Limits.read()
+    try:
+        whole = read_whole_core(arguments.whole_core)
+    except design.SizingError as error:
+        sys.exit(f"sizing: {error}")
     study = size(arguments)
+    study.loops = loop_points(study)
     study.runs = simulate_mismatch(study)
     study.opamp_share = opamp_share(study)
+    misfits = whole_core_misfits(study, whole)
     report = Report()
     report_devices(report, study)
     report_weights(report, study)
     report_lines(report, study)
     worst = report_corners(report, study, limits)
-    sigma = report_mismatch(report, study, limits)
+    sigma = report_mismatch(report, study, limits, whole, misfits)
     area = report_area(report, study, limits)
     report_budgets(report, worst, sigma, area, limits)
     write_outputs(report, study)
+    if misfits:
+        print("sizing: the whole-core Monte Carlo is not compared, because " + "; ".join(misfits)
+              + "; run make core-montecarlo on this dict and size again", file=sys.stderr)
 
 
 if __name__ == "__main__":

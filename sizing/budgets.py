@@ -1,7 +1,10 @@
 # Budget arithmetic of the sizing
 
+import csv
 import math
 import numbers
+import pathlib
+from dataclasses import dataclass
 
 BOLTZMANN_OVER_Q = 8.617333262e-5
 KELVIN = 273.15
@@ -57,13 +60,186 @@ def thermal_voltage(celsius):
     return BOLTZMANN_OVER_Q * (finite("temperature", celsius) + KELVIN)
 
 
+# sets of per-seed samples
+
+def is_sets(value):
+    return isinstance(value, (list, tuple))
+
+
+def check_sets(name, sets):
+    """Disjoint sets of per-seed samples, each two or more finite numbers."""
+    if not is_sets(sets) or not sets:
+        raise BudgetError(f"{name} holds no sets of samples")
+    checked = []
+    for index, samples in enumerate(sets):
+        if not is_sets(samples) or len(samples) < 2:
+            raise BudgetError(f"{name}: set {index + 1} is not two or more samples")
+        checked.append([finite(f"{name}, set {index + 1}", value) for value in samples])
+    return checked
+
+
+def set_sigma(samples):
+    mean = math.fsum(samples) / len(samples)
+    return math.sqrt(math.fsum((value - mean) ** 2 for value in samples) / (len(samples) - 1))
+
+
+def pooled_sigma(name, sets):
+    """Sigma of disjoint sets: their variances weighted by their degrees of freedom."""
+    sets = check_sets(name, sets)
+    degrees = [len(samples) - 1 for samples in sets]
+    return math.sqrt(sum(degree * set_sigma(samples) ** 2 for degree, samples in zip(degrees, sets))
+                     / sum(degrees))
+
+
+def degrees_of(sets):
+    return sum(len(samples) - 1 for samples in sets)
+
+
+def sigma_spread(sigma, degrees):
+    """Standard error of a sigma estimated with this many degrees of freedom."""
+    if degrees < 1:
+        raise BudgetError(f"a sigma of {degrees} degrees of freedom has no spread")
+    return sigma / math.sqrt(2 * degrees)
+
+
+def seed_sum(name, columns):
+    """Per-seed sums of gain x sample over columns of (gain, sets). Every
+    column must hold the same seeds, so their sets must be of one shape."""
+    if not columns:
+        raise BudgetError(f"{name}: nothing to add")
+    shaped = [(finite(f"{name}, gain", gain), check_sets(name, sets)) for gain, sets in columns]
+    shape = [len(samples) for samples in shaped[0][1]]
+    for _, sets in shaped[1:]:
+        if [len(samples) for samples in sets] != shape:
+            raise BudgetError(f"{name}: the columns hold sets of {shape} and {[len(s) for s in sets]} samples, "
+                              "not one sample of each seed")
+    return [[math.fsum(gain * sets[index][seed] for gain, sets in shaped) for seed in range(size)]
+            for index, size in enumerate(shape)]
+
+
+def simulated_sigma(name, value):
+    """A sigma given as a number, or pooled from sets of per-seed samples."""
+    if is_sets(value):
+        return pooled_sigma(name, value)
+    value = finite(name, value)
+    if value < 0:
+        raise BudgetError(f"{name} is {value:g}, below zero")
+    return value
+
+
+SAMPLED = ("a2_mv", "core_mirror_pct", "a_copy_pct", "b_copy_pct", "strip_pct")
+
+
+def set_count(point):
+    """Number of seed sets behind the point's sampled inputs, all alike."""
+    counts = {len(point[key]) for key in SAMPLED if is_sets(point[key])}
+    if len(counts) > 1:
+        raise BudgetError(f"the sampled inputs hold {sorted(counts)} sets, not one count")
+    return counts.pop() if counts else 0
+
+
+def one_set(point, index):
+    """The point with every sampled input cut down to its set index."""
+    return {key: [value[index]] if key in SAMPLED and is_sets(value) else value for key, value in point.items()}
+
+
+def mismatch_sets(point):
+    """mismatch_terms of each seed set on its own."""
+    return [mismatch_terms(one_set(point, index)) for index in range(set_count(point))]
+
+
+# whole-core Monte Carlo
+
+WHOLE_CORE_COLUMNS = ("core", "corner", "celsius", "seeds", "live", "sigma_mv", "nominal_ip_ua")
+
+
+@dataclass
+class WholeCore:
+    """Sets of the whole-core Monte Carlo of the self-biased cell at one temperature, tt."""
+    celsius: int
+    seeds: list
+    live: list
+    sigmas: list
+    nominal_ip_ua: float
+
+    @property
+    def degrees(self):
+        return sum(count - 1 for count in self.live)
+
+    @property
+    def sigma(self):
+        """Pooled sigma in mV, the sets' variances weighted by their degrees of freedom."""
+        return math.sqrt(sum((count - 1) * sigma ** 2 for count, sigma in zip(self.live, self.sigmas))
+                         / self.degrees)
+
+    @property
+    def spread(self):
+        return sigma_spread(self.sigma, self.degrees)
+
+
+def read_whole_core(path, temperatures):
+    """The self-biased cell's sets at tt by temperature from the table of the
+    whole-core Monte Carlo; every temperature must be there."""
+    path = pathlib.Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise BudgetError(f"cannot read the whole-core table {path}: {error}")
+    rows = list(csv.DictReader(line for line in lines if line.strip() and not line.startswith("#")))
+    if not rows or any(column not in rows[0] for column in WHOLE_CORE_COLUMNS):
+        raise BudgetError(f"{path} is not a whole-core table with the columns {', '.join(WHOLE_CORE_COLUMNS)}")
+    found = {}
+    for number, row in enumerate(rows, start=1):
+        if row["core"] != "new" or row["corner"] != "tt":
+            continue
+        where = f"{path}: row {number}"
+        try:
+            celsius = int(row["celsius"])
+            live = int(row["live"])
+            first, last = (int(text) for text in row["seeds"].split("-"))
+            sigma = float(row["sigma_mv"])
+            nominal = float(row["nominal_ip_ua"])
+        except (TypeError, ValueError):
+            raise BudgetError(f"{where} does not parse: {row}")
+        if not (math.isfinite(sigma) and sigma > 0 and math.isfinite(nominal) and nominal > 0):
+            raise BudgetError(f"{where} holds a sigma or Ip that is not a number above zero: {row}")
+        if not 2 <= live <= last - first + 1:
+            raise BudgetError(f"{where} has {live} live samples of seeds {first}-{last}")
+        entry = found.setdefault(celsius, WholeCore(celsius, [], [], [], nominal))
+        if nominal != entry.nominal_ip_ua:
+            raise BudgetError(f"{where}: Ip without mismatch {nominal:g} uA, where an earlier set at {celsius} C "
+                              f"gives {entry.nominal_ip_ua:g} uA")
+        if any(first <= other_last and other_first <= last for other_first, other_last in entry.seeds):
+            raise BudgetError(f"{where}: seeds {first}-{last} overlap another set at {celsius} C")
+        entry.seeds.append((first, last))
+        entry.live.append(live)
+        entry.sigmas.append(sigma)
+    missing = [celsius for celsius in temperatures if celsius not in found]
+    if missing:
+        raise BudgetError(f"{path} holds no set of the self-biased cell at tt and "
+                          f"{', '.join(f'{celsius} C' for celsius in missing)}")
+    return {celsius: found[celsius] for celsius in temperatures}
+
+
+def explains(budget, whole):
+    """True where the budget lies within the whole-core figure's spread."""
+    return abs(finite("budget", budget) - whole.sigma) <= whole.spread
+
+
+def corrected_sigma(budget, whole):
+    """The budget where it explains the whole core, else the whole-core figure."""
+    return budget if explains(budget, whole) else whole.sigma
+
+
 def mismatch_terms(point):
     """Each contribution to sigma(VREF) in mV at one temperature.
 
     point holds Gp, Gn, dVBE and VBE of Q1 in V, the temperature, N and M,
     A2's offset in mV, the core mirror error and the output copy errors in
     %, the a Ip (R2 + R3) and b In R3 shares of VREF in V, and the per-strip
-    resistor mismatch in % with the strip counts."""
+    resistor mismatch in % with the strip counts. Each simulated input is
+    either a sigma or sets of per-seed samples; samples of the core mirror
+    and the a copy must come from one run, seed for seed."""
     gp, gn = finite("Gp", point["gp"]), finite("Gn", point["gn"])
     delta = finite("dVBE", point["delta_vbe"])
     if delta <= 0:
@@ -78,11 +254,19 @@ def mismatch_terms(point):
     q1_gain = vt * (gp + gn + gn * vt / delta)
     q2_gain = vt * (gp + gn * vt / delta)
 
-    # a core mirror error moves Q1's current, so it enters as Q1's area does
-    core = finite("core mirror %", point["core_mirror_pct"]) / 100
+    # A core mirror error moves Q1's current, so it enters as Q1's area does. MP2 sets both the
+    # core mirror's and the a copy's error, so their samples add seed by seed before the sigma.
+    copy_p, copy_n = finite("a Ip (R2 + R3)", point["copy_p"]), finite("b In R3", point["copy_n"])
+    core, a_copy = point["core_mirror_pct"], point["a_copy_pct"]
+    if is_sets(core) or is_sets(a_copy):
+        ip_line = pooled_sigma("core mirror and a copy", seed_sum("core mirror and a copy", [
+            (q1_gain * 10, core), (copy_p * 10, a_copy)]))
+    else:
+        ip_line = math.hypot(q1_gain * simulated_sigma("core mirror %", core),
+                             copy_p * simulated_sigma("a copy %", a_copy)) * 10
 
     # resistor chains of whole strips, each strip independent
-    sigma = finite("strip %", point["strip_pct"]) / 100
+    sigma = simulated_sigma("strip %", point["strip_pct"]) / 100
     strips = point["strips"]
     for name in ("r1", "r2", "r3", "rn"):
         if strips[name] < 1:
@@ -96,9 +280,8 @@ def mismatch_terms(point):
     return {
         "npn Q1": q1_gain * area / math.sqrt(m) * 1e3,
         "npn Q2": q2_gain * area / math.sqrt(n * m) * 1e3,
-        "core mirror": q1_gain * core * 1e3,
-        "output mirrors": math.hypot(point["copy_p"] * finite("a copy %", point["a_copy_pct"]) / 100,
-                                     point["copy_n"] * finite("b copy %", point["b_copy_pct"]) / 100) * 1e3,
+        "core mirror and a copy": ip_line,
+        "b copy": copy_n * simulated_sigma("b copy %", point["b_copy_pct"]) * 10,
         "resistor ratios": ratio * 1e3,
-        "A2 offset": gn * finite("A2 offset", point["a2_mv"]),
+        "A2 offset": gn * simulated_sigma("A2 offset", point["a2_mv"]),
     }

@@ -15,6 +15,10 @@ import numpy as np
 from sizing.ngspice import SimulationError, run
 
 SEEDS = 40
+
+# the sizing's terms: four disjoint sets of SEEDS, seeds 1 to 160
+SETS = 4
+
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 DEVICES = ("pmos", "nmos")
 SUPPLY_V = 3.3
@@ -149,10 +153,24 @@ def simulate(lines, folder, name, results):
     screen_log(log, folder)
 
 
-def check_seeds(seeds):
+def check_seeds(seeds, first=1):
+    """Seeds first to first + seeds - 1."""
     if isinstance(seeds, bool) or not isinstance(seeds, int) or seeds < 2:
         raise ValueError(f"a Monte Carlo needs a whole number of 2 or more seeds, not {seeds!r}")
-    return list(range(1, seeds + 1))
+    if isinstance(first, bool) or not isinstance(first, int) or first < 1:
+        raise ValueError(f"the first seed must be a whole number of 1 or more, not {first!r}")
+    return list(range(first, first + seeds))
+
+
+def seed_sets(sets=SETS, size=SEEDS):
+    """First seed of each of sets disjoint sets of size seeds, from seed 1."""
+    check_count("sets", sets)
+    check_seeds(size)
+    return [1 + index * size for index in range(sets)]
+
+
+def seed_span(first, size=SEEDS):
+    return f"{first}-{first + size - 1}"
 
 
 def check_celsius(celsius):
@@ -178,6 +196,11 @@ def check_count(name, value):
 def check_current(name, value):
     if not value > 0:
         raise ValueError(f"{name} must be above 0 uA, not {value!r}")
+
+
+def check_level(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < SUPPLY_V:
+        raise ValueError(f"{name} must lie between 0 and {SUPPLY_V:g} V, not {value!r}")
 
 
 def check_held(seeds, held_mv, folder):
@@ -592,8 +615,9 @@ def opamp_point(instance, device, quantity):
     return f"@n.xamp.{instance}.nsg13_hv_{device}[{quantity}]"
 
 
-def opamp_lines(opamp, include, bias_ua, vcm, sense):
-    """The op-amp on its own supply, its bias, the output target and the ideal loop."""
+def opamp_lines(opamp, include, bias_ua, vcm, sense, output_v=None):
+    """The op-amp on its own supply, its bias, the output target and the ideal loop.
+    The target is output_v where given, else the gate of a pmos diode fed bias_ua."""
     nets = {"inp": "inp", "inn": "inn", "out": "out", "ibias": "ibias", "vdd": "vdd", "vss": "0"}
     lines = [
         f".include {include}",
@@ -602,10 +626,13 @@ def opamp_lines(opamp, include, bias_ua, vcm, sense):
         f"Vcm cm 0 {vcm:g}",
         f"Ibias rail ibias {bias_ua:g}u",
         f"Xamp {' '.join(nets[port] for port in opamp.ports)} {opamp.name}",
-        f"Itarget target 0 {bias_ua:g}u",
-        mos("target", "target", "target", "rail", "rail", "pmos", LINE_UNIT, nominal=True),
-        "Vinn inn cm 0",
     ]
+    if output_v is None:
+        lines += [f"Itarget target 0 {bias_ua:g}u",
+                  mos("target", "target", "target", "rail", "rail", "pmos", LINE_UNIT, nominal=True)]
+    else:
+        lines.append(f"Vtarget target 0 {output_v:.6g}")
+    lines.append("Vinn inn cm 0")
 
     # Close the ideal loop through a tanh that holds inp within LOOP_SWING_V of the common mode. With
     # a linear source one a2 seed at 125 C settled at a false point, with inp near 60 V and out 0.59 V
@@ -649,20 +676,24 @@ def simulate_with_start(lines, control, folder, name, results, tail_nodes, vcm):
         simulate(lines + [nodeset] + control, folder, name, results)
 
 
-def opamp_offset(netlist, amplifier, bias_ua, celsius, folder, seeds=SEEDS, corner="tt", vcm=None):
+def opamp_offset(netlist, amplifier, bias_ua, celsius, folder, seeds=SEEDS, corner="tt", vcm=None,
+                 output_v=None, first_seed=1):
     """Input offset of one finished op-amp in mV over the seeds, and its
     operating point from a run without mismatch.
 
-    An ideal loop drives inp until out sits at the gate voltage of a pmos
-    4/20 diode fed the bias current, which is the level of the gate line that
-    the output drives.
+    An ideal loop drives inp until out sits at output_v, or where that is not
+    given at the gate voltage of a pmos 4/20 diode fed the bias current, the
+    level of an Ip line copy.
     """
     opamp = read_opamp(netlist, amplifier)
     check_current("bias current", bias_ua)
     check_celsius(celsius)
     check_corner(corner)
     vcm = common_mode(celsius) if vcm is None else vcm
-    seeds = check_seeds(seeds)
+    check_level("common mode", vcm)
+    if output_v is not None:
+        check_level("output level", output_v)
+    seeds = check_seeds(seeds, first_seed)
 
     # copy the netlist, bracketed names rewritten
     folder = pathlib.Path(folder)
@@ -678,7 +709,7 @@ def opamp_offset(netlist, amplifier, bias_ua, celsius, folder, seeds=SEEDS, corn
         f"{title}, mismatch",
         f".lib cornerMOShv.lib mos_{corner}_mismatch",
         f".temp {celsius:g}",
-        *opamp_lines(opamp, include, bias_ua, vcm, sense=False),
+        *opamp_lines(opamp, include, bias_ua, vcm, sense=False, output_v=output_v),
     ]
     body = ["op", "let offset = (v(inp) - v(inn)) * 1e3", "let held = (v(out) - v(target)) * 1e3"]
     control = [".control", "set num_threads=1",
@@ -691,7 +722,7 @@ def opamp_offset(netlist, amplifier, bias_ua, celsius, folder, seeds=SEEDS, corn
         title,
         f".lib cornerMOShv.lib mos_{corner}",
         f".temp {celsius:g}",
-        *opamp_lines(opamp, include, bias_ua, vcm, sense=True),
+        *opamp_lines(opamp, include, bias_ua, vcm, sense=True, output_v=output_v),
     ]
     control = [
         ".control",
@@ -731,16 +762,32 @@ def opamp_offset(netlist, amplifier, bias_ua, celsius, folder, seeds=SEEDS, corn
     return offset, operating
 
 
+# the op-amp bench against the loop
+
+# the bench's output and inputs must lie this close to the loop's In line and VBE of Q1, in V
+SAME_POINT_V = 0.010
+
+
+def check_operating_point(operating, line_v, vbe_v, where):
+    """Refuse an op-amp bench whose output or common mode lies more than
+    SAME_POINT_V from the In line level and VBE of Q1 of the loop."""
+    for name, bench, loop in (("output", operating.output_v, line_v), ("common mode", operating.vcm, vbe_v)):
+        if not abs(bench - loop) <= SAME_POINT_V:
+            raise SimulationError(f"{where}: the op-amp bench's {name} of {bench:.4f} V lies "
+                                  f"{(bench - loop) * 1e3:+.1f} mV from the loop's {loop:.4f} V, more than "
+                                  f"{SAME_POINT_V * 1e3:g} mV")
+
+
 # rppd strip
 
-def strip_mismatch(w, l, celsius, folder, seeds=SEEDS):
+def strip_mismatch(w, l, celsius, folder, seeds=SEEDS, first_seed=1):
     """Relative mismatch of one rppd strip in %, from two strips at 1 V.
 
     (R1 - R2) over their mean drops every shift common to both strips, and
     1/sqrt(2) turns the spread of a difference into that of one strip.
     """
     check_celsius(celsius)
-    seeds = check_seeds(seeds)
+    seeds = check_seeds(seeds, first_seed)
     lines = [
         f"* rppd strip mismatch, w {w:g} um, l {l:g} um",
         ".lib cornerRES.lib res_typ_mismatch",
@@ -789,13 +836,14 @@ def mirror_lines(suffix, device, reference_units, copies, unit_current_ua, nomin
     return lines
 
 
-def mirror_mismatch(reference_units, copies, unit_current_ua, celsius, folder, seeds=SEEDS, device="pmos"):
+def mirror_mismatch(reference_units, copies, unit_current_ua, celsius, folder, seeds=SEEDS, device="pmos",
+                    first_seed=1):
     """Error of each copy's current in %, against its own current without mismatch."""
     check_count("reference_units", reference_units)
     check_current("unit current", unit_current_ua)
     check_celsius(celsius)
     check_device(device)
-    seeds = check_seeds(seeds)
+    seeds = check_seeds(seeds, first_seed)
     if not copies:
         raise ValueError("a mirror needs one or more copies")
     for name, units in copies.items():

@@ -3,13 +3,19 @@
 import math
 import re
 import shutil
+import sys
 import time
+from dataclasses import replace
 
 import pytest
 
-from conftest import CASES
+from conftest import CASES, ROOT
 from sizing import montecarlo
 from sizing.montecarlo import SimulationError
+
+sys.path.insert(0, str(ROOT / "benches"))
+import core  # noqa: E402
+import loop  # noqa: E402
 
 SIZING = CASES / "montecarlo_sizing"
 REFERENCE = montecarlo.OPAMP_NETLIST
@@ -300,3 +306,92 @@ def test_live_ngspice_error_is_refused(tmp_path):
         montecarlo.opamp_offset(path, "a2", ROOM_BIAS_UA, 27.0, tmp_path / "run", seeds=2)
     print(caught.value)
     assert str(tmp_path / "run") in str(caught.value)
+
+
+# the bench at the loop's operating point
+
+def fake_point(output_v, vcm):
+    return montecarlo.OpampPoint("a2", 125.0, "tt", vcm, 0.594, output_v, 0.0, 1.0, 1.0, 1.0, 1.4, 1e4, {})
+
+
+@pytest.mark.parametrize("output_v,vcm", [(2.30, 0.43), (2.3099, 0.43), (2.2901, 0.43), (2.30, 0.4399),
+                                          (2.30, 0.4201)])
+def test_bench_within_ten_millivolts_of_the_loop_is_accepted(output_v, vcm):
+    montecarlo.check_operating_point(fake_point(output_v, vcm), 2.30, 0.43, SIZING)
+
+
+@pytest.mark.parametrize("output_v,vcm,name", [
+    (2.3101, 0.43, "output"), (2.2899, 0.43, "output"), (2.30, 0.4401, "common mode"),
+    (2.30, 0.4199, "common mode"), (math.nan, 0.43, "output"), (2.30, math.nan, "common mode"),
+])
+def test_bench_just_past_ten_millivolts_from_the_loop_is_refused(output_v, vcm, name):
+    with pytest.raises(SimulationError, match=f"the op-amp bench's {name}") as caught:
+        montecarlo.check_operating_point(fake_point(output_v, vcm), 2.30, 0.43, SIZING)
+    print(caught.value)
+
+
+@pytest.mark.parametrize("keywords,message", [
+    ({"output_v": 0.0}, "output level must lie between 0 and 3.3 V"),
+    ({"output_v": 3.3}, "output level must lie between 0 and 3.3 V"),
+    ({"vcm": -0.1}, "common mode must lie between"),
+    ({"output_v": math.nan}, "output level must lie between"),
+])
+def test_level_outside_the_supply_is_refused(keywords, message):
+    with pytest.raises(ValueError, match=message):
+        montecarlo.opamp_offset(REFERENCE, "a2", HOT_BIAS_UA, 125.0, "unused", **keywords)
+
+
+def test_given_output_level_replaces_the_target_diode(tmp_path, monkeypatch):
+    decks = []
+
+    def simulate(lines, folder, name, results):
+        decks.append(lines)
+        fake_simulate(GOOD)(lines, folder, name, results)
+
+    monkeypatch.setattr(montecarlo, "simulate", simulate)
+
+    # the case file holds seeds 1 to 3, which a run of seeds 41 to 43 refuses
+    with pytest.raises(SimulationError, match="line 1 is seed 1, where seed 41 was due"):
+        montecarlo.opamp_offset(REFERENCE, "a2", HOT_BIAS_UA, 125.0, tmp_path, seeds=3, vcm=0.4291,
+                                output_v=2.3003, first_seed=41)
+    assert len(decks) == 2
+    for deck in decks:
+        assert "Vtarget target 0 2.3003" in deck
+        assert "Vcm cm 0 0.4291" in deck
+        assert not [line for line in deck if line.startswith(("Itarget", "Xtarget"))]
+    assert "foreach seed 41 42 43" in decks[0]
+
+
+@pytest.fixture(scope="module")
+def loop_hot(tmp_path_factory):
+    netlists = ROOT / "build" / "netlist"
+    if not (netlists / "a2.spice").is_file():
+        pytest.fail("no build/netlist/a2.spice; run make netlists")
+    folder = tmp_path_factory.mktemp("loop")
+    point, _ = loop.run_point("a2", "tt", 125, folder, netlists, core.read_counts())
+    print(f"A2's loop at tt and 125 C: In line {point['line']:.4f} V, VBE of Q1 {point['vbe']:.4f} V")
+    return netlists / "a2.spice", point
+
+
+def test_bench_at_the_loop_point_matches_the_loop(loop_hot, tmp_path):
+    netlist, point = loop_hot
+    _, operating = run(netlist, "a2", HOT_BIAS_UA, 125.0, tmp_path, seeds=2, vcm=point["vbe"],
+                       output_v=point["line"])
+    print(f"bench output {operating.output_v:.4f} V against {point['line']:.4f} V, inputs {operating.vcm:.4f} V "
+          f"against {point['vbe']:.4f} V")
+    montecarlo.check_operating_point(operating, point["line"], point["vbe"], tmp_path)
+    assert abs(operating.output_v - point["line"]) < 1e-3
+    assert all(margin > 0 for margin in operating.margins_v.values())
+
+
+def test_bench_at_the_gate_line_level_misses_the_loop(loop_hot, tmp_path):
+    # the default bench holds the output at an Ip line copy's gate and the inputs at 0.52 V
+    netlist, point = loop_hot
+    _, operating = run(netlist, "a2", HOT_BIAS_UA, 125.0, tmp_path, seeds=2)
+    print(f"bench output {operating.output_v:.4f} V, inputs {operating.vcm:.4f} V; loop {point['line']:.4f} V "
+          f"and {point['vbe']:.4f} V")
+    with pytest.raises(SimulationError, match="more than 10 mV"):
+        montecarlo.check_operating_point(operating, point["line"], point["vbe"], tmp_path)
+    with pytest.raises(SimulationError, match="common mode"):
+        montecarlo.check_operating_point(replace(operating, output_v=point["line"]), point["line"], point["vbe"],
+                                         tmp_path)

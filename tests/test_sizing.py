@@ -385,3 +385,81 @@ def test_drawn_op_amp_refusals(tmp_path):
         read_drawn("a2", resistor)
     with pytest.raises(design.SizingError, match="run make netlists"):
         read_a2(tmp_path / "none")
+
+
+# M, Q2's halves and the whole-core table, refused before any run
+
+@pytest.mark.parametrize("arguments,message", [
+    (["--m", "26"], "M must be one of 12, 14, 16, 18, 20, 22, 24, not 26"),
+    (["--m", "15"], "M must be one of"),
+    (["--n", "10", "--m", "20"], "N M / 2 = 100 units in each Q2 half, more than 99"),
+    (["--whole-core", "tests/cases/whole_core/missing.csv"], "cannot read the whole-core table"),
+    (["--whole-core", "tests/cases/whole_core/no_27.csv"], "no set of the self-biased cell at tt and 27 C"),
+    (["--whole-core", "tests/cases/whole_core/word_sigma.csv"], "does not parse"),
+])
+def test_sizing_refuses_before_running(tmp_path, arguments, message):
+    result = subprocess.run([sys.executable, "-m", "sizing", "--run-dir", str(tmp_path / "run"), *arguments],
+                            cwd=ROOT, capture_output=True, text=True, timeout=120)
+    print(result.stderr)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not (tmp_path / "run").exists()
+
+
+# errors of the copies against MP2 and MP3
+
+def test_copy_errors_by_hand():
+    from sizing.__main__ import copy_errors
+    from sizing.montecarlo import Spread
+
+    # MP2 1 % strong makes MP1 1 / 1.01 of it; the a copy 1 % strong as well matches MP2
+    ip_line = {"MP2": Spread("MP2", 125.0, "%", [1.0, 0.0, -1.0]), "a": Spread("a", 125.0, "%", [1.0, 2.0, 0.0])}
+    in_line = {"b": Spread("b", 125.0, "%", [0.5, -0.5, 0.0])}
+    core, output, copy_b = copy_errors([ip_line, ip_line], [in_line, in_line])
+    print(core, output, copy_b)
+    assert len(core) == len(output) == len(copy_b) == 2
+    assert core[1] == pytest.approx([(1 / 1.01 - 1) * 100, 0.0, (1 / 0.99 - 1) * 100])
+    assert output[0] == pytest.approx([0.0, 2.0, (1 / 0.99 - 1) * 100])
+    assert copy_b[0] == [0.5, -0.5, 0.0]
+
+
+# the whole-core table against this sizing's counts
+
+def test_whole_core_table_of_other_counts_is_named(monkeypatch):
+    from types import SimpleNamespace
+
+    import sizing.__main__ as sizing_main
+    from sizing import budgets
+
+    whole = budgets.read_whole_core(pathlib.Path(__file__).parent / "cases" / "whole_core" / "good.csv",
+                                    (-40, 27, 125))
+    ips = {-40: 0.6886e-6, 27: 0.8874e-6, 125: 1.1876e-6}
+    study = SimpleNamespace(typical=SimpleNamespace(at=lambda name, temperature: ips[temperature]))
+    committed = sizing_main.COMMITTED_TCL.read_text()
+    monkeypatch.setattr(sizing_main, "tcl_dict", lambda study: committed)
+    assert sizing_main.whole_core_misfits(study, whole) == []
+
+    # another dict, and an Ip 2.1 % away at 27 C
+    monkeypatch.setattr(sizing_main, "tcl_dict", lambda study: committed.replace("m 16", "m 20"))
+    ips[27] = 0.8874e-6 * 1.021
+    misfits = sizing_main.whole_core_misfits(study, whole)
+    print(misfits)
+    assert len(misfits) == 2
+    assert "differs from sizing/ferntile_sizing.tcl" in misfits[0]
+    assert "at 27 C is 0.8874 uA, more than 2% from" in misfits[1]
+
+
+@pytest.mark.parametrize("compared,verdict", [(True, "meets the target"),
+                                              (False, "not judged, the whole core is not compared")])
+def test_sigma_is_judged_only_against_a_compared_whole_core(compared, verdict):
+    from types import SimpleNamespace
+
+    import sizing.__main__ as sizing_main
+
+    report = sizing_main.Report()
+    worst = sizing_main.Worst(("tt at 125 C", 9.0), ("tt", 30.0), ("tt", 150.0), True)
+    limits = SimpleNamespace(idd=25, mismatch=8, drift=50, area=30000, iref_drift=200)
+    sizing_main.report_budgets(report, worst, ("125 C", 6.3, compared), 20000.0, limits)
+    row = next(line for line in report.lines if line.startswith("| sigma(VREF)"))
+    print(row)
+    assert row.endswith(f"| {verdict} |")

@@ -173,6 +173,34 @@ def test_two_seeds_are_accepted():
     assert montecarlo.check_seeds(2) == [1, 2]
 
 
+def test_seeds_from_a_first_seed():
+    assert montecarlo.check_seeds(3, 41) == [41, 42, 43]
+
+
+@pytest.mark.parametrize("first", [0, -40, True, 1.0])
+def test_first_seed_below_one_or_not_whole_is_refused(first):
+    with pytest.raises(ValueError, match="first seed must be a whole number"):
+        montecarlo.check_seeds(40, first)
+
+
+def test_four_disjoint_sets_of_forty():
+    firsts = montecarlo.seed_sets()
+    seeds = [seed for first in firsts for seed in montecarlo.check_seeds(montecarlo.SEEDS, first)]
+    print(firsts, [montecarlo.seed_span(first) for first in firsts])
+    assert firsts == [1, 41, 81, 121]
+    assert seeds == list(range(1, 161))
+    assert montecarlo.seed_span(121) == "121-160"
+
+
+def test_a_later_set_draws_what_a_longer_run_draws(tmp_path):
+    # setseed starts each seed afresh, so seeds 3 and 4 read alike in a run of 1-4 and in one of 3-4
+    whole = montecarlo.strip_mismatch(0.5, 20, 125.0, tmp_path / "whole", seeds=4)
+    later = montecarlo.strip_mismatch(0.5, 20, 125.0, tmp_path / "later", seeds=2, first_seed=3)
+    print(whole.samples, later.samples)
+    assert later.samples == pytest.approx(whole.samples[2:], abs=1e-9)
+    assert (tmp_path / "later" / "strip.result").read_text().split()[0] == "3"
+
+
 @pytest.mark.parametrize("celsius", [-40.001, 125.001])
 def test_temperature_just_outside_is_refused(celsius):
     with pytest.raises(ValueError, match="lies outside -40 to 125 C"):

@@ -210,7 +210,7 @@ The decks model MP1 as a behavioural source that copies Ip into `q1` but never s
 
 ### Monte Carlo of the units and the op-amp input stage
 
-`sizing/montecarlo.py` holds the runs that give the mismatch and load figures of the sizing. Each function writes its own deck into the folder that you pass, runs ngspice once and reads back one result line per seed (seeds 1 to 40, `.temp` in the deck). A missing, short, long or garbled result file, a value that is not finite and a failed operating point all raise `SimulationError` with the folder named. You can call the functions from several threads at once, each with its own folder.
+`sizing/montecarlo.py` holds the runs that give the mismatch and load figures of the sizing. Each function writes its own deck into the folder that you pass, runs ngspice once and reads back one result line per seed (`.temp` in the deck). A run takes `seeds` seeds from `first_seed`, 40 from seed 1 unless you give others, and `setseed` starts every seed afresh, so seed 45 draws the same mismatch in a run of seeds 41 to 80 as in one of 1 to 160. The sizing runs every term as four disjoint sets of 40 (`seed_sets()`, seeds 1 to 160), one run folder each, and pools them. A missing, short, long or garbled result file, a seed other than the one due, a value that is not finite and a failed operating point all raise `SimulationError` with the folder named. You can call the functions from several threads at once, each with its own folder.
 
 | Function | Returns |
 |---|---|
@@ -238,7 +238,7 @@ The stage draws 2.00 uA from VDD at a 1 uA tail (the tail and both load sides), 
 
 #### Finished op-amps
 
-`opamp_offset` runs the finished op-amp subcircuit `.subckt a2 inp inn out ibias vdd vss` from the netlist file that you give it, and it refuses any other name. The reference netlist is `benches/opamps_reference.inc`, and the xschem netlist `build/netlist/a2.spice` can be given in its place. An ideal current of `bias_ua` is pushed into `ibias`, `inn` sits at the common mode, and an ideal loop drives `inp` until `out` sits at the gate voltage of a pmos 4/20 diode fed `bias_ua`, the level of the gate line. The bias, the target diode and the loop sit on a rail of their own. The Monte Carlo run uses `mos_{corner}_mismatch`, and a second run with `mos_{corner}` gives the operating point:
+`opamp_offset` runs the finished op-amp subcircuit `.subckt a2 inp inn out ibias vdd vss` from the netlist file that you give it, and it refuses any other name. The reference netlist is `benches/opamps_reference.inc`, and the xschem netlist `build/netlist/a2.spice` can be given in its place. An ideal current of `bias_ua` is pushed into `ibias`, `inn` sits at the common mode `vcm`, and an ideal loop drives `inp` until `out` sits at `output_v`. Where you give neither, the common mode is VBE of an npn near 1 uA (0.76, 0.60 and 0.52 V at −40, 27 and 125 C) and the output target is the gate voltage of a pmos 4/20 diode fed `bias_ua`, the level of an Ip line copy. The bias, the target and the loop sit on a rail of their own. The Monte Carlo run uses `mos_{corner}_mismatch`, and a second run with `mos_{corner}` gives the operating point:
 
 | `OpampPoint` field | Meaning |
 |---|---|
@@ -248,6 +248,8 @@ The stage draws 2.00 uA from VDD at a 1 uA tail (the tail and both load sides), 
 | `gain` | open-loop gain from `inp` to `out` at 1 Hz, which must be positive |
 | `margins_v` | least vds − vdsat of the pair (MPA, MPB), folding sources (MNFA, MNFB), cascodes (MNCA, MNCB) and load (MPLA, MPLB) |
 
+The sizing gives A2 the operating point of A2's own loop bench (`benches/loop.py` with `benches/loop_a2.sp`) on the kit-device core: the In line's level as `output_v` and VBE of Q1 as `vcm`, at tt and each temperature. `check_operating_point` refuses a bench whose output or common mode lies more than 10 mV from the loop's (`SAME_POINT_V`). At 125 C the loop puts the In line at 2.3003 V and VBE of Q1 at 0.4291 V, where the bench without them holds the output at 2.2108 V and the inputs at 0.52 V, and `tests/test_opamp_offset.py` runs both benches against the loop.
+
 The device groups are found by the prefix of each instance name, so the netlist must hold every group above, each unit as its own instance of `sg13_hv_pmos` or `sg13_hv_nmos`. The ports may come in any order. ngspice cannot address the operating point of an instance whose name holds brackets (`XMPA[2]`), so the copy of the netlist in the run folder has every such name rewritten with an underscore (`XMPA_2`), which changes no connection. The loop drives `inp` through a tanh that keeps it within 1 V of the common mode. A linear loop let one `a2` seed at 125 C settle with `inp` near 60 V.
 
 At 125 C (the default) and at `--celsius 27`, `python -m sizing.montecarlo` also reports A2, with a bias of 0.594 and 0.444 uA, which is Ip / 2 of the sizing. `--opamp-netlist` names another netlist. These figures are at 125 C and tt (40 seeds, the run above):
@@ -255,6 +257,8 @@ At 125 C (the default) and at `--celsius 27`, `python -m sizing.montecarlo` also
 | Op-amp | Sigma | Hand value | Mean | Supply | Supply by hand |
 |---|---|---|---|---|---|
 | `a2` | 1.824 mV | 2.140 mV | +0.232 mV | 1.427 uA | 1.426 uA (1.2 Ip) |
+
+A 40-seed sigma spreads by about 11 %. The sizing's own figure for A2, at the loop's operating point over seeds 1 to 160 in four sets, is 2.152 mV at 125 C, with 1.822, 1.674, 2.569 and 2.408 mV in the sets (report "Reference sizing", section "Seed sets").
 
 The hand value is sqrt(2) times the sum in quadrature of sigma(VT) of one side's pair, (gm_fold / gm_pair) times that of its folding sources and (gm_load / gm_pair) times that of one load unit, with sigma(VT) taken as 4.5 mV um (pmos) and 7 mV um (nmos) over sqrt(W L) of the side. `tests/test_opamp_offset.py` accepts a sigma within 30 % of it, and a supply current at tt and 27 C within 10 % of the branch sum (1.2 Ip, with Ip twice the bias).
 

@@ -85,23 +85,86 @@ From the core runs `core_HBT_RES`, with R2 raised by 15 %. r = b In / a Ip is 3.
 
 ## Mismatch
 
-| T | npn Q1 | npn Q2 | core mirror | output mirrors | resistor ratios | A2 offset | total mV |
+| T | npn Q1 | npn Q2 | core mirror and a copy | b copy | resistor ratios | A2 offset | budget mV | whole core mV | sigma(VREF) mV |
+|---|---|---|---|---|---|---|---|---|---|
+| -40 C | 3.26 | 1.03 | 1.08 | 1.06 | 1.35 | 1.39 | 4.22 | 3.82 | 4.22 |
+| 27 C | 4.20 | 1.33 | 1.09 | 0.86 | 1.39 | 1.45 | 5.04 | 4.65 | 5.04 |
+| 125 C | 5.57 | 1.76 | 1.10 | 0.60 | 1.52 | 1.46 | 6.33 | 6.25 | 6.33 |
+
+Each term is in mV at VREF, and the budget adds them in quadrature. sigma(VREF) is the budget where it explains the whole-core Monte Carlo, and the whole-core figure where it does not (section "Against the whole core"). The worst is 6.333 mV at 125 C, against the design target of 6.8 mV and the limit of 8 mV.
+
+### Seed sets
+
+| Figure | T | seeds 1-40 | seeds 41-80 | seeds 81-120 | seeds 121-160 | pooled |
+|---|---|---|---|---|---|---|
+| A2 offset at the input, mV | -40 C | 1.741 | 1.624 | 2.455 | 2.288 | 2.057 |
+| core mirror, MP1 against MP2, % | -40 C | 0.382 | 0.341 | 0.349 | 0.354 | 0.357 |
+| a copy against MP2, % | -40 C | 0.342 | 0.350 | 0.350 | 0.340 | 0.346 |
+| core mirror and a copy at VREF, mV | -40 C | 1.058 | 1.087 | 1.099 | 1.081 | 1.081 |
+| b copy against MP3, % | -40 C | 0.253 | 0.200 | 0.229 | 0.222 | 0.227 |
+| rppd strip, % | -40 C | 0.625 | 0.806 | 0.616 | 0.686 | 0.688 |
+| A2 offset at the input, mV | 27 C | 1.815 | 1.685 | 2.560 | 2.395 | 2.146 |
+| core mirror, MP1 against MP2, % | 27 C | 0.290 | 0.267 | 0.273 | 0.280 | 0.278 |
+| a copy against MP2, % | 27 C | 0.264 | 0.274 | 0.274 | 0.267 | 0.270 |
+| core mirror and a copy at VREF, mV | 27 C | 1.040 | 1.103 | 1.109 | 1.105 | 1.090 |
+| b copy against MP3, % | 27 C | 0.239 | 0.189 | 0.216 | 0.211 | 0.215 |
+| rppd strip, % | 27 C | 0.626 | 0.807 | 0.617 | 0.687 | 0.688 |
+| A2 offset at the input, mV | 125 C | 1.822 | 1.674 | 2.569 | 2.408 | 2.152 |
+| core mirror, MP1 against MP2, % | 125 C | 0.207 | 0.200 | 0.206 | 0.215 | 0.207 |
+| a copy against MP2, % | 125 C | 0.195 | 0.206 | 0.205 | 0.202 | 0.202 |
+| core mirror and a copy at VREF, mV | 125 C | 1.011 | 1.128 | 1.120 | 1.135 | 1.100 |
+| b copy against MP3, % | 125 C | 0.231 | 0.183 | 0.210 | 0.205 | 0.208 |
+| rppd strip, % | 125 C | 0.627 | 0.808 | 0.618 | 0.688 | 0.689 |
+
+Every simulated figure is a sigma over seeds 1 to 160, run as 4 disjoint sets of 40 (runs `montecarlo/NAME_T/seeds_S`). The pooled figure, the root of the sets' variances weighted by their degrees of freedom, enters the budget. A 40-seed sigma spreads by about 11 % and the pooled one by about 5.7 %.
+
+The core mirror and the a copy are combined seed by seed, because both errors are taken against the one MP2 of each sample. Each seed's VREF error, VT (Gp + Gn + Gn VT / dVBE) times the core mirror error plus a Ip (R2 + R3) times the a copy error, is formed first, and the sigma of those sums is the term. At 125 C the two errors correlate at +0.40, and the term is 1.100 mV where the two in quadrature give 0.949 mV. Every other term has devices of its own and is added in quadrature.
+
+### A2 at its operating point
+
+| T | In line, loop V | A2 output, bench V | VBE of Q1, loop V | A2 inputs, bench V | A2 bias uA | A2 offset mV |
+|---|---|---|---|---|---|---|
+| -40 C | 2.1289 | 2.1289 | 0.6929 | 0.6929 | 0.344 | 2.057 |
+| 27 C | 2.1767 | 2.1767 | 0.5887 | 0.5887 | 0.444 | 2.146 |
+| 125 C | 2.3003 | 2.3003 | 0.4291 | 0.4291 | 0.594 | 2.152 |
+
+A2's offset bench holds its output at the In line's level and its inputs at VBE of Q1, both from the operating point of A2's loop bench (`benches/loop.py` with `benches/loop_a2.sp`) on the kit-device core at this sizing's counts and tt, each from its own Ip line pull (runs `loop/a2_tt_T`). Its bias is Ip / 2 of the run `core_typ_typ`, as the bias copy on the Ip line feeds it, and every unit of the drawn A2 (`build/netlist/a2.spice`, 2 pair and 3 folding units a side) is in the bench. The sizing stops where the bench's output or inputs lie more than 10 mV from the loop's. The supply run at sf_hbtwcs_resbcs and 125 C sits at the loop's point there (run `loop/a2_sf_hbtwcs_resbcs_125`).
+
+### Against the whole core
+
+| T | budget mV | whole core mV | whole-core seeds | live samples | spread mV | budget - whole core mV | verdict |
 |---|---|---|---|---|---|---|---|
-| -40 C | 3.26 | 1.03 | 0.50 | 1.43 | 1.23 | 1.18 | 4.11 |
-| 27 C | 4.20 | 1.33 | 0.49 | 1.24 | 1.26 | 1.23 | 4.93 |
-| 125 C | 5.57 | 1.76 | 0.46 | 1.04 | 1.38 | 1.24 | 6.23 |
+| -40 C | 4.22 | 3.82 | 1-40 | 40 | 0.43 | +0.40 | explains |
+| 27 C | 5.04 | 4.65 | 1-40 | 40 | 0.53 | +0.39 | explains |
+| 125 C | 6.33 | 6.25 | 1-40, 41-80, 81-120 | 120 | 0.41 | +0.08 | explains |
 
-sigma(VREF), worst temperature: 6.232 mV at 125 C, against the design target of 6.8 mV and the limit of 8 mV. Each simulated term is a 40-seed sigma, which spreads about 11 % from run to run of other seeds.
+The whole-core Monte Carlo (`make core-montecarlo`, table `doc/core_montecarlo.csv`) simulates the self-biased cell with the drawn A2 and the kit's mismatch on every device, at the committed counts and tt. Where it has several sets, its figure is pooled as above. Its spread is the standard error of a sigma, sigma / sqrt(2 k) for k degrees of freedom, and the budget explains the whole core where the two differ by no more than that spread.
 
-| Term | Source | Figure at 125 C |
-|---|---|---|
-| npn Q1, Q2 | VT (Gp + Gn + Gn VT / dVBE) x 10 % / sqrt(M), and VT (Gp + Gn VT / dVBE) x 10 % / sqrt(N M), with dVBE and VBE from the run `core_typ_typ` | 5.57 and 1.76 mV |
-| core mirror | 40-seed Monte Carlo of the Ip line (run `montecarlo/ip_line_125`), MP1 against MP2, entering as Q1's area does | 0.207 % |
-| output mirrors | the same runs, the a copy against MP2 and the b copy against MP3 (run `montecarlo/in_line_125`), times a Ip (R2 + R3) and b In R3 | 0.195 % and 0.231 % |
-| resistor ratios | 40-seed Monte Carlo of two strip leaves (run `montecarlo/strip_125`), each chain of n strips taken as sigma / sqrt(n) | 0.627 % per strip |
-| A2 offset | 40-seed Monte Carlo of the drawn A2 (`build/netlist/a2.spice`), 2 pair and 3 folding units a side, with its load, bias branch and every current source, fed Ip / 2 = 0.594 uA at 125 C (run `montecarlo/a2_125`), times Gn | 1.826 mV at the input |
+At -40 C and 27 C the whole core holds seeds 1-40 only, whose set at 125 C reads 5.2 % below the pooled figure there. The same seeds draw the same mismatch at every temperature, so the figures at -40 C and 27 C share that set's draw.
 
-A2's offset is that of the whole drawn op-amp, its bias branch fed by an ideal current of Ip / 2 at each temperature, as its bias copy on the Ip line feeds it, and its output held at the line's level. The runs at 27 and -40 C are `montecarlo/a2_T`. The VCE equaliser adds no term, because its mismatch moves only Q2's VCE.
+| Term | Source |
+|---|---|
+| npn Q1, Q2 | VT (Gp + Gn + Gn VT / dVBE) x 10 % / sqrt(M), and VT (Gp + Gn VT / dVBE) x 10 % / sqrt(N M), with dVBE and VBE from the run `core_typ_typ` |
+| core mirror and a copy | Monte Carlo of the Ip line (runs `montecarlo/ip_line_T`), MP1 and the a copy against MP2, the first entering as Q1's area does and the second times a Ip (R2 + R3) |
+| b copy | Monte Carlo of the In line (runs `montecarlo/in_line_T`), the b copy against MP3, times b In R3 |
+| resistor ratios | Monte Carlo of two strip leaves (runs `montecarlo/strip_T`), each chain of n strips taken as sigma / sqrt(n) |
+| A2 offset | Monte Carlo of the drawn A2 with its load, bias branch and every current source (runs `montecarlo/a2_T`), times Gn |
+
+The VCE equaliser adds no term, because its mismatch moves only Q2's VCE.
+
+## M
+
+| M | units a Q2 half | npn Q1 125 C mV | npn Q2 125 C mV | sigma(VREF) -40 C mV | sigma(VREF) 27 C mV | sigma(VREF) 125 C mV | area um2 |
+|---|---|---|---|---|---|---|---|
+| 12 | 48 | 6.43 | 2.04 | 4.66 | 5.64 | 7.17 | 31419 |
+| 14 | 56 | 5.95 | 1.88 | 4.41 | 5.31 | 6.71 | 32347 |
+| 16 | 64 | 5.57 | 1.76 | 4.22 | 5.04 | 6.33 | 33275 |
+| 18 | 72 | 5.25 | 1.66 | 4.06 | 4.82 | 6.03 | 34111 |
+| 20 | 80 | 4.98 | 1.58 | 3.93 | 4.64 | 5.77 | 35039 |
+| 22 | 88 | 4.75 | 1.50 | 3.82 | 4.48 | 5.55 | 35967 |
+| 24 | 96 | 4.55 | 1.44 | 3.73 | 4.35 | 5.36 | 36802 |
+
+Rows at another M keep this sizing's counts, weights and every other term, and change only the npn terms and the npn array, so they show the direction of the trade. Where sigma(VREF) is the whole-core figure, the row puts its own npn terms in place of the budget's within it. A sizing run at that M (`python -m sizing --m M`) chooses every count again. M is 16, and each Q2 half must stay under 100 units. The least M whose sigma(VREF) meets the design target of 6.8 mV at every temperature is 14 (6.71 mV at 125 C, 32347 um2), 1.3 % under the target. That margin lies inside the whole-core figure's own spread of 6.5 % at 125 C.
 
 ## Area
 
@@ -132,7 +195,7 @@ Each part is a structure of fixed + leaves x area a leaf, with a dummy at both e
 | Budget | Estimate | Design target | Limit | Verdict |
 |---|---|---|---|---|
 | supply current, worst corner and temperature | 10.08 uA (sf_hbtwcs_resbcs at 125 C) | 16 uA | 25 uA | meets the target |
-| sigma(VREF), worst temperature | 6.232 mV (125 C) | 6.8 mV | 8 mV | meets the target |
+| sigma(VREF), worst temperature | 6.333 mV (125 C) | 6.8 mV | 8 mV | meets the target |
 | box drift, worst corner | 47.4 ppm/C (fs_hbtbcs_reswcs) | 40 ppm/C | 50 ppm/C | misses the target |
 | area | 33275 um2 | 25000 um2 | 30000 um2 | misses the limit |
 | IREF drift, worst corner (stretch row) | 214.8 ppm/C (fs_hbtbcs_reswcs) | 200 ppm/C | none | misses the stretch row |
