@@ -85,6 +85,13 @@ core: netlists $(VENV)/done
 core-tables: netlists $(VENV)/done
 	$(PYTHON) benches/corners.py --corners all --states --run-dir build/core_all --table doc/core_corners.csv --jobs 2
 
+# one injected error at a time at tt, -40, 27 and 125 C against the budget's
+# closed forms, into doc/injection.csv
+.PHONY: injection
+
+injection: netlists $(VENV)/done
+	$(TIMED) injection $(PYTHON) benches/injection.py --run-dir build/injection --table doc/injection.csv --jobs 2
+
 # whole-core Monte Carlo beside the core with A1 (doc/core_montecarlo.md), and
 # line and PSRR at tt and 27 C; outside CI
 .PHONY: core-montecarlo core-line

@@ -258,6 +258,41 @@ At 125 C (the default) and at `--celsius 27`, `python -m sizing.montecarlo` also
 
 The hand value is sqrt(2) times the sum in quadrature of sigma(VT) of one side's pair, (gm_fold / gm_pair) times that of its folding sources and (gm_load / gm_pair) times that of one load unit, with sigma(VT) taken as 4.5 mV um (pmos) and 7 mV um (nmos) over sqrt(W L) of the side. `tests/test_opamp_offset.py` accepts a sigma within 30 % of it, and a supply current at tt and 27 C within 10 % of the branch sum (1.2 Ip, with Ip twice the bias).
 
+### Injection bench
+
+`benches/injection.py` (`make injection`) measures how far each single error moves VREF in the kit-device core at the sizing's counts, with the drawn A2, at tt and −40, 27 and 125 C. At each temperature the Ip line is pulled to the operating state in one run, and a second run takes an `op` at rest and one `op` for each injection with each sign, every one of them from a `.nodeset` of the pull's last point. Every error source sits in the deck at rest (0 A, 0 V or a gain of 0), and `alter` sets one at a time:
+
+| Error | Injected as | Step |
+|---|---|---|
+| MP1, MP2, the a and b copies | an ideal current from VDD beside the device into its drain, a share of that device's current at the point | ±0.1 % |
+| current at `q2c` and on the Ip line | an ideal current into the node | ±1 nA |
+| A2's offset | a voltage source between `q1` and A2's inverting input | ±1 mV |
+| R1', each leg, R2, R3, Rn | a VCVS in series at the top of the strip chain that gives the gain times the chain's own voltage, so the chain reads (1 + gain) R | ±0.1 % |
+
+MP2 is the Ip line's diode, so its error and a current on the Ip line are the same node injected in different units. The bench prints the central slope in mV per %, per nA or per mV and the slope of each sign alone, and it fails when the two slopes differ by more than 1 % of their mean or when the central slope differs from its closed form by more than 2 %. The equaliser's mismatch moves only Q2's VCE and is left out.
+
+The closed forms are the functions at the end of `sizing/budgets.py` (`injection_gains`), each with its one-line derivation. They take the point's Ip (MP1's current), In (MP3's current), ΔVBE, VBE of Q1, one strip's value (the voltage across Rn over In and the strip count of Rn), the counts, and VT taken as NF kT / q. NF is the npn13G2's forward emission coefficient at the temperature by VBIC's rule NF (1 + TNF (T − TNOM)), which the bench reads from the kit's HBT model file (1.018 at 27 C, 1.0078 at −40 C and 1.0330 at 125 C). Wherever Ip moves, dVREF is ΔVBE (Gp + Gn VT / ΔVBE) per unit share of Ip, because VBE of Q1 and so In move with it. MP1 moves ΔVBE by VT per unit share. MP2, and a current into `q2c` or onto the Ip line, move the line directly as well as through ΔVBE, so their gain is (1 + VT / ΔVBE) times the direct term alone, 1.479, 1.479 and 1.477 at −40, 27 and 125 C. A2's offset gives Gn, a and b give their own shares of VREF, and R1' and the legs move R1 by their shares R1' / R1 and leg / (4 R1).
+
+`make injection` took 9.1 s of wall time on this machine and wrote `doc/injection.csv`. Each cell is bench / closed form:
+
+| Injection | mV per | −40 C | 27 C | 125 C |
+|---|---|---|---|---|
+| MP1 (current beside it into `eqg`) | % | 1.325 / 1.316 | 1.725 / 1.710 | 2.323 / 2.318 |
+| MP2 (current beside it into `ipline`) | % | −3.646 / −3.637 | −4.743 / −4.727 | −6.438 / −6.434 |
+| current into `q2c` | nA | −0.5295 / −0.5278 | −0.5344 / −0.5323 | −0.5416 / −0.5412 |
+| current into `ipline` | nA | −0.5296 / −0.5278 | −0.5345 / −0.5323 | −0.5421 / −0.5412 |
+| A2's offset (source between `q1` and A2's `inn`) | mV | 0.6771 / 0.6771 | 0.6770 / 0.6771 | 0.6768 / 0.6771 |
+| a copy (current beside it into `vref`) | % | 2.322 / 2.321 | 3.019 / 3.018 | 4.116 / 4.116 |
+| b copy (current beside it into `mid`) | % | 4.689 / 4.691 | 3.984 / 3.986 | 2.904 / 2.905 |
+| R1' | % | −2.050 / −2.048 | −2.666 / −2.663 | −3.586 / −3.630 |
+| leg under half a | % | −0.2050 / −0.2048 | −0.2666 / −0.2663 | −0.3586 / −0.3630 |
+| leg under half b | % | −0.2051 / −0.2048 | −0.2666 / −0.2663 | −0.3586 / −0.3630 |
+| R2 | % | 1.408 / 1.407 | 1.830 / 1.829 | 2.495 / 2.495 |
+| R3 | % | 5.604 / 5.606 | 5.173 / 5.175 | 4.525 / 4.527 |
+| Rn | % | −4.689 / −4.691 | −3.984 / −3.986 | −2.903 / −2.905 |
+
+Every gain agrees with its closed form within 1.22 %, and the two slopes of every injection within 0.4 %. The closed forms leave out the base currents and Q2's collector leakage to the substrate, which flows through MP2 but not through R1. The largest gaps are the R1' and leg gains at 125 C (1.22 % below) and MP1's gain at 27 C (0.90 % above). `tests/test_injection.py` judges the recorded table at each temperature, runs the bench live at 27 C, and checks that a closed form 3 % off, a gain of the wrong sign, a missing temperature or injection and a garbled or missing table each fail.
+
 ## Op-amp schematics
 
 A2 is drawn in xschem as `xschem/a2.sch` with the kit's `sg13_hv_nmos` and `sg13_hv_pmos` symbols, and `xschem/a2.sym` places it in other schematics (pins `inp inn out ibias vdd vss`). `make netlists` writes it as a subcircuit to `build/netlist/a2.spice`, and `xschem/xschemrc` finds the kit's symbols under `$PDK_ROOT/ihp-sg13g2`, whatever `PDK` says. You can open the schematic with `xschem --rcfile xschem/xschemrc xschem/a2.sch`. Every unit is its own instance, because the kit's mismatch model draws one sample per instance, so a group is one vector instance such as `MNFA[3:1]`, which the netlist writes as `XMNFA[3]` down to `XMNFA[1]`. `tests/test_opamp_schematics.py` compares the netlist unit by unit with the device table of the design and runs it at one operating point in ngspice.
