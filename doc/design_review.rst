@@ -185,7 +185,7 @@ Findings 18 and 21 wait for the reference's own structures.
        compares each kind of figure with a hand value, and
        ``tests/test_sizing_budgets.py`` gives the sum and the verdicts.
        ``make sizing-check`` reruns it. With A1 gone and the drawn A2's
-       offset the estimate is 6.232 mV at 125 C, and the whole-core Monte
+       offset the estimate is 6.52 mV at 125 C, and the whole-core Monte
        Carlo (``make core-montecarlo``, ``doc/core.md``) pools to 6.25 mV.
        The row stays open until the reference's own 40-sample bench runs
        (``ferntile:spec:mismatch``).
@@ -275,8 +275,8 @@ Review of the compensation budget
 
 Finding 16 above is superseded by this review. Each figure below names the
 run that made it: T1 and T3 are ``make opamp-tables`` (T3 on the
-self-biased core) and S2 and S4 are ``make sizing`` (S4 after A1 left),
-all in ``doc/opamps.md``.
+self-biased core) and S2, S4 and S5 are ``make sizing`` (S4 after A1
+left, S5 with 160 seeds a term), all in ``doc/opamps.md``.
 
 .. list-table::
    :header-rows: 1
@@ -311,8 +311,9 @@ all in ``doc/opamps.md``.
      - A1 runs at a tail of Ip, ten times A2's, and each offset comes
        from a Monte Carlo of the drawn op-amp at its own currents.
      - Superseded by finding 36: A1 left the design. ``make sizing``
-       (run S4) runs 40 seeds of the whole drawn A2 at −40, 27 and 125 C:
-       1.826 mV at 125 C, a term of 1.24 mV through Gn.
+       (run S5) runs 160 seeds of the whole drawn A2 at −40, 27 and 125 C
+       at its loop's operating point: 2.152 mV pooled at 125 C, a term of
+       1.46 mV through Gn.
        ``tests/test_opamp_offset.py`` compares the offset with a hand value
        within 30 %.
    * - 24
@@ -320,7 +321,7 @@ all in ``doc/opamps.md``.
        takes the supply to about 27.7 uA.
      - medium
      - No second stage.
-     - Run S4 takes the drawn A2's supply at sf_hbtwcs_resbcs and 125 C
+     - Run S5 takes the drawn A2's supply at sf_hbtwcs_resbcs and 125 C
        (1.574 uA with its bias copy) into the supply table: worst
        10.08 uA against the 16 uA target, as the kit-device core draws in
        ``make core-tables``.
@@ -386,6 +387,7 @@ core (``doc/core.md``). The figures below name their runs, all recorded in
        ``vce_max`` read from the kit's model file at −40, 27 and 125 C,
        at tt and at the corner of highest drift, and fails outside it.
        ``make core-tables`` read 0.344 to 0.659 V at the five corners.
+       The leakage path is open (finding 38, ``core:leakage_path``).
    * - 39
      - A nodeset from tt and 27 C lands in the zero state at −40 C, and
        a DC bench that starts there reads a wrong VREF.
@@ -402,3 +404,85 @@ core (``doc/core.md``). The figures below name their runs, all recorded in
        ``benches/state.py`` and ``studies/core_montecarlo.py`` fail or
        name every point or sample below half its Ip. Not built yet:
        ``benches:startup_release``, ``ferntile:spec:startup``.
+
+Review of the core without A1 and of the mismatch budget
+--------------------------------------------------------
+
+The runs named below are recorded in ``doc/core.md``, ``doc/core_leakage.md``
+(``make leakage``, run K1), ``doc/injection.csv`` (``make injection``) and
+``doc/sizing.md`` (``make sizing``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - A current error in the core reaches VREF through Ip and, because Ip
+       moves VBE of Q1, through In, and two mirror terms from one MP2
+       sample are added as independent.
+     - medium
+     - Closed-form gains with the second path Gp + Gn VT / ΔVBE wherever
+       Ip moves, and terms from one sample combined seed by seed.
+     - ``make injection`` injects each error into the kit-device core at
+       −40, 27 and 125 C; every closed-form gain of ``sizing/budgets.py``
+       agrees within 1.22 % (``tests/test_injection.py`` fails past 2 %,
+       with a case 3 % off and one of the wrong sign). The core mirror and
+       the a copy are combined seed by seed (``make sizing``, 1.100 mV at
+       125 C against 0.949 mV in quadrature;
+       ``tests/test_sizing_budgets.py::test_fully_correlated_samples_add_and_cancel``).
+       The budget's npn and core-mirror terms take VT as NF kT / q, with
+       the npn's emission coefficient read from the kit's model, and its
+       gain of Q1's current agrees with the bench's MP1 injection within
+       2 % (``tests/test_injection.py::test_budget_q1_gain_agrees_with_the_bench``).
+   * - 33
+     - A2's offset bench holds its output at the Ip line's level and its
+       inputs at 0.52 V at 125 C, away from its point in the loop.
+     - low
+     - The bench takes its output level and its inputs from the loop
+       bench's operating point at each temperature.
+     - ``make sizing`` runs the loop bench and then the offset bench at its
+       point, and stops when the two differ by more than 10 mV
+       (``tests/test_opamp_offset.py::test_bench_at_the_loop_point_matches_the_loop``;
+       the old point is refused by
+       ``test_bench_at_the_gate_line_level_misses_the_loop``).
+   * - 34
+     - Terms from one 40-seed draw read low, and the budget did not
+       explain the whole-core Monte Carlo.
+     - high
+     - Every simulated term over seeds 1 to 160 in four sets of 40, and
+       the budget held against the whole-core Monte Carlo within its
+       spread.
+     - ``make sizing`` (``doc/sizing.md``): 4.24, 5.11 and 6.52 mV at −40,
+       27 and 125 C, against 3.82, 4.65 and 6.25 mV of the whole core
+       (``make core-montecarlo``), inside its spread at each temperature.
+       A missing or garbled whole-core table stops the sizing
+       (``tests/test_sizing_budgets.py::test_missing_or_garbled_whole_core_table_fails``).
+   * - 38
+     - Q2's leakage reaches every copy through MP2, and leakage matched on
+       Q1's side removes only a third of it.
+     - high
+     - A feed of unused npn collectors through a pmos 4/20 diode, copied
+       8 times into Q2's collector and once into Q1's node, supplies the
+       leakage from outside the core mirror.
+     - ``make leakage`` (run K1): the drawn core steps +5.09 to +6.22 mV
+       at 125 C, 1.07 times the hand value, and Q2 in the core leaks 1.000
+       times 128 lone units (``tests/test_leakage.py`` holds both within
+       20 %). The feed of 14 cells steps +0.09 to +0.11 mV at every
+       corner. It is not in the design yet, because its weights solved
+       again cost A2 its phase margin (``doc/core.md``;
+       ``core:leakage_path``, ``core:drift_target``).
+   * - 42
+     - A current injected at Q2's collector or on the Ip line reaches the
+       copies directly as well as through ΔVBE, and the equaliser's
+       mismatch moves only Q2's VCE.
+     - medium
+     - The closed forms carry the direct term, and the equaliser is left
+       out of the current injections.
+     - ``make injection``: the q2c and Ip line gains read −0.5295,
+       −0.5344 and −0.5416 mV/nA at −40, 27 and 125 C and agree with the
+       closed form within 0.41 % (``tests/test_injection.py``).

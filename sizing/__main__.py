@@ -22,6 +22,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import core as core_bench  # noqa: E402
 import loop as loop_bench  # noqa: E402
+import injection as injection_bench  # noqa: E402
 import state as state_bench  # noqa: E402
 
 # Thesis abstract, section 5: slopes of its bipolar pair, for comparison only
@@ -601,6 +602,7 @@ def mismatch_point(study, temperature, m=None):
     inn = in_current(study, typical, temperature)
     return {
         "gp": study.real_p, "gn": study.real_n, "celsius": temperature, "n": study.n,
+        "nf": injection_bench.emission_at(injection_bench.read_emission(), temperature),
         "m": study.m if m is None else m, "delta_vbe": typical.at("delta_vbe", temperature),
         "a2_mv": [offset.samples for offset, _ in runs[("a2", temperature)]],
         "core_mirror_pct": core_pct, "a_copy_pct": a_pct, "b_copy_pct": b_pct,

@@ -231,10 +231,18 @@ def corrected_sigma(budget, whole):
     return budget if explains(budget, whole) else whole.sigma
 
 
+def q1_current_gain(gp, gn, delta, vt):
+    """VREF per unit of a fractional change of Q1's current: dVBE moves VT,
+    which reaches VREF through Ip (Gp), and VBE of Q1 moves VT, which reaches
+    it through In (Gn) and through Ip in VBE (Gn VT / dVBE)."""
+    return vt * (gp + gn + gn * vt / delta)
+
+
 def mismatch_terms(point):
     """Each contribution to sigma(VREF) in mV at one temperature.
 
-    point holds Gp, Gn, dVBE and VBE of Q1 in V, the temperature, N and M,
+    point holds Gp, Gn, dVBE and VBE of Q1 in V, the temperature, the npn's
+    emission coefficient nf at that temperature, N and M,
     A2's offset in mV, the core mirror error and the output copy errors in
     %, the a Ip (R2 + R3) and b In R3 shares of VREF in V, and the per-strip
     resistor mismatch in % with the strip counts. Each simulated input is
@@ -244,14 +252,18 @@ def mismatch_terms(point):
     delta = finite("dVBE", point["delta_vbe"])
     if delta <= 0:
         raise BudgetError(f"dVBE is {delta:g} V, not above zero")
-    vt = thermal_voltage(point["celsius"])
+    # the npn's emission coefficient sets VBE against ln IC, as the injection bench shows
+    nf = finite("nf", point["nf"])
+    if not 1 <= nf <= 1.1:
+        raise BudgetError(f"nf is {nf:g}, not within 1 to 1.1")
+    vt = nf * thermal_voltage(point["celsius"])
     n, m = point["n"], point["m"]
     if n < 2 or m < 1:
         raise BudgetError(f"N {n} and M {m}: N must be 2 or more and M 1 or more")
 
     # npn area: one 10 % factor per instance, Q1's through VBE and dVBE, Q2's through dVBE
     area = 0.10
-    q1_gain = vt * (gp + gn + gn * vt / delta)
+    q1_gain = q1_current_gain(gp, gn, delta, vt)
     q2_gain = vt * (gp + gn * vt / delta)
 
     # A core mirror error moves Q1's current, so it enters as Q1's area does. MP2 sets both the

@@ -159,8 +159,7 @@ def study_text(counts, leakage):
                 emitter += "_meter"
             if group == "feed":
                 collector = "feed_cells"
-                if not leakage:
-                    base = emitter = collector
+                base = emitter = "feed_be" if leakage else collector
             substrate = f"sub_{group}" if leakage else collector
             groups.add(group)
             line = cool(" ".join([words[0], collector, base, emitter, substrate, *words[5:]]))
@@ -180,6 +179,8 @@ def study_text(counts, leakage):
         lines.append("Vcells feed feed_cells 0")
     if leakage:
         lines += [f"Vsub_{group} sub_{group} 0 0" for group in sorted(groups)]
+        if "feed" in groups:
+            lines.append("Vcells_be feed_be 0 0")
     return "\n".join(lines) + "\n"
 
 
@@ -201,18 +202,19 @@ def feed_lines(counts):
 
 
 def cell_misses(vectors, where):
-    """Points where the feed cells take more current than their substrates return."""
+    """Points where the feed cells take more current than their substrates,
+    bases and emitters return."""
     if "i(vcells)" not in vectors:
         return []
     taken = corners.vector(vectors, "i(vcells)", where)
-    returned = corners.vector(vectors, "i(vsub_feed)", where)
+    returned = corners.vector(vectors, "i(vsub_feed)", where) + corners.vector(vectors, "i(vcells_be)", where)
     apart = abs(taken - returned)
     bad = apart > CELL_TOLERANCE_A + 0.01 * abs(returned)
     if not bad.any():
         return []
     worst = int(apart.argmax())
-    return [f"{where}: the feed cells take {taken[worst] * 1e12:.2f} pA and their substrates return "
-            f"{returned[worst] * 1e12:.2f} pA at {int(bad.sum())} points"]
+    return [f"{where}: the feed cells take {taken[worst] * 1e12:.2f} pA and their substrates, bases and "
+            f"emitters return {returned[worst] * 1e12:.2f} pA at {int(bad.sum())} points"]
 
 
 # runs
@@ -232,7 +234,7 @@ def meter_saves(counts, leakage):
              "i(vemitter_a)", "i(vemitter_b)"]
     if leakage:
         saves += ["i(vsub_q1)", "i(vsub_q2)"]
-        saves += ["i(vsub_feed)", "i(vcells)"] if (counts.feed or {}).get("cells") else []
+        saves += ["i(vsub_feed)", "i(vcells_be)", "i(vcells)"] if (counts.feed or {}).get("cells") else []
     return saves
 
 
@@ -614,7 +616,7 @@ def render(figures, stamp, judgement, table_name="doc/core_leakage.csv"):
         "Q2's collector-to-substrate junction leaks from `q2c`. MP2 supplies that current, so every copy on the "
         "Ip line carries it, and the line's current rises by Ileak2 + (VT / ΔVBE) (Ileak2 − Ileak1). VREF rises by "
         "that times a (R2 + R3), where a is the a copy's units over MP2's. A leakage feed closes the path. Unused "
-        "npn13G2 units with collector, base and emitter on `feed` leak into a pmos 4/20 diode, and its copies "
+        "npn13G2 units with the collector on `feed` and base and emitter on ground leak into a pmos 4/20 diode, and its copies "
         "supply the leakage into `q2c` (and `q1`) from outside the core mirror, so MP2 carries only Q2's collector "
         "current.",
         "",
@@ -694,7 +696,8 @@ def render(figures, stamp, judgement, table_name="doc/core_leakage.csv"):
         "reltol is 1e-4, because at its default of 1e-3 a pull and a sweep at the same point differ by up to "
         "0.3 mV. The misses column counts "
         "three kinds of miss: the corner bench's own (Ip below half its 27 C value, VCE of Q2, saturation at "
-        "125 C), a feed cell whose terminal current differs from its substrate current by more than "
+        "125 C), a feed cell whose collector current differs from what its substrate, base and emitter return "
+        "by more than "
         f"{CELL_TOLERANCE_A * 1e12:g} pA and 1 %, and a sweep that leaves a pull at the same point by more than "
         f"{SWEEP_TOLERANCE_MV:g} mV. An attempt with any miss does not meet the limits.",
         "",

@@ -319,3 +319,17 @@ def test_recorded_emission_is_the_kit_model(core_stamp):
     emission = injection.read_emission()
     for row in injection.read_table(RECORDED, core_stamp):
         assert float(row["nf"]) == pytest.approx(injection.emission_at(emission, int(row["celsius"])), rel=1e-8)
+
+
+# the budget's own gain of Q1's current against the bench's MP1 injection
+
+@pytest.mark.parametrize("celsius", core.TEMPERATURES)
+def test_budget_q1_gain_agrees_with_the_bench(celsius, counts, core_stamp):
+    row = next(row for row in injection.read_table(RECORDED, core_stamp)
+               if int(row["celsius"]) == celsius and row["injection"] == "mp1")
+    values = {field: float(row[field]) for field in injection.POINT_FIELDS}
+    point = budgets.injection_point(injection.budget_point(dict(values, celsius=celsius), counts))
+    gain = budgets.q1_current_gain(point["gp"], point["gn"], point["delta_vbe"], point["vt"]) * budgets.PER_PERCENT
+    bench = float(row["bench"])
+    print(f"{celsius} C: budget {gain:.4f} mV/% against the bench's {bench:.4f}")
+    assert gain == pytest.approx(bench, rel=0.02)

@@ -3,6 +3,7 @@
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 from conftest import CASES, ROOT
@@ -168,9 +169,9 @@ def test_study_copy_meters_every_substrate(base):
     q2 = [line for line in text.splitlines() if line.startswith("XQ2A_")]
     assert q2[0].split()[1:5] == ["q2c", "q1", "q2ea_meter", "sub_q2"]
     cells = [line for line in text.splitlines() if line.startswith("XFEED_CELLS_")]
-    assert len(cells) == 16 and cells[0].split()[1:5] == ["feed_cells", "0", "0", "sub_feed"]
+    assert len(cells) == 16 and cells[0].split()[1:5] == ["feed_cells", "feed_be", "feed_be", "sub_feed"]
     assert all(line.endswith("selft=0") for line in q2 + cells)
-    for source in ("Vsub_q1 sub_q1 0 0", "Vsub_q2 sub_q2 0 0", "Vsub_feed sub_feed 0 0", "Vcells feed feed_cells 0",
+    for source in ("Vsub_q1 sub_q1 0 0", "Vsub_q2 sub_q2 0 0", "Vsub_feed sub_feed 0 0", "Vcells_be feed_be 0 0", "Vcells feed feed_cells 0",
                    "Vr2 vref r2_meter 0", "Vr3 mid r3_meter 0", leakage.RELTOL):
         assert source in text
 
@@ -199,3 +200,18 @@ def test_feed_sigma_of_one_seed_fails():
 def test_attempts_refuse_a_dict_with_a_feed(base):
     with pytest.raises(leakage.StudyError, match="already holds a feed"):
         leakage.attempts(leakage.dataclasses.replace(base, feed={"cells": 16, "diode": 1, "q2": 8, "q1": 1}))
+
+
+# feed cells return their collector current through substrate, base and emitter
+
+@pytest.mark.parametrize("taken,misses", [(1402e-12 + 133e-12, 0), (1.0101 * 1535e-12 + 1.1e-12, 1)])
+def test_cell_current_against_its_returns(taken, misses):
+    vectors = {"i(vcells)": np.array([taken]), "i(vsub_feed)": np.array([1402e-12]),
+               "i(vcells_be)": np.array([133e-12])}
+    assert len(leakage.cell_misses(vectors, "case")) == misses
+
+
+def test_cell_returns_without_the_base_meter_fail():
+    vectors = {"i(vcells)": np.array([1535e-12]), "i(vsub_feed)": np.array([1402e-12])}
+    with pytest.raises(Exception, match="vcells_be"):
+        leakage.cell_misses(vectors, "case")

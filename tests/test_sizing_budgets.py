@@ -98,7 +98,7 @@ def test_verdict_refuses_garbled_budgets(value, target, limit, message):
 
 def point(**changes):
     values = {
-        "gp": 5.4, "gn": 0.64, "celsius": 125, "n": 8, "m": 16, "delta_vbe": 0.0735, "a2_mv": 0.9,
+        "gp": 5.4, "gn": 0.64, "celsius": 125, "nf": 1.0, "n": 8, "m": 16, "delta_vbe": 0.0735, "a2_mv": 0.9,
         "core_mirror_pct": 0.3, "a_copy_pct": 0.4, "b_copy_pct": 0.5, "copy_p": 0.3, "copy_n": 0.4,
         "strip_pct": 0.6, "strips": {"r1": 5, "r2": 40, "r3": 15, "rn": 20}, "share_p": 0.3, "share_n": 0.4,
     }
@@ -138,7 +138,17 @@ def test_other_terms_against_hand_values():
     assert terms["resistor ratios"] == pytest.approx(ratio * 1e3)
 
 
+def test_emission_coefficient_scales_the_npn_terms():
+    # nf 1.033 puts 1.033 on VT wherever it enters
+    vt = 1.033 * 8.617333262e-5 * 398.15
+    q1 = vt * (5.4 + 0.64 + 0.64 * vt / 0.0735) * 0.1 / 4 * 1e3
+    assert budgets.mismatch_terms(point(nf=1.033))["npn Q1"] == pytest.approx(q1, rel=1e-6)
+
+
 @pytest.mark.parametrize("changes,message", [
+    ({"nf": 0.99}, "nf is 0.99, not within 1 to 1.1"),
+    ({"nf": 1.11}, "nf is 1.11, not within 1 to 1.1"),
+    ({"nf": math.nan}, "nf is nan"),
     ({"n": 1}, "N must be 2 or more"),
     ({"m": 0}, "M 1 or more"),
     ({"delta_vbe": 0.0}, "not above zero"),

@@ -168,7 +168,7 @@ The tiled array is 1.70 times larger. Its six dummies (one at each end of the th
 
 The reference is sized by the Python package in `sizing/` (`make sizing`). Its core is the self-biased cell. Q1 (M units) is diode-connected on node `q1`, and Q2's two halves of N M / 2 units have their bases on `q1`, their collectors on `q2c` and each half's emitters on its own leg of two strips above the shared R1' = R1 − 1 strip to ground. MP1 and MP2 on the Ip line force equal currents into both sides, and an nmos VCE equaliser holds `q2c` near VBE of Q1 (a diode between MP1 and Q1, and a cascode above Q2 gated by it). In the sizing's decks the equaliser is an ideal follower that holds `q2c` at the voltage of `q1` through a 0 V source that senses Ip, and MP1 and MP2 are an ideal 1:1 mirror that feeds Ip into `q1`. Node `q1` therefore carries Q1's collector current and every base current, as MP1 does in the cell, and Ip is Q2's collector current, which MP2 carries. R1 carries Q2's emitter current, so the PTAT voltage that the copies of Ip scale is Ip R1, which the decks take as ΔVBE × Ip / IE. It lies 0.23 % below ΔVBE at 27 C and 0.60 % above it at 125 C, where Q2's collector also takes its leakage to the substrate. Every unit is its own instance.
 
-The package runs ngspice operating points from −40 to 125 C in 1 C steps at tt, both HBT corners and every resistor corner of the specification. Each sweep starts at 27 C from a `.nodeset` and goes outward, and a run whose Ip falls below 10 nA anywhere has fallen into the cell's zero-current state and stops the sizing. Every ratio resistor is the rppd strip of 0.5 by 20 um (`rppd_w0p5_l20`), and every MOS unit is one that has a leaf. The sizing chooses the PTAT and CTAT weights that make the worst box drift over tt and both HBT corners least, sets the level to 0.700 V, finds whole strip counts and mirror weights that meet those weights, give r = b In / a Ip between 3 and 4 and catch the R2 +15 % fault at every corner, and picks the IREF weights. It then runs a 40-seed Monte Carlo of every mismatch term (`sizing/montecarlo.py`, below) with the drawn A2 (`build/netlist/a2.spice`) for its offset and supply, estimates the area from the built structures in `build/gds` (`sizing/area.py`, so `make sizing` builds them first), and prints every budget. The equaliser is two diode and two cascode units of nmos 4/20. It is counted in the area, and it draws no supply current of its own, because it sits in series with MP1 and MP2. Its results are `doc/sizing.md`, `sizing/ferntile_sizing.tcl`, the Tcl dict that `benches/core.py` and the reference's structures read, and `sizing/ferntile_figures.csv`, the figures that the second simulation checks. All three are generated and committed, and `make test` runs the sizing again (`make sizing-check`) and fails if any differs. `build/venv/bin/python -m sizing --jobs 2` took 37 s of wall time on this machine (`--jobs` sets the ngspice runs at a time, each on one thread).
+The package runs ngspice operating points from −40 to 125 C in 1 C steps at tt, both HBT corners and every resistor corner of the specification. Each sweep starts at 27 C from a `.nodeset` and goes outward, and a run whose Ip falls below 10 nA anywhere has fallen into the cell's zero-current state and stops the sizing. Every ratio resistor is the rppd strip of 0.5 by 20 um (`rppd_w0p5_l20`), and every MOS unit is one that has a leaf. The sizing chooses the PTAT and CTAT weights that make the worst box drift over tt and both HBT corners least, sets the level to 0.700 V, finds whole strip counts and mirror weights that meet those weights, give r = b In / a Ip between 3 and 4 and catch the R2 +15 % fault at every corner, and picks the IREF weights. It then runs a Monte Carlo of every mismatch term over seeds 1 to 160 in four sets of 40 (`sizing/montecarlo.py`, below), with the drawn A2 (`build/netlist/a2.spice`) at the operating point of its loop bench for its offset and supply, combines the terms that share one sample seed by seed, compares the budget with the whole-core Monte Carlo of `doc/core_montecarlo.csv`, estimates the area from the built structures in `build/gds` (`sizing/area.py`, so `make sizing` builds them first), and prints every budget. The equaliser is two diode and two cascode units of nmos 4/20. It is counted in the area, and it draws no supply current of its own, because it sits in series with MP1 and MP2. Its results are `doc/sizing.md`, `sizing/ferntile_sizing.tcl`, the Tcl dict that `benches/core.py` and the reference's structures read, and `sizing/ferntile_figures.csv`, the figures that the second simulation checks. All three are generated and committed, and `make test` runs the sizing again (`make sizing-check`) and fails if any differs. `build/venv/bin/python -m sizing --jobs 2` took 72 s of wall time on this machine (`--jobs` sets the ngspice runs at a time, each on one thread).
 
 That run gave these counts and budgets. The report "Reference sizing" holds every table behind them.
 
@@ -182,7 +182,7 @@ That run gave these counts and budgets. The report "Reference sizing" holds ever
 | VREF at 27 C (tt) | 0.7000 V |
 | worst box drift | 47.4 ppm/C (fs_hbtbcs_reswcs), against a design target of 40 and a limit of 50 |
 | worst supply current | 10.08 uA (sf_hbtwcs_resbcs at 125 C) |
-| sigma(VREF) | 6.23 mV at 125 C |
+| sigma(VREF) | 4.24, 5.11 and 6.52 mV at −40, 27 and 125 C, every simulated term over seeds 1 to 160 |
 | area | 33275 um² |
 
 At every corner VREF falls to its least between 95 and 101 C and climbs again up to 125 C, because Ip R1 grows faster than ΔVBE there as Q2's leakage to the substrate flows through MP2 into every copy of Ip.
@@ -317,7 +317,7 @@ make opamp-tables    # every corner at -40, 27 and 125 C, into doc/opamps_*.csv 
 
 ## Core benches
 
-`benches/corners.py` runs the whole core (the self-biased cell that `benches/core.py` writes from the sizing dict, with the drawn A2) at a corner. It pulls the Ip line to the operating state at 125 C, sweeps the temperature from 125 down to −40 C in 1 C steps from a nodeset of that point, and prints VREF at 27 C, its maximum and minimum, the box drift, the largest supply current and IREF with its drift. At −40, 27 and 125 C it prints Q2's VCE and base-collector voltage, Ip, In and the least vds − vdsat of every device group of the core and of A2, each from a pull of its own.
+`benches/corners.py` runs the whole core (the self-biased cell that `benches/core.py` writes from the sizing dict, with the drawn A2) at a corner. It pulls the Ip line to the operating state at every temperature from −40 to 125 C in 1 C steps, each pull its own DC analysis, and prints VREF at 27 C, its maximum and minimum, the box drift, the largest supply current and IREF with its drift. At −40, 27 and 125 C it prints Q2's VCE and base-collector voltage, Ip, In and the least vds − vdsat of every device group of the core and of A2, each from a pull of its own.
 
 ```
 make core          # tt and the corner of highest drift in doc/core_corners.csv

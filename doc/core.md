@@ -11,7 +11,7 @@ The cell has a stable zero state, so a plain `op` can land in it. Every analysis
 | Run | Start |
 |---|---|
 | point at −40, 27 and 125 C (margins, Q2's VCE, Ip and In) | a pull of 1 uA on the Ip line, stepped to zero in 0.25 uA steps inside one DC analysis; the last point, with no pull, is read |
-| temperature sweep from 125 down to −40 C in 1 C steps | a `.nodeset` of every node, taken from the last point of the pull at the same corner and 125 C |
+| temperature table from −40 to 125 C in 1 C steps | a pull of its own at every temperature, each its own DC analysis in one ngspice run; a DC sweep of temperature from a nodeset drifted about 1 mV from the pulls once the leakage feed of the study below was in the core |
 | zero-state point at −40 C | a `.nodeset` taken from a pull at tt and 27 C |
 | rising sweep from −40 to 125 C | no start |
 
@@ -136,6 +136,26 @@ Pooled sigma: 6.25 mV at 125 C and tt, seeds 1-120, 120 live samples in 3 sets o
 
 `make core-line` (`studies/core_line.py`, run L1 on this machine) sweeps VDD from 3.0 to 3.6 V at tt and 27 C and runs an AC analysis on VDD, each from a nodeset taken from a pull at the same corner, temperature and supply. VREF moved by +0.237 mV (+0.395 mV/V), and the PSRR at 1 kHz was 68.6 dB, inside the stretch rows of 2 mV and 50 dB. The Ip line has no cascode, so no cascode bias branch is needed.
 
+## Leakage of Q2's collector
+
+Q2's collector-to-substrate junction leaks about 10.9 nA at 125 C from its 128 units (85.2 pA a unit), and MP2 supplies it, so every copy on the Ip line carries it. `make leakage` (`studies/leakage.py`, run K1 on this machine) measures it at the five corners and records the attempts that close the path in `doc/core_leakage.md`, which it generates. In the drawn core VREF at 125 C moves by +5.09 to +6.22 mV between the runs with and without the leakage junctions, 1.07 times the hand value (Ileak2 + (VT / ΔVBE) (Ileak2 − Ileak1)) a (R2 + R3), and Q2's leakage in the core is 1.000 times 128 lone units at every corner.
+
+A feed closes the path. Unused npn13G2 units (cells) leak into a pmos 4/20 diode, whose copies supply the leakage into `q2c` (8 units) and `q1` (1 unit) from outside the core mirror, so MP2 carries only Q2's collector current. A cell has its collector on the feed node and its base and emitter on ground. With all three terminals on the feed node, as first drawn, an operating point from a nodeset passed through gmin stepping with milliamperes in the cells and copies and ended in another state, even in the pull deck itself. In a lone-cell ngspice run at tt and 125 C with the collector at 2.85 V, a cell wired with base and emitter on ground leaks 95.9 pA against 85.2 pA for a unit biased as Q2 is, so 14 cells copied 8 times match 128 Q2 units within 2 %.
+
+| Attempt | What it changed | Step at 125 C, five corners (mV) | Worst box drift (ppm/C) | Cost |
+|---|---|---|---|---|
+| 0 | no feed (the design) | +5.09 to +6.22 | 44.64 (fs) | none |
+| 1 | 16 cells, diode 1, 8 copies into q2c | −0.89 to −1.12 | 69.73 (fs) | 16 npn, 9 pmos 4/20, 2667 um², 0.144 mV of sigma |
+| 2 | as 1, and 1 copy into q1 | −0.62 to −0.79 | 66.99 (fs) | 16 npn, 10 pmos, 2898 um², 0.138 mV |
+| 3 | as 2 with 14 cells | +0.09 to +0.11 | 59.94 (fs) | 14 npn, 10 pmos, 2823 um², 0.135 mV |
+| 4 | as 2, with the weights and counts solved again by the sizing | see below | 26.5 (sf) in the sizing's own decks | R2 40, R3 27 and Rn 81 strips, a copy of one unit, area estimate 42446 um² |
+
+Attempts 0 to 3 are from run K1 on the design's counts, each on the study's own copy of the core with self-heating off and a rising sweep (`doc/core_leakage.md` says why). Attempt 3 closes the path at every corner within 0.12 mV, far inside 1 mV, and the supply falls by about 0.06 uA. With the leakage gone, VREF falls towards 125 C at every corner, because the weights were solved with the leakage in the sizing's decks, so the drift rises to 59.94 ppm/C at fs, over the 50 ppm/C limit.
+
+Attempt 4 took the feed into the sizing's ideal decks and solved the weights and counts again (a sizing run on a branch that was not merged). Its drift fell to 26.5 ppm/C at the worst corner, but Gp of 5.59 left no whole counts within 1 % with a copy of two units, so it took a copy of one unit, R2 of 40, R3 of 27 and Rn of 81 strips. The larger Rn raised A2's feedback factor, and `make opamp-tables` on those counts read a phase margin of 42.5 degrees at tt and 42.1 degrees at ss_hbtwcs_reswcs, both at −40 C, under the 45 degrees that `make loop` holds, and the Ip line pull at ss_hbtwcs_reswcs and 27 C did not converge without a warning. The design therefore keeps the core of attempt 0 until A2 and the counts are reworked with the area allocation, and `signoff/pending` carries the drift and the leakage as open rows.
+
+The benches that take their operating point from a nodeset (the loops, the release from VDD, line and PSRR, and the injection bench) run the core without its feed (`core.without_feed`), and the DC benches pull the Ip line at every point with the feed in place.
+
 ## Zero state
 
 These runs are shown and gate nothing. At −40 C, an `op` from a nodeset taken at tt and 27 C lands in the zero state at all three corners tried. A DC sweep of temperature from −40 C upward with no start found the operating state at its first point at all three, so it never sat in the zero state. This differs from finding 39 of the shared design review, which saw such a sweep stay in the zero state up to about 60 C. The figures are from `make core-tables`:
@@ -153,8 +173,8 @@ The sweep counts as out of the zero state at the first temperature where Ip reac
 ## Running the benches
 
 ```
-make core          # tt and the corner of highest drift in doc/core_corners.csv, about 9 s
-make core-tables   # every corner and the zero state, into doc/core_corners.csv, about 36 s
+make core          # tt and the corner of highest drift in doc/core_corners.csv, about 2 min on 2 workers
+make core-tables   # every corner and the zero state, into doc/core_corners.csv, about 6 min on 2 workers
 ```
 
 Both run at most two ngspice processes at a time, each with one thread, in a folder of its own under `build/core` or `build/core_all`. `make core` fails on a swept Ip below half of its 27 C value, a sweep off the 1 C grid, a VCE of Q2 outside 0.2 V to `vce_max` and a device out of saturation. It exits 2, which also fails, when it cannot check: ngspice fails or writes a raw file that does not parse, a vector is missing, the kit's model file gives no single `vce_max`, or `doc/core_corners.csv` was written from another core. A change of the sizing dict or of A2 changes the core, so after one you must run `make core-tables` again before `make core` can pick its worst corner.

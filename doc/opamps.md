@@ -74,7 +74,7 @@ At tt and 27 C, run T3 printed gm1 β / (2π C_line) from the loop deck's own op
 
 ## Offset and current
 
-The offset is a 40-seed Monte Carlo run of the whole drawn op-amp (`sizing/montecarlo.py`, `opamp_offset`), with the kit's mismatch on every unit of the pair, the folding sources, the cascodes, the load and the bias branch, the bias fed Ip / 2 of that temperature and the output held at the line's level. The sizing of the self-biased core (`make sizing`, run S4, whose report is `doc/sizing.md`) read 1.826 mV of input offset sigma at 125 C, a term of 1.24 mV in sigma(VREF) through Gn 0.677, and 1.574 uA of supply with the bias copy at sf_hbtwcs_resbcs and 125 C.
+The offset is a Monte Carlo run of the whole drawn op-amp (`sizing/montecarlo.py`, `opamp_offset`) over seeds 1 to 160 in four sets of 40, with the kit's mismatch on every unit of the pair, the folding sources, the cascodes, the load and the bias branch, the bias fed Ip / 2 of that temperature, and its output and inputs held at the In line's level and at VBE of Q1 from the loop bench's own operating point at that temperature. The sizing (`make sizing`, run S5, whose report is `doc/sizing.md`) read 1.822, 1.674, 2.569 and 2.408 mV in the four sets at 125 C, 2.152 mV pooled, a term of 1.46 mV in sigma(VREF) through Gn 0.677, and 1.574 uA of supply with the bias copy at sf_hbtwcs_resbcs and 125 C.
 
 The offset is larger than the input stage's alone (1.301 mV in the earlier sizing), because the folding sources carry 0.3 Ip, six times the pair's current. A trial with the cascodes at Ip / 20, which was not kept, read 1.24 mV but lost 12 degrees of phase margin (above).
 

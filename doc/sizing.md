@@ -87,11 +87,11 @@ From the core runs `core_HBT_RES`, with R2 raised by 15 %. r = b In / a Ip is 3.
 
 | T | npn Q1 | npn Q2 | core mirror and a copy | b copy | resistor ratios | A2 offset | budget mV | whole core mV | sigma(VREF) mV |
 |---|---|---|---|---|---|---|---|---|---|
-| -40 C | 3.26 | 1.03 | 1.08 | 1.06 | 1.35 | 1.39 | 4.22 | 3.82 | 4.22 |
-| 27 C | 4.20 | 1.33 | 1.09 | 0.86 | 1.39 | 1.45 | 5.04 | 4.65 | 5.04 |
-| 125 C | 5.57 | 1.76 | 1.10 | 0.60 | 1.52 | 1.46 | 6.33 | 6.25 | 6.33 |
+| -40 C | 3.29 | 1.04 | 1.08 | 1.06 | 1.35 | 1.39 | 4.24 | 3.82 | 4.24 |
+| 27 C | 4.28 | 1.36 | 1.10 | 0.86 | 1.39 | 1.45 | 5.11 | 4.65 | 5.11 |
+| 125 C | 5.76 | 1.82 | 1.11 | 0.60 | 1.52 | 1.46 | 6.52 | 6.25 | 6.52 |
 
-Each term is in mV at VREF, and the budget adds them in quadrature. sigma(VREF) is the budget where it explains the whole-core Monte Carlo, and the whole-core figure where it does not (section "Against the whole core"). The worst is 6.333 mV at 125 C, against the design target of 6.8 mV and the limit of 8 mV.
+Each term is in mV at VREF, and the budget adds them in quadrature. sigma(VREF) is the budget where it explains the whole-core Monte Carlo, and the whole-core figure where it does not (section "Against the whole core"). The worst is 6.522 mV at 125 C, against the design target of 6.8 mV and the limit of 8 mV.
 
 ### Seed sets
 
@@ -100,25 +100,25 @@ Each term is in mV at VREF, and the budget adds them in quadrature. sigma(VREF) 
 | A2 offset at the input, mV | -40 C | 1.741 | 1.624 | 2.455 | 2.288 | 2.057 |
 | core mirror, MP1 against MP2, % | -40 C | 0.382 | 0.341 | 0.349 | 0.354 | 0.357 |
 | a copy against MP2, % | -40 C | 0.342 | 0.350 | 0.350 | 0.340 | 0.346 |
-| core mirror and a copy at VREF, mV | -40 C | 1.058 | 1.087 | 1.099 | 1.081 | 1.081 |
+| core mirror and a copy at VREF, mV | -40 C | 1.061 | 1.090 | 1.102 | 1.084 | 1.084 |
 | b copy against MP3, % | -40 C | 0.253 | 0.200 | 0.229 | 0.222 | 0.227 |
 | rppd strip, % | -40 C | 0.625 | 0.806 | 0.616 | 0.686 | 0.688 |
 | A2 offset at the input, mV | 27 C | 1.815 | 1.685 | 2.560 | 2.395 | 2.146 |
 | core mirror, MP1 against MP2, % | 27 C | 0.290 | 0.267 | 0.273 | 0.280 | 0.278 |
 | a copy against MP2, % | 27 C | 0.264 | 0.274 | 0.274 | 0.267 | 0.270 |
-| core mirror and a copy at VREF, mV | 27 C | 1.040 | 1.103 | 1.109 | 1.105 | 1.090 |
+| core mirror and a copy at VREF, mV | 27 C | 1.047 | 1.110 | 1.116 | 1.111 | 1.096 |
 | b copy against MP3, % | 27 C | 0.239 | 0.189 | 0.216 | 0.211 | 0.215 |
 | rppd strip, % | 27 C | 0.626 | 0.807 | 0.617 | 0.687 | 0.688 |
 | A2 offset at the input, mV | 125 C | 1.822 | 1.674 | 2.569 | 2.408 | 2.152 |
 | core mirror, MP1 against MP2, % | 125 C | 0.207 | 0.200 | 0.206 | 0.215 | 0.207 |
 | a copy against MP2, % | 125 C | 0.195 | 0.206 | 0.205 | 0.202 | 0.202 |
-| core mirror and a copy at VREF, mV | 125 C | 1.011 | 1.128 | 1.120 | 1.135 | 1.100 |
+| core mirror and a copy at VREF, mV | 125 C | 1.021 | 1.140 | 1.132 | 1.148 | 1.111 |
 | b copy against MP3, % | 125 C | 0.231 | 0.183 | 0.210 | 0.205 | 0.208 |
 | rppd strip, % | 125 C | 0.627 | 0.808 | 0.618 | 0.688 | 0.689 |
 
 Every simulated figure is a sigma over seeds 1 to 160, run as 4 disjoint sets of 40 (runs `montecarlo/NAME_T/seeds_S`). The pooled figure, the root of the sets' variances weighted by their degrees of freedom, enters the budget. A 40-seed sigma spreads by about 11 % and the pooled one by about 5.7 %.
 
-The core mirror and the a copy are combined seed by seed, because both errors are taken against the one MP2 of each sample. Each seed's VREF error, VT (Gp + Gn + Gn VT / dVBE) times the core mirror error plus a Ip (R2 + R3) times the a copy error, is formed first, and the sigma of those sums is the term. At 125 C the two errors correlate at +0.40, and the term is 1.100 mV where the two in quadrature give 0.949 mV. Every other term has devices of its own and is added in quadrature.
+The core mirror and the a copy are combined seed by seed, because both errors are taken against the one MP2 of each sample. Each seed's VREF error, VT (Gp + Gn + Gn VT / dVBE) times the core mirror error plus a Ip (R2 + R3) times the a copy error, is formed first, and the sigma of those sums is the term. At 125 C the two errors correlate at +0.40, and the term is 1.111 mV where the two in quadrature give 0.957 mV. Every other term has devices of its own and is added in quadrature.
 
 ### A2 at its operating point
 
@@ -134,9 +134,9 @@ A2's offset bench holds its output at the In line's level and its inputs at VBE 
 
 | T | budget mV | whole core mV | whole-core seeds | live samples | spread mV | budget - whole core mV | verdict |
 |---|---|---|---|---|---|---|---|
-| -40 C | 4.22 | 3.82 | 1-40 | 40 | 0.43 | +0.40 | explains |
-| 27 C | 5.04 | 4.65 | 1-40 | 40 | 0.53 | +0.39 | explains |
-| 125 C | 6.33 | 6.25 | 1-40, 41-80, 81-120 | 120 | 0.41 | +0.08 | explains |
+| -40 C | 4.24 | 3.82 | 1-40 | 40 | 0.43 | +0.42 | explains |
+| 27 C | 5.11 | 4.65 | 1-40 | 40 | 0.53 | +0.46 | explains |
+| 125 C | 6.52 | 6.25 | 1-40, 41-80, 81-120 | 120 | 0.41 | +0.27 | explains |
 
 The whole-core Monte Carlo (`make core-montecarlo`, table `doc/core_montecarlo.csv`) simulates the self-biased cell with the drawn A2 and the kit's mismatch on every device, at the committed counts and tt. Where it has several sets, its figure is pooled as above. Its spread is the standard error of a sigma, sigma / sqrt(2 k) for k degrees of freedom, and the budget explains the whole core where the two differ by no more than that spread.
 
@@ -156,15 +156,15 @@ The VCE equaliser adds no term, because its mismatch moves only Q2's VCE.
 
 | M | units a Q2 half | npn Q1 125 C mV | npn Q2 125 C mV | sigma(VREF) -40 C mV | sigma(VREF) 27 C mV | sigma(VREF) 125 C mV | area um2 |
 |---|---|---|---|---|---|---|---|
-| 12 | 48 | 6.43 | 2.04 | 4.66 | 5.64 | 7.17 | 31419 |
-| 14 | 56 | 5.95 | 1.88 | 4.41 | 5.31 | 6.71 | 32347 |
-| 16 | 64 | 5.57 | 1.76 | 4.22 | 5.04 | 6.33 | 33275 |
-| 18 | 72 | 5.25 | 1.66 | 4.06 | 4.82 | 6.03 | 34111 |
-| 20 | 80 | 4.98 | 1.58 | 3.93 | 4.64 | 5.77 | 35039 |
-| 22 | 88 | 4.75 | 1.50 | 3.82 | 4.48 | 5.55 | 35967 |
-| 24 | 96 | 4.55 | 1.44 | 3.73 | 4.35 | 5.36 | 36802 |
+| 12 | 48 | 6.65 | 2.11 | 4.69 | 5.73 | 7.40 | 31419 |
+| 14 | 56 | 6.16 | 1.95 | 4.44 | 5.39 | 6.91 | 32347 |
+| 16 | 64 | 5.76 | 1.82 | 4.24 | 5.11 | 6.52 | 33275 |
+| 18 | 72 | 5.43 | 1.72 | 4.08 | 4.89 | 6.20 | 34111 |
+| 20 | 80 | 5.15 | 1.63 | 3.95 | 4.70 | 5.94 | 35039 |
+| 22 | 88 | 4.91 | 1.56 | 3.84 | 4.54 | 5.71 | 35967 |
+| 24 | 96 | 4.70 | 1.49 | 3.74 | 4.41 | 5.51 | 36802 |
 
-Rows at another M keep this sizing's counts, weights and every other term, and change only the npn terms and the npn array, so they show the direction of the trade. Where sigma(VREF) is the whole-core figure, the row puts its own npn terms in place of the budget's within it. A sizing run at that M (`python -m sizing --m M`) chooses every count again. M is 16, and each Q2 half must stay under 100 units. The least M whose sigma(VREF) meets the design target of 6.8 mV at every temperature is 14 (6.71 mV at 125 C, 32347 um2), 1.3 % under the target. That margin lies inside the whole-core figure's own spread of 6.5 % at 125 C.
+Rows at another M keep this sizing's counts, weights and every other term, and change only the npn terms and the npn array, so they show the direction of the trade. Where sigma(VREF) is the whole-core figure, the row puts its own npn terms in place of the budget's within it. A sizing run at that M (`python -m sizing --m M`) chooses every count again. M is 16, and each Q2 half must stay under 100 units. The least M whose sigma(VREF) meets the design target of 6.8 mV at every temperature is 16 (6.52 mV at 125 C, 33275 um2), 4.1 % under the target. That margin lies inside the whole-core figure's own spread of 6.5 % at 125 C.
 
 ## Area
 
@@ -195,7 +195,7 @@ Each part is a structure of fixed + leaves x area a leaf, with a dummy at both e
 | Budget | Estimate | Design target | Limit | Verdict |
 |---|---|---|---|---|
 | supply current, worst corner and temperature | 10.08 uA (sf_hbtwcs_resbcs at 125 C) | 16 uA | 25 uA | meets the target |
-| sigma(VREF), worst temperature | 6.333 mV (125 C) | 6.8 mV | 8 mV | meets the target |
+| sigma(VREF), worst temperature | 6.522 mV (125 C) | 6.8 mV | 8 mV | meets the target |
 | box drift, worst corner | 47.4 ppm/C (fs_hbtbcs_reswcs) | 40 ppm/C | 50 ppm/C | misses the target |
 | area | 33275 um2 | 25000 um2 | 30000 um2 | misses the limit |
 | IREF drift, worst corner (stretch row) | 214.8 ppm/C (fs_hbtbcs_reswcs) | 200 ppm/C | none | misses the stretch row |
