@@ -25,9 +25,9 @@ Ip is the current of MP1's copy, which feeds Q1. Every swept point whose Ip is b
 | Corner | VREF at 27 C (V) | Max (V) | Min (V) | Box drift (ppm/C) | Supply (uA) | IREF at 27 C (uA) | IREF drift (ppm/C) |
 |---|---|---|---|---|---|---|---|
 | tt | 0.7005 | 0.7023 | 0.6984 | 33.5 | 9.00 | 1.040 | 191.0 |
-| ss_hbtwcs_reswcs | 0.7033 | 0.7061 | 0.7015 | 39.6 | 8.23 | 0.950 | 184.3 |
+| ss_hbtwcs_reswcs | 0.7033 | 0.7060 | 0.7015 | 38.8 | 8.22 | 0.950 | 184.3 |
 | ff_hbtbcs_resbcs | 0.6989 | 0.7000 | 0.6965 | 29.8 | 9.95 | 1.151 | 195.5 |
-| sf_hbtwcs_resbcs | 0.7069 | 0.7099 | 0.7059 | 33.6 | 10.08 | 1.164 | 167.9 |
+| sf_hbtwcs_resbcs | 0.7069 | 0.7098 | 0.7059 | 32.9 | 10.08 | 1.164 | 167.9 |
 | fs_hbtbcs_reswcs | 0.6953 | 0.6972 | 0.6921 | 44.6 | 8.12 | 0.939 | 211.8 |
 <!-- end -->
 
