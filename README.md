@@ -331,9 +331,10 @@ Two studies run outside CI on the same core:
 ```
 make core-montecarlo   # whole core with kit mismatch: 3 sets of 40 seeds at 125 C, one at -40 and 27 C, beside the core with A1
 make core-line         # VREF from 3.0 to 3.6 V and PSRR at 1 kHz, tt and 27 C
+make leakage           # Q2's collector leakage and the feeds that close its path, into doc/core_leakage.md
 ```
 
-`studies/core_montecarlo.py` writes `doc/core_montecarlo.md` and `doc/core_montecarlo.csv`. A sample left in the zero state or with no operating point is named by its seed and counted, never dropped. After any of these runs, `scripts/core_doc.py` fills the tables of `doc/core.md` and `doc/opamps.md` from the recorded files. `doc/core.md` gives the cell, its states and every table.
+`studies/core_montecarlo.py` writes `doc/core_montecarlo.md` and `doc/core_montecarlo.csv`, and `studies/leakage.py` writes `doc/core_leakage.md` and `doc/core_leakage.csv`. The leakage feed that the study tries (unused npn collectors leaking into a pmos 4/20 diode whose copies feed Q2's collector and Q1's node) is read from the sizing dict's optional `feed` and `feed_unit` keys, and the design's dict holds none yet. Benches that take their operating point from a nodeset run the core without a feed, because gmin stepping through the feed's nanoampere copies ends in another state. A sample left in the zero state or with no operating point is named by its seed and counted, never dropped. After any of these runs, `scripts/core_doc.py` fills the tables of `doc/core.md` and `doc/opamps.md` from the recorded files. `doc/core.md` gives the cell, its states and every table.
 
 ## Folders
 

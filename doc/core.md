@@ -175,6 +175,7 @@ The sweep counts as out of the zero state at the first temperature where Ip reac
 ```
 make core          # tt and the corner of highest drift in doc/core_corners.csv, about 2 min on 2 workers
 make core-tables   # every corner and the zero state, into doc/core_corners.csv, about 6 min on 2 workers
+make leakage       # the leakage study and its attempts, into doc/core_leakage.md and .csv, about 3 min
 ```
 
 Both run at most two ngspice processes at a time, each with one thread, in a folder of its own under `build/core` or `build/core_all`. `make core` fails on a swept Ip below half of its 27 C value, a sweep off the 1 C grid, a VCE of Q2 outside 0.2 V to `vce_max` and a device out of saturation. It exits 2, which also fails, when it cannot check: ngspice fails or writes a raw file that does not parse, a vector is missing, the kit's model file gives no single `vce_max`, or `doc/core_corners.csv` was written from another core. A change of the sizing dict or of A2 changes the core, so after one you must run `make core-tables` again before `make core` can pick its worst corner.
