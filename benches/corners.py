@@ -437,16 +437,16 @@ def table_line(generator, core_stamp):
     return f"# written by {generator}; core {core_stamp}; do not edit\n"
 
 
-def write_table(path, rows, generator, core_stamp):
+def write_table(path, rows, generator, core_stamp, fields=TABLE_FIELDS):
     with open(path, "w", newline="") as handle:
         handle.write(table_line(generator, core_stamp))
-        writer = csv.DictWriter(handle, fieldnames=TABLE_FIELDS, lineterminator="\n")
+        writer = csv.DictWriter(handle, fieldnames=fields, lineterminator="\n")
         writer.writeheader()
         writer.writerows(rows)
 
 
-def read_table(path, core_stamp):
-    """Rows of a table written from this core."""
+def read_table(path, core_stamp, fields=TABLE_FIELDS, remedy="make core-tables"):
+    """Rows of a table written from this core; remedy names the run that writes it again."""
     path = pathlib.Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -457,14 +457,16 @@ def read_table(path, core_stamp):
         raise BenchError(f"{path} does not begin with the line that names its core")
     if found.group(1) != core_stamp:
         raise BenchError(f"{path} was written from core {found.group(1)}, not from this core {core_stamp}; "
-                         "run make core-tables")
+                         f"run {remedy}")
     reader = csv.DictReader(lines[1:])
-    if tuple(reader.fieldnames or ()) != TABLE_FIELDS:
-        raise BenchError(f"{path} does not have the columns {','.join(TABLE_FIELDS)}")
+    if tuple(reader.fieldnames or ()) != tuple(fields):
+        raise BenchError(f"{path} does not have the columns {','.join(fields)}")
     rows = list(reader)
+    if not rows:
+        raise BenchError(f"{path} holds no rows")
     for row in rows:
         if None in row or None in row.values():
-            raise BenchError(f"{path}: a row does not have five fields: {row}")
+            raise BenchError(f"{path}: a row does not have {len(fields)} fields: {row}")
     return rows
 
 

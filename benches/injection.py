@@ -2,7 +2,6 @@
 # Injection bench of the mismatch gains
 
 import argparse
-import csv
 import math
 import pathlib
 import re
@@ -64,8 +63,8 @@ TABLE_FIELDS = ("corner", "celsius", "injection", "unit", "bench", "slope_plus",
 SAVED_NODES = ("vref", "q1", "q2ea", "q2eb", "rntop", "mid", "middle")
 
 
-class BenchError(RuntimeError):
-    pass
+# the corner bench's table reader raises its own error, so the two are one
+BenchError = corners.BenchError
 
 
 @dataclass(frozen=True)
@@ -390,36 +389,12 @@ def judge(rows, counts, temperatures, closed_forms=budgets.injection_gains):
 # tables
 
 def write_table(path, rows, generator, core_stamp):
-    with open(path, "w", newline="") as handle:
-        handle.write(corners.table_line(generator, core_stamp))
-        writer = csv.DictWriter(handle, fieldnames=TABLE_FIELDS, lineterminator="\n")
-        writer.writeheader()
-        writer.writerows(rows)
+    corners.write_table(path, rows, generator, core_stamp, TABLE_FIELDS)
 
 
 def read_table(path, core_stamp):
     """Rows of a table written from this core."""
-    path = pathlib.Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise BenchError(f"cannot read the table {path}: {error}")
-    found = re.match(r"^# written by .*; core ([0-9a-f]{12}); do not edit$", lines[0]) if lines else None
-    if not found:
-        raise BenchError(f"{path} does not begin with the line that names its core")
-    if found.group(1) != core_stamp:
-        raise BenchError(f"{path} was written from core {found.group(1)}, not from this core {core_stamp}; "
-                         "run make injection")
-    reader = csv.DictReader(lines[1:])
-    if tuple(reader.fieldnames or ()) != TABLE_FIELDS:
-        raise BenchError(f"{path} does not have the columns {','.join(TABLE_FIELDS)}")
-    rows = list(reader)
-    if not rows:
-        raise BenchError(f"{path} holds no rows")
-    for row in rows:
-        if None in row or None in row.values():
-            raise BenchError(f"{path}: a row does not have {len(TABLE_FIELDS)} fields: {row}")
-    return rows
+    return corners.read_table(path, core_stamp, TABLE_FIELDS, "make injection")
 
 
 # report
