@@ -345,13 +345,13 @@ make leakage           # Q2's collector leakage and the feeds that close its pat
 | `structures/` | one dict per structure |
 | `ferntile/` | `layout.py`, the one GDS reader and layer table of the project, with the geometry helpers that the checks share |
 | `checks/` | every own check that gates CI: centroid, dummies, ring, pitch, kit rules and the npn Monte Carlo |
-| `studies/` | one-off studies that print figures for this guide (the npn area against the kit's PCells) |
+| `studies/` | studies that print or record figures for this guide: the npn area against the kit's PCells, the whole-core Monte Carlo beside the core with A1, line and PSRR, and Q2's collector leakage with its attempts |
 | `sizing/` | the sizing package, the box method and the reader of the specification's limits |
-| `benches/` | ngspice decks, the second simulation of the sizing, and the loop and slew benches of the op-amps with the core they run on |
-| `scripts/` | the stage timer, the Magic npn probe and `compare_builds.py`, which compares the netlists, centroid reports and GDS of two builds |
+| `benches/` | ngspice decks, the second simulation of the sizing, the core and its deck head, the corner, loop, slew and injection benches, and the pull that brings the core to its operating state |
+| `scripts/` | the stage timer, the Magic npn probe, `compare_builds.py`, which compares the netlists, centroid reports and GDS of two builds, and `core_doc.py`, which fills the tables of the core and op-amp reports from the recorded runs |
 | `signoff/` | the sign-off configuration, the copy of the specification and the pending list |
 | `tests/` | the pytest tests, their own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the design review table, the sizing report and the op-amp report with its tables |
+| `doc/` | the design review table, the sizing report, the core report, the op-amp report and the recorded tables and study pages that they take their figures from |
 | `xschem/` | the op-amp schematics and symbols, and the xschem setup that finds the kit's symbols |
 
 Code that needs a limit of the specification reads it from `signoff/ferntile.limits.toml` through `sizing/limits.py`, never from a number typed again.
