@@ -692,15 +692,24 @@ def main():
     return UNCHECKABLE
 
 
+def load_core(sizing, netlist, feed=True):
+    """Counts, core text, A2's bench netlist and the core's stamp; with
+    feed False, the core without its leakage feed."""
+    counts = core.read_counts(sizing)
+    if not feed:
+        counts = core.without_feed(counts)
+    netlist = pathlib.Path(netlist)
+    if not netlist.is_file():
+        raise BenchError(f"no A2 netlist {netlist}; run make netlists")
+    core_text = core.core_text(counts)
+    a2_text = bench_netlist(netlist.read_text())
+    return counts, core_text, a2_text, stamp(core_text, a2_text)
+
+
 def check(arguments):
     corners = parse_corners(arguments.corners)
-    counts = core.read_counts(arguments.sizing)
-    if not arguments.netlist.is_file():
-        raise BenchError(f"no A2 netlist {arguments.netlist}; run make netlists")
-    core_text = core.core_text(counts)
-    a2_text = bench_netlist(arguments.netlist.read_text())
+    counts, core_text, a2_text, core_stamp = load_core(arguments.sizing, arguments.netlist)
     all_devices = devices(core_text, a2_text)
-    core_stamp = stamp(core_text, a2_text)
     vce_max = read_vce_max()
     if arguments.worst_from:
         worst = worst_drift(read_table(arguments.worst_from, core_stamp))

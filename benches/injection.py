@@ -443,12 +443,8 @@ def main():
 
 def check(arguments):
     temperatures = parse_temperatures(arguments.temperatures)
-    counts = core.read_counts(arguments.sizing)
-    if not arguments.netlist.is_file():
-        raise BenchError(f"no A2 netlist {arguments.netlist}; run make netlists")
-    core_text = core.core_text(counts)
-    a2_text = corners.bench_netlist(arguments.netlist.read_text())
-    core_stamp = corners.stamp(core_text, a2_text)
+    # the injections start from a nodeset, so the core runs without its feed
+    counts, core_text, a2_text, core_stamp = corners.load_core(arguments.sizing, arguments.netlist, feed=False)
 
     if arguments.check:
         rows = read_table(arguments.check, core_stamp)

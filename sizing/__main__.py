@@ -307,7 +307,7 @@ def loop_points(study):
     dictionary = folder / "ferntile_sizing.tcl"
     dictionary.write_text(tcl_dict(study))
     try:
-        counts = core_bench.read_counts(dictionary)
+        counts = core_bench.without_feed(core_bench.read_counts(dictionary))
     except core_bench.CoreError as error:
         raise design.SizingError(f"the loop bench cannot read this sizing's dict: {error}")
     points = [(LOOP_CORNER, temperature) for temperature in TEMPERATURES] + [SUPPLY_CORNER]

@@ -413,3 +413,14 @@ def test_garbled_feed_refused(tmp_path, edit, reason):
     cut.write_text("\n".join(edit(line) if "feed {" in line else line for line in text.splitlines()) + "\n")
     with pytest.raises(core.CoreError, match=reason):
         core.read_counts(cut)
+
+
+def test_load_core_drops_the_feed_for_nodeset_benches():
+    sizing = CASES / "benches" / "sizing.tcl"
+    netlist = CASES / "core_bench" / "a2.spice"
+    _, with_feed, _, stamp_with = corners.load_core(sizing, netlist)
+    counts, without, _, stamp_without = corners.load_core(sizing, netlist, feed=False)
+    assert "XFEED_" in with_feed and "XFEED_" not in without and counts.feed is None
+    assert stamp_with != stamp_without
+    with pytest.raises(corners.BenchError, match="no A2 netlist"):
+        corners.load_core(sizing, CASES / "core_bench" / "nokit.spice")

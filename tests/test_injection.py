@@ -32,7 +32,7 @@ def kit_environment(monkeypatch):
 
 @pytest.fixture(scope="module")
 def counts():
-    return core.read_counts()
+    return core.without_feed(core.read_counts())
 
 
 @pytest.fixture(scope="module")
