@@ -64,7 +64,7 @@ dict create device sg13_hv_pmos unit {w 4 l 20} \
 | `nets` | drain, gate and source net of each group; all groups of a row share one source net, and each group has its own drain net |
 | `ring` | net of the guard ring, which is also the body of every device |
 
-An npn structure names its terminals `c`, `b` and `e` instead of `d`, `g` and `s`, and its unit is `{nx 1}`. Both npn arrays are diode-connected (collector and base of Q1 on `q1`, of Q2 on `q2`, every emitter on `vss`), as the reference core uses them. A resistor group names its two ends `a` and `b`, and its strips run in series in x order, joined top and bottom in turn by Metal2 tracks. A capacitor group names its `top` plate and the shared `bottom` plate. The groups of an npn or capacitor array fill a grid of `rows` rows, and the smaller group takes point-symmetric pairs of cells spread over the grid (an odd count also takes the centre cell). Every unit is its own instance in the layout and its own device line in the netlist.
+An npn structure names its terminals `c`, `b` and `e` instead of `d`, `g` and `s`, and its unit is `{nx 1}`. Both npn arrays are diode-connected (collector and base of Q1 on `q1`, of Q2 on `q2`, every emitter on `vss`). Such an array can serve as the core's Q1 but not as its Q2, whose emitters sit on the legs above R1', because the npn leaf ties every emitter to the substrate ring. A resistor group names its two ends `a` and `b`, and its strips run in series in x order, joined top and bottom in turn by Metal2 tracks. A capacitor group names its `top` plate and the shared `bottom` plate. The groups of an npn or capacitor array fill a grid of `rows` rows, and the smaller group takes point-symmetric pairs of cells spread over the grid (an odd count also takes the centre cell). Every unit is its own instance in the layout and its own device line in the netlist.
 
 The accepted sizes are the table in `tiler/accepted.tcl`. The tiler refuses any dict outside it, or with a unit that has no leaf, with an error that names the structure file, the key and the accepted values.
 
